@@ -1,0 +1,72 @@
+amp_gain: bb_amp gain at 5 MHz under the network load of each code
+
+.include ../spice/csb_codes.spice
+
+* SUPPLY AND BIAS
+* Each amplifier has its own supply source, so i(vdd1) is one amplifier's current.
+vsupply vdd 0 {vdd}
+vdd1 vdd1 0 {vdd}
+vdd5 vdd5 0 {vdd}
+iref vdd ibias 20u
+xbias ibias ib0 ib1 ib2 ib3 vcm vdd 0 bias
+vspare2 ib2 vdd 0
+vspare3 ib3 vdd 0
+
+* AMPLIFIERS, ONE PER CODE
+xamp1 inp1 inn1 outp1 outn1 vcm ib0 cm1 cm1 vdd1 0 bb_amp
+xamp5 inp5 inn5 outp5 outn5 vcm ib1 cm5 cm5 vdd5 0 bb_amp
+
+* DRIVE
+* The inductors close the DC loop from each output to the opposite input, so
+* the inputs sit at the output common mode, and open it at the test frequency.
+vdrive drive 0 dc 0 ac 0.5
+edrive drive_n 0 drive 0 -1
+lfb1p outn1 inp1 1
+lfb1n outp1 inn1 1
+cin1p drive inp1 1
+cin1n drive_n inn1 1
+lfb5p outn5 inp5 1
+lfb5n outp5 inn5 1
+cin5p drive inp5 1
+cin5n drive_n inn5 1
+
+* LOADS
+* 0.2 pF bench load plus 0.3 pF of estimated network wiring, and each code's
+* leg conductance to a buffered copy of vcm. Returned to vcm itself, the loads
+* could hold the divider up and give a second operating point with the outputs
+* at vdd.
+ebuffer vload 0 vcm 0 1
+rload1p outp1 vload {1/gload_h3_1}
+rload1n outn1 vload {1/gload_h3_1}
+cload1p outp1 0 0.5p
+cload1n outn1 0 0.5p
+rload5p outp5 vload {1/gload_h3_5}
+rload5n outn5 vload {1/gload_h3_5}
+cload5p outp5 0 0.5p
+cload5n outn5 0 0.5p
+
+.control
+op
+let idd_ma = -i(vdd1)*1000
+print idd_ma
+
+ac dec 50 100k 3g
+let gain1 = (v(outp1)-v(outn1))/(v(inp1)-v(inn1))
+let gain5 = (v(outp5)-v(outn5))/(v(inp5)-v(inn5))
+let mag1 = mag(gain1)
+let mag5 = mag(gain5)
+let lag1 = -180/pi*cph(gain1)
+let lag5 = -180/pi*cph(gain5)
+meas ac a_h3_1 find mag1 at=5meg
+meas ac a_h3_5 find mag5 at=5meg
+meas ac lag_h3_1_deg find lag1 at=5meg
+meas ac lag_h3_5_deg find lag5 at=5meg
+let load_ratio = a_h3_1/a_h3_5
+print load_ratio
+let edge5 = a_h3_5/sqrt(2)
+meas ac pole_hz when mag5=edge5 fall=1
+let pole_mhz = pole_hz/1e6
+print pole_mhz
+.endc
+
+.end

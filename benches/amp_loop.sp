@@ -1,0 +1,145 @@
+amp_loop: eigenmode loop gains of the four amplifiers with the circulant network
+
+.include ../spice/csb_network.spice
+.include ../spice/csb_codes.spice
+
+* k is the eigenmode, dm selects the differential probes (1) or the
+* common-mode probes (0), vm and im select voltage or current injection
+.param k = 1 dm = 1 vm = 1 im = 0 sel = 1
+.param code = {sel*code_h3_5 + (1-sel)*code_h3_1}
+
+* SUPPLY AND BIAS
+vsupply vdd 0 {vdd}
+iref vdd ibias 20u
+xbias ibias ib0 ib1 ib2 ib3 vcm vdd 0 bias
+
+* AMPLIFIERS, OUTPUTS ON THE RETURN SIDE OF THE PROBES
+xamp0 bi0 bi4 r4 r0 vcm ib0 cmo0 cmi0 vdd 0 bb_amp
+xamp1 bi1 bi5 r5 r1 vcm ib1 cmo1 cmi1 vdd 0 bb_amp
+xamp2 bi2 bi6 r6 r2 vcm ib2 cmo2 cmi2 vdd 0 bb_amp
+xamp3 bi3 bi7 r7 r3 vcm ib3 cmo3 cmi3 vdd 0 bb_amp
+
+* DIFFERENTIAL PROBES, OUTPUT p DRIVEN AT PHASE k*p*45
+vp0 bo0 r0 dc 0 ac {dm*vm} {k*0*45}
+vp1 bo1 r1 dc 0 ac {dm*vm} {k*1*45}
+vp2 bo2 r2 dc 0 ac {dm*vm} {k*2*45}
+vp3 bo3 r3 dc 0 ac {dm*vm} {k*3*45}
+vp4 bo4 r4 dc 0 ac {dm*vm} {k*4*45}
+vp5 bo5 r5 dc 0 ac {dm*vm} {k*5*45}
+vp6 bo6 r6 dc 0 ac {dm*vm} {k*6*45}
+vp7 bo7 r7 dc 0 ac {dm*vm} {k*7*45}
+ip0 0 bo0 dc 0 ac {dm*im} {k*0*45}
+ip1 0 bo1 dc 0 ac {dm*im} {k*1*45}
+ip2 0 bo2 dc 0 ac {dm*im} {k*2*45}
+ip3 0 bo3 dc 0 ac {dm*im} {k*3*45}
+ip4 0 bo4 dc 0 ac {dm*im} {k*4*45}
+ip5 0 bo5 dc 0 ac {dm*im} {k*5*45}
+ip6 0 bo6 dc 0 ac {dm*im} {k*6*45}
+ip7 0 bo7 dc 0 ac {dm*im} {k*7*45}
+
+* COMMON-MODE PROBES, AMPLIFIER j DRIVEN AT PHASE k*j*45
+vq0 cmi0 cmo0 dc 0 ac {(1-dm)*vm} {k*0*45}
+vq1 cmi1 cmo1 dc 0 ac {(1-dm)*vm} {k*1*45}
+vq2 cmi2 cmo2 dc 0 ac {(1-dm)*vm} {k*2*45}
+vq3 cmi3 cmo3 dc 0 ac {(1-dm)*vm} {k*3*45}
+iq0 0 cmi0 dc 0 ac {(1-dm)*im} {k*0*45}
+iq1 0 cmi1 dc 0 ac {(1-dm)*im} {k*1*45}
+iq2 0 cmi2 dc 0 ac {(1-dm)*im} {k*2*45}
+iq3 0 cmi3 dc 0 ac {(1-dm)*im} {k*3*45}
+
+* NETWORK
+xnet bo0 bo1 bo2 bo3 bo4 bo5 bo6 bo7 bi0 bi1 bi2 bi3 bi4 bi5 bi6 bi7
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11
++ vdd 0 csb_network
+vcode0 code0 0 {vdd*(floor(code/1) - 2*floor(code/2))}
+vcode1 code1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+vcode2 code2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+vcode3 code3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+vcode4 code4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
+vcode5 code5 0 {vdd*(floor(code/32) - 2*floor(code/64))}
+vcode6 code6 0 {vdd*(floor(code/64) - 2*floor(code/128))}
+vcode7 code7 0 {vdd*(floor(code/128) - 2*floor(code/256))}
+vcode8 code8 0 {vdd*(floor(code/256) - 2*floor(code/512))}
+vcode9 code9 0 {vdd*(floor(code/512) - 2*floor(code/1024))}
+vcode10 code10 0 {vdd*(floor(code/1024) - 2*floor(code/2048))}
+vcode11 code11 0 {vdd*(floor(code/2048) - 2*floor(code/4096))}
+
+* MIXER STAND-IN, N(Rs + Rsw) AND CB ON EACH BASEBAND NODE
+* The 480 ohm returns to a buffered copy of vcm. On the divider itself the
+* eight resistors can pull vcm into a false operating point.
+evcm vmix 0 vcm 0 1
+rmix0 bi0 vmix 480
+rmix1 bi1 vmix 480
+rmix2 bi2 vmix 480
+rmix3 bi3 vmix 480
+rmix4 bi4 vmix 480
+rmix5 bi5 vmix 480
+rmix6 bi6 vmix 480
+rmix7 bi7 vmix 480
+cb0 bi0 0 60p
+cb1 bi1 0 60p
+cb2 bi2 0 60p
+cb3 bi3 0 60p
+cb4 bi4 0 60p
+cb5 bi5 0 60p
+cb6 bi6 0 60p
+cb7 bi7 0 60p
+
+* NEXT STAGE AND WIRING
+cload0 bo0 0 0.25p
+cload1 bo1 0 0.25p
+cload2 bo2 0 0.25p
+cload3 bo3 0 0.25p
+cload4 bo4 0 0.25p
+cload5 bo5 0 0.25p
+cload6 bo6 0 0.25p
+cload7 bo7 0 0.25p
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+foreach code 1 5
+  if $code = 1
+    alterparam sel = 0
+  else
+    alterparam sel = 1
+  end
+  foreach k 1 3 5 7
+    alterparam dm = 1
+    alterparam k = $k
+    alterparam vm = 1
+    alterparam im = 0
+    reset
+    ac dec 40 10k 20g
+    let ret = v(r0)
+    let fwd = v(bo0)
+    wrdata loop_dm_k{$k}_h3_{$code}_v.dat ret fwd
+    alterparam vm = 0
+    alterparam im = 1
+    reset
+    ac dec 40 10k 20g
+    let probe = i(vp0)
+    wrdata loop_dm_k{$k}_h3_{$code}_i.dat probe
+  end
+  foreach k 0 2 4 6
+    alterparam dm = 0
+    alterparam k = $k
+    alterparam vm = 1
+    alterparam im = 0
+    reset
+    ac dec 40 10k 20g
+    let ret = v(cmo0)
+    let fwd = v(cmi0)
+    wrdata loop_cm_k{$k}_h3_{$code}_v.dat ret fwd
+    alterparam vm = 0
+    alterparam im = 1
+    reset
+    ac dec 40 10k 20g
+    let probe = i(vq0)
+    wrdata loop_cm_k{$k}_h3_{$code}_i.dat probe
+  end
+end
+rusage cputime
+.endc
+.end

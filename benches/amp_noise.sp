@@ -1,0 +1,37 @@
+amp_noise: bb_amp differential input noise at 5 MHz
+
+.include ../spice/csb_codes.spice
+
+* SUPPLY AND BIAS
+vsupply vdd 0 {vdd}
+iref vdd ibias 20u
+xbias ibias ib0 ib1 ib2 ib3 vcm vdd 0 bias
+vspare1 ib1 vdd 0
+vspare2 ib2 vdd 0
+vspare3 ib3 vdd 0
+
+* AMPLIFIER
+xamp inp inn outp outn vcm ib0 cm cm vdd 0 bb_amp
+
+* TEST SOURCE
+vtest test 0 dc 0 ac 1
+etestp inp vcm test 0 0.5
+etestn inn vcm test 0 -0.5
+
+* LOADS
+* The H3 = 1 network as noiseless resistors, so that only the amplifier is
+* counted, returned to a buffered copy of vcm that they cannot pull.
+ebuffer vload 0 vcm 0 1
+rloadp outp vload {1/gload_h3_1} noisy=0
+rloadn outn vload {1/gload_h3_1} noisy=0
+cloadp outp 0 0.5p
+cloadn outn 0 0.5p
+
+.control
+noise v(outp,outn) vtest lin 1 5meg 5meg
+setplot noise1
+let vn_nv = inoise_spectrum*1e9
+print vn_nv
+.endc
+
+.end

@@ -1,0 +1,144 @@
+csb_ac: eigen-admittances of the circulant network with its amplifiers at 5 MHz
+
+.include ../spice/csb_network.spice
+.include ../spice/csb_codes.spice
+
+* k is the eigenmode. sel = 1 runs the H3 = 5 code, sel = 0 the sign check,
+* which keeps the leg-0 bits of the H3 = 1 code and sets code10 alone. Leg 6
+* adds -jA g6 to Y_B,1 in this circuit, so sign_im_yb1 must read -1.
+.param k = 1 sel = 1
+.param code_sign = {code_h3_1 - 32*floor(code_h3_1/32) + 1024}
+.param code = {sel*code_h3_5 + (1-sel)*code_sign}
+
+* SUPPLY AND BIAS
+vsupply vdd 0 {vdd}
+iref vdd ibias 20u
+xbias ibias ib0 ib1 ib2 ib3 vcm vdd 0 bias
+
+* AMPLIFIERS
+* bo_j is outn of amplifier j for j < 4 and outp of amplifier j-4 otherwise
+xamp0 bx0 bx4 bo4 bo0 vcm ib0 cm0 cm0 vdd 0 bb_amp
+xamp1 bx1 bx5 bo5 bo1 vcm ib1 cm1 cm1 vdd 0 bb_amp
+xamp2 bx2 bx6 bo6 bo2 vcm ib2 cm2 cm2 vdd 0 bb_amp
+xamp3 bx3 bx7 bo7 bo3 vcm ib3 cm3 cm3 vdd 0 bb_amp
+
+* NETWORK
+xnet bo0 bo1 bo2 bo3 bo4 bo5 bo6 bo7 bx0 bx1 bx2 bx3 bx4 bx5 bx6 bx7
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11
++ vdd 0 csb_network
+vcode0 code0 0 {vdd*(floor(code/1) - 2*floor(code/2))}
+vcode1 code1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+vcode2 code2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+vcode3 code3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+vcode4 code4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
+vcode5 code5 0 {vdd*(floor(code/32) - 2*floor(code/64))}
+vcode6 code6 0 {vdd*(floor(code/64) - 2*floor(code/128))}
+vcode7 code7 0 {vdd*(floor(code/128) - 2*floor(code/256))}
+vcode8 code8 0 {vdd*(floor(code/256) - 2*floor(code/512))}
+vcode9 code9 0 {vdd*(floor(code/512) - 2*floor(code/1024))}
+vcode10 code10 0 {vdd*(floor(code/1024) - 2*floor(code/2048))}
+vcode11 code11 0 {vdd*(floor(code/2048) - 2*floor(code/4096))}
+
+* MIXER STAND-IN AND EIGENMODE DRIVE
+* Each baseband node sees N(Rs + Rsw) and CB. The drive sits in series with
+* the 480 ohm at phase k*p*45, and vsense_p returns the current that enters
+* the network and the amplifier input at bi_p.
+* The 480 ohm returns to a buffered copy of vcm. Returned to the divider
+* itself, the eight resistors pulled vcm to 0.13 V in one mismatch sample.
+evcm vmix 0 vcm 0 1
+vdrive0 src0 vmix dc 0 ac 1 {k*0*45}
+vdrive1 src1 vmix dc 0 ac 1 {k*1*45}
+vdrive2 src2 vmix dc 0 ac 1 {k*2*45}
+vdrive3 src3 vmix dc 0 ac 1 {k*3*45}
+vdrive4 src4 vmix dc 0 ac 1 {k*4*45}
+vdrive5 src5 vmix dc 0 ac 1 {k*5*45}
+vdrive6 src6 vmix dc 0 ac 1 {k*6*45}
+vdrive7 src7 vmix dc 0 ac 1 {k*7*45}
+rmix0 src0 bi0 480
+rmix1 src1 bi1 480
+rmix2 src2 bi2 480
+rmix3 src3 bi3 480
+rmix4 src4 bi4 480
+rmix5 src5 bi5 480
+rmix6 src6 bi6 480
+rmix7 src7 bi7 480
+cb0 bi0 0 60p
+cb1 bi1 0 60p
+cb2 bi2 0 60p
+cb3 bi3 0 60p
+cb4 bi4 0 60p
+cb5 bi5 0 60p
+cb6 bi6 0 60p
+cb7 bi7 0 60p
+vsense0 bi0 bx0 0
+vsense1 bi1 bx1 0
+vsense2 bi2 bx2 0
+vsense3 bi3 bx3 0
+vsense4 bi4 bx4 0
+vsense5 bi5 bx5 0
+vsense6 bi6 bx6 0
+vsense7 bi7 bx7 0
+
+* NEXT STAGE
+cload0 bo0 0 0.2p
+cload1 bo1 0 0.2p
+cload2 bo2 0 0.2p
+cload3 bo3 0 0.2p
+cload4 bo4 0 0.2p
+cload5 bo5 0 0.2p
+cload6 bo6 0 0.2p
+cload7 bo7 0 0.2p
+
+.save v(bx0) v(bx1) v(bx2) v(bx3) v(bx4) v(bx5) v(bx6) v(bx7)
++ vsense0#branch vsense1#branch vsense2#branch vsense3#branch
++ vsense4#branch vsense5#branch vsense6#branch vsense7#branch
+
+.control
+* Y_B,k is the DFT projection of the sensed currents over that of the node
+* voltages, so a mismatch sample that leaks into other modes is not counted.
+foreach run 1 2 3
+  if $run = 3
+    alterparam sel = 0
+  else
+    alterparam sel = 1
+  end
+  if $run = 2
+    set kk = 3
+  else
+    set kk = 1
+  end
+  alterparam k = $kk
+  reset
+  ac lin 1 5meg 5meg
+  let num = 0*i(vsense0)
+  let den = 0*v(bx0)
+  foreach p 0 1 2 3 4 5 6 7
+    let angle = -$kk*$p*pi/4
+    let weight = cos(angle) + j(sin(angle))
+    let num = num + i(vsense$p)*weight
+    let den = den + v(bx$p)*weight
+  end
+  let y = num/den
+  let yre = real(y)
+  let yim = imag(y)
+  set re$run = "$&yre"
+  set im$run = "$&yim"
+end
+
+let yb1_re_ms = 1e3*$re1
+let yb1_im_ms = 1e3*$im1
+let yb3_re_ms = 1e3*$re2
+let yb3_im_ms = 1e3*$im2
+let h3_ratio = $re2/$re1
+let sign_yb1_im_ms = 1e3*$im3
+let sign_im_yb1 = 2*($im3 gt 0) - 1
+print yb1_re_ms
+print yb1_im_ms
+print yb3_re_ms
+print yb3_im_ms
+print h3_ratio
+print sign_yb1_im_ms
+print sign_im_yb1
+.endc
+
+.end

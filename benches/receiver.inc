@@ -1,0 +1,52 @@
+* Whole receiver with its bench sources and loads. The deck sets f_rf and sel
+* (0 for the H3 = 1 code, 1 for the H3 = 5 code).
+
+.include ../spice/lo_ring.spice
+.include ../spice/csb_network.spice
+.include ../spice/easel_octet.spice
+.include ../spice/csb_codes.spice
+
+.param code = {sel*code_h3_5 + (1-sel)*code_h3_1}
+
+xdut rf_in clk_in ibias
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11
++ bb_p0 bb_p1 bb_p2 bb_p3 bb_n0 bb_n1 bb_n2 bb_n3 vdd 0 easel_octet
+
+* SUPPLY AND BIAS
+vsupply vdd 0 {vdd}
+iref vdd ibias 20u
+
+* RF SOURCE, 50 OHM, 10 MV EMF
+vrf src 0 sin(0 10m {f_rf})
+rrf src rf_in 50
+
+* 800 MHZ CLOCK, 50 PS EDGES, 50 OHM
+vclk clk_src 0 pulse(0 {vdd} 0 50p 50p 575p 1.25n)
+rclk clk_src clk_in 50
+
+* CODE PINS
+vcode0 code0 0 {vdd*(floor(code/1) - 2*floor(code/2))}
+vcode1 code1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+vcode2 code2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+vcode3 code3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+vcode4 code4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
+vcode5 code5 0 {vdd*(floor(code/32) - 2*floor(code/64))}
+vcode6 code6 0 {vdd*(floor(code/64) - 2*floor(code/128))}
+vcode7 code7 0 {vdd*(floor(code/128) - 2*floor(code/256))}
+vcode8 code8 0 {vdd*(floor(code/256) - 2*floor(code/512))}
+vcode9 code9 0 {vdd*(floor(code/512) - 2*floor(code/1024))}
+vcode10 code10 0 {vdd*(floor(code/1024) - 2*floor(code/2048))}
+vcode11 code11 0 {vdd*(floor(code/2048) - 2*floor(code/4096))}
+
+* NEXT STAGE
+cload_p0 bb_p0 0 0.2p
+cload_p1 bb_p1 0 0.2p
+cload_p2 bb_p2 0 0.2p
+cload_p3 bb_p3 0 0.2p
+cload_n0 bb_n0 0 0.2p
+cload_n1 bb_n1 0 0.2p
+cload_n2 bb_n2 0 0.2p
+cload_n3 bb_n3 0 0.2p
+
+.save v(src) v(rf_in) v(vdd) i(vsupply)
+.save v(bb_p0) v(bb_p1) v(bb_p2) v(bb_p3) v(bb_n0) v(bb_n1) v(bb_n2) v(bb_n3)

@@ -1,0 +1,16 @@
+rx205: whole receiver, 205 MHz tone, H3 = 1 code
+
+.param f_rf = 205e6
+.param sel = 0
+.include receiver.inc
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+tran 5p 600n 398n
+let p_supply = -v(vdd)*i(vsupply)
+wrdata rx205.dat v(src) v(rf_in) v(bb_p0) v(bb_p1) v(bb_p2) v(bb_p3) v(bb_n0) v(bb_n1) v(bb_n2) v(bb_n3) p_supply
+rusage cputime
+.endc
+.end

@@ -1,0 +1,61 @@
+* easel-octet receiver front end
+
+.subckt easel_octet rf_in clk_in ibias
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11
++ bb_p0 bb_p1 bb_p2 bb_p3 bb_n0 bb_n1 bb_n2 bb_n3 vdd vss
+
+* LO PATH
+xsplit clk_in clk_p clk_n vdd vss clk_split
+xring clk_p clk_n lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 vdd vss lo_ring
+
+* MIXER
+xcore rf_in lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7
++ bi0 bi1 bi2 bi3 bi4 bi5 bi6 bi7 vdd vss mixer_core
+
+* BIAS
+xbias ibias ib0 ib1 ib2 ib3 vcm vdd vss bias
+
+* AMPLIFIERS
+* Amplifier j inverts bi_j onto bo_j = bb_n_j and bi_(j+4) onto bo_(j+4) = bb_p_j.
+xamp0 bi0 bi4 bb_p0 bb_n0 vcm ib0 cm0 cm0 vdd vss bb_amp
+xamp1 bi1 bi5 bb_p1 bb_n1 vcm ib1 cm1 cm1 vdd vss bb_amp
+xamp2 bi2 bi6 bb_p2 bb_n2 vcm ib2 cm2 cm2 vdd vss bb_amp
+xamp3 bi3 bi7 bb_p3 bb_n3 vcm ib3 cm3 cm3 vdd vss bb_amp
+
+* CIRCULANT NETWORK
+xnet bb_n0 bb_n1 bb_n2 bb_n3 bb_p0 bb_p1 bb_p2 bb_p3
++ bi0 bi1 bi2 bi3 bi4 bi5 bi6 bi7
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11
++ vdd vss csb_network
+
+* WIRE LOAD ESTIMATES
+* LO lines from the ring to the drivers, about 150 um of metal each
+clo0 lo0 vss 25f
+clo1 lo1 vss 25f
+clo2 lo2 vss 25f
+clo3 lo3 vss 25f
+clo4 lo4 vss 25f
+clo5 lo5 vss 25f
+clo6 lo6 vss 25f
+clo7 lo7 vss 25f
+* Baseband routes between the core, the amplifiers and the network, about 300 um each
+cbo0 bb_n0 vss 50f
+cbo1 bb_n1 vss 50f
+cbo2 bb_n2 vss 50f
+cbo3 bb_n3 vss 50f
+cbo4 bb_p0 vss 50f
+cbo5 bb_p1 vss 50f
+cbo6 bb_p2 vss 50f
+cbo7 bb_p3 vss 50f
+cbi0 bi0 vss 50f
+cbi1 bi1 vss 50f
+cbi2 bi2 vss 50f
+cbi3 bi3 vss 50f
+cbi4 bi4 vss 50f
+cbi5 bi5 vss 50f
+cbi6 bi6 vss 50f
+cbi7 bi7 vss 50f
+* Clock pair from the splitter to the ring
+cclkp clk_p vss 30f
+cclkn clk_n vss 30f
+.ends

@@ -1,0 +1,159 @@
+package require tcltest
+namespace import ::tcltest::*
+
+source [file join [file dirname [info script]] .. tools baseband.tcl]
+
+set scratch [file join [file dirname [file normalize [info script]]] .. build tests baseband_cases]
+file mkdir $scratch
+
+# SYNTHETIC TABLES
+
+# Writes a table sampled on an uneven grid. outputs holds {amplitude phase_deg}
+# for each differential output; the RF node is (EMF/2)(1 + gamma).
+proc write_table {name outputs {gamma {0.1 0.0}} {power 0.02}} {
+    set pi [expr {acos(-1.0)}]
+    set path [file join $::scratch $name]
+    set handle [open $path w]
+    puts -nonewline $handle "time v(src) v(rf_in)"
+    for {set j 0} {$j < 4} {incr j} {
+        puts -nonewline $handle " v(bb_p$j) v(bb_n$j)"
+    }
+    puts $handle " p_supply"
+    lassign $gamma gr gi
+    set t 390e-9
+    set step 0
+    while {$t <= 612e-9} {
+        set wr [expr {2 * $pi * 205e6 * $t}]
+        set source [expr {10e-3 * cos($wr)}]
+        set node [expr {5e-3 * ((1 + $gr) * cos($wr) - $gi * sin($wr))}]
+        set line [format "%.12e %.9e %.9e" $t $source $node]
+        foreach output $outputs {
+            lassign $output amplitude phase
+            set v [expr {$amplitude * cos(2 * $pi * 5e6 * $t + $phase * $pi / 180.0)}]
+            append line [format " %.9e %.9e" [expr {0.45 + $v / 2}] [expr {0.45 - $v / 2}]]
+        }
+        append line [format " %.9e" $power]
+        puts $handle $line
+        incr step
+        set t [expr {$t + (($step % 3) ? 17e-12 : 23e-12)}]
+    }
+    close $handle
+    return $path
+}
+
+proc balanced {amplitude {steps {45 45 45}}} {
+    set phase 10.0
+    set result [list [list $amplitude $phase]]
+    foreach step $steps {
+        set phase [expr {$phase + $step}]
+        lappend result [list $amplitude $phase]
+    }
+    return $result
+}
+
+# KNOWN ANSWERS
+
+test gain-known {0.1 V differential from a 10 mV EMF is 26.02 dB} -body {
+    set table [baseband::read_table [write_table gain.dat [balanced 0.1]]]
+    format %.2f [baseband::smallest [baseband::gains_db $table]]
+} -result 26.02
+
+test s11-known {a reflection of 0.1 is -20 dB, whatever its phase} -body {
+    set a [baseband::read_table [write_table s11a.dat [balanced 0.1] {0.1 0.0}]]
+    set b [baseband::read_table [write_table s11b.dat [balanced 0.1] {0.0 -0.1}]]
+    list [format %.2f [baseband::s11_db $a 205e6]] [format %.2f [baseband::s11_db $b 205e6]]
+} -result {-20.00 -20.00}
+
+test s11-matched-vs-open {an open input reflects fully, 0 dB} -body {
+    set table [baseband::read_table [write_table s11open.dat [balanced 0.1] {1.0 0.0}]]
+    format %.2f [baseband::s11_db $table 205e6]
+} -result 0.00
+
+test power-known {20 mW of supply power reads 20 mW} -body {
+    set table [baseband::read_table [write_table power.dat [balanced 0.1] {0.1 0.0} 0.02]]
+    format %.3f [baseband::power_mw $table]
+} -result 20.000
+
+test sequence-exact {steps of exactly 45 degrees give no error} -body {
+    set table [baseband::read_table [write_table sequence.dat [balanced 0.1]]]
+    format %.2f [baseband::sequence_error_deg $table]
+} -result 0.00
+
+test sequence-one-step {one step of 40 degrees gives 5 degrees} -body {
+    set table [baseband::read_table [write_table step40.dat [balanced 0.1 {45 40 45}]]]
+    format %.2f [baseband::sequence_error_deg $table]
+} -result 5.00
+
+test sequence-swapped {a reversed sequence departs by 90 degrees} -body {
+    set table [baseband::read_table [write_table swapped.dat [balanced 0.1 {-45 -45 -45}]]]
+    format %.2f [baseband::sequence_error_deg $table]
+} -result 90.00
+
+# WORST OF SEVERAL, BOTH ORDERS
+
+test gain-smallest-first {the smallest output is found when it comes first} -body {
+    set outputs [list {0.05 10} {0.1 55} {0.1 100} {0.1 145}]
+    set table [baseband::read_table [write_table low_first.dat $outputs]]
+    format %.2f [baseband::smallest [baseband::gains_db $table]]
+} -result 20.00
+
+test gain-smallest-last {the smallest output is found when it comes last} -body {
+    set outputs [list {0.1 10} {0.1 55} {0.1 100} {0.05 145}]
+    set table [baseband::read_table [write_table low_last.dat $outputs]]
+    format %.2f [baseband::smallest [baseband::gains_db $table]]
+} -result 20.00
+
+test rejection-worst-both-orders {the least rejected output sets the figure} -body {
+    set reference [baseband::read_table [write_table ref.dat [balanced 0.1]]]
+    set first [baseband::read_table [write_table tuned_a.dat [list {0.05 10} {0.02 55} {0.02 100} {0.02 145}]]]
+    set last [baseband::read_table [write_table tuned_b.dat [list {0.02 10} {0.02 55} {0.02 100} {0.05 145}]]]
+    list [format %.2f [baseband::rejection_db $reference $first]] \
+         [format %.2f [baseband::rejection_db $reference $last]]
+} -result {6.02 6.02}
+
+test rejection-sign {a code that raises conversion gives a negative rejection} -body {
+    set reference [baseband::read_table [write_table ref_low.dat [balanced 0.05]]]
+    set tuned [baseband::read_table [write_table tuned_high.dat [balanced 0.1]]]
+    format %.2f [baseband::rejection_db $reference $tuned]
+} -result -6.02
+
+# BROKEN INPUTS
+
+test missing-file {a missing table fails} -body {
+    baseband::read_table [file join $scratch no_such.dat]
+} -returnCodes error -match glob -result {no table at *}
+
+test garbled-number {a garbled value fails} -body {
+    set path [file join $scratch garbled.dat]
+    set handle [open $path w]
+    puts $handle "time v(src)\n1e-9 0.1\n2e-9 0.x2\n3e-9 0.3"
+    close $handle
+    baseband::read_table $path
+} -returnCodes error -match glob -result {*is not a number}
+
+test short-row {a row with a missing value fails} -body {
+    set path [file join $scratch short.dat]
+    set handle [open $path w]
+    puts $handle "time v(src) v(rf_in)\n1e-9 0.1 0.2\n2e-9 0.1\n3e-9 0.3 0.1"
+    close $handle
+    baseband::read_table $path
+} -returnCodes error -match glob -result {*has 2 values for 3 columns}
+
+test missing-column {a table without the outputs fails} -body {
+    set path [file join $scratch nocolumn.dat]
+    set handle [open $path w]
+    puts $handle "time v(src) v(rf_in)\n1e-9 0.1 0.2\n2e-9 0.1 0.2\n3e-9 0.3 0.1"
+    close $handle
+    baseband::gains_db [baseband::read_table $path]
+} -returnCodes error -result {table has no column v(bb_p0)}
+
+test short-window {a run that stops before the window ends fails} -body {
+    set times {0 100e-9 500e-9}
+    baseband::phasor $times {0 0 0} 5e6 400e-9 200e-9
+} -returnCodes error -match glob -result {data cover*}
+
+test command-line-missing {the command fails without its table} -body {
+    exec tclsh [file join [file dirname [info script]] .. tools baseband.tcl] rx205 [file join $scratch none.dat]
+} -returnCodes error -match glob -result {*no table at*}
+
+cleanupTests

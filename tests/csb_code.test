@@ -1,0 +1,194 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set tool [file join $here .. tools csb_code.tcl]
+source $tool
+
+set scratch [file join [file dirname [file normalize [info script]]] .. build tests csb_code_cases]
+file mkdir $scratch
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+proc impedance {circulant gain k convention} {
+    csb_code::cinv [csb_code::eigen $circulant $gain $k $convention]
+}
+
+# Runs the tool and returns {exit_status output}
+proc run_tool {args} {
+    set status [catch {exec tclsh $::tool {*}$args 2>@1} output options]
+    if {$status} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            return [list [lindex $code 2] $output]
+        }
+        return [list -1 $output]
+    }
+    return [list 0 $output]
+}
+
+# TABLE 2.1 OF THE REFERENCE
+
+set a30 [expr {pow(10.0, 30.0 / 20.0)}]
+set table {}
+set handle [open [file join $here cases csb_table_2_1.txt] r]
+foreach line [split [read $handle] \n] {
+    if {[string trim $line] eq {} || [string match #* [string trim $line]]} {
+        continue
+    }
+    lappend table [regexp -all -inline {\S+} $line]
+}
+close $handle
+
+test table-rows {the case file holds the four circulants} -body {
+    lmap row $table {lindex $row 0}
+} -result {a b c d}
+
+foreach row $table {
+    lassign $row case zr zi h3 r0 b2 b3 z3r z3i z5r z5i
+    set x [expr {double($zi) / $zr}]
+    set design [csb_code::design $zr $x $h3 $a30 dissertation]
+    set circulant [dict get $design circulant]
+    set b [dict get $design b]
+
+    test table-$case-b "case ($case): b2 and b3 to the printed two decimals" -body {
+        list [near [lindex $b 2] $b2 0.006] [near [lindex $b 3] $b3 0.006] \
+             [near [lindex $b 5] $b3 0.006] [lindex $b 6]
+    } -result {1 1 1 0.0}
+
+    foreach k {1 3 5} re [list $zr $z3r $z5r] im [list $zi $z3i $z5i] {
+        test table-$case-z$k "case ($case): Z_B,$k = $re + j$im Ohm to the printed ohm" -body {
+            lassign [impedance $circulant $a30 $k dissertation] zre zim
+            list [near $zre $re 1.0] [near $zim $im 1.0]
+        } -result {1 1}
+    }
+
+    # The caption of Figure 2.3 prints R0 = 4.73 kOhm for case (c), which
+    # gives Z_B,1 = 420 Ohm and Z_B,3 = 84.5 Ohm against the 400 and 80 of the
+    # table. Case (c) is held to its impedances, and R0 only in the others.
+    if {$case ne "c"} {
+        test table-$case-r0 "case ($case): R0 = $r0 kOhm within 1 %" -body {
+            near [expr {[dict get $design r0] / 1e3}] $r0 [expr {0.01 * $r0}]
+        } -result 1
+    }
+}
+
+test table-c-caption {the printed R0 of case (c) misses its own Z_B,1 by 5 %} -body {
+    set printed [lmap g {1 0 0 0.5 0 0.5 0 0} {expr {$g / 4.73e3}}]
+    format %.0f [lindex [impedance $printed $a30 1 dissertation] 0]
+} -result 420
+
+# KNOWN ANSWERS
+
+test eigen-real {Y_B,1 and Y_B,3 of g0 = 1 mS, g3 = g5 = 0.5 mS at A = 10} -body {
+    set circulant {1e-3 0 0 0.5e-3 0 0.5e-3 0 0}
+    lassign [csb_code::eigen $circulant 10 1] y1 y1i
+    lassign [csb_code::eigen $circulant 10 3] y3 y3i
+    list [format %.4f [expr {$y1 * 1e3}]] [format %.4f [expr {$y3 * 1e3}]] \
+         [near $y1i 0 1e-12] [near $y3i 0 1e-12]
+} -result {4.9289 19.0711 1 1}
+
+test eigen-leg6-circuit {leg 6 alone makes Y_B,1 inductive in this circuit} -body {
+    set circulant {0 0 0 0 0 0 0.1e-3 0}
+    lmap k {1 3} {
+        lmap part [csb_code::eigen $circulant 10 $k circuit] {format %.4f [expr {$part * 1e3}]}
+    }
+} -result {{0.1000 -1.0000} {0.1000 1.0000}}
+
+test eigen-leg6-reference {leg 6 alone is capacitive in the reference's sign} -body {
+    lmap part [csb_code::eigen {0 0 0 0 0 0 0.1e-3 0} 10 1 dissertation] {format %.4f [expr {$part * 1e3}]}
+} -result {0.1000 1.0000}
+
+test design-leg {an inductive x goes to leg 6 here and to leg 2 in the reference} -body {
+    set here_b [dict get [csb_code::design 350 0.5 5 25 circuit] b]
+    set there_b [dict get [csb_code::design 350 0.5 5 25 dissertation] b]
+    list [expr {[lindex $here_b 6] > 0}] [lindex $here_b 2] \
+         [expr {[lindex $there_b 2] > 0}] [lindex $there_b 6]
+} -result {1 0.0 1 0.0}
+
+test design-match {the design circulant meets Z1 and H3 exactly at A = 25} -body {
+    set design [csb_code::design 182.9 0.9557 5 25]
+    set circulant [dict get $design circulant]
+    lassign [impedance $circulant 25 1 circuit] zre zim
+    list [format %.1f $zre] [format %.1f $zim] [format %.3f [csb_code::h3_of $circulant 25]]
+} -result {182.9 174.8 5.000}
+
+test design-plain-values {H3 = 5 and H3 = 1 with no complex term at A = 25 and 350 Ohm} -body {
+    set five [csb_code::design 350 0 5 25]
+    set one [csb_code::design 350 0 1 25]
+    list [format %.0f [dict get $five r0]] [format %.3f [dict get $five bh3]] \
+         [format %.0f [dict get $one r0]]
+} -result {3152 0.509 9100}
+
+test lti-resistive {with no reactance the input is Rsw + scale (ZB || Zrad)} -body {
+    set settings {rs 50 rsw 10 frf 205e6 flo 200e6 cb 0 crf 0 cac 1}
+    lassign [csb_code::input_impedance [list [expr {1.0 / 350}] 0.0] $settings] re im
+    list [format %.2f $re] [near $im 0 1e-6]
+} -result {50.08 1}
+
+test lti-match {the default match nulls the input reactance with about 110 uS on leg 6} -body {
+    set settings {rs 50 rsw 10 frf 205e6 flo 200e6 cb 60e-12 crf 1e-12 cac 100e-12 rb1 350}
+    set x [csb_code::match_x $settings]
+    lassign [csb_code::input_impedance [list [expr {1.0 / 350}] [expr {-$x / 350}]] $settings] re im
+    set g6 [expr {$x / (25 * 350.0)}]
+    list [near $im 0 1e-6] [expr {$re > 45 && $re < 55}] [expr {$g6 > 100e-6 && $g6 < 120e-6}]
+} -result {1 1 1}
+
+# CODES
+
+test code-fields {code bits map to legs 0, 3 and 5, 2 and 6} -body {
+    set code [expr {8 | (4 << 5) | (1 << 8) | (3 << 10)}]
+    list [csb_code::units_of $code] \
+         [lmap g [csb_code::circulant_of $code] {expr {round($g / $csb_code::unit)}}]
+} -result {{8 4 1 3} {8 0 1 4 0 4 3 0}}
+
+test code-nearest {the H3 = 5 code at A = 25 stays near its design} -body {
+    set result [csb_code::make_code 5.0 25 182.9 0.9557]
+    list [expr {[dict get $result error_y1] < 0.03}] [expr {[dict get $result h3] > 4.5}] \
+         [expr {[dict get $result h3] < 5.5}]
+} -result {1 1 1}
+
+# COMMAND LINE
+
+test cli-writes {the tool writes the code table with its parameters} -body {
+    set path [file join $scratch codes.spice]
+    lassign [run_tool -a_h3_1 27.1 -a_h3_5 24.3 -out $path] status output
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set names [lsort [regexp -all -inline -line {^\.param \w+} $text]]
+    list $status [string match "* Generated by tools/csb_code.tcl*" [lindex [split $text \n] 0]] $names
+} -result {0 1 {{.param a_h3_1} {.param a_h3_5} {.param code_h3_1} {.param code_h3_5} {.param gload_h3_1} {.param gload_h3_5}}}
+
+test cli-missing-value {an option without its value fails} -body {
+    run_tool -out [file join $scratch missing.spice] -a_h3_1
+} -match glob -result {1 *needs a value*}
+
+test cli-missing-out {a run without -out fails} -body {
+    run_tool -a_h3_1 25
+} -match glob -result {1 *missing -out*}
+
+test cli-garbled {a garbled gain fails} -body {
+    run_tool -a_h3_5 2x5 -out [file join $scratch garbled.spice]
+} -match glob -result {1 *not a number*}
+
+test cli-range {a negative gain fails} -body {
+    run_tool -a_h3_5 -3 -out [file join $scratch range.spice]
+} -match glob -result {1 *out of range*}
+
+test cli-unknown {an unknown option fails} -body {
+    run_tool -a_h3_3 25 -out [file join $scratch unknown.spice]
+} -match glob -result {1 *unknown option*}
+
+test h3-range {H3 at or below -1 fails} -body {
+    csb_code::design 350 0 -1.5 25
+} -returnCodes error -result {H3 must be above -1, not -1.5}
+
+test h3-garbled {a garbled H3 fails} -body {
+    csb_code::design 350 0 5o 25
+} -returnCodes error -result {h3 '5o' is not a number}
+
+file delete -force $scratch
+cleanupTests

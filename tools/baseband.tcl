@@ -1,0 +1,239 @@
+#!/usr/bin/env tclsh
+# Usage:
+#   tclsh tools/baseband.tcl rx205 ?FILE?
+#   tclsh tools/baseband.tcl rx605 ?FILE_H3_1 FILE_H3_5?
+# FILE is an ngspice wrdata table (wr_singlescale, wr_vecnames) holding time,
+# v(src), v(rf_in), v(bb_p0..3), v(bb_n0..3) and p_supply. Without file
+# arguments the files are taken from $SIGNOFF_DIR.
+
+namespace eval baseband {
+    variable pi [expr {acos(-1.0)}]
+    variable emf 10e-3         ;# source EMF amplitude, volts
+    variable f_if 5e6          ;# baseband tone
+    variable window 200e-9     ;# one baseband period
+    variable start 400e-9      ;# end of settling
+}
+
+source [file join [file dirname [info script]] table.tcl]
+
+proc baseband::read_table {path} {
+    return [table::read $path]
+}
+
+proc baseband::column {columns name} {
+    return [table::column $columns $name]
+}
+
+# SPECTRAL ESTIMATES
+
+# Phasor {re im} of the tone at frequency over [t0, t0+length], so that a
+# signal a*cos(2*pi*f*t + phi) gives a*exp(j*phi). Trapezoidal integration on
+# the simulator's own time points, with linear interpolation at both edges.
+proc baseband::phasor {times values frequency t0 length} {
+    variable pi
+    set t1 [expr {$t0 + $length}]
+    if {[lindex $times 0] > $t0 || [lindex $times end] < $t1} {
+        error "data cover [lindex $times 0] to [lindex $times end] s, not the window $t0 to $t1 s"
+    }
+    set w [expr {2.0 * $pi * $frequency}]
+    set re 0.0
+    set im 0.0
+    set previous_t {}
+    set previous_v {}
+    foreach t $times v $values {
+        if {$previous_t ne {} && $t > $t0 && $previous_t < $t1} {
+            set ta $previous_t
+            set va $previous_v
+            set tb $t
+            set vb $v
+            if {$ta < $t0} {
+                set va [expr {$va + ($vb - $va) * ($t0 - $ta) / ($tb - $ta)}]
+                set ta $t0
+            }
+            if {$tb > $t1} {
+                set vb [expr {$va + ($vb - $va) * ($t1 - $ta) / ($tb - $ta)}]
+                set tb $t1
+            }
+            set h [expr {$tb - $ta}]
+            set re [expr {$re + 0.5 * $h * ($va * cos($w * $ta) + $vb * cos($w * $tb))}]
+            set im [expr {$im - 0.5 * $h * ($va * sin($w * $ta) + $vb * sin($w * $tb))}]
+        }
+        set previous_t $t
+        set previous_v $v
+    }
+    return [list [expr {2.0 * $re / $length}] [expr {2.0 * $im / $length}]]
+}
+
+proc baseband::mean {times values t0 length} {
+    set t1 [expr {$t0 + $length}]
+    if {[lindex $times 0] > $t0 || [lindex $times end] < $t1} {
+        error "data cover [lindex $times 0] to [lindex $times end] s, not the window $t0 to $t1 s"
+    }
+    set sum 0.0
+    set previous_t {}
+    foreach t $times v $values {
+        if {$previous_t ne {} && $t > $t0 && $previous_t < $t1} {
+            set ta [expr {max($previous_t, $t0)}]
+            set tb [expr {min($t, $t1)}]
+            set sum [expr {$sum + 0.5 * ($previous_v + $v) * ($tb - $ta)}]
+        }
+        set previous_t $t
+        set previous_v $v
+    }
+    return [expr {$sum / $length}]
+}
+
+proc baseband::magnitude {z} {
+    lassign $z re im
+    return [expr {hypot($re, $im)}]
+}
+
+proc baseband::angle_deg {z} {
+    variable pi
+    lassign $z re im
+    return [expr {atan2($im, $re) * 180.0 / $pi}]
+}
+
+proc baseband::wrap_deg {angle} {
+    set angle [expr {fmod($angle + 180.0, 360.0)}]
+    if {$angle < 0} {
+        set angle [expr {$angle + 360.0}]
+    }
+    return [expr {$angle - 180.0}]
+}
+
+# FIGURES
+
+# Differential baseband phasors bb_p_j - bb_n_j, j = 0..3
+proc baseband::outputs {table} {
+    variable f_if
+    variable start
+    variable window
+    set times [column $table time]
+    set result {}
+    for {set j 0} {$j < 4} {incr j} {
+        set positive [column $table v(bb_p$j)]
+        set negative [column $table v(bb_n$j)]
+        set difference [lmap p $positive n $negative {expr {$p - $n}}]
+        lappend result [phasor $times $difference $f_if $start $window]
+    }
+    return $result
+}
+
+# Conversion gain of each output, from half the EMF, in dB
+proc baseband::gains_db {table} {
+    variable emf
+    set result {}
+    foreach z [outputs $table] {
+        set amplitude [magnitude $z]
+        if {$amplitude <= 0} {
+            error "an output has no baseband tone"
+        }
+        lappend result [expr {20.0 * log10($amplitude / ($emf / 2.0))}]
+    }
+    return $result
+}
+
+# Largest departure of the phase steps from +45 degrees, the wrap from the
+# fourth output to the inverted first one included
+proc baseband::sequence_error_deg {table} {
+    set phases [lmap z [outputs $table] {angle_deg $z}]
+    lappend phases [expr {[lindex $phases 0] + 180.0}]
+    set worst 0.0
+    for {set j 0} {$j < 4} {incr j} {
+        set step [expr {[lindex $phases [expr {$j + 1}]] - [lindex $phases $j]}]
+        set error [expr {abs([wrap_deg [expr {$step - 45.0}]])}]
+        set worst [expr {max($worst, $error)}]
+    }
+    return $worst
+}
+
+# S11 at the RF tone: incident wave EMF/2, reflected wave v(rf_in) - EMF/2
+proc baseband::s11_db {table frequency} {
+    variable start
+    variable window
+    set times [column $table time]
+    set incident [phasor $times [column $table v(src)] $frequency $start $window]
+    set node [phasor $times [column $table v(rf_in)] $frequency $start $window]
+    lassign $incident ar ai
+    lassign $node vr vi
+    set ar [expr {$ar / 2.0}]
+    set ai [expr {$ai / 2.0}]
+    set reflected [list [expr {$vr - $ar}] [expr {$vi - $ai}]]
+    set incident_magnitude [magnitude [list $ar $ai]]
+    if {$incident_magnitude <= 0} {
+        error "the source carries no tone at $frequency Hz"
+    }
+    return [expr {20.0 * log10([magnitude $reflected] / $incident_magnitude)}]
+}
+
+proc baseband::power_mw {table} {
+    variable start
+    variable window
+    return [expr {1e3 * [mean [column $table time] [column $table p_supply] $start $window]}]
+}
+
+proc baseband::smallest {values} {
+    return [tcl::mathfunc::min {*}$values]
+}
+
+# Per-output rejection of the H3 = 5 code against the H3 = 1 code, smallest
+proc baseband::rejection_db {table_h3_1 table_h3_5} {
+    set reference [gains_db $table_h3_1]
+    set tuned [gains_db $table_h3_5]
+    return [smallest [lmap a $reference b $tuned {expr {$a - $b}}]]
+}
+
+# COMMAND LINE
+
+proc baseband::main {arguments} {
+    set bench [lindex $arguments 0]
+    set files [lrange $arguments 1 end]
+    if {![llength $files] && [info exists ::env(SIGNOFF_DIR)]} {
+        switch -- $bench {
+            rx205 {set files [list [file join $::env(SIGNOFF_DIR) rx205.dat]]}
+            rx605 {set files [list [file join $::env(SIGNOFF_DIR) rx605_h3_1.dat] \
+                                   [file join $::env(SIGNOFF_DIR) rx605_h3_5.dat]]}
+        }
+    }
+    switch -- $bench {
+        rx205 {
+            if {[llength $files] != 1} {
+                error "rx205 takes one table"
+            }
+            set table [read_table [lindex $files 0]]
+            set gains [gains_db $table]
+            foreach gain $gains j {0 1 2 3} {
+                puts [format "gain_out%d_db = %.4f" $j $gain]
+            }
+            puts [format "gain_db = %.4f" [smallest $gains]]
+            puts [format "s11_db = %.4f" [s11_db $table 205e6]]
+            puts [format "power_mw = %.4f" [power_mw $table]]
+            puts [format "sequence_error_deg = %.4f" [sequence_error_deg $table]]
+        }
+        rx605 {
+            if {[llength $files] != 2} {
+                error "rx605 takes two tables, H3 = 1 code then H3 = 5 code"
+            }
+            set reference [read_table [lindex $files 0]]
+            set tuned [read_table [lindex $files 1]]
+            foreach gain [gains_db $reference] j {0 1 2 3} {
+                puts [format "gain605_h3_1_out%d_db = %.4f" $j $gain]
+            }
+            foreach gain [gains_db $tuned] j {0 1 2 3} {
+                puts [format "gain605_h3_5_out%d_db = %.4f" $j $gain]
+            }
+            puts [format "rejection_db = %.4f" [rejection_db $reference $tuned]]
+        }
+        default {
+            error "usage: baseband.tcl rx205|rx605 ?FILE ...?"
+        }
+    }
+}
+
+if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
+    if {[catch {baseband::main $argv} message]} {
+        puts stderr "baseband: $message"
+        exit 1
+    }
+}

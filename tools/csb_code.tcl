@@ -1,0 +1,415 @@
+#!/usr/bin/env tclsh
+
+namespace eval csb_code {
+    variable pi [expr {acos(-1.0)}]
+    variable phases 8
+    variable unit 36.0e-6          ;# one unit of leg conductance at tt, switch included
+
+    # Code fields: leg indices, first bit, bit count
+    variable fields {
+        {0}   0 5
+        {3 5} 5 3
+        {2}   8 2
+        {6}  10 2
+    }
+
+    variable usage {usage: tclsh tools/csb_code.tcl ?-a_h3_1 A? ?-a_h3_5 A? -out FILE
+        ?-rb1 OHM? ?-x X? ?-cac F? ?-crf F? ?-cb F? ?-rs OHM? ?-rsw OHM? ?-flo HZ? ?-frf HZ?}
+
+    # Defaults and allowed ranges of the command-line inputs
+    variable inputs {
+        a_h3_1 25       2      200
+        a_h3_5 25       2      200
+        rb1    350      10     1e5
+        cac    100e-12  1e-13  1e-6
+        crf    1e-12    0      1e-9
+        cb     60e-12   0      1e-6
+        rs     50       1      1e4
+        rsw    10       0      1e3
+        flo    200e6    1e6    1e11
+        frf    205e6    1e6    1e11
+    }
+}
+
+# COMPLEX ARITHMETIC
+
+proc csb_code::cadd {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar + $br}] [expr {$ai + $bi}]]
+}
+
+proc csb_code::csub {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar - $br}] [expr {$ai - $bi}]]
+}
+
+proc csb_code::cmul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+}
+
+proc csb_code::cdiv {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set d [expr {$br * $br + $bi * $bi}]
+    if {$d == 0} {
+        error "division by zero"
+    }
+    return [list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]]
+}
+
+proc csb_code::cinv {a} {
+    return [cdiv {1.0 0.0} $a]
+}
+
+proc csb_code::cabs {a} {
+    lassign $a ar ai
+    return [expr {hypot($ar, $ai)}]
+}
+
+# EIGENVALUES
+
+# Sign of the phase that leg n carries at harmonic k. In this circuit the
+# pulse runs lo0 to lo7, so leg n adds g_n (1 + A exp(+j n k pi/4)), the
+# conjugate of the reference's equation (2.4).
+proc csb_code::phase_sign {convention} {
+    switch -- $convention {
+        circuit      {return 1}
+        dissertation {return -1}
+        default      {error "unknown convention '$convention', expected circuit or dissertation"}
+    }
+}
+
+# Termination admittance Y_B,k of a circulant {g0 .. g7} around gain A
+proc csb_code::eigen {circulant gain k {convention circuit}} {
+    variable pi
+    variable phases
+    if {[llength $circulant] != $phases} {
+        error "a circulant has $phases entries, not [llength $circulant]"
+    }
+    set sign [phase_sign $convention]
+    set y {0.0 0.0}
+    set n 0
+    foreach g $circulant {
+        set theta [expr {$sign * 2.0 * $pi * $n * $k / $phases}]
+        set term [list [expr {$g * (1.0 + $gain * cos($theta))}] [expr {$g * $gain * sin($theta)}]]
+        set y [cadd $y $term]
+        incr n
+    }
+    return $y
+}
+
+proc csb_code::h3_of {circulant gain {convention circuit}} {
+    set y1 [lindex [eigen $circulant $gain 1 $convention] 0]
+    set y3 [lindex [eigen $circulant $gain 3 $convention] 0]
+    if {$y1 <= 0} {
+        error "Re(Y_B,1) is not positive"
+    }
+    return [expr {$y3 / $y1}]
+}
+
+# DESIGN EQUATIONS
+
+# Circulant for the fundamental termination Z1 = rb (1 + j x) and the
+# third-harmonic conductance ratio h3, by equations (2.37) to (2.41) of
+# Reconfigurable Passive Mixer-First Receivers, Section 2.4.2. An inductive
+# x is made by leg 2 in the reference's sign and by leg 6 in this circuit's.
+proc csb_code::design {rb x h3 gain {convention circuit}} {
+    foreach {name value} [list rb $rb x $x h3 $h3 gain $gain] {
+        if {![string is double -strict $value]} {
+            error "$name '$value' is not a number"
+        }
+    }
+    set sign [phase_sign $convention]
+    if {$rb <= 0} {
+        error "rb must be positive, not $rb"
+    }
+    if {$gain <= 0} {
+        error "gain must be positive, not $gain"
+    }
+    if {$h3 <= -1} {
+        error "H3 must be above -1, not $h3"
+    }
+
+    set ax [expr {abs($x)}]
+    set l3 [expr {sqrt(2.0) * abs(1.0 - $h3) / (2.0 * (1.0 + $h3))}]
+    set denominator [expr {(1.0 + $h3) / 2.0 - sqrt(2.0) * abs(1.0 - $h3) / (2.0 * $gain) - $ax / $gain}]
+    if {$denominator <= 0 || 1.0 - 2.0 * $l3 / $gain <= 0} {
+        error "H3 = $h3 with x = $x is out of reach at A = $gain"
+    }
+    set r0 [expr {$rb * (1.0 + $gain) * (1.0 + $x * $x) / $denominator}]
+    set bq [expr {$ax / (1.0 + $x * $x) * $r0 / ($gain * $rb)}]
+    set bh3 [expr {$l3 * (1.0 + (1.0 + $bq) / $gain) / (1.0 - 2.0 * $l3 / $gain)}]
+
+    set b [lrepeat 8 0.0]
+    lset b 0 1.0
+    if {$h3 >= 1} {
+        lset b 3 $bh3
+        lset b 5 $bh3
+    } else {
+        lset b 1 $bh3
+        lset b 7 $bh3
+    }
+    if {$ax > 0} {
+        set inductive [expr {$sign > 0 ? 6 : 2}]
+        set leg [expr {$x > 0 ? $inductive : 8 - $inductive}]
+        lset b $leg $bq
+    }
+    set circulant [lmap value $b {expr {$value / $r0}}]
+    return [dict create r0 $r0 bq $bq bh3 $bh3 b $b circulant $circulant]
+}
+
+# MATCH TARGET
+
+# Input impedance at frf through Cac, the RF node capacitance and the mixer,
+# by the harmonic LTI model (Section 2.3 of the reference) at k = 1 only, for
+# a termination admittance y1 = {Re Im} per phase.
+proc csb_code::input_impedance {y1 settings} {
+    variable pi
+    variable phases
+    dict with settings {}
+    set scale [expr {pow(sin($pi / $phases) / ($pi / $phases), 2) / $phases}]
+    set zrad [expr {($rs + $rsw) * $phases / (1.0 - $phases * $scale)}]
+    set w [expr {2.0 * $pi * $frf}]
+    set wif [expr {2.0 * $pi * ($frf - $flo)}]
+
+    set yb [cadd $y1 [list [expr {1.0 / $zrad}] [expr {$wif * $cb}]]]
+    set zmixer [cadd [list $rsw 0.0] [cmul [list $scale 0.0] [cinv $yb]]]
+    set znode [cinv [cadd [cinv $zmixer] [list 0.0 [expr {$w * $crf}]]]]
+    return [cadd $znode [list 0.0 [expr {-1.0 / ($w * $cac)}]]]
+}
+
+# x of Z1 = rb (1 + j x) that nulls the input reactance, with the real part of
+# Y_B,1 held at 1/rb1. Steps away from zero susceptance on the side that the
+# IF sign calls for, then bisects the first crossing.
+proc csb_code::match_x {settings} {
+    dict with settings {}
+    set g [expr {1.0 / $rb1}]
+    set direction [expr {$frf > $flo ? -1.0 : 1.0}]
+    set step [expr {$direction * 0.02 * $g}]
+    set low 0.0
+    set f_low [lindex [input_impedance [list $g $low] $settings] 1]
+    set high {}
+    for {set i 1} {$i <= 500} {incr i} {
+        set b [expr {$i * $step}]
+        set f_b [lindex [input_impedance [list $g $b] $settings] 1]
+        if {($f_b < 0) != ($f_low < 0)} {
+            set high $b
+            break
+        }
+        set low $b
+        set f_low $f_b
+    }
+    if {$high eq {}} {
+        error "no termination susceptance nulls the input reactance"
+    }
+    for {set i 0} {$i < 60} {incr i} {
+        set middle [expr {0.5 * ($low + $high)}]
+        set f_middle [lindex [input_impedance [list $g $middle] $settings] 1]
+        if {($f_middle < 0) == ($f_low < 0)} {
+            set low $middle
+            set f_low $f_middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {-0.5 * ($low + $high) / $g}]
+}
+
+# CODES
+
+proc csb_code::circulant_of {code} {
+    variable unit
+    variable fields
+    set circulant [lrepeat 8 0.0]
+    foreach {legs first count} $fields {
+        set units [expr {($code >> $first) & ((1 << $count) - 1)}]
+        foreach leg $legs {
+            lset circulant $leg [expr {[lindex $circulant $leg] + $units * $unit}]
+        }
+    }
+    return $circulant
+}
+
+proc csb_code::units_of {code} {
+    variable fields
+    set result {}
+    foreach {legs first count} $fields {
+        lappend result [expr {($code >> $first) & ((1 << $count) - 1)}]
+    }
+    return $result
+}
+
+proc csb_code::conductance_of {code} {
+    set total 0.0
+    foreach g [circulant_of $code] {
+        set total [expr {$total + $g}]
+    }
+    return $total
+}
+
+# Realizable code nearest to the design circulant. The error is the larger of
+# the Y_B,1 distance over |Y_B,1| and the H3 distance over H3.
+proc csb_code::nearest_code {ideal gain} {
+    set target [eigen $ideal $gain 1]
+    set h3 [h3_of $ideal $gain]
+    set scale [cabs $target]
+    set reactive_leg [expr {[lindex $ideal 6] > 0 ? 10 : 8}]
+    set best {}
+    for {set leg0 0} {$leg0 < 32} {incr leg0} {
+        for {set leg35 0} {$leg35 < 8} {incr leg35} {
+            for {set reactive 0} {$reactive < 4} {incr reactive} {
+                set code [expr {$leg0 | ($leg35 << 5) | ($reactive << $reactive_leg)}]
+                set circulant [circulant_of $code]
+                set y1 [eigen $circulant $gain 1]
+                if {[lindex $y1 0] <= 0} {
+                    continue
+                }
+                set error_y1 [expr {[cabs [csub $y1 $target]] / $scale}]
+                set error_h3 [expr {abs([h3_of $circulant $gain] - $h3) / $h3}]
+                set error [expr {max($error_y1, $error_h3)}]
+                if {$best eq {} || $error < [dict get $best error]} {
+                    set best [dict create code $code error $error error_y1 $error_y1 error_h3 $error_h3]
+                }
+            }
+        }
+    }
+    return $best
+}
+
+# One code of the table: design circulant, nearest code and what it realizes
+proc csb_code::make_code {h3 gain rb x} {
+    set design [design $rb $x $h3 $gain]
+    set result [nearest_code [dict get $design circulant] $gain]
+    set code [dict get $result code]
+    set circulant [circulant_of $code]
+    dict set result design $design
+    dict set result y1 [eigen $circulant $gain 1]
+    dict set result y3 [eigen $circulant $gain 3]
+    dict set result h3 [h3_of $circulant $gain]
+    dict set result gload [conductance_of $code]
+    return $result
+}
+
+# COMMAND LINE
+
+proc csb_code::parse {arguments} {
+    variable inputs
+    variable usage
+    set settings [dict create]
+    foreach {name default low high} $inputs {
+        dict set settings $name $default
+    }
+    set out {}
+    set x {}
+    while {[llength $arguments]} {
+        set arguments [lassign $arguments option]
+        if {![string match -* $option]} {
+            error "unexpected argument '$option'\n$usage"
+        }
+        set name [string range $option 1 end]
+        if {$name ni [concat [dict keys $settings] out x]} {
+            error "unknown option $option\n$usage"
+        }
+        if {![llength $arguments]} {
+            error "option $option needs a value"
+        }
+        set arguments [lassign $arguments value]
+        switch -- $name {
+            out {set out $value}
+            x {
+                if {![string is double -strict $value]} {
+                    error "-x '$value' is not a number"
+                }
+                set x $value
+            }
+            default {
+                if {![string is double -strict $value]} {
+                    error "$option '$value' is not a number"
+                }
+                dict set settings $name $value
+            }
+        }
+    }
+    if {$out eq {}} {
+        error "missing -out FILE\n$usage"
+    }
+    foreach {name default low high} $inputs {
+        set value [dict get $settings $name]
+        if {$value < $low || $value > $high} {
+            error "-$name $value is out of range, expected $low to $high"
+        }
+    }
+    if {[dict get $settings frf] == [dict get $settings flo]} {
+        error "-frf must differ from -flo"
+    }
+    dict set settings out $out
+    dict set settings x $x
+    return $settings
+}
+
+proc csb_code::format_code {name result gain} {
+    set design [dict get $result design]
+    set units [units_of [dict get $result code]]
+    lassign [dict get $result y1] y1_re y1_im
+    lassign [dict get $result y3] y3_re y3_im
+    set lines {}
+    lappend lines [format "* %s: A = %g, design R0 = %.0f Ohm, b = %s" $name $gain \
+        [dict get $design r0] [lmap b [dict get $design b] {format %.3f $b}]]
+    lappend lines [format "*   units on legs 0, 3 and 5, 2, 6: %s" $units]
+    lappend lines [format "*   Y_B,1 = %.3f %+.3fj mS, Y_B,3 = %.3f %+.3fj mS, H3 = %.2f" \
+        [expr {$y1_re * 1e3}] [expr {$y1_im * 1e3}] [expr {$y3_re * 1e3}] [expr {$y3_im * 1e3}] \
+        [dict get $result h3]]
+    lappend lines [format "*   off the equations by %.1f %% in Y_B,1 and %.1f %% in H3" \
+        [expr {100.0 * [dict get $result error_y1]}] [expr {100.0 * [dict get $result error_h3]}]]
+    return $lines
+}
+
+proc csb_code::main {arguments} {
+    variable unit
+    set settings [parse $arguments]
+    set rb1 [dict get $settings rb1]
+    set x [dict get $settings x]
+    if {$x eq {}} {
+        set x [match_x $settings]
+    }
+    set rb [expr {$rb1 / (1.0 + $x * $x)}]
+
+    set gain1 [dict get $settings a_h3_1]
+    set gain5 [dict get $settings a_h3_5]
+    set code1 [make_code 1.0 $gain1 $rb $x]
+    set code5 [make_code 5.0 $gain5 $rb $x]
+
+    set lines [list "* Generated by tools/csb_code.tcl. Do not edit: rerun the script." \
+        "* tclsh tools/csb_code.tcl [join $arguments]"]
+    lappend lines [format "* Target Z_B,1 = %.1f %+.1fj Ohm (1/Re(Y_B,1) = %g Ohm, x = %.4f), unit %.2f uS" \
+        $rb [expr {$rb * $x}] $rb1 $x [expr {$unit * 1e6}]]
+    lappend lines {*}[format_code "H3 = 1" $code1 $gain1]
+    lappend lines {*}[format_code "H3 = 5" $code5 $gain5]
+    lappend lines ""
+    lappend lines ".param a_h3_1 = $gain1"
+    lappend lines ".param a_h3_5 = $gain5"
+    lappend lines ".param code_h3_1 = [dict get $code1 code]"
+    lappend lines ".param code_h3_5 = [dict get $code5 code]"
+    lappend lines [format ".param gload_h3_1 = %.4e" [dict get $code1 gload]]
+    lappend lines [format ".param gload_h3_5 = %.4e" [dict get $code5 gload]]
+
+    set handle [open [dict get $settings out] w]
+    puts $handle [join $lines \n]
+    close $handle
+    foreach line [lrange $lines 2 end] {
+        if {[string match "\\**" $line]} {
+            puts [string range $line 2 end]
+        }
+    }
+}
+
+if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
+    if {[catch {csb_code::main $argv} message]} {
+        puts stderr "csb_code: $message"
+        exit 1
+    }
+}

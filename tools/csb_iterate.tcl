@@ -1,0 +1,45 @@
+#!/usr/bin/env tclsh
+# Settles the code table against the amplifier gain: measures A under each
+# code's own network load at typical, recomputes the codes with those gains,
+# and repeats until the codes stop changing.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+cd $root
+set table spice/csb_codes.spice
+
+proc codes {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    foreach name {code_h3_1 code_h3_5} {
+        if {![regexp -line "^\\.param $name = (\\d+)\$" $text -> value]} {
+            error "$path has no $name"
+        }
+        lappend result $value
+    }
+    return $result
+}
+
+proc measured_gains {} {
+    set output [exec signoff sim signoff/easel_octet.toml amp_gain --corner tt 2>@1]
+    foreach name {a_h3_1 a_h3_5} {
+        if {![regexp "\[ ,\]$name=(\[-+0-9.eE\]+)" $output -> value]} {
+            error "amp_gain printed no $name:\n$output"
+        }
+        lappend result $value
+    }
+    return $result
+}
+
+for {set pass 1} {$pass <= 6} {incr pass} {
+    set before [codes $table]
+    lassign [measured_gains] a1 a5
+    exec tclsh tools/csb_code.tcl -a_h3_1 $a1 -a_h3_5 $a5 -out $table >@stdout 2>@stderr
+    set after [codes $table]
+    puts "pass $pass: A = $a1 and $a5, codes $before -> $after"
+    if {$after eq $before} {
+        exit 0
+    }
+}
+puts stderr "csb_iterate: codes still moving after six passes"
+exit 1

@@ -1,0 +1,22 @@
+#!/usr/bin/env tclsh
+# Runs signoff on each configuration named and prints each bench's CPU time.
+
+set status 0
+foreach config $argv {
+    set name [file rootname [file tail $config]]
+    puts "signoff run $config"
+    if {[catch {exec signoff run $config >@stdout 2>@stderr}]} {
+        set status 1
+    }
+    set folder [file join build signoff $name spec]
+    foreach log [lsort [glob -nocomplain -directory $folder */*/run.log */*/*/run.log]] {
+        set handle [open $log r]
+        set text [read $handle]
+        close $handle
+        if {[regexp {Total CPU time \(seconds\) = ([0-9.]+)} $text -> seconds]
+            || [regexp {cputime\s*=\s*([0-9.]+)} $text -> seconds]} {
+            puts [format "cpu %-48s %8.1f s" [file dirname [string range $log [string length $folder/] end]] $seconds]
+        }
+    }
+}
+exit $status

@@ -1,0 +1,123 @@
+# Baseband amplifier and bias
+
+bb_amp is a fully differential PMOS-input folded cascode with a Monticelli class-AB output and resistive-sense common-mode feedback. It runs open loop inside the circulant network, so we designed it as a wideband transconductor with a low-impedance output, not as an op amp. Its gain is set by the input pair gm and one resistor per side, and its own poles stay above 300 MHz with the network load.
+
+## Signal path
+
+- The input pair (pfet_01v8_lvt, W=800 L=0.5, bodies at the tail) carries 0.6 mA per device from a 1.2 mA tail. gm is 6.6 mS per device at ss_hot.
+- Each drain folds into a sink of nfet_01v8, W=300 L=2, with 0.17 V of res_high_po degeneration. The long channel and the degeneration keep the sinks' thermal and flicker noise below the pair's. The gate of both sinks is cm_in, so the common-mode loop controls the whole sink current.
+- lvt NMOS cascodes (W=120 L=0.5, weak inversion) carry the signal to the NMOS output gate. A 200 uA PMOS source feeds the PMOS output gate, and the floating class-AB pair joins the two gates.
+- The output devices are common source, 0.4 mA each at rest. A 4.2 kOhm res_high_po from each output back to its NMOS gate closes a local shunt loop around the output stage. The stage then acts as a transimpedance of about that resistor, with an output resistance near 1/gm of the output devices, so the network load hardly moves the gain (A is set by gm of the pair times the resistor, less the current lost at the folding node).
+
+The shunt resistor carries a small DC current, because the NMOS gate sits about 0.25 V above the output. That current is part of the folded branch budget and is taken up by the common-mode loop.
+
+## Class-AB bias
+
+The floating pair (MABP, MABN) needs gate voltages two gate-source drops from a rail. A stack of two lvt PMOS diodes would leave the sink below it with almost no headroom at ss_cold, and a stack of two NMOS diodes fed from a PMOS source fails the same way at the top. Each gate is therefore set by a small servo instead.
+
+- ab_p_bias is the drain of a 20 uA replica of the output PMOS, whose gate is held one Vsg above ab_p_bias by a replica of MABP. The loop settles where the replica output device carries its 20 uA, which holds the output PMOS at 17 times that.
+- ab_n_bias is driven by a PMOS follower from the drain of a 20 uA replica of the output NMOS, whose gate is one Vgs below ab_n_bias through a replica of MABN. The follower's pull-up is a resistor, which needs no saturation headroom.
+
+Both servos carry a 0.8 pF MIM capacitor on their high-impedance node, which makes them single-pole loops well below the signal band. The quiescent current of an output device stays between 0.31 and 0.52 mA over the four corners. The output NMOS carries about 60 uA more than the PMOS, which is the DC current of the shunt resistor.
+
+## Common-mode feedback
+
+Two 74 kOhm res_high_po resistors sense the output common mode. Two PMOS followers lift the sense node and vcm by one Vsg, and an NMOS pair with a PMOS mirror load compares them. The error output cm_out rises when the outputs are low, and cm_in drives the sink gates. The top level joins cm_out to cm_in, and a loop bench can open the loop there. The error pair runs at 10 uA and its output sees about 10 pF of sink gates, which is the dominant pole of the common-mode loop. The loop crosses near 25 MHz, well below the poles of the followers and of the output stage.
+
+When the outputs and the inputs start near vdd, the input pair is cut off and the sinks would pull both output gates down and hold the outputs high. The sense node is then far above vcm, cm_out falls to ground, and the sinks turn off entirely. The top sources pull both output gates up and the output NMOS pulls the outputs down. The outputs are back at vcm within 0.5 us, and the inputs follow through the 3 kOhm legs within about 1 us.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| inp, inn | in | inputs, common mode vcm |
+| outp, outn | out | outputs, common mode vcm. outp rises with inp |
+| vcm | in | common-mode reference, vdd/4 |
+| ibias | inout | PMOS diode to vdd. 20 uA must be drawn out of it |
+| cm_out | out | common-mode error output |
+| cm_in | in | folding sink gates |
+| vdd, vss | supply | |
+
+## Bias block
+
+bias mirrors the bench current to the four amplifiers and makes vcm.
+
+| Port | Direction | Function |
+|---|---|---|
+| ibias | in | NMOS diode (W=4 L=2). The bench pushes 20 uA into it |
+| ib0 to ib3 | out | NMOS mirror drains, each sinks 20 uA from one amplifier's ibias pin |
+| vcm | out | vdd/4 from four equal 6.4 kOhm res_high_po segments, 1.9 pF cap_mim_m3_1 bypass |
+| vdd, vss | supply | |
+
+The block draws 20 uA for the diode and 70 uA for the divider at 1.8 V. The 80 uA that ib0 to ib3 sink comes from the amplifiers' supply and is counted there. The divider's Thevenin resistance is 4.8 kOhm, so nothing that draws DC current may hang on vcm (the gain and noise benches buffer it for their loads).
+
+## Main device sizes
+
+The schematic carries the reason for every size. The current mirrors share one unit, W=8 L=0.5 per 20 uA with 0.1 V of res_high_po degeneration, so their ratios follow the resistors.
+
+| Devices | Type | W/L (um) | Current |
+|---|---|---|---|
+| MINP, MINN | pfet_01v8_lvt | 800/0.5 | 0.6 mA |
+| MTAIL | pfet_01v8_lvt | 480/0.5 | 1.2 mA |
+| MSINKP, MSINKN | nfet_01v8, 0.17 V degeneration | 300/2 | 0.75 mA |
+| MCASP, MCASN | nfet_01v8_lvt | 120/0.5 | 0.15 mA |
+| MTOPP, MTOPN | pfet_01v8_lvt | 80/0.5 | 0.2 mA |
+| MABPP, MABPN | pfet_01v8_lvt | 40/0.35 | 0.1 mA |
+| MABNP, MABNN | nfet_01v8_lvt | 40/0.5 | 0.1 mA |
+| MOUTPP, MOUTPN | pfet_01v8_lvt | 200/0.35 | 0.4 mA |
+| MOUTNP, MOUTNN | nfet_01v8_lvt | 30/0.25 | 0.4 mA |
+| RFBP, RFBN | res_high_po | 1.41/17.5 | 4.2 kOhm |
+| RSENSEP, RSENSEN | res_high_po | 0.69/160 | 74 kOhm |
+
+## Headroom at ss_cold, 1.62 V
+
+Operating point of the amp_gain bench at ss_cold (vcm 0.405 V). Spare is Vds less Vdsat as ngspice reports them.
+
+| Stack | Device | Vds (V) | Vdsat (V) | Spare (V) |
+|---|---|---|---|---|
+| input | MTAIL (plus 0.1 V degeneration) | 0.41 | 0.15 | 0.27 |
+| input | MINP | 0.63 | 0.08 | 0.55 |
+| input | MSINKP (plus 0.17 V degeneration) | 0.29 | 0.14 | 0.15 |
+| output branch | MTOPP (plus 0.1 V degeneration) | 0.51 | 0.15 | 0.36 |
+| output branch | MABPP | 0.24 | 0.13 | 0.12 |
+| output branch | MABNP | 0.25 | 0.08 | 0.16 |
+| output branch | MCASP | 0.29 | 0.06 | 0.23 |
+| output branch | MSINKP | 0.29 | 0.14 | 0.15 |
+| output | MOUTNP | 0.40 | 0.10 | 0.29 |
+| output | MOUTPP | 1.22 | 0.07 | 1.15 |
+| CMFB | MFOLS (plus 0.1 V degeneration) | 0.41 | 0.15 | 0.26 |
+| CMFB | MERRT | 0.33 | 0.19 | 0.14 |
+| CMFB | MLOADS | 0.62 | 0.21 | 0.41 |
+| cascode bias | MCBP (plus 0.1 V degeneration) | 0.38 | 0.15 | 0.23 |
+| AB PMOS servo | MREPABP | 0.25 | 0.13 | 0.12 |
+| AB PMOS servo | MSRVPN | 0.30 | 0.19 | 0.10 |
+| AB NMOS servo | MREPABN | 0.19 | 0.08 | 0.11 |
+| AB NMOS servo | MSRVNP (plus 0.1 V degeneration) | 0.74 | 0.14 | 0.60 |
+
+Every device keeps at least 0.10 V. The tightest are the 20 uA sink of the PMOS servo (MSRVPN) and the floating devices with their replicas.
+
+## Measured figures
+
+All figures are from the xschem netlist of bb_amp and bias (schematic, junction areas from the kit's symbols), run with `signoff sim signoff/easel_octet.toml BENCH --corner C`. The loads are the network conductances of spice/csb_codes.spice (H3 = 1: 216 uS, H3 = 5: 684 uS per output) with 0.5 pF per output.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| amp_gain a_h3_1 (V/V) | 24.8 | 25.0 | 31.1 | 25.3 |
+| amp_gain a_h3_5 (V/V) | 23.5 | 23.3 | 29.8 | 24.3 |
+| amp_gain lag_h3_1_deg | 1.21 | 1.52 | 1.11 | 0.93 |
+| amp_gain lag_h3_5_deg | 1.40 | 1.78 | 1.31 | 1.05 |
+| amp_gain load_ratio | 1.055 | 1.072 | 1.046 | 1.040 |
+| amp_gain pole_mhz | 402 | 306 | 422 | 551 |
+| amp_gain idd_ma | 2.60 | 2.45 | 2.22 | 2.74 |
+| amp_noise vn_nv (nV/rtHz) | 2.70 | 3.11 | | |
+| amp_startup cm_error_mv, nodes at vdd | 7.4 | 1.9 | 3.6 | 12.0 |
+| amp_startup cm_error_mv, supply ramp | 7.4 | 1.9 | 3.6 | 12.0 |
+
+pole_mhz is the frequency where the gain under the H3 = 5 load has fallen 3 dB below its 5 MHz value. The start-up error is the settled common-mode offset of the loop. The case with the nodes at vdd settles within 1 us, and the ramp case settles as the supply reaches its final value.
+
+## Limits and open points
+
+- The supply current is 2.60 mA at tt and 2.74 mA at ff_cold. It is under the 3 mA limit but over the 2.5 mA target.
+- The gain follows gm of the input pair times a poly resistor. The sign-off corners pair hot with high resistance and cold with low, which nearly cancels. A run outside the sign-off corners at ff, 1.62 V, 85 C with low resistors gave 14.7 and 13.3 (H3 = 1 and H3 = 5 load), below the 20 V/V floor. ss at 1.98 V and -40 C gave 33.8 and 32.6. A bias whose gm tracks a res_high_po would remove this spread and is not done yet.
+- With 1.5 kOhm per output at 1.62 V, a swing of 0.3 V on each output compresses the gain by 0.9 dB at ss_hot and 1.4 dB at ss_cold (local transient at 5 MHz).
+- The loop margins belong to amp_loop, which runs the four amplifiers in the network at the heaviest code. With this amplifier it gave pm_dm of 79.9, 83.3, 74.5 and 73.3 degrees and pm_cm of 67.6, 67.6, 65.9 and 68.1 degrees at tt, ss_hot, ss_cold and ff_cold. The common-mode margin was 51.7 degrees at ss_cold with the error pair at 20 uA, which is why it runs at 10 uA.
