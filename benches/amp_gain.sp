@@ -67,6 +67,7 @@ let edge5 = a_h3_5/sqrt(2)
 meas ac pole_hz when mag5=edge5 fall=1
 let pole_mhz = pole_hz/1e6
 print pole_mhz
+rusage totalcputime
 .endc
 
 .end

@@ -140,6 +140,6 @@ foreach code 1 5
     wrdata loop_cm_k{$k}_h3_{$code}_i.dat probe
   end
 end
-rusage cputime
+rusage totalcputime
 .endc
 .end

@@ -32,6 +32,7 @@ noise v(outp,outn) vtest lin 1 5meg 5meg
 setplot noise1
 let vn_nv = inoise_spectrum*1e9
 print vn_nv
+rusage totalcputime
 .endc
 
 .end

@@ -45,6 +45,7 @@ let cm_error_mv = 1000*abs((out1p+out1n)/2-ref1)
 print cm_error_mv
 let cm_error_mv = 1000*abs((out2p+out2n)/2-ref2)
 print cm_error_mv
+rusage totalcputime
 .endc
 
 .end

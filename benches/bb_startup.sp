@@ -90,6 +90,6 @@ foreach case 1 2 3 4
   end
   destroy all
 end
-rusage cputime
+rusage totalcputime
 .endc
 .end

@@ -139,6 +139,7 @@ print yb3_im_ms
 print h3_ratio
 print sign_yb1_im_ms
 print sign_im_yb1
+rusage totalcputime
 .endc
 
 .end

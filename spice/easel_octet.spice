@@ -28,34 +28,4 @@ xnet bb_n0 bb_n1 bb_n2 bb_n3 bb_p0 bb_p1 bb_p2 bb_p3
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11
 + vdd vss csb_network
 
-* WIRE LOAD ESTIMATES
-* LO lines from the ring to the drivers, about 150 um of metal each
-clo0 lo0 vss 25f
-clo1 lo1 vss 25f
-clo2 lo2 vss 25f
-clo3 lo3 vss 25f
-clo4 lo4 vss 25f
-clo5 lo5 vss 25f
-clo6 lo6 vss 25f
-clo7 lo7 vss 25f
-* Baseband routes between the core, the amplifiers and the network, about 300 um each
-cbo0 bb_n0 vss 50f
-cbo1 bb_n1 vss 50f
-cbo2 bb_n2 vss 50f
-cbo3 bb_n3 vss 50f
-cbo4 bb_p0 vss 50f
-cbo5 bb_p1 vss 50f
-cbo6 bb_p2 vss 50f
-cbo7 bb_p3 vss 50f
-cbi0 bi0 vss 50f
-cbi1 bi1 vss 50f
-cbi2 bi2 vss 50f
-cbi3 bi3 vss 50f
-cbi4 bi4 vss 50f
-cbi5 bi5 vss 50f
-cbi6 bi6 vss 50f
-cbi7 bi7 vss 50f
-* Clock pair from the splitter to the ring
-cclkp clk_p vss 30f
-cclkn clk_n vss 30f
 .ends

@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
 # Settles the code table against the amplifier gain: measures A under each
-# code's own network load at typical, recomputes the codes with those gains,
-# and repeats until the codes stop changing.
+# code's own network load at typical, recomputes the codes with those gains
+# and the measured switch resistance and RF node capacitance, and repeats
+# until the codes stop changing.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
@@ -20,21 +21,24 @@ proc codes {path} {
     return $result
 }
 
-proc measured_gains {} {
-    set output [exec signoff sim signoff/easel_octet.toml amp_gain --corner tt 2>@1]
-    foreach name {a_h3_1 a_h3_5} {
+proc measured {bench names} {
+    set output [exec signoff sim signoff/easel_octet.toml $bench --corner tt 2>@1]
+    foreach name $names {
         if {![regexp "\[ ,\]$name=(\[-+0-9.eE\]+)" $output -> value]} {
-            error "amp_gain printed no $name:\n$output"
+            error "$bench printed no $name:\n$output"
         }
         lappend result $value
     }
     return $result
 }
 
+lassign [measured mixer_ron {rsw_ohm crf_pf}] rsw crf
+
 for {set pass 1} {$pass <= 6} {incr pass} {
     set before [codes $table]
-    lassign [measured_gains] a1 a5
-    exec tclsh tools/csb_code.tcl -a_h3_1 $a1 -a_h3_5 $a5 -out $table >@stdout 2>@stderr
+    lassign [measured amp_gain {a_h3_1 a_h3_5}] a1 a5
+    exec tclsh tools/csb_code.tcl -a_h3_1 $a1 -a_h3_5 $a5 -rsw $rsw -crf ${crf}e-12 \
+        -out $table >@stdout 2>@stderr
     set after [codes $table]
     puts "pass $pass: A = $a1 and $a5, codes $before -> $after"
     if {$after eq $before} {

@@ -13,9 +13,11 @@ foreach config $argv {
         set handle [open $log r]
         set text [read $handle]
         close $handle
-        if {[regexp {Total CPU time \(seconds\) = ([0-9.]+)} $text -> seconds]
-            || [regexp {cputime\s*=\s*([0-9.]+)} $text -> seconds]} {
-            puts [format "cpu %-48s %8.1f s" [file dirname [string range $log [string length $folder/] end]] $seconds]
+        # ngspice prints its totalcputime under this label
+        if {[regexp {Total elapsed time \(seconds\) = ([0-9.]+)} $text -> seconds]} {
+            puts [format "cpu %-40s %8.1f s" [file dirname [string range $log [string length $folder/] end]] $seconds]
+        } else {
+            puts [format "cpu %-40s     none" [file dirname [string range $log [string length $folder/] end]]]
         }
     }
 }

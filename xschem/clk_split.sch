@@ -9,10 +9,10 @@ T {BUFFER PATH} 60 -240 0 0 0.3 0.3 {}
 T {CROSS-COUPLED RESISTORS} 760 -560 0 0 0.3 0.3 {}
 T {Each output pulls the input of the other path's last inverter.
 The loop holds clk_p and clk_n complementary, and the path that
-switches first waits for the other. Coupling stronger than about
-2 kOhm against these drivers latches at ss_cold.} 760 -530 0 0 0.2 0.2 {}
-T {Every PMOS is pfet_01v8_lvt. With pfet_01v8 the rise/fall ratio
-moves with the corner and the duty drifts by more than 2 %.} 60 -620 0 0 0.2 0.2 {}
+switches first waits for the other. Stronger coupling (shorter
+resistors or weaker drivers) latched at ss_cold in simulation.} 760 -530 0 0 0.2 0.2 {}
+T {Every PMOS is pfet_01v8_lvt. With pfet_01v8 the skew moved
+by about 25 ps between tt and ss_cold.} 60 -620 0 0 0.2 0.2 {}
 T {0.5/0.15, light load on clk_in} 150 -470 0 0 0.15 0.15 {}
 T {2.5/0.35, sets duty} 150 -410 0 0 0.15 0.15 {}
 T {0.8/0.15} 350 -470 0 0 0.15 0.15 {}

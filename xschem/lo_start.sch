@@ -6,8 +6,8 @@ S {}
 E {}
 T {EIGHT-INPUT NOR} 60 -760 0 0 0.3 0.3 {}
 T {start is high only while every ring output is low.
-The slow series pull-up keeps the short gaps between
-adjacent pulses from reaching the first register.} 60 -730 0 0 0.2 0.2 {}
+The eight series PMOS make a slow pull-up. In the short
+gaps between adjacent pulses start rose to 0.33 V at tt.} 60 -730 0 0 0.2 0.2 {}
 T {1/0.15 each, slow on purpose} 150 -650 0 0 0.15 0.15 {}
 T {0.42/0.15 each, minimum load on lo} 370 -290 0 0 0.15 0.15 {}
 C {devices/ipin.sym} -100 -660 0 0 {name=p1 lab=lo0}

@@ -1,0 +1,99 @@
+lo_startup: pulses left in the ring from each starting state
+.include ../spice/lo_ring.spice
+
+.param s1=0 s3=0 s5=0 s7=0 vstart={vdd}
+
+* SUPPLY AND CLOCK
+Vdd vdd 0 PWL(0 {vstart} 10n {vdd})
+Vss vss 0 0
+Vclk clk_src 0 PULSE(0 {vdd} 1n 50p 50p 575p 1.25n)
+Rclk clk_src clk_in 50
+
+* LO PATH
+Xsplit clk_in clk_p clk_n vdd vss clk_split
+Xring clk_p clk_n lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 vdd vss lo_ring
+
+* MIXER AS LOAD
+Xmixer rf_in lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 bi0 bi1 bi2 bi3 bi4 bi5 bi6 bi7 vdd vss mixer_core
+Rsource rf_in 0 50
+Vcm cm 0 0.45
+Rb0 bi0 cm 480
+Rb1 bi1 cm 480
+Rb2 bi2 cm 480
+Rb3 bi3 cm 480
+Rb4 bi4 cm 480
+Rb5 bi5 cm 480
+Rb6 bi6 cm 480
+Rb7 bi7 cm 480
+
+* STARTING STATE
+* The clock is held low until 1 ns, so only the odd registers hold a state.
+* Each one is set at full supply through its output and its dynamic node,
+* because an operating point left to itself can settle half-way.
+.ic v(lo0)=0 v(lo2)=0 v(lo4)=0 v(lo6)=0
+.ic v(lo1)={s1*vstart} v(lo3)={s3*vstart} v(lo5)={s5*vstart} v(lo7)={s7*vstart}
+.ic v(xring.xreg1.held_b)={(1-s1)*vstart} v(xring.xreg3.held_b)={(1-s3)*vstart}
+.ic v(xring.xreg5.held_b)={(1-s5)*vstart} v(xring.xreg7.held_b)={(1-s7)*vstart}
+.ic v(bi0)=0.45 v(bi1)=0.45 v(bi2)=0.45 v(bi3)=0.45
+.ic v(bi4)=0.45 v(bi5)=0.45 v(bi6)=0.45 v(bi7)=0.45
+
+.save vdd lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7
+
+.control
+* cases: all low, two pulses two apart, two four apart, all high, supply ramp
+foreach case 0 1 2 3 4
+  if $case = 1
+    alterparam s1=1
+    alterparam s3=1
+    reset
+  end
+  if $case = 2
+    alterparam s3=0
+    alterparam s5=1
+    reset
+  end
+  if $case = 3
+    alterparam s3=1
+    alterparam s7=1
+    reset
+  end
+  if $case = 4
+    alterparam s1=0
+    alterparam s3=0
+    alterparam s5=0
+    alterparam s7=0
+    alterparam vstart=0
+    reset
+  end
+
+  tran 10p 51n
+
+* count over the last turn, after 40 clock cycles
+  linearize lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 vdd
+  let last = length(time) - 1
+  let first = last - floor(5n / (time[1] - time[0]))
+  let supply = v(vdd)[last]
+  let half = supply / 2
+  let rises = 0
+  let area = 0
+  foreach node lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7
+    let wave = v($node)[first,last]
+    let high = wave gt half
+    let count = length(high)
+    let edges = high[1,count-1] gt high[0,count-2]
+    let rises = rises + mean(edges) * length(edges)
+    let area = area + mean(wave) / supply
+  end
+
+* One clean pulse rises once on every output and fills an eighth of each.
+* A stuck output breaks that agreement, and the area is printed instead.
+  let pulses = rises / 8
+  if abs(area - pulses) > 0.3
+    let pulses = area
+  end
+  print pulses
+end
+rusage totalcputime
+.endc
+
+.end

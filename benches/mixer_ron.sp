@@ -1,0 +1,54 @@
+mixer_ron: switch resistance and RF node capacitance of mixer_core
+
+* SUPPLY AND LO LEVELS
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vcm cm 0 0.45
+Von lo_high 0 {vdd}
+Voff lo_low 0 0
+
+* SWITCH RESISTANCE
+* Phases 0 and 1 are on. The test current enters bi0, crosses both switches
+* through the RF node and leaves at bi1, held at vcm. Switch 1 then has its
+* gate at vdd and its source at 0.45 V.
+Xron rf_ron lo0_ron lo1_ron lo_low lo_low lo_low lo_low lo_low lo_low
++ ron_bi0 ron_bi1 ron_bi2 ron_bi3 ron_bi4 ron_bi5 ron_bi6 ron_bi7 vdd vss mixer_core
+Rlo0_ron lo_high lo0_ron 50
+Rlo1_ron lo_high lo1_ron 50
+Rsource_ron rf_ron 0 50
+Itest 0 ron_bi0 100u
+Vbi1 ron_bi1 0 0.45
+Rb2_ron ron_bi2 cm 480
+Rb3_ron ron_bi3 cm 480
+Rb4_ron ron_bi4 cm 480
+Rb5_ron ron_bi5 cm 480
+Rb6_ron ron_bi6 cm 480
+Rb7_ron ron_bi7 cm 480
+
+* RF NODE CAPACITANCE
+* Every switch is off. The AC current through Cac charges only the RF node.
+Xcrf rf_crf lo_low lo_low lo_low lo_low lo_low lo_low lo_low lo_low
++ crf_bi0 crf_bi1 crf_bi2 crf_bi3 crf_bi4 crf_bi5 crf_bi6 crf_bi7 vdd vss mixer_core
+Vtone tone 0 DC 0 AC 1
+Rsource_crf tone rf_crf 50
+Rb0_crf crf_bi0 cm 480
+Rb1_crf crf_bi1 cm 480
+Rb2_crf crf_bi2 cm 480
+Rb3_crf crf_bi3 cm 480
+Rb4_crf crf_bi4 cm 480
+Rb5_crf crf_bi5 cm 480
+Rb6_crf crf_bi6 cm 480
+Rb7_crf crf_bi7 cm 480
+
+.control
+op
+let rsw_ohm = (v(xron.rf) - v(ron_bi1)) / 100u
+print rsw_ohm
+
+ac lin 1 200meg 200meg
+let crf_pf = mag(i(vtone)) / (2 * pi * 200e6 * mag(v(xcrf.rf))) * 1e12
+print crf_pf
+rusage totalcputime
+.endc
+
+.end

@@ -4,8 +4,8 @@ easel-octet takes the eight-phase receiver of Reconfigurable Passive Mixer-First
 
 ## Mixer and LO
 
-- The LO is 200 MHz, where the dissertation covers 0.3 to 3.9 GHz. A bulk nfet_01v8 switch of 10 ohm carries about 0.1 pF of drain and gate overlap, so Ron times Coff is near 1 ps. The pulse width of 625 ps keeps the switch's own RC well inside one phase, and the drivers stay at a current that the budget allows.
-- The switches are nfet_01v8 (L = 0.15 um, W near 110 um) with the body at ground and the source at vcm = 0.45 V, where the SOI switches had floating bodies. The gate swing of 0 to vdd gives 1.35 V of overdrive at typical.
+- The LO is 200 MHz, where the dissertation covers 0.3 to 3.9 GHz. A bulk nfet_01v8 switch of about 10 ohm carries about 0.1 pF of drain and overlap capacitance, so Ron times Coff is near 1 ps. The pulse width of 625 ps keeps the switch's own RC well inside one phase, and the drivers stay near the current budget.
+- The switches are nfet_01v8 (L = 0.15 um, W = 150 um in 30 fingers) with the body at ground and the source at vcm = 0.45 V, where the SOI switches had floating bodies. The gate swings from 0 to vdd. The plan's 110 um gave 19.9 ohm at ss_hot, so the width grew to 150 um for 14.7 ohm there (mixer_ron). The RF node then carries 1.17 pF at tt instead of about 1 pF, and the drivers draw about 0.97 mA instead of 0.8 mA.
 - The baseband capacitor CB is 60 pF of cap_mim_m3_1 per phase. It is set by the stability of the k = 3 loop at ff_cold (design review D4), not only by the IF bandwidth.
 - The clock splitter and the ring of dynamic registers follow Section 3.1.1. The bench clock runs at four times the LO (800 MHz) and the registers alternate between the two clock phases.
 - The start-up gate is a NOR of the eight outputs driving the first register, as in the dissertation, where it is drawn as an OR into an NMOS.

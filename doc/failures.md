@@ -1,0 +1,20 @@
+# Design failures
+
+Each entry is a failure met while the first-cut circuits were designed at typical, with its cause and fix.
+
+## LO path and mixer
+
+- **Slow register output.** The first output gate of lo_reg was a NOR of the stored node and clkb with 2 um series PMOS. Clock to output took 240 ps at tt and lo reached only 1.28 V within a pulse. The gate became a NAND of the stored value and clk followed by an inverter, which takes 137 ps at tt and 200 ps at ss_cold.
+- **Adjacent lo pulses overlapped.** With 1 um NAND PMOS, lo_j fell 63 ps after lo_j+1 rose (tt, mid-supply). A 2.5 um NAND PMOS and a 2 um output NMOS make the fall faster than the next rise.
+- **Clock splitter skew and latch-up.** With pfet_01v8 the skew reached 25 to 60 ps at ss_cold, because the N/P strength ratio moves from 2.4 to 3.5 across corners. Cross-coupled resistors of 1.6 to 2.3 kOhm against 0.42 to 0.6 um drivers latched the splitter at ss_cold. We moved to lvt PMOS, equal drivers in both paths, 2 kOhm resistors and a first-stage PMOS sized to centre the duty.
+- **Over-skewed driver chain.** A switch driver chain that alternated strong PMOS and strong NMOS stages shrank the gate pulse to 405 ps at ss_cold and left a 137 ps gap at tt. A near-balanced chain with a slightly weak last PMOS fixed it.
+- **Switch too narrow.** At W = 110 um the switch measured 11.7 ohm at tt and 19.9 ohm at ss_hot, over the 15 ohm budget. W = 150 um gives 8.7 and 14.7 ohm (mixer_ron). The RF node capacitance grows to 1.17 pF at tt and the drivers draw 0.97 mA instead of 0.8 mA.
+- **Linearize hid earlier vectors.** In lo_phase, vectors made before `linearize` vanished because it switches the current plot. vdd is now linearized with the outputs.
+
+## Amplifier and network
+
+- **False operating point through vcm.** Bench loads and the 480 ohm mixer stand-ins returned to the bias block's vcm divider (4.8 kOhm Thevenin). In amp_gain the operating point came out with the outputs at vdd, and in one csb_ac mismatch sample ngspice settled with vcm and every baseband node near 0.13 V (h3_ratio 2.55). Bench loads now return to a buffered copy of vcm, and nothing on the chip draws DC current from vcm.
+- **Common-mode loop margin at ss_cold.** The first CMFB error pair ran at 20 uA and amp_loop gave 51.7 degrees of common-mode margin at ss_cold. Halving the pair current to 10 uA moved the dominant pole down and gave 65.9 degrees there.
+- **Two stacked gate-source drops in the class-AB bias.** A diode stack for the floating pair left the sink below it with almost no headroom at ss_cold. Each floating-pair gate is now set by a 20 uA replica servo.
+- **Code fields too coarse for 3 %.** Leg 6 needs about 108 uS from only three units, which forces a unit near 36 uS. The H3 = 5 code then needs a leg-0 to leg-3 ratio of 1.95 but can only get 2, and its predicted H3 lands 7 to 8 % low (4.59 to 4.65). csb_ac measures 4.72 at typical, above the row's 4. Wider fields (4 bits for legs 3 and 5, 3 bits for leg 6 at about 16 uS) would bring both codes within about 4 %, but they change the plan's code table and wait for its review.
+- **No sign function in ngspice's `let`.** csb_ac takes the sign of Im(Y_B,1) as `2*(x gt 0) - 1`.
