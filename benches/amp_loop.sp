@@ -51,18 +51,7 @@ iq3 0 cmi3 dc 0 ac {(1-dm)*im} {k*3*45}
 xnet bo0 bo1 bo2 bo3 bo4 bo5 bo6 bo7 bi0 bi1 bi2 bi3 bi4 bi5 bi6 bi7
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11
 + vdd 0 csb_network
-vcode0 code0 0 {vdd*(floor(code/1) - 2*floor(code/2))}
-vcode1 code1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
-vcode2 code2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
-vcode3 code3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
-vcode4 code4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
-vcode5 code5 0 {vdd*(floor(code/32) - 2*floor(code/64))}
-vcode6 code6 0 {vdd*(floor(code/64) - 2*floor(code/128))}
-vcode7 code7 0 {vdd*(floor(code/128) - 2*floor(code/256))}
-vcode8 code8 0 {vdd*(floor(code/256) - 2*floor(code/512))}
-vcode9 code9 0 {vdd*(floor(code/512) - 2*floor(code/1024))}
-vcode10 code10 0 {vdd*(floor(code/1024) - 2*floor(code/2048))}
-vcode11 code11 0 {vdd*(floor(code/2048) - 2*floor(code/4096))}
+.include code_pins.inc
 
 * MIXER STAND-IN, N(Rs + Rsw) AND CB ON EACH BASEBAND NODE
 * The 480 ohm returns to a buffered copy of vcm. On the divider itself the

@@ -26,18 +26,7 @@ xamp3 bx3 bx7 bo7 bo3 vcm ib3 cm3 cm3 vdd 0 bb_amp
 xnet bo0 bo1 bo2 bo3 bo4 bo5 bo6 bo7 bx0 bx1 bx2 bx3 bx4 bx5 bx6 bx7
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11
 + vdd 0 csb_network
-vcode0 code0 0 {vdd*(floor(code/1) - 2*floor(code/2))}
-vcode1 code1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
-vcode2 code2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
-vcode3 code3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
-vcode4 code4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
-vcode5 code5 0 {vdd*(floor(code/32) - 2*floor(code/64))}
-vcode6 code6 0 {vdd*(floor(code/64) - 2*floor(code/128))}
-vcode7 code7 0 {vdd*(floor(code/128) - 2*floor(code/256))}
-vcode8 code8 0 {vdd*(floor(code/256) - 2*floor(code/512))}
-vcode9 code9 0 {vdd*(floor(code/512) - 2*floor(code/1024))}
-vcode10 code10 0 {vdd*(floor(code/1024) - 2*floor(code/2048))}
-vcode11 code11 0 {vdd*(floor(code/2048) - 2*floor(code/4096))}
+.include code_pins.inc
 
 * MIXER STAND-IN AND EIGENMODE DRIVE
 * Each baseband node sees N(Rs + Rsw) and CB. The drive sits in series with

@@ -24,8 +24,9 @@ column names the run or test that covers each case.
      - tools/csb_code.tcl computes each code with A measured under that
        code's own network. The output stage keeps A(H3 = 1) / A(H3 = 5) at
        most 1.25. Leg 0 has five bits.
-     - rx205 s11 and gain at every corner, amp_gain load_ratio, the
-       csb_code.tcl tests against Table 2.1 of the dissertation
+     - rx205 s11 and gain at every corner, own rows amp_gain_h3_1,
+       amp_gain_h3_5 and amp_load_ratio at every corner, the csb_code.tcl
+       tests against Table 2.1 of the dissertation
    * - D2
      - 205 MHz, H3 = 1 code, two units of complex-match correction. With the
        pulse running lo0 to lo7 and the tone above the LO, index 2 makes the
@@ -33,7 +34,8 @@ column names the run or test that covers each case.
      - serious
      - Index 6 is the complex-match leg at 205 MHz in this circuit, and the
        code tool, the benches and the model use that sign.
-     - csb_ac sign_im_yb1 with one leg-6 bit set, rx205 s11
+     - csb_ac sign_im_yb1 with one leg-6 bit set (own row
+       complex_match_sign), rx205 s11
    * - D3
      - bb_amp at ss_cold, 1.62 V, input at 0.405 V. pfet_01v8 has a threshold
        of 1.11 V there, so the tail keeps about 20 mV.
@@ -49,7 +51,8 @@ column names the run or test that covers each case.
      - serious
      - CB is 60 pF, the gain lag at 5 MHz is at most 3 degrees, only table
        codes are legal and both table codes are benched.
-     - amp_loop pm_dm at every corner
+     - amp_loop pm_dm at every corner, own rows amp_lag_h3_1 and
+       amp_lag_h3_5
    * - D5
      - Any code with a complex-match leg. Modes k and 8 - k differ by about
        14 degrees, and k = 4 is a common-mode eigenmode.
@@ -98,10 +101,12 @@ column names the run or test that covers each case.
        other DC path, so the receiver can stay dead while every bench that
        starts from an operating point passes.
      - serious
-     - The CMFB has authority over the whole folding-sink current. A
-       start-up bench releases the amplifier, its feedback and the baseband
-       capacitors from vdd, and ramps the supply slowly.
-     - amp_startup cm_error_mv, own row amp_startup
+     - The CMFB drives the gates of both folding sinks, so it has authority
+       over the whole sink current. bb_startup releases the bias block, the
+       four amplifiers, the network and the eight baseband capacitors from
+       vdd at both codes, and ramps the supply from 0 in 10 us.
+     - bb_startup cm_error_mv at every corner (own row bb_startup), and the
+       single-amplifier bench amp_startup, which no row runs in CI
    * - R2
      - The model agreement row has only a maximum. A model that reads 6 dB
        low prints -6 and passes at every corner.

@@ -1,5 +1,4 @@
 #!/usr/bin/env tclsh
-# Runs every tests/*.test in its own interpreter and adds up the results.
 
 set here [file dirname [file normalize [info script]]]
 set passed 0

@@ -13,7 +13,7 @@ set pi [expr {acos(-1.0)}]
 proc two_pole {t0 p1 p2 f} {
     set a [list 1.0 [expr {$f / $p1}]]
     set b [list 1.0 [expr {$f / $p2}]]
-    return [loopgain::divide [list $t0 0.0] [loopgain::multiply $a $b]]
+    return [complex::divide [list $t0 0.0] [complex::multiply $a $b]]
 }
 
 proc two_pole_margin {t0 p1 p2} {
@@ -44,13 +44,13 @@ proc write_probe_tables {stem t0 p1 p2 ro rl cl} {
     foreach f [sweep] {
         set g [two_pole $t0 $p1 $p2 $f]
         set admittance [list [expr {1.0 / $rl}] [expr {2 * $::pi * $f * $cl}]]
-        set zl [loopgain::divide {1.0 0.0} $admittance]
+        set zl [complex::divide {1.0 0.0} $admittance]
         # Voltage injection: v(f) = 1, v(r) = -Tv
-        set tv [loopgain::add $g [loopgain::divide [list $ro 0.0] $zl]]
+        set tv [complex::add $g [complex::divide [list $ro 0.0] $zl]]
         puts $voltage [format "%.9e %.9e %.9e 1.0 0.0" $f [expr {-[lindex $tv 0]}] [expr {-[lindex $tv 1]}]]
         # Current injection: i(vp) = Ti / (1 + Ti)
-        set ti [loopgain::divide [loopgain::multiply [loopgain::add {1.0 0.0} $g] $zl] [list $ro 0.0]]
-        set probe [loopgain::divide $ti [loopgain::add {1.0 0.0} $ti]]
+        set ti [complex::divide [complex::multiply [complex::add {1.0 0.0} $g] $zl] [list $ro 0.0]]
+        set probe [complex::divide $ti [complex::add {1.0 0.0} $ti]]
         puts $current [format "%.9e %.9e %.9e" $f {*}$probe]
     }
     close $voltage
@@ -87,8 +87,8 @@ test margin-through-probes {margin from probe tables matches the loop it was mad
     lassign [loopgain::mode ${stem}_v.dat ${stem}_i.dat] frequencies gains
     set direct [lmap f $frequencies {
         set g [two_pole 100.0 1e6 1e8 $f]
-        set zl [loopgain::divide {1.0 0.0} [list [expr {1.0 / 1500.0}] [expr {2 * $::pi * $f * 1e-15}]]]
-        loopgain::divide [loopgain::multiply $g $zl] [loopgain::add $zl {500.0 0.0}]
+        set zl [complex::divide {1.0 0.0} [list [expr {1.0 / 1500.0}] [expr {2 * $::pi * $f * 1e-15}]]]
+        complex::divide [complex::multiply $g $zl] [complex::add $zl {500.0 0.0}]
     }]
     expr {abs([loopgain::margin $frequencies $gains] - [loopgain::margin $frequencies $direct]) < 0.01}
 } -result 1

@@ -1,10 +1,4 @@
 #!/usr/bin/env tclsh
-# Usage:
-#   tclsh tools/baseband.tcl rx205 ?FILE?
-#   tclsh tools/baseband.tcl rx605 ?FILE_H3_1 FILE_H3_5?
-# FILE is an ngspice wrdata table (wr_singlescale, wr_vecnames) holding time,
-# v(src), v(rf_in), v(bb_p0..3), v(bb_n0..3) and p_supply. Without file
-# arguments the files are taken from $SIGNOFF_DIR.
 
 namespace eval baseband {
     variable pi [expr {acos(-1.0)}]
@@ -186,6 +180,8 @@ proc baseband::rejection_db {table_h3_1 table_h3_5} {
 
 # COMMAND LINE
 
+# Tables from ngspice wrdata (wr_singlescale, wr_vecnames), by default from
+# $SIGNOFF_DIR: rx205.dat, or rx605_h3_1.dat and rx605_h3_5.dat
 proc baseband::main {arguments} {
     set bench [lindex $arguments 0]
     set files [lrange $arguments 1 end]

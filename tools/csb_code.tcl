@@ -33,42 +33,13 @@ namespace eval csb_code {
 
 # COMPLEX ARITHMETIC
 
-proc csb_code::cadd {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    return [list [expr {$ar + $br}] [expr {$ai + $bi}]]
-}
-
-proc csb_code::csub {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    return [list [expr {$ar - $br}] [expr {$ai - $bi}]]
-}
-
-proc csb_code::cmul {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
-}
-
-proc csb_code::cdiv {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    set d [expr {$br * $br + $bi * $bi}]
-    if {$d == 0} {
-        error "division by zero"
-    }
-    return [list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]]
-}
-
-proc csb_code::cinv {a} {
-    return [cdiv {1.0 0.0} $a]
-}
-
-proc csb_code::cabs {a} {
-    lassign $a ar ai
-    return [expr {hypot($ar, $ai)}]
-}
+source [file join [file dirname [info script]] complex.tcl]
+interp alias {} csb_code::cadd {} complex::add
+interp alias {} csb_code::csub {} complex::subtract
+interp alias {} csb_code::cmul {} complex::multiply
+interp alias {} csb_code::cdiv {} complex::divide
+interp alias {} csb_code::cinv {} complex::inverse
+interp alias {} csb_code::cabs {} complex::magnitude
 
 # EIGENVALUES
 

@@ -1,8 +1,4 @@
 #!/usr/bin/env tclsh
-# Settles the code table against the amplifier gain: measures A under each
-# code's own network load at typical, recomputes the codes with those gains
-# and the measured switch resistance and RF node capacitance, and repeats
-# until the codes stop changing.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
@@ -34,6 +30,7 @@ proc measured {bench names} {
 
 lassign [measured mixer_ron {rsw_ohm crf_pf}] rsw crf
 
+# Gain under each code's own load, then new codes, until they stop moving
 for {set pass 1} {$pass <= 6} {incr pass} {
     set before [codes $table]
     lassign [measured amp_gain {a_h3_1 a_h3_5}] a1 a5

@@ -1,34 +1,10 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh tools/loopgain.tcl ?FOLDER?
-# Reads the probe tables that benches/amp_loop.sp writes (FOLDER, default
-# $SIGNOFF_DIR) and prints the phase margin of each eigenmode loop.
 
 source [file join [file dirname [info script]] table.tcl]
+source [file join [file dirname [info script]] complex.tcl]
 
 namespace eval loopgain {
     variable pi [expr {acos(-1.0)}]
-}
-
-# COMPLEX ARITHMETIC
-
-proc loopgain::multiply {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
-}
-
-proc loopgain::divide {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    set d [expr {$br * $br + $bi * $bi}]
-    if {$d == 0} {
-        error "division by zero"
-    }
-    return [list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]]
-}
-
-proc loopgain::add {a b} {
-    return [list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]]
 }
 
 # LOOP GAIN
@@ -38,11 +14,11 @@ proc loopgain::add {a b} {
 # from the return side into the probe node. The probe source is written
 # "vp f r", so ngspice's i(vp) runs from f to r and i_r = -i(vp).
 proc loopgain::combine {return_voltage forward_voltage probe_current} {
-    set tv [divide [list [expr {-[lindex $return_voltage 0]}] [expr {-[lindex $return_voltage 1]}]] $forward_voltage]
-    set ti [divide $probe_current [list [expr {1.0 - [lindex $probe_current 0]}] [expr {-[lindex $probe_current 1]}]]]
-    set numerator [add [multiply $tv $ti] {-1.0 0.0}]
-    set denominator [add [add $tv $ti] {2.0 0.0}]
-    return [divide $numerator $denominator]
+    set tv [complex::divide [list [expr {-[lindex $return_voltage 0]}] [expr {-[lindex $return_voltage 1]}]] $forward_voltage]
+    set ti [complex::divide $probe_current [list [expr {1.0 - [lindex $probe_current 0]}] [expr {-[lindex $probe_current 1]}]]]
+    set numerator [complex::add [complex::multiply $tv $ti] {-1.0 0.0}]
+    set denominator [complex::add [complex::add $tv $ti] {2.0 0.0}]
+    return [complex::divide $numerator $denominator]
 }
 
 # Phase margin over a sweep: 180 degrees plus the phase of T, unwrapped from

@@ -1,5 +1,4 @@
 #!/usr/bin/env tclsh
-# Netlists every leaf schematic under xschem/ into build/xschem/.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set out [file join $root build xschem]

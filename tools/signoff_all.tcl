@@ -1,5 +1,4 @@
 #!/usr/bin/env tclsh
-# Runs signoff on each configuration named and prints each bench's CPU time.
 
 set status 0
 foreach config $argv {

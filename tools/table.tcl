@@ -1,9 +1,6 @@
-# Reader for ngspice wrdata tables written with wr_singlescale and
-# wr_vecnames. A complex vector fills two columns of the same name, which are
-# returned as NAME.re and NAME.im.
-
 namespace eval table {}
 
+# A complex vector fills two columns of one name, returned as NAME.re and NAME.im
 proc table::read {path} {
     if {![file readable $path]} {
         error "no table at $path"

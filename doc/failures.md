@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while the first-cut circuits were designed at typical, with its cause and fix.
+Each entry is a failure met while the first-cut circuits were designed at typical, with its cause and fix. Figures of a failed version come from scratch ngspice runs of that version, which are not kept. Figures of the fix come from the bench named beside them.
 
 ## LO path and mixer
 
