@@ -66,7 +66,8 @@ column names the run or test that covers each case.
      - serious
      - Starting states are set at full vdd with the clock held, a separate
        case ramps vdd, and every case prints its own pulse count.
-     - lo_startup at every corner
+     - lo_startup at every corner, and the planted fault
+       lo_reg_kill_a_on_vdd, which disables one kill device
    * - D7
      - amp_noise at ss_hot. Folding sinks of L = 0.5 um reach about
        4.4 nV/rtHz at 5 MHz from flicker noise alone.

@@ -45,7 +45,7 @@ Every figure below comes from one `make test` run (`signoff run signoff/easel_oc
 
 Rows marked * were added after that run. Their figures come from `signoff sim signoff/easel_octet.toml amp_gain --corner C` and `... csb_ac --corner C --samples 0` at each of the four corners.
 
-At typical the same run gives 31.8 dB of conversion gain, S11 of -25.5 dB, 21.3 mW and a sequence error of 0.22 deg (rx205), and 7.3 dB of 605 MHz rejection (rx605). The model, the control logic and its flow, the drawn core and three of the four planted faults are not built yet. They stand in signoff/pending, which CI prints, together with the figures not yet closed. `signoff run` therefore ends in SIGNOFF OPEN, not SIGNOFF PASS.
+At typical the same run gives 31.8 dB of conversion gain, S11 of -25.5 dB, 21.3 mW and a sequence error of 0.22 deg (rx205), and 7.3 dB of 605 MHz rejection (rx605). The model, the control logic and its flow, the drawn core, and the planted faults for the model, the layout and the logic are not built yet. They stand in signoff/pending, which CI prints, together with the figures not yet closed. Two circuit faults are planted (tests/faults), aimed at h3_ratio and startup. `signoff run` therefore ends in SIGNOFF OPEN, not SIGNOFF PASS.
 
 ## Blocks
 

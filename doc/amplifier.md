@@ -120,4 +120,4 @@ pole_mhz is the frequency where the gain under the H3 = 5 load has fallen 3 dB b
 - The supply current is 2.60 mA at tt and 2.74 mA at ff_cold. It is under the 3 mA limit but over the 2.5 mA target.
 - The gain follows gm of the input pair times a poly resistor. The sign-off corners pair hot with high resistance and cold with low, which nearly cancels. At ff, 1.62 V, 85 C with low resistors (`signoff sim signoff/easel_octet.toml amp_gain --corner ff_cold --at vdd=1.62 --at temp=85`) A is 14.8 and 13.4 under the H3 = 1 and H3 = 5 loads, below the 20 V/V floor. At ss, 1.98 V, -40 C (`--corner ss_cold --at vdd=1.98`) it is 33.8 and 32.6. A bias whose gm tracks a res_high_po would remove this spread and is not done yet.
 - With 1.5 kOhm per output at 1.62 V, a swing of 0.3 V on each output compresses the gain by 0.9 dB at ss_hot and 1.4 dB at ss_cold (local transient at 5 MHz).
-- The loop margins belong to amp_loop, which runs the four amplifiers in the network at the heaviest code. With this amplifier it gave pm_dm of 79.9, 83.3, 74.5 and 73.3 degrees and pm_cm of 67.6, 67.6, 65.9 and 68.1 degrees at tt, ss_hot, ss_cold and ff_cold. The common-mode margin was 51.7 degrees at ss_cold with the error pair at 20 uA, which is why it runs at 10 uA.
+- The loop margins belong to amp_loop, which runs the four amplifiers in the network at the heaviest code. In the `make test` run at commit da133d0 the smallest margins over both codes and every mode were pm_dm of 80.3, 83.6, 74.4 and 73.6 degrees and pm_cm of 66.2, 65.9, 63.8 and 66.7 degrees at tt, ss_hot, ss_cold and ff_cold. The common-mode margin was 51.7 degrees at ss_cold with the error pair at 20 uA (a run of the earlier circuit, not kept), which is why it runs at 10 uA.
