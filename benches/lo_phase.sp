@@ -12,7 +12,8 @@ Xsplit clk_in clk_p clk_n vdd vss clk_split
 Xring clk_p clk_n lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 vdd vss lo_ring
 
 * MIXER AS LOAD
-Xmixer rf_in lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 bi0 bi1 bi2 bi3 bi4 bi5 bi6 bi7 vdd vss mixer_core
+Xpre lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 lob0 lob1 lob2 lob3 lob4 lob5 lob6 lob7 vdd vss lo_predriver
+Xmixer rf_in lob0 lob1 lob2 lob3 lob4 lob5 lob6 lob7 bi0 bi1 bi2 bi3 bi4 bi5 bi6 bi7 vdd vss mixer_core
 Rsource rf_in 0 50
 Vcm cm 0 0.45
 Rb0 bi0 cm 480

@@ -9,7 +9,8 @@ xsplit clk_in clk_p clk_n vdd vss clk_split
 xring clk_p clk_n lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 vdd vss lo_ring
 
 * MIXER
-xcore rf_in lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7
+xpre lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 lob0 lob1 lob2 lob3 lob4 lob5 lob6 lob7 vdd vss lo_predriver
+xcore rf_in lob0 lob1 lob2 lob3 lob4 lob5 lob6 lob7
 + bi0 bi1 bi2 bi3 bi4 bi5 bi6 bi7 vdd vss mixer_core
 
 * BIAS
