@@ -1,6 +1,6 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist rx205 test check signoff codes clean
+.PHONY: all netlist layout layout-png rx205 test check signoff codes clean
 
 all: rx205
 
@@ -16,8 +16,15 @@ test: netlist check signoff
 check:
 	tclsh tests/all.tcl
 
-signoff: netlist
+signoff: netlist layout
 	tclsh tools/signoff_all.tcl $(CONFIGS)
+
+layout:
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		layout/mixer_core.tcl build/layout/mixer_core.gds </dev/null >build/layout/magic.log 2>&1 \
+		|| (tail -20 build/layout/magic.log; exit 1)
+	test -s build/layout/mixer_core.gds
 
 codes: netlist
 	tclsh tools/csb_iterate.tcl
