@@ -26,7 +26,7 @@ proc place {cell x y {orient 0}} {
 # DEVICES
 # Per-finger widths: switch 150/30, pull-up 36/4, pull-down 16/2.
 set fingers 30
-set switch_cell [device nfet_01v8 w [expr {150.0 / $fingers}] l 0.15 nf $fingers viagt 100]
+set switch_cell [device nfet_01v8 w 5 l 0.15 nf $fingers viagt 100]
 set pullup_cell [device pfet_01v8 w 9 l 0.15 nf 4 viagb 100]
 set pulldown_cell [device nfet_01v8 w 8 l 0.15 nf 2 viagt 100]
 set cb_cell [device cap_mim_m3_1 w 30 l 30 nx 3 ny 11]
