@@ -26,6 +26,9 @@ layout:
 		|| (tail -20 build/layout/magic.log; exit 1)
 	test -s build/layout/mixer_core.gds
 
+layout-png: layout
+	$(PYTHON_EXE) layout/mixer_core_png.py build/layout/mixer_core.gds doc/mixer_core_layout.png
+
 codes: netlist
 	tclsh tools/csb_iterate.tcl
 
