@@ -11,6 +11,11 @@ Each entry is a failure met while the first-cut circuits were designed at typica
 - **Switch too narrow.** At W = 110 um the switch measured 11.7 ohm at tt and 19.9 ohm at ss_hot, over the 15 ohm budget. W = 150 um gives 8.7 and 14.7 ohm (mixer_ron). The RF node capacitance grows to 1.17 pF at tt and the drivers draw 0.97 mA instead of 0.8 mA.
 - **Linearize hid earlier vectors.** In lo_phase, vectors made before `linearize` vanished because it switches the current plot. vdd is now linearized with the outputs.
 
+## Mixer core layout
+
+- **CB and Cac columns left open.** The first layout placed the m4 tabs that join the MIM top plates from a row pitch of 32.8 um, read off a 2-row test array. The generator's row pitch is 31.6 um, so the tabs missed the plates and LVS found 35 separate top plates in place of 9 capacitors. The script now takes the array size as 33.06 nx - 1.2 by 31.6 ny um, which is what the generator draws.
+- **Via1 on the finger strips.** The generator's source and drain strips are 0.23 um of m1, narrower than a via1 landing, and Magic flagged via.5a at every finger. Each via1 now sits on a 0.3 um m1 pad that overlaps the strip by 0.05 um at both ends.
+
 ## Amplifier and network
 
 - **False operating point through vcm.** Bench loads and the 480 ohm mixer stand-ins returned to the bias block's vcm divider (4.8 kOhm Thevenin). In amp_gain the operating point came out with the outputs at vdd, and in one csb_ac mismatch sample ngspice settled with vcm and every baseband node near 0.13 V (h3_ratio 2.55). Bench loads now return to a buffered copy of vcm, and nothing on the chip draws DC current from vcm.
