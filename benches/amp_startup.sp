@@ -33,18 +33,12 @@ cload2p outp2 0 0.5p
 cload2n outn2 0 0.5p
 
 .control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
 save v(outp1) v(outn1) v(vcm1) v(outp2) v(outn2) v(vcm2)
 tran 10n 20u
-meas tran out1p find v(outp1) at=19.9u
-meas tran out1n find v(outn1) at=19.9u
-meas tran ref1 find v(vcm1) at=19.9u
-meas tran out2p find v(outp2) at=19.9u
-meas tran out2n find v(outn2) at=19.9u
-meas tran ref2 find v(vcm2) at=19.9u
-let cm_error_mv = 1000*abs((out1p+out1n)/2-ref1)
-print cm_error_mv
-let cm_error_mv = 1000*abs((out2p+out2n)/2-ref2)
-print cm_error_mv
+wrdata amp_startup.dat v(outp1) v(outn1) v(vcm1) v(outp2) v(outn2) v(vcm2)
 rusage totalcputime
 .endc
 

@@ -52,6 +52,10 @@ cload7 bo7 0 0.25p
 .save v(bi0) v(bi1) v(bi2) v(bi3) v(bi4) v(bi5) v(bi6) v(bi7)
 
 .control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+
 * Cases: H3 = 1 and H3 = 5 codes released from vdd at full supply, then
 * both codes with the supply ramped from 0 in 10 us
 foreach case 1 2 3 4
@@ -71,12 +75,7 @@ foreach case 1 2 3 4
   end
   reset
   tran 20n 20u
-  let last = length(time) - 1
-  echo "case $case"
-  foreach node bo0 bo1 bo2 bo3 bo4 bo5 bo6 bo7 bi0 bi1 bi2 bi3 bi4 bi5 bi6 bi7
-    let cm_error_mv = 1000*abs(v($node)[last] - v(vdd)[last]/4)
-    print cm_error_mv
-  end
+  wrdata bb_startup_case{$case}.dat v(vdd) v(bo0) v(bo1) v(bo2) v(bo3) v(bo4) v(bo5) v(bo6) v(bo7) v(bi0) v(bi1) v(bi2) v(bi3) v(bi4) v(bi5) v(bi6) v(bi7)
   destroy all
 end
 rusage totalcputime

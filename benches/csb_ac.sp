@@ -83,51 +83,33 @@ cload7 bo7 0 0.2p
 + vsense4#branch vsense5#branch vsense6#branch vsense7#branch
 
 .control
-* Y_B,k is the DFT projection of the sensed currents over that of the node
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+
+* H3 = 5 code in modes 1 and 3, then the sign check in mode 1. tools/eigen.tcl
+* takes the DFT projection of the sensed currents over that of the node
 * voltages, so a mismatch sample that leaks into other modes is not counted.
 foreach run 1 2 3
   if $run = 3
     alterparam sel = 0
+    set name = sign_k1
   else
     alterparam sel = 1
   end
   if $run = 2
-    set kk = 3
+    alterparam k = 3
+    set name = h3_5_k3
   else
-    set kk = 1
+    alterparam k = 1
   end
-  alterparam k = $kk
+  if $run = 1
+    set name = h3_5_k1
+  end
   reset
   ac lin 1 5meg 5meg
-  let num = 0*i(vsense0)
-  let den = 0*v(bx0)
-  foreach p 0 1 2 3 4 5 6 7
-    let angle = -$kk*$p*pi/4
-    let weight = cos(angle) + j(sin(angle))
-    let num = num + i(vsense$p)*weight
-    let den = den + v(bx$p)*weight
-  end
-  let y = num/den
-  let yre = real(y)
-  let yim = imag(y)
-  set re$run = "$&yre"
-  set im$run = "$&yim"
+  wrdata csb_ac_{$name}.dat i(vsense0) i(vsense1) i(vsense2) i(vsense3) i(vsense4) i(vsense5) i(vsense6) i(vsense7) v(bx0) v(bx1) v(bx2) v(bx3) v(bx4) v(bx5) v(bx6) v(bx7)
 end
-
-let yb1_re_ms = 1e3*$re1
-let yb1_im_ms = 1e3*$im1
-let yb3_re_ms = 1e3*$re2
-let yb3_im_ms = 1e3*$im2
-let h3_ratio = $re2/$re1
-let sign_yb1_im_ms = 1e3*$im3
-let sign_im_yb1 = 2*($im3 gt 0) - 1
-print yb1_re_ms
-print yb1_im_ms
-print yb3_re_ms
-print yb3_im_ms
-print h3_ratio
-print sign_yb1_im_ms
-print sign_im_yb1
 rusage totalcputime
 .endc
 

@@ -41,6 +41,10 @@ Rb7 bi7 cm 480
 .save vdd lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7
 
 .control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+
 * cases: all low, two pulses two apart, two four apart, all high, supply ramp
 foreach case 0 1 2 3 4
   if $case = 1
@@ -68,31 +72,7 @@ foreach case 0 1 2 3 4
   end
 
   tran 10p 51n
-
-* count over the last turn, after 40 clock cycles
-  linearize lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 vdd
-  let last = length(time) - 1
-  let first = last - floor(5n / (time[1] - time[0]))
-  let supply = v(vdd)[last]
-  let half = supply / 2
-  let rises = 0
-  let area = 0
-  foreach node lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7
-    let wave = v($node)[first,last]
-    let high = wave gt half
-    let count = length(high)
-    let edges = high[1,count-1] gt high[0,count-2]
-    let rises = rises + mean(edges) * length(edges)
-    let area = area + mean(wave) / supply
-  end
-
-* One clean pulse rises once on every output and fills an eighth of each.
-* A stuck output breaks that agreement, and the area is printed instead.
-  let pulses = rises / 8
-  if abs(area - pulses) > 0.3
-    let pulses = area
-  end
-  print pulses
+  wrdata lo_startup_case{$case}.dat v(vdd) v(lo0) v(lo1) v(lo2) v(lo3) v(lo4) v(lo5) v(lo6) v(lo7)
 end
 rusage totalcputime
 .endc

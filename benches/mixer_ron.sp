@@ -41,13 +41,16 @@ Rb6_crf crf_bi6 cm 480
 Rb7_crf crf_bi7 cm 480
 
 .control
-op
-let rsw_ohm = (v(xron.rf) - v(ron_bi1)) / 100u
-print rsw_ohm
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+
+* The operating point is written as a one-point sweep of the test current.
+dc Itest 100u 100u 100u
+wrdata mixer_ron_dc.dat v(xron.rf) v(ron_bi1)
 
 ac lin 1 200meg 200meg
-let crf_pf = mag(i(vtone)) / (2 * pi * 200e6 * mag(v(xcrf.rf))) * 1e12
-print crf_pf
+wrdata mixer_ron_ac.dat i(vtone) v(xcrf.rf)
 rusage totalcputime
 .endc
 

@@ -1,19 +1,21 @@
 namespace eval table {}
 
-# A complex vector fills two columns of one name, returned as NAME.re and NAME.im
-proc table::read {path} {
+# A complex vector fills two columns of one name, returned as NAME.re and NAME.im.
+# An operating point is written as a one-point dc sweep, so a caller may accept
+# a single row.
+proc table::read {path {minimum_rows 2}} {
     if {![file readable $path]} {
         error "no table at $path"
     }
     set handle [open $path r]
     set lines [split [string trim [::read $handle]] \n]
     close $handle
-    if {[llength $lines] < 3} {
+    if {[llength $lines] < $minimum_rows + 1} {
         error "table $path has no data"
     }
     set header [regexp -all -inline {\S+} [lindex $lines 0]]
-    if {[lindex $header 0] ni {time frequency}} {
-        error "table $path does not start with a time or frequency column"
+    if {[lindex $header 0] ni {time frequency i-sweep v-sweep}} {
+        error "table $path does not start with a time, frequency or sweep column"
     }
 
     # Column names, complex pairs split
@@ -41,7 +43,7 @@ proc table::read {path} {
             error "table $path line $row has [llength $values] values for [llength $names] columns"
         }
         foreach name $names value $values {
-            if {![string is double -strict $value]} {
+            if {![string is double -strict $value] || $value != $value || abs($value) > 1e300} {
                 error "table $path line $row: '$value' is not a number"
             }
             dict lappend columns $name $value
