@@ -1,23 +1,40 @@
 #!/usr/bin/env tclsh
 
+source [file join [file dirname [info script]] runtime.tcl]
+
 set status 0
+set total 0.0
+set runs 0
+set unknown 0
 foreach config $argv {
     set name [file rootname [file tail $config]]
     puts "signoff run $config"
     if {[catch {exec signoff run $config >@stdout 2>@stderr}]} {
         set status 1
     }
-    set folder [file join build signoff $name spec]
-    foreach log [lsort [glob -nocomplain -directory $folder */*/run.log */*/*/run.log]] {
-        set handle [open $log r]
-        set text [read $handle]
-        close $handle
-        # ngspice prints its totalcputime under this label
-        if {[regexp {Total elapsed time \(seconds\) = ([0-9.]+)} $text -> seconds]} {
-            puts [format "cpu %-40s %8.1f s" [file dirname [string range $log [string length $folder/] end]] $seconds]
-        } else {
-            puts [format "cpu %-40s     none" [file dirname [string range $log [string length $folder/] end]]]
-        }
+
+    # RUN TIMES, FAULT RERUNS INCLUDED
+    set folder [file join build signoff $name]
+    lassign [runtime::collect [runtime::logs $folder]] times missing
+    foreach {log value} $times {
+        lassign $value seconds kind
+        set run [file dirname [string range $log [string length $folder/] end]]
+        puts [format "%-4s %-50s %8.1f s" $kind $name/$run $seconds]
     }
+    foreach log $missing {
+        set run [file dirname [string range $log [string length $folder/] end]]
+        puts [format "time %-50s     none" $name/$run]
+        incr unknown
+    }
+    set total [expr {$total + [runtime::sum $times]}]
+    incr runs [expr {[llength $times] / 2}]
+}
+
+# A run without a time leaves the sum unknown and fails the whole.
+if {$unknown} {
+    puts "bench sum unknown: $unknown runs give no time"
+    set status 1
+} else {
+    puts [format "bench sum %.0f s (%.1f min) over %d runs" $total [expr {$total / 60.0}] $runs]
 }
 exit $status
