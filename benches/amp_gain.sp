@@ -32,16 +32,17 @@ cin5n drive_n inn5 1
 
 * LOADS
 * 0.2 pF bench load plus 0.3 pF of estimated network wiring, and each code's
-* leg conductance to a buffered copy of vcm. Returned to vcm itself, the loads
-* could hold the divider up and give a second operating point with the outputs
-* at vdd.
-ebuffer vload 0 vcm 0 1
-rload1p outp1 vload {1/gload_h3_1}
-rload1n outn1 vload {1/gload_h3_1}
+* leg conductance. The legs of a pair meet at a node returned through a CB
+* capacitor alone, so the load carries no DC current, as the network on the
+* chip carries none.
+rload1p outp1 ret1 {1/gload_h3_1}
+rload1n outn1 ret1 {1/gload_h3_1}
+xret1 ret1 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=33 m=33
 cload1p outp1 0 0.5p
 cload1n outn1 0 0.5p
-rload5p outp5 vload {1/gload_h3_5}
-rload5n outn5 vload {1/gload_h3_5}
+rload5p outp5 ret5 {1/gload_h3_5}
+rload5n outn5 ret5 {1/gload_h3_5}
+xret5 ret5 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=33 m=33
 cload5p outp5 0 0.5p
 cload5n outn5 0 0.5p
 

@@ -54,25 +54,26 @@ xnet bo0 bo1 bo2 bo3 bo4 bo5 bo6 bo7 bi0 bi1 bi2 bi3 bi4 bi5 bi6 bi7
 .include code_pins.inc
 
 * MIXER STAND-IN, N(Rs + Rsw) AND CB ON EACH BASEBAND NODE
-* The 480 ohm returns to a buffered copy of vcm. On the divider itself the
-* eight resistors can pull vcm into a false operating point.
-evcm vmix 0 vcm 0 1
-rmix0 bi0 vmix 480
-rmix1 bi1 vmix 480
-rmix2 bi2 vmix 480
-rmix3 bi3 vmix 480
-rmix4 bi4 vmix 480
-rmix5 bi5 vmix 480
-rmix6 bi6 vmix 480
-rmix7 bi7 vmix 480
-cb0 bi0 0 60p
-cb1 bi1 0 60p
-cb2 bi2 0 60p
-cb3 bi3 0 60p
-cb4 bi4 0 60p
-cb5 bi5 0 60p
-cb6 bi6 0 60p
-cb7 bi7 0 60p
+* The eight 480 ohm meet at the RF node, which returns through Cac alone, so
+* the stand-in carries no DC current, as on the chip. The differential modes
+* see 480 ohm, the common mode 480 ohm plus N times the reactance of Cac.
+rmix0 bi0 rf 480
+rmix1 bi1 rf 480
+rmix2 bi2 rf 480
+rmix3 bi3 rf 480
+rmix4 bi4 rf 480
+rmix5 bi5 rf 480
+rmix6 bi6 rf 480
+rmix7 bi7 rf 480
+xcac rf 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=55 m=55
+xcb0 bi0 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=33 m=33
+xcb1 bi1 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=33 m=33
+xcb2 bi2 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=33 m=33
+xcb3 bi3 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=33 m=33
+xcb4 bi4 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=33 m=33
+xcb5 bi5 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=33 m=33
+xcb6 bi6 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=33 m=33
+xcb7 bi7 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=33 m=33
 
 * NEXT STAGE AND WIRING
 cload0 bo0 0 0.25p

@@ -20,10 +20,11 @@ etestn inn vcm test 0 -0.5
 
 * LOADS
 * The H3 = 1 network as noiseless resistors, so that only the amplifier is
-* counted, returned to a buffered copy of vcm that they cannot pull.
-ebuffer vload 0 vcm 0 1
-rloadp outp vload {1/gload_h3_1} noisy=0
-rloadn outn vload {1/gload_h3_1} noisy=0
+* counted. They meet at a node returned through a CB capacitor alone and carry
+* no DC current, as the network on the chip carries none.
+rloadp outp ret {1/gload_h3_1} noisy=0
+rloadn outn ret {1/gload_h3_1} noisy=0
+xret ret 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=33 m=33
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 

@@ -32,17 +32,16 @@ xnet bo0 bo1 bo2 bo3 bo4 bo5 bo6 bo7 bx0 bx1 bx2 bx3 bx4 bx5 bx6 bx7
 * Each baseband node sees N(Rs + Rsw) and CB. The drive sits in series with
 * the 480 ohm at phase k*p*45, and vsense_p returns the current that enters
 * the network and the amplifier input at bi_p.
-* The 480 ohm returns to a buffered copy of vcm. Returned to the divider
-* itself, the eight resistors pulled vcm to 0.13 V in one mismatch sample.
-evcm vmix 0 vcm 0 1
-vdrive0 src0 vmix dc 0 ac 1 {k*0*45}
-vdrive1 src1 vmix dc 0 ac 1 {k*1*45}
-vdrive2 src2 vmix dc 0 ac 1 {k*2*45}
-vdrive3 src3 vmix dc 0 ac 1 {k*3*45}
-vdrive4 src4 vmix dc 0 ac 1 {k*4*45}
-vdrive5 src5 vmix dc 0 ac 1 {k*5*45}
-vdrive6 src6 vmix dc 0 ac 1 {k*6*45}
-vdrive7 src7 vmix dc 0 ac 1 {k*7*45}
+* The eight branches meet at the RF node, which returns through Cac alone, so
+* the stand-in carries no DC current, as on the chip.
+vdrive0 src0 rf dc 0 ac 1 {k*0*45}
+vdrive1 src1 rf dc 0 ac 1 {k*1*45}
+vdrive2 src2 rf dc 0 ac 1 {k*2*45}
+vdrive3 src3 rf dc 0 ac 1 {k*3*45}
+vdrive4 src4 rf dc 0 ac 1 {k*4*45}
+vdrive5 src5 rf dc 0 ac 1 {k*5*45}
+vdrive6 src6 rf dc 0 ac 1 {k*6*45}
+vdrive7 src7 rf dc 0 ac 1 {k*7*45}
 rmix0 src0 bi0 480
 rmix1 src1 bi1 480
 rmix2 src2 bi2 480
@@ -51,14 +50,15 @@ rmix4 src4 bi4 480
 rmix5 src5 bi5 480
 rmix6 src6 bi6 480
 rmix7 src7 bi7 480
-cb0 bi0 0 60p
-cb1 bi1 0 60p
-cb2 bi2 0 60p
-cb3 bi3 0 60p
-cb4 bi4 0 60p
-cb5 bi5 0 60p
-cb6 bi6 0 60p
-cb7 bi7 0 60p
+xcac rf 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=55 m=55
+xcb0 bi0 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=33 m=33
+xcb1 bi1 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=33 m=33
+xcb2 bi2 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=33 m=33
+xcb3 bi3 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=33 m=33
+xcb4 bi4 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=33 m=33
+xcb5 bi5 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=33 m=33
+xcb6 bi6 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=33 m=33
+xcb7 bi7 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=33 m=33
 vsense0 bi0 bx0 0
 vsense1 bi1 bx1 0
 vsense2 bi2 bx2 0

@@ -49,7 +49,7 @@ bias mirrors the bench current to the four amplifiers and makes vcm.
 | vcm | out | vdd/4 from four equal 6.4 kOhm res_high_po segments, 1.9 pF cap_mim_m3_1 bypass |
 | vdd, vss | supply | |
 
-The block draws 20 uA for the diode and 70 uA for the divider at 1.8 V. The 80 uA that ib0 to ib3 sink comes from the amplifiers' supply and is counted there. The divider's Thevenin resistance is 4.8 kOhm, so nothing that draws DC current may hang on vcm (the gain and noise benches buffer it for their loads).
+The block draws 20 uA for the diode and 70 uA for the divider at 1.8 V. The 80 uA that ib0 to ib3 sink comes from the amplifiers' supply and is counted there. The divider's Thevenin resistance is 4.8 kOhm, so nothing that draws DC current may hang on vcm, in the circuit or in a bench.
 
 ## Main device sizes
 
@@ -95,6 +95,33 @@ Operating point of the amp_gain bench at ss_cold (vcm 0.405 V). Spare is Vds les
 | AB NMOS servo | MSRVNP (plus 0.1 V degeneration) | 0.74 | 0.14 | 0.60 |
 
 Every device keeps at least 0.10 V. The tightest are the 20 uA sink of the PMOS servo (MSRVPN) and the floating devices with their replicas.
+
+## Bench stand-ins
+
+The AC benches stand in for the mixer and the network with passive parts that carry no DC current. On the chip Cac blocks DC and the amplifier inputs are gates, so the baseband nodes settle where the amplifiers and the network put them, and the benches must leave them there.
+
+- In amp_loop and csb_ac the eight 480 ohm mixer resistors meet at a node standing for the RF node, which returns to ground through a Cac of the kit's cap_mim_m3_1 (55 units). Every bi node carries a CB of 33 units, as in the core. The differential modes see 480 ohm, and the common mode 480 ohm plus eight times the reactance of Cac.
+- In amp_gain and amp_noise the two loads of an amplifier meet at a node returned through a CB alone.
+- No controlled source sits between vcm and a stand-in.
+
+The operating points agree with the whole receiver. The rx205 levels are means over 400 to 600 ns of a run at tt with the RF node started at the baseband level and every bi node saved for this comparison (2026-12-20). The bench levels are the operating points of amp_loop (H3 = 1 code) and csb_ac at tt, equal to 0.1 mV. The last column is amp_loop at commit 3983c90, when the stand-ins returned to an ideal buffered copy of vcm.
+
+| Node | rx205 (V) | amp_loop, csb_ac (V) | buffered return (V) |
+|---|---|---|---|
+| bi0 to bi7 | 0.4573 to 0.4577 | 0.4574 | 0.4507 |
+| bb_p, bb_n (bo) | 0.4565 to 0.4583 | 0.4574 | 0.4574 |
+| vcm | 0.4500 | 0.4500 | 0.4500 |
+
+Removing the buffer moved the AC figures by little, as these runs of `signoff sim signoff/easel_octet.toml amp_loop csb_ac amp_gain amp_noise --corner tt --samples 0` show (before at commit 3983c90, after on 2026-12-20):
+
+| Figure | buffered return | no DC return |
+|---|---|---|
+| amp_loop pm_dm_deg, smallest | 80.307 | 80.326 |
+| amp_loop pm_cm_deg, smallest | 66.175 | 66.358 |
+| csb_ac h3_ratio | 4.7213 | 4.7205 |
+| amp_gain a_h3_1 (V/V) | 24.814 | 24.809 |
+| amp_gain a_h3_5 (V/V) | 23.523 | 23.502 |
+| amp_noise vn_nv (nV/rtHz) | 2.7018 | 2.7018 |
 
 ## Measured figures
 

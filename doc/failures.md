@@ -13,8 +13,14 @@ Each entry is a failure met while the first-cut circuits were designed at typica
 
 ## Amplifier and network
 
-- **False operating point through vcm.** Bench loads and the 480 ohm mixer stand-ins returned to the bias block's vcm divider (4.8 kOhm Thevenin). In amp_gain the operating point came out with the outputs at vdd, and in one csb_ac mismatch sample ngspice settled with vcm and every baseband node near 0.13 V (h3_ratio 2.55). Bench loads now return to a buffered copy of vcm, and nothing on the chip draws DC current from vcm.
+- **False operating point through vcm.** Bench loads and the 480 ohm mixer stand-ins returned to the bias block's vcm divider (4.8 kOhm Thevenin). In amp_gain the operating point came out with the outputs at vdd, and in one csb_ac mismatch sample ngspice settled with vcm and every baseband node near 0.13 V (h3_ratio 2.55). The loads then returned to an ideal buffered copy of vcm, and nothing on the chip draws DC current from vcm.
+- **Buffered vcm held the baseband nodes off their own level.** The buffer of the previous entry is an ideal amplifier and a DC path that the chip does not have. Through the 480 ohm stand-ins it pulled the bi nodes of amp_loop and csb_ac to 0.4507 V at tt, 6.7 mV below the 0.4574 V that the amplifiers and the network set on their own and that rx205 shows. The stand-ins now meet at a node returned through a capacitor alone (the RF node and Cac for the mixer, a CB for the amplifier loads), so they carry no DC current, and the operating point converges without help.
 - **Common-mode loop margin at ss_cold.** The first CMFB error pair ran at 20 uA and amp_loop gave 51.7 degrees of common-mode margin at ss_cold. Halving the pair current to 10 uA moved the dominant pole down and gave 65.9 degrees there.
 - **Two stacked gate-source drops in the class-AB bias.** A diode stack for the floating pair left the sink below it with almost no headroom at ss_cold. Each floating-pair gate is now set by a 20 uA replica servo.
 - **Code fields too coarse for 3 %.** Leg 6 needs about 108 uS from only three units, which forces a unit near 36 uS. The H3 = 5 code then needs a leg-0 to leg-3 ratio of 1.95 but can only get 2, and its predicted H3 lands 7 to 8 % low (4.59 to 4.65). csb_ac measures 4.72 at typical, above the row's 4. Wider fields (4 bits for legs 3 and 5, 3 bits for leg 6 at about 16 uS) would bring both codes within about 4 %, but they change the plan's code table and wait for its review.
-- **No sign function in ngspice's `let`.** csb_ac takes the sign of Im(Y_B,1) as `2*(x gt 0) - 1`.
+- **A zero imaginary part passed the sign check.** Lacking a sign function in `let`, csb_ac took the sign of Im(Y_B,1) as `2*(x gt 0) - 1`, which reads -1, the passing value, when the leg-6 term is missing altogether. tools/eigen.tcl now reads 0 for it, which the complex_match_sign row refuses.
+
+## Benches and tools
+
+- **Run times labelled as CPU time were wall time.** tools/signoff_all.tcl printed ngspice's "Total elapsed time" as `cpu`. This build of ngspice has neither getrusage nor times, so `rusage totalcputime` reads the clock since start-up (a deck that sleeps 3 s reports 3.0 s). The lines now say `wall`, and the sum over every run, fault reruns included, is printed. A log without a time fails the sum instead of counting as zero.
+- **Saves dropped by reset.** A `save` command placed before `reset` in a control section no longer applies after it, so a wrdata of those vectors fails with "no such vector" after the whole transient. Saves that a later analysis needs go after the last `reset`.
