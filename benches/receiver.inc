@@ -37,5 +37,14 @@ cload_n1 bb_n1 0 0.2p
 cload_n2 bb_n2 0 0.2p
 cload_n3 bb_n3 0 0.2p
 
-.save v(src) v(rf_in) v(vdd) i(vsupply)
+* RF NODE START
+* With every switch off, the operating point leaves the RF node far below the
+* baseband nodes (0.14 V against 0.46 V at tt). Cac then draws some 45 mV from
+* the baseband capacitors at the first LO pulses, and the network restores
+* them with a time constant near 330 ns. The decks start the node at the level
+* of the baseband nodes instead (rf_start, from an operating point).
+.param rf_start = {vdd/4}
+.ic v(xdut.xcore.rf) = {rf_start}
+
+.save v(src) v(rf_in) v(vdd) i(vsupply) v(xdut.bi0)
 .save v(bb_p0) v(bb_p1) v(bb_p2) v(bb_p3) v(bb_n0) v(bb_n1) v(bb_n2) v(bb_n3)

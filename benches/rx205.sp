@@ -8,7 +8,14 @@ rx205: whole receiver, 205 MHz tone, H3 = 1 code
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-tran 50p 600n 398n
+
+* RF node started at the level of the baseband nodes
+op
+let level = v(xdut.bi0)
+alterparam rf_start = $&level
+reset
+
+tran 50p 402n 198n
 let p_supply = -v(vdd)*i(vsupply)
 wrdata rx205.dat v(src) v(rf_in) v(bb_p0) v(bb_p1) v(bb_p2) v(bb_p3) v(bb_n0) v(bb_n1) v(bb_n2) v(bb_n3) p_supply
 rusage totalcputime

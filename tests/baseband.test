@@ -20,9 +20,10 @@ proc write_table {name outputs {gamma {0.1 0.0}} {power 0.02}} {
     }
     puts $handle " p_supply"
     lassign $gamma gr gi
-    set t 390e-9
+    set t [expr {$baseband::start - 10e-9}]
+    set end [expr {$baseband::start + $baseband::window + 12e-9}]
     set step 0
-    while {$t <= 612e-9} {
+    while {$t <= $end} {
         set wr [expr {2 * $pi * 205e6 * $t}]
         set source [expr {10e-3 * cos($wr)}]
         set node [expr {5e-3 * ((1 + $gr) * cos($wr) - $gi * sin($wr))}]
@@ -148,8 +149,8 @@ test missing-column {a table without the outputs fails} -body {
 } -returnCodes error -result {table has no column v(bb_p0)}
 
 test short-window {a run that stops before the window ends fails} -body {
-    set times {0 100e-9 500e-9}
-    baseband::phasor $times {0 0 0} 5e6 400e-9 200e-9
+    set times {0 100e-9 350e-9}
+    baseband::phasor $times {0 0 0} 5e6 200e-9 200e-9
 } -returnCodes error -match glob -result {data cover*}
 
 test command-line-missing {the command fails without its table} -body {

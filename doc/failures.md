@@ -10,6 +10,7 @@ Each entry is a failure met while the first-cut circuits were designed at typica
 - **Over-skewed driver chain.** A switch driver chain that alternated strong PMOS and strong NMOS stages shrank the gate pulse to 405 ps at ss_cold and left a 137 ps gap at tt. A near-balanced chain with a slightly weak last PMOS fixed it.
 - **Switch too narrow.** At W = 110 um the switch measured 11.7 ohm at tt and 19.9 ohm at ss_hot, over the 15 ohm budget. W = 150 um gives 8.7 and 14.7 ohm (mixer_ron). The RF node capacitance grows to 1.17 pF at tt and the drivers draw 0.97 mA instead of 0.8 mA.
 - **Linearize hid earlier vectors.** In lo_phase, vectors made before `linearize` vanished because it switches the current plot. vdd is now linearized with the outputs.
+- **Baseband level pulled down at start-up, S11 still moving.** rx205 and rx605 measured from 400 ns, yet S11 still moved by 0.35 dB per 100 ns there (-28.50 dB from a window at 75 ns, -26.94 dB at 400 ns, tt). The operating point has every switch off and leaves the RF node at 0.14 V, so Cac drew about 45 mV from the baseband capacitors at the first LO pulses, and the bi nodes recovered with a time constant near 330 ns, still 10 mV short at 600 ns. The decks now start the RF node at the operating level of bi0, the bi nodes stay within 0.3 mV, and the window starts at 200 ns.
 
 ## Amplifier and network
 

@@ -1,0 +1,60 @@
+# Settling of the whole-receiver benches
+
+rx205 and rx605 start the receiver from its operating point with the clock running from 0 and measure one 200 ns baseband period (one cycle of the 5 MHz tone) at the end of the transient. tools/baseband.tcl takes the window from its variable `start`, and the decks save from 2 ns before it (`tran 50p 402n 198n` for a window from 200 to 400 ns). The two must change together.
+
+## RF node at the start
+
+The operating point has every switch off. The RF node then sits far below the baseband nodes (0.14 V against 0.457 V at tt), and at the first LO pulses Cac takes its charge from the baseband capacitors. The bi nodes drop by about 45 mV and recover through the network with a time constant near 330 ns, the common-mode time constant of the eight CB and Cac through the network legs. S11 follows the bi level through the switch resistance, so it was still moving by 0.35 dB per 100 ns at the old window, which started at 400 ns. Gain hardly moves with it.
+
+The decks now run an operating point first, take the level of bi0 from it and start the RF node there (`rf_start` and an `.ic` in benches/receiver.inc). The bi nodes then stay within 0.3 mV of their operating point over the whole run.
+
+Before the change (rx205 at tt, decks of commit 3983c90 saving from 0, 2026-12-20):
+
+| Window start (ns) | gain_db | s11_db | mean of bi (V) |
+|---|---|---|---|
+| 25 | 31.287 | -31.73 | 0.4189 |
+| 50 | 31.778 | -29.00 | 0.4216 |
+| 75 | 31.823 | -28.50 | 0.4242 |
+| 100 | 31.821 | -28.14 | 0.4265 |
+| 150 | 31.812 | -28.08 | 0.4308 |
+| 200 | 31.808 | -27.69 | 0.4345 |
+| 300 | 31.796 | -27.29 | 0.4403 |
+| 400 | 31.822 | -26.94 | 0.4447 |
+
+## Window
+
+With the RF node started at the baseband level, rx205 was run at tt and at ff_cold (ff, 1.98 V, -40 C, low resistors and capacitors) from 0 to 600 ns with every output saved (2026-12-20, decks of this change saving from 0). Each row is a 200 ns window measured with the procedures of tools/baseband.tcl.
+
+| Window start (ns) | gain_db, tt | s11_db, tt | gain_db, ff_cold | s11_db, ff_cold |
+|---|---|---|---|---|
+| 25 | 31.691 | -26.53 | 31.134 | -16.490 |
+| 50 | 31.804 | -26.76 | 31.150 | -16.536 |
+| 75 | 31.796 | -27.03 | 31.150 | -16.590 |
+| 100 | 31.792 | -27.03 | 31.146 | -16.584 |
+| 125 | 31.810 | -26.86 | 31.146 | -16.635 |
+| 150 | 31.834 | -26.67 | 31.152 | -16.659 |
+| 200 | 31.826 | -27.36 | 31.137 | -16.611 |
+| 300 | 31.840 | -27.20 | 31.137 | -16.671 |
+| 400 | 31.803 | -26.70 | 31.135 | -16.648 |
+
+- Gain is within 0.05 dB of its late value from 50 ns at both corners.
+- S11 at ff_cold is within 0.05 dB of its late value from 125 ns.
+- S11 at tt never settles to 0.05 dB. Over window starts from 50 to 400 ns in 10 ns steps it scatters between -27.47 and -26.51 dB without a trend, and at ff_cold between -16.70 and -16.53 dB from 120 ns on. The reflected wave at tt is about 0.2 mV, so a few microvolts in the 205 MHz bin move it by tenths of a dB. We read this as the resolution of one 200 ns window, not as settling.
+
+The window therefore starts at 200 ns, 75 ns after the last systematic change. The figures of one run are good to about 0.03 dB in gain and 0.5 dB in S11 at tt.
+
+## Run time and figures
+
+ngspice reports wall time in this build (tools/runtime.tcl). Other simulations shared the machine with these runs, so the times bound the CPU time from above. Before is the decks of commit 3983c90 (rx205 saving from 0, which adds only output), after is the decks of this change, all with `signoff sim signoff/easel_octet.toml BENCH --corner tt` on 2026-12-20.
+
+| Bench at tt | before | after |
+|---|---|---|
+| rx205 time (s) | 608 | 230 |
+| rx605 time (s) | 870 | 512 |
+| rx205 gain_db | 31.822 | 31.826 |
+| rx205 s11_db | -26.94 | -27.36 |
+| rx205 power_mw | 21.260 | 21.213 |
+| rx205 sequence_error_deg | 0.49 | 0.42 |
+| rx605 rejection_db | 7.299 | 7.314 |
+
+The S11 of the old window was read on bi nodes still 13 mV below their level, and both values lie within the scatter of one window.
