@@ -19,12 +19,17 @@ check:
 signoff: netlist layout
 	tclsh tools/signoff_all.tcl $(CONFIGS)
 
-layout:
+layout: netlist
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 		layout/mixer_core.tcl build/layout/mixer_core.gds </dev/null >build/layout/magic.log 2>&1 \
 		|| (tail -20 build/layout/magic.log; exit 1)
 	test -s build/layout/mixer_core.gds
+	rm -f build/layout/mixer_core.spice
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		layout/extract.tcl </dev/null >build/layout/extract.log 2>&1 \
+		|| (tail -20 build/layout/extract.log; exit 1)
+	test -s build/layout/mixer_core.spice
 
 layout-png: layout
 	$(PYTHON_EXE) layout/mixer_core_png.py build/layout/mixer_core.gds doc/mixer_core_layout.png
