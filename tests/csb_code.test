@@ -138,23 +138,92 @@ test lti-match {the default match nulls the input reactance with about 110 uS on
 
 # CODES
 
+set unit 36e-6
+set binary [csb_code::binary_bits $unit]
+
 test code-fields {code bits map to legs 0, 3 and 5, 2 and 6} -body {
     set code [expr {8 | (4 << 5) | (1 << 8) | (3 << 10)}]
     list [csb_code::units_of $code] \
-         [lmap g [csb_code::circulant_of $code] {expr {round($g / $csb_code::unit)}}]
+         [lmap g [csb_code::circulant_of $code $binary] {expr {round($g / $unit)}}]
 } -result {{8 4 1 3} {8 0 1 4 0 4 3 0}}
 
 test code-nearest {the H3 = 5 code at A = 25 stays near its design} -body {
-    set result [csb_code::make_code 5.0 25 182.9 0.9557]
+    set result [csb_code::make_code 5.0 25 182.9 0.9557 $binary]
     list [expr {[dict get $result error_y1] < 0.03}] [expr {[dict get $result h3] > 4.5}] \
          [expr {[dict get $result h3] < 5.5}]
 } -result {1 1 1}
 
+# MEASURED BIT CONDUCTANCES
+
+# Every bit 10 % above its weight except bit 1 at 5 % below, in uS
+set uneven {39.6 68.4 158.4 316.8 633.6 39.6 79.2 158.4 39.6 79.2 39.6 79.2}
+set uneven [lmap g $uneven {expr {$g * 1e-6}}]
+
+test bits-circulant {each set bit adds its own measured conductance to its legs} -body {
+    set code [expr {2 | 4 | (1 << 6) | (1 << 11)}]
+    lmap g [csb_code::circulant_of $code $uneven] {format %.1f [expr {$g * 1e6}]}
+} -result {226.8 0.0 0.0 79.2 0.0 79.2 79.2 0.0}
+
+test bits-order {bits 1 and 2 of leg 0 are not interchangeable} -body {
+    lmap code {2 4} {format %.1f [expr {[csb_code::conductance_of $code $uneven] * 1e6}]}
+} -result {68.4 158.4}
+
+test bits-load {gload counts a shared bit once on leg 3 and once on leg 5} -body {
+    format %.1f [expr {[csb_code::conductance_of [expr {1 | (1 << 5)}] $uneven] * 1e6}]
+} -result 118.8
+
+test bits-scale {a bit set twice as heavy halves the fields of the H3 = 5 code} -body {
+    lmap bits [list $binary [csb_code::binary_bits 72e-6]] {
+        csb_code::units_of [dict get [csb_code::make_code 5.0 25 182.9 0.9557 $bits] code]
+    }
+} -result {{8 4 0 3} {4 2 0 2}}
+
+test bits-choice {a leg-0 bit 3 that is 15 % light is topped up by bit 0} -body {
+    set light $binary
+    lset light 3 [expr {0.85 * 8 * $unit}]
+    set result [csb_code::make_code 5.0 25 182.9 0.9557 $light]
+    list [csb_code::units_of [dict get $result code]] [format %.2f [dict get $result h3]]
+} -result {{9 4 0 3} 4.91}
+
+test bits-count {a list one bit short fails} -body {
+    csb_code::check_bits [lrange $binary 1 end]
+} -returnCodes error -match glob -result {expected * bit conductances, not *}
+
+test bits-reversed {a list in reverse order fails} -body {
+    csb_code::check_bits [lreverse $binary]
+} -returnCodes error -match glob -result {bit 1 is * times its binary weight*}
+
+test bits-garbled {a garbled conductance fails} -body {
+    csb_code::check_bits [lreplace $binary 3 3 2.9e-4x]
+} -returnCodes error -result {bit conductance '2.9e-4x' is not a number}
+
+test bits-zero {a bit of no conductance fails} -body {
+    csb_code::check_bits [lreplace $binary 0 0 0]
+} -returnCodes error -result {bit conductance 0 is not positive}
+
+test figures-known {the bench line of the tt run gives each bit in order} -body {
+    set handle [open [file join $here cases csb_legs_tt.txt] r]
+    set line [read $handle]
+    close $handle
+    set values [csb_code::figures $line [csb_code::bit_names]]
+    list [llength $values] [lindex $values 0] [lindex $values 1] [lindex $values 10] [lindex $values 11]
+} -result {12 36.036 72.016 36.036 72.016}
+
+test figures-missing {a bench line without the last bit fails} -body {
+    csb_code::figures "csb_legs tt: g_b0_us=36.0, g_b1_us=72.0" {g_b0_us g_b1_us g_b2_us}
+} -returnCodes error -result {no g_b2_us in the bench output}
+
+test figures-garbled {a garbled figure fails} -body {
+    csb_code::figures "csb_legs tt: g_b0_us=36.0, g_b1_us=nan" {g_b0_us g_b1_us}
+} -returnCodes error -result {g_b1_us 'nan' is not a number}
+
 # COMMAND LINE
+
+set bits_us [lmap g $binary {expr {$g * 1e6}}]
 
 test cli-writes {the tool writes the code table with its parameters} -body {
     set path [file join $scratch codes.spice]
-    lassign [run_tool -a_h3_1 27.1 -a_h3_5 24.3 -out $path] status output
+    lassign [run_tool -bits_us $bits_us -a_h3_1 27.1 -a_h3_5 24.3 -out $path] status output
     set handle [open $path r]
     set text [read $handle]
     close $handle
@@ -163,24 +232,46 @@ test cli-writes {the tool writes the code table with its parameters} -body {
 } -result {0 1 {{.param a_h3_1} {.param a_h3_5} {.param code_h3_1} {.param code_h3_5} {.param gload_h3_1} {.param gload_h3_5}}}
 
 test cli-missing-value {an option without its value fails} -body {
-    run_tool -out [file join $scratch missing.spice] -a_h3_1
+    run_tool -bits_us $bits_us -out [file join $scratch missing.spice] -a_h3_1
 } -match glob -result {1 *needs a value*}
 
 test cli-missing-out {a run without -out fails} -body {
-    run_tool -a_h3_1 25
+    run_tool -bits_us $bits_us -a_h3_1 25
 } -match glob -result {1 *missing -out*}
 
 test cli-garbled {a garbled gain fails} -body {
-    run_tool -a_h3_5 2x5 -out [file join $scratch garbled.spice]
+    run_tool -bits_us $bits_us -a_h3_5 2x5 -out [file join $scratch garbled.spice]
 } -match glob -result {1 *not a number*}
 
 test cli-range {a negative gain fails} -body {
-    run_tool -a_h3_5 -3 -out [file join $scratch range.spice]
+    run_tool -bits_us $bits_us -a_h3_5 -3 -out [file join $scratch range.spice]
 } -match glob -result {1 *out of range*}
 
 test cli-unknown {an unknown option fails} -body {
-    run_tool -a_h3_3 25 -out [file join $scratch unknown.spice]
+    run_tool -bits_us $bits_us -a_h3_3 25 -out [file join $scratch unknown.spice]
 } -match glob -result {1 *unknown option*}
+
+test cli-bits-header {the table records the bit conductances and a command that reruns} -body {
+    set path [file join $scratch header.spice]
+    run_tool -bits_us $bits_us -out $path
+    set handle [open $path r]
+    set lines [split [read $handle] \n]
+    close $handle
+    list [string match {*-bits_us "36.0 72.0 *"*} [lindex $lines 1]] \
+         [string match {* Bit conductances, code0 up, uS: 36.00 72.00 144.00 *} [lindex $lines 3]]
+} -result {1 1}
+
+test cli-bits-missing {a run without -bits_us fails} -body {
+    run_tool -a_h3_1 25 -out [file join $scratch nobits.spice]
+} -match glob -result {1 *missing -bits_us*}
+
+test cli-bits-garbled {a garbled bit conductance fails} -body {
+    run_tool -bits_us [lreplace $bits_us 4 4 5a76] -out [file join $scratch garbledbits.spice]
+} -match glob -result {1 *'5a76' is not a number*}
+
+test cli-bits-unit {bit conductances given in siemens fail} -body {
+    run_tool -bits_us [lreplace $binary 0 0 36] -out [file join $scratch siemens.spice]
+} -match glob -result {1 *times its binary weight*}
 
 test h3-range {H3 at or below -1 fails} -body {
     csb_code::design 350 0 -1.5 25

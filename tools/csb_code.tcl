@@ -3,8 +3,6 @@
 namespace eval csb_code {
     variable pi [expr {acos(-1.0)}]
     variable phases 8
-    variable unit 36.0e-6          ;# one unit of leg conductance at tt, switch included
-
     # Code fields: leg indices, first bit, bit count
     variable fields {
         {0}   0 5
@@ -13,7 +11,7 @@ namespace eval csb_code {
         {6}  10 2
     }
 
-    variable usage {usage: tclsh tools/csb_code.tcl ?-a_h3_1 A? ?-a_h3_5 A? -out FILE
+    variable usage {usage: tclsh tools/csb_code.tcl -bits_us {G0 G1 ..} ?-a_h3_1 A? ?-a_h3_5 A? -out FILE
         ?-rb1 OHM? ?-x X? ?-cac F? ?-crf F? ?-cb F? ?-rs OHM? ?-rsw OHM? ?-flo HZ? ?-frf HZ?}
 
     # Defaults and allowed ranges of the command-line inputs
@@ -29,6 +27,11 @@ namespace eval csb_code {
         flo    200e6    1e6    1e11
         frf    205e6    1e6    1e11
     }
+}
+
+# A finite number in decimal notation; Tcl's own test also takes NaN and Inf
+proc csb_code::is_number {value} {
+    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value
 }
 
 # COMPLEX ARITHMETIC
@@ -192,14 +195,68 @@ proc csb_code::match_x {settings} {
 
 # CODES
 
-proc csb_code::circulant_of {code} {
-    variable unit
+# Conductance of each code bit with every bit at exactly its binary weight
+proc csb_code::binary_bits {unit} {
+    variable fields
+    set bits {}
+    foreach {legs first count} $fields {
+        for {set i 0} {$i < $count} {incr i} {
+            lappend bits [expr {$unit * (1 << $i)}]
+        }
+    }
+    return $bits
+}
+
+proc csb_code::bit_count {} {
+    variable fields
+    set total 0
+    foreach {legs first count} $fields {
+        incr total $count
+    }
+    return $total
+}
+
+# Checks a list of bit conductances in siemens, one per code bit and per leg.
+# Each bit must lie within 20 % of its binary weight times the first bit, so
+# a list in the wrong order or in the wrong unit is refused.
+proc csb_code::check_bits {bits} {
+    variable fields
+    set expected [bit_count]
+    if {[llength $bits] != $expected} {
+        error "expected $expected bit conductances, not [llength $bits]"
+    }
+    foreach g $bits {
+        if {![is_number $g]} {
+            error "bit conductance '$g' is not a number"
+        }
+        if {$g <= 0} {
+            error "bit conductance $g is not positive"
+        }
+    }
+    set unit [lindex $bits 0]
+    foreach {legs first count} $fields {
+        for {set i 0} {$i < $count} {incr i} {
+            set ratio [expr {[lindex $bits [expr {$first + $i}]] / ($unit * (1 << $i))}]
+            if {$ratio < 0.8 || $ratio > 1.25} {
+                error [format "bit %d is %.2f times its binary weight of bit 0" [expr {$first + $i}] $ratio]
+            }
+        }
+    }
+    return $bits
+}
+
+proc csb_code::circulant_of {code bits} {
     variable fields
     set circulant [lrepeat 8 0.0]
     foreach {legs first count} $fields {
-        set units [expr {($code >> $first) & ((1 << $count) - 1)}]
-        foreach leg $legs {
-            lset circulant $leg [expr {[lindex $circulant $leg] + $units * $unit}]
+        for {set i 0} {$i < $count} {incr i} {
+            set bit [expr {$first + $i}]
+            if {!(($code >> $bit) & 1)} {
+                continue
+            }
+            foreach leg $legs {
+                lset circulant $leg [expr {[lindex $circulant $leg] + [lindex $bits $bit]}]
+            }
         }
     }
     return $circulant
@@ -214,27 +271,39 @@ proc csb_code::units_of {code} {
     return $result
 }
 
-proc csb_code::conductance_of {code} {
+proc csb_code::conductance_of {code bits} {
     set total 0.0
-    foreach g [circulant_of $code] {
+    foreach g [circulant_of $code $bits] {
         set total [expr {$total + $g}]
     }
     return $total
 }
 
+proc csb_code::field_of {leg} {
+    variable fields
+    foreach {legs first count} $fields {
+        if {$leg in $legs} {
+            return [list $first $count]
+        }
+    }
+    error "leg $leg has no code field"
+}
+
 # Realizable code nearest to the design circulant. The error is the larger of
 # the Y_B,1 distance over |Y_B,1| and the H3 distance over H3.
-proc csb_code::nearest_code {ideal gain} {
+proc csb_code::nearest_code {ideal gain bits} {
     set target [eigen $ideal $gain 1]
     set h3 [h3_of $ideal $gain]
     set scale [cabs $target]
-    set reactive_leg [expr {[lindex $ideal 6] > 0 ? 10 : 8}]
+    lassign [field_of 0] first0 count0
+    lassign [field_of 3] first35 count35
+    lassign [field_of [expr {[lindex $ideal 6] > 0 ? 6 : 2}]] first_reactive count_reactive
     set best {}
-    for {set leg0 0} {$leg0 < 32} {incr leg0} {
-        for {set leg35 0} {$leg35 < 8} {incr leg35} {
-            for {set reactive 0} {$reactive < 4} {incr reactive} {
-                set code [expr {$leg0 | ($leg35 << 5) | ($reactive << $reactive_leg)}]
-                set circulant [circulant_of $code]
+    for {set leg0 0} {$leg0 < (1 << $count0)} {incr leg0} {
+        for {set leg35 0} {$leg35 < (1 << $count35)} {incr leg35} {
+            for {set reactive 0} {$reactive < (1 << $count_reactive)} {incr reactive} {
+                set code [expr {($leg0 << $first0) | ($leg35 << $first35) | ($reactive << $first_reactive)}]
+                set circulant [circulant_of $code $bits]
                 set y1 [eigen $circulant $gain 1]
                 if {[lindex $y1 0] <= 0} {
                     continue
@@ -252,17 +321,44 @@ proc csb_code::nearest_code {ideal gain} {
 }
 
 # One code of the table: design circulant, nearest code and what it realizes
-proc csb_code::make_code {h3 gain rb x} {
+proc csb_code::make_code {h3 gain rb x bits} {
+    check_bits $bits
     set design [design $rb $x $h3 $gain]
-    set result [nearest_code [dict get $design circulant] $gain]
+    set result [nearest_code [dict get $design circulant] $gain $bits]
     set code [dict get $result code]
-    set circulant [circulant_of $code]
+    set circulant [circulant_of $code $bits]
     dict set result design $design
     dict set result y1 [eigen $circulant $gain 1]
     dict set result y3 [eigen $circulant $gain 3]
     dict set result h3 [h3_of $circulant $gain]
-    dict set result gload [conductance_of $code]
+    dict set result gload [conductance_of $code $bits]
     return $result
+}
+
+# BENCH OUTPUT
+
+# Values of the named figures in a line printed by signoff sim, such as
+# "csb_legs tt: g_b0_us=36.036, g_b1_us=72.016"
+proc csb_code::figures {output names} {
+    set result {}
+    foreach name $names {
+        if {![regexp "\[ ,\]$name=(\[^, \n\]+)" $output -> value]} {
+            error "no $name in the bench output"
+        }
+        if {![is_number $value]} {
+            error "$name '$value' is not a number"
+        }
+        lappend result $value
+    }
+    return $result
+}
+
+proc csb_code::bit_names {} {
+    set names {}
+    for {set bit 0} {$bit < [bit_count]} {incr bit} {
+        lappend names g_b${bit}_us
+    }
+    return $names
 }
 
 # COMMAND LINE
@@ -276,13 +372,14 @@ proc csb_code::parse {arguments} {
     }
     set out {}
     set x {}
+    set bits {}
     while {[llength $arguments]} {
         set arguments [lassign $arguments option]
         if {![string match -* $option]} {
             error "unexpected argument '$option'\n$usage"
         }
         set name [string range $option 1 end]
-        if {$name ni [concat [dict keys $settings] out x]} {
+        if {$name ni [concat [dict keys $settings] out x bits_us]} {
             error "unknown option $option\n$usage"
         }
         if {![llength $arguments]} {
@@ -291,6 +388,18 @@ proc csb_code::parse {arguments} {
         set arguments [lassign $arguments value]
         switch -- $name {
             out {set out $value}
+            bits_us {
+                if {[catch {llength $value} length] || $length == 0} {
+                    error "-bits_us '$value' is not a list of conductances"
+                }
+                set bits {}
+                foreach g $value {
+                    if {![is_number $g]} {
+                        error "-bits_us: '$g' is not a number"
+                    }
+                    lappend bits [expr {$g * 1e-6}]
+                }
+            }
             x {
                 if {![string is double -strict $value]} {
                     error "-x '$value' is not a number"
@@ -308,6 +417,10 @@ proc csb_code::parse {arguments} {
     if {$out eq {}} {
         error "missing -out FILE\n$usage"
     }
+    if {$bits eq {}} {
+        error "missing -bits_us, the measured conductance of each code bit\n$usage"
+    }
+    check_bits $bits
     foreach {name default low high} $inputs {
         set value [dict get $settings $name]
         if {$value < $low || $value > $high} {
@@ -319,6 +432,7 @@ proc csb_code::parse {arguments} {
     }
     dict set settings out $out
     dict set settings x $x
+    dict set settings bits $bits
     return $settings
 }
 
@@ -330,7 +444,7 @@ proc csb_code::format_code {name result gain} {
     set lines {}
     lappend lines [format "* %s: A = %g, design R0 = %.0f Ohm, b = %s" $name $gain \
         [dict get $design r0] [lmap b [dict get $design b] {format %.3f $b}]]
-    lappend lines [format "*   units on legs 0, 3 and 5, 2, 6: %s" $units]
+    lappend lines [format "*   fields of legs 0, 3 and 5, 2, 6: %s" $units]
     lappend lines [format "*   Y_B,1 = %.3f %+.3fj mS, Y_B,3 = %.3f %+.3fj mS, H3 = %.2f" \
         [expr {$y1_re * 1e3}] [expr {$y1_im * 1e3}] [expr {$y3_re * 1e3}] [expr {$y3_im * 1e3}] \
         [dict get $result h3]]
@@ -340,8 +454,8 @@ proc csb_code::format_code {name result gain} {
 }
 
 proc csb_code::main {arguments} {
-    variable unit
     set settings [parse $arguments]
+    set bits [dict get $settings bits]
     set rb1 [dict get $settings rb1]
     set x [dict get $settings x]
     if {$x eq {}} {
@@ -351,13 +465,14 @@ proc csb_code::main {arguments} {
 
     set gain1 [dict get $settings a_h3_1]
     set gain5 [dict get $settings a_h3_5]
-    set code1 [make_code 1.0 $gain1 $rb $x]
-    set code5 [make_code 5.0 $gain5 $rb $x]
+    set code1 [make_code 1.0 $gain1 $rb $x $bits]
+    set code5 [make_code 5.0 $gain5 $rb $x $bits]
 
     set lines [list "* Generated by tools/csb_code.tcl. Do not edit: rerun the script." \
-        "* tclsh tools/csb_code.tcl [join $arguments]"]
-    lappend lines [format "* Target Z_B,1 = %.1f %+.1fj Ohm (1/Re(Y_B,1) = %g Ohm, x = %.4f), unit %.2f uS" \
-        $rb [expr {$rb * $x}] $rb1 $x [expr {$unit * 1e6}]]
+        "* tclsh tools/csb_code.tcl [join [lmap word $arguments {expr {[llength $word] > 1 ? "\"$word\"" : $word}}]]"]
+    lappend lines [format "* Target Z_B,1 = %.1f %+.1fj Ohm (1/Re(Y_B,1) = %g Ohm, x = %.4f)" \
+        $rb [expr {$rb * $x}] $rb1 $x]
+    lappend lines "* Bit conductances, code0 up, uS: [lmap g $bits {format %.2f [expr {$g * 1e6}]}]"
     lappend lines {*}[format_code "H3 = 1" $code1 $gain1]
     lappend lines {*}[format_code "H3 = 5" $code5 $gain5]
     lappend lines ""

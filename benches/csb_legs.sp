@@ -1,0 +1,43 @@
+csb_legs: conductance of each code bit of csb_phase, resistor and switch together
+
+.param bit = 0
+.param code = {pow(2, bit)}
+
+* SUPPLY
+vsupply vdd 0 {vdd}
+
+* PHASE
+xphase out in0 in2 in3 in5 in6
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11
++ vdd 0 csb_phase
+.include code_pins.inc
+
+* TERMINALS
+* Both ends rest at vdd/4, as the bo and bi nodes do in the network. The AC
+* drive on out returns through the bi-side sources, so i(vout) carries the
+* whole current of the bit under test.
+vout out 0 dc {vdd/4} ac 1
+vin0 in0 0 {vdd/4}
+vin2 in2 0 {vdd/4}
+vin3 in3 0 {vdd/4}
+vin5 in5 0 {vdd/4}
+vin6 in6 0 {vdd/4}
+
+.control
+* Bits 5 to 7 switch one resistor on leg 3 and one on leg 5, so their
+* current is halved to give the conductance per leg.
+foreach b 0 1 2 3 4 5 6 7 8 9 10 11
+  alterparam bit = $b
+  reset
+  ac lin 1 1k 1k
+  let g = -1e6*real(i(vout))
+  if ($b ge 5) & ($b le 7)
+    let g = g/2
+  end
+  let g_b{$b}_us = g
+  print g_b{$b}_us
+end
+rusage totalcputime
+.endc
+
+.end
