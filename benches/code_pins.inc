@@ -11,3 +11,5 @@ vcode8 code8 0 {vdd*(floor(code/256) - 2*floor(code/512))}
 vcode9 code9 0 {vdd*(floor(code/512) - 2*floor(code/1024))}
 vcode10 code10 0 {vdd*(floor(code/1024) - 2*floor(code/2048))}
 vcode11 code11 0 {vdd*(floor(code/2048) - 2*floor(code/4096))}
+vcode12 code12 0 {vdd*(floor(code/4096) - 2*floor(code/8192))}
+vcode13 code13 0 {vdd*(floor(code/8192) - 2*floor(code/16384))}

@@ -4,10 +4,10 @@ csb_ac: eigen-admittances of the circulant network with its amplifiers at 5 MHz
 .include ../spice/csb_codes.spice
 
 * k is the eigenmode. sel = 1 runs the H3 = 5 code, sel = 0 the sign check,
-* which keeps the leg-0 bits of the H3 = 1 code and sets code10 alone. Leg 6
+* which keeps the leg-0 bits of the H3 = 1 code and sets code11 alone. Leg 6
 * adds -jA g6 to Y_B,1 in this circuit, so sign_im_yb1 must read -1.
 .param k = 1 sel = 1
-.param code_sign = {code_h3_1 - 32*floor(code_h3_1/32) + 1024}
+.param code_sign = {code_h3_1 - 32*floor(code_h3_1/32) + 2048}
 .param code = {sel*code_h3_5 + (1-sel)*code_sign}
 
 * SUPPLY AND BIAS
@@ -24,7 +24,7 @@ xamp3 bx3 bx7 bo7 bo3 vcm ib3 cm3 cm3 vdd 0 bb_amp
 
 * NETWORK
 xnet bo0 bo1 bo2 bo3 bo4 bo5 bo6 bo7 bx0 bx1 bx2 bx3 bx4 bx5 bx6 bx7
-+ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13
 + vdd 0 csb_network
 .include code_pins.inc
 

@@ -138,52 +138,52 @@ test lti-match {the default match nulls the input reactance with about 110 uS on
 
 # CODES
 
-set unit 36e-6
+set unit 16e-6
 set binary [csb_code::binary_bits $unit]
 
 test code-fields {code bits map to legs 0, 3 and 5, 2 and 6} -body {
-    set code [expr {8 | (4 << 5) | (1 << 8) | (3 << 10)}]
+    set code [expr {8 | (4 << 5) | (1 << 9) | (3 << 11)}]
     list [csb_code::units_of $code] \
          [lmap g [csb_code::circulant_of $code $binary] {expr {round($g / $unit)}}]
 } -result {{8 4 1 3} {8 0 1 4 0 4 3 0}}
 
-test code-nearest {the H3 = 5 code at A = 25 stays near its design} -body {
+test code-nearest {the H3 = 5 code at A = 25 lands within 4 % of its design} -body {
     set result [csb_code::make_code 5.0 25 182.9 0.9557 $binary]
-    list [expr {[dict get $result error_y1] < 0.03}] [expr {[dict get $result h3] > 4.5}] \
-         [expr {[dict get $result h3] < 5.5}]
-} -result {1 1 1}
+    list [expr {[dict get $result error_y1] < 0.04}] [expr {[dict get $result error_h3] < 0.04}] \
+         [expr {[dict get $result h3] > 4.8}] [expr {[dict get $result h3] < 5.2}]
+} -result {1 1 1 1}
 
 # MEASURED BIT CONDUCTANCES
 
 # Every bit 10 % above its weight except bit 1 at 5 % below, in uS
-set uneven {39.6 68.4 158.4 316.8 633.6 39.6 79.2 158.4 39.6 79.2 39.6 79.2}
+set uneven {17.6 30.4 70.4 140.8 281.6 17.6 35.2 70.4 140.8 17.6 35.2 17.6 35.2 70.4}
 set uneven [lmap g $uneven {expr {$g * 1e-6}}]
 
 test bits-circulant {each set bit adds its own measured conductance to its legs} -body {
-    set code [expr {2 | 4 | (1 << 6) | (1 << 11)}]
+    set code [expr {2 | 4 | (1 << 6) | (1 << 8) | (1 << 10) | (1 << 13)}]
     lmap g [csb_code::circulant_of $code $uneven] {format %.1f [expr {$g * 1e6}]}
-} -result {226.8 0.0 0.0 79.2 0.0 79.2 79.2 0.0}
+} -result {100.8 0.0 35.2 176.0 0.0 176.0 70.4 0.0}
 
 test bits-order {bits 1 and 2 of leg 0 are not interchangeable} -body {
     lmap code {2 4} {format %.1f [expr {[csb_code::conductance_of $code $uneven] * 1e6}]}
-} -result {68.4 158.4}
+} -result {30.4 70.4}
 
 test bits-load {gload counts a shared bit once on leg 3 and once on leg 5} -body {
     format %.1f [expr {[csb_code::conductance_of [expr {1 | (1 << 5)}] $uneven] * 1e6}]
-} -result 118.8
+} -result 52.8
 
 test bits-scale {a bit set twice as heavy halves the fields of the H3 = 5 code} -body {
-    lmap bits [list $binary [csb_code::binary_bits 72e-6]] {
+    lmap bits [list $binary [csb_code::binary_bits 32e-6]] {
         csb_code::units_of [dict get [csb_code::make_code 5.0 25 182.9 0.9557 $bits] code]
     }
-} -result {{8 4 0 3} {4 2 0 2}}
+} -result {{21 11 0 7} {10 5 0 3}}
 
-test bits-choice {a leg-0 bit 3 that is 15 % light is topped up by bit 0} -body {
+test bits-choice {a leg-0 bit 4 that is 15 % light is topped up by bit 0} -body {
     set light $binary
-    lset light 3 [expr {0.85 * 8 * $unit}]
+    lset light 4 [expr {0.85 * 16 * $unit}]
     set result [csb_code::make_code 5.0 25 182.9 0.9557 $light]
     list [csb_code::units_of [dict get $result code]] [format %.2f [dict get $result h3]]
-} -result {{9 4 0 3} 4.91}
+} -result {{22 10 0 7} 4.86}
 
 test bits-count {a list one bit short fails} -body {
     csb_code::check_bits [lrange $binary 1 end]
@@ -206,8 +206,8 @@ test figures-known {the bench line of the tt run gives each bit in order} -body 
     set line [read $handle]
     close $handle
     set values [csb_code::figures $line [csb_code::bit_names]]
-    list [llength $values] [lindex $values 0] [lindex $values 1] [lindex $values 10] [lindex $values 11]
-} -result {12 36.036 72.016 36.036 72.016}
+    list [llength $values] [lindex $values 0] [lindex $values 1] [lindex $values 4] [lindex $values 13]
+} -result {14 16 31.91 256.07 64.004}
 
 test figures-missing {a bench line without the last bit fails} -body {
     csb_code::figures "csb_legs tt: g_b0_us=36.0, g_b1_us=72.0" {g_b0_us g_b1_us g_b2_us}
@@ -257,8 +257,8 @@ test cli-bits-header {the table records the bit conductances and a command that 
     set handle [open $path r]
     set lines [split [read $handle] \n]
     close $handle
-    list [string match {*-bits_us "36.0 72.0 *"*} [lindex $lines 1]] \
-         [string match {* Bit conductances, code0 up, uS: 36.00 72.00 144.00 *} [lindex $lines 3]]
+    list [string match {*-bits_us "16.0 32.0 *"*} [lindex $lines 1]] \
+         [string match {* Bit conductances, code0 up, uS: 16.00 32.00 64.00 *} [lindex $lines 3]]
 } -result {1 1}
 
 test cli-bits-missing {a run without -bits_us fails} -body {
@@ -270,7 +270,7 @@ test cli-bits-garbled {a garbled bit conductance fails} -body {
 } -match glob -result {1 *'5a76' is not a number*}
 
 test cli-bits-unit {bit conductances given in siemens fail} -body {
-    run_tool -bits_us [lreplace $binary 0 0 36] -out [file join $scratch siemens.spice]
+    run_tool -bits_us [lreplace $binary 0 0 16] -out [file join $scratch siemens.spice]
 } -match glob -result {1 *times its binary weight*}
 
 test h3-range {H3 at or below -1 fails} -body {

@@ -6,9 +6,9 @@ namespace eval csb_code {
     # Code fields: leg indices, first bit, bit count
     variable fields {
         {0}   0 5
-        {3 5} 5 3
-        {2}   8 2
-        {6}  10 2
+        {3 5} 5 4
+        {2}   9 2
+        {6}  11 3
     }
 
     variable usage {usage: tclsh tools/csb_code.tcl -bits_us {G0 G1 ..} ?-a_h3_1 A? ?-a_h3_5 A? -out FILE
