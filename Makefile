@@ -1,6 +1,6 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist rx205 test check signoff codes clean
+.PHONY: all netlist rx205 test check signoff codes crossings clean
 
 all: rx205
 
@@ -21,6 +21,10 @@ signoff: netlist
 
 codes: netlist
 	tclsh tools/csb_iterate.tcl
+
+# Short benches at the crossings, run by hand and never by CI
+crossings: netlist
+	tclsh tools/crossings.tcl
 
 clean:
 	rm -rf build
