@@ -12,8 +12,8 @@ T {Unit conductance is 16 uS at tt, resistor and switch together (62.5k).
 Every bit has its own resistor at L = 61.3 um and its own switch with 2.5 um of width per unit.
 The unit resistor is the narrowest res_high_po (0.35 um). Below 0.69 um the effective width loses
 more to the edges, so the 2-unit strip is 0.655 um and not twice 0.35, and each wider strip is
-trimmed to within 0.3 % of its binary weight at tt. The switch keeps Ron near 0.8 % of its leg
-at tt and below 2 % at ss_hot. It sits at the amplifier-input end, where the node stays near vcm.
+trimmed to within 0.3 % of its binary weight at tt. The switch keeps Ron near 0.9 % of its leg
+at tt and 1.2 % at ss_hot. It sits at the amplifier-input end, where the node stays near vcm.
 The code tool uses each bit as measured by csb_legs, so the trim sets only how evenly the codes step.} 0 -920 0 0 0.3 0.3 {}
 
 C {devices/iopin.sym} -400 -560 0 0 {name=p1 lab=out}
@@ -75,7 +75,7 @@ C {devices/lab_pin.sym} 0 -290 0 1 {name=l6 sig_type=std_logic lab=leg0_b0}
 C {devices/lab_pin.sym} -40 -260 0 0 {name=l7 sig_type=std_logic lab=code0}
 C {devices/lab_pin.sym} 0 -230 0 1 {name=l8 sig_type=std_logic lab=in0}
 C {devices/lab_pin.sym} 0 -260 0 1 {name=l9 sig_type=std_logic lab=vss}
-T {Ron 0.8 % of leg} 10 -200 0 0 0.2 0.2 {}
+T {Ron 0.9 % of leg} 10 -200 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po.sym} 200 -400 0 0 {name=R1
 W=0.655
@@ -105,7 +105,7 @@ C {devices/lab_pin.sym} 200 -290 0 1 {name=l13 sig_type=std_logic lab=leg0_b1}
 C {devices/lab_pin.sym} 160 -260 0 0 {name=l14 sig_type=std_logic lab=code1}
 C {devices/lab_pin.sym} 200 -230 0 1 {name=l15 sig_type=std_logic lab=in0}
 C {devices/lab_pin.sym} 200 -260 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {Ron 0.8 % of leg} 210 -200 0 0 0.2 0.2 {}
+T {Ron 0.9 % of leg} 210 -200 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po.sym} 400 -400 0 0 {name=R2
 W=1.31
@@ -135,7 +135,7 @@ C {devices/lab_pin.sym} 400 -290 0 1 {name=l20 sig_type=std_logic lab=leg0_b2}
 C {devices/lab_pin.sym} 360 -260 0 0 {name=l21 sig_type=std_logic lab=code2}
 C {devices/lab_pin.sym} 400 -230 0 1 {name=l22 sig_type=std_logic lab=in0}
 C {devices/lab_pin.sym} 400 -260 0 1 {name=l23 sig_type=std_logic lab=vss}
-T {Ron 0.8 % of leg} 410 -200 0 0 0.2 0.2 {}
+T {Ron 0.9 % of leg} 410 -200 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po.sym} 600 -400 0 0 {name=R3
 W=2.62
@@ -165,7 +165,7 @@ C {devices/lab_pin.sym} 600 -290 0 1 {name=l27 sig_type=std_logic lab=leg0_b3}
 C {devices/lab_pin.sym} 560 -260 0 0 {name=l28 sig_type=std_logic lab=code3}
 C {devices/lab_pin.sym} 600 -230 0 1 {name=l29 sig_type=std_logic lab=in0}
 C {devices/lab_pin.sym} 600 -260 0 1 {name=l30 sig_type=std_logic lab=vss}
-T {Ron 0.8 % of leg} 610 -200 0 0 0.2 0.2 {}
+T {Ron 0.9 % of leg} 610 -200 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po.sym} 800 -400 0 0 {name=R4
 W=5.245
@@ -195,7 +195,7 @@ C {devices/lab_pin.sym} 800 -290 0 1 {name=l34 sig_type=std_logic lab=leg0_b4}
 C {devices/lab_pin.sym} 760 -260 0 0 {name=l35 sig_type=std_logic lab=code4}
 C {devices/lab_pin.sym} 800 -230 0 1 {name=l36 sig_type=std_logic lab=in0}
 C {devices/lab_pin.sym} 800 -260 0 1 {name=l37 sig_type=std_logic lab=vss}
-T {Ron 0.8 % of leg} 810 -200 0 0 0.2 0.2 {}
+T {Ron 0.9 % of leg} 810 -200 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po.sym} 1000 -400 0 0 {name=R5
 W=0.35
@@ -225,7 +225,7 @@ C {devices/lab_pin.sym} 1000 -290 0 1 {name=l41 sig_type=std_logic lab=leg3_b5}
 C {devices/lab_pin.sym} 960 -260 0 0 {name=l42 sig_type=std_logic lab=code5}
 C {devices/lab_pin.sym} 1000 -230 0 1 {name=l43 sig_type=std_logic lab=in3}
 C {devices/lab_pin.sym} 1000 -260 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {Ron 0.8 % of leg} 1010 -200 0 0 0.2 0.2 {}
+T {Ron 0.9 % of leg} 1010 -200 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po.sym} 1200 -400 0 0 {name=R6
 W=0.655
@@ -255,7 +255,7 @@ C {devices/lab_pin.sym} 1200 -290 0 1 {name=l48 sig_type=std_logic lab=leg3_b6}
 C {devices/lab_pin.sym} 1160 -260 0 0 {name=l49 sig_type=std_logic lab=code6}
 C {devices/lab_pin.sym} 1200 -230 0 1 {name=l50 sig_type=std_logic lab=in3}
 C {devices/lab_pin.sym} 1200 -260 0 1 {name=l51 sig_type=std_logic lab=vss}
-T {Ron 0.8 % of leg} 1210 -200 0 0 0.2 0.2 {}
+T {Ron 0.9 % of leg} 1210 -200 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po.sym} 1400 -400 0 0 {name=R7
 W=1.31
@@ -285,7 +285,7 @@ C {devices/lab_pin.sym} 1400 -290 0 1 {name=l55 sig_type=std_logic lab=leg3_b7}
 C {devices/lab_pin.sym} 1360 -260 0 0 {name=l56 sig_type=std_logic lab=code7}
 C {devices/lab_pin.sym} 1400 -230 0 1 {name=l57 sig_type=std_logic lab=in3}
 C {devices/lab_pin.sym} 1400 -260 0 1 {name=l58 sig_type=std_logic lab=vss}
-T {Ron 0.8 % of leg} 1410 -200 0 0 0.2 0.2 {}
+T {Ron 0.9 % of leg} 1410 -200 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po.sym} 1600 -400 0 0 {name=R8
 W=2.62
@@ -315,7 +315,7 @@ C {devices/lab_pin.sym} 1600 -290 0 1 {name=l62 sig_type=std_logic lab=leg3_b8}
 C {devices/lab_pin.sym} 1560 -260 0 0 {name=l63 sig_type=std_logic lab=code8}
 C {devices/lab_pin.sym} 1600 -230 0 1 {name=l64 sig_type=std_logic lab=in3}
 C {devices/lab_pin.sym} 1600 -260 0 1 {name=l65 sig_type=std_logic lab=vss}
-T {Ron 0.8 % of leg} 1610 -200 0 0 0.2 0.2 {}
+T {Ron 0.9 % of leg} 1610 -200 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po.sym} 1800 -400 0 0 {name=R9
 W=0.35
@@ -345,7 +345,7 @@ C {devices/lab_pin.sym} 1800 -290 0 1 {name=l69 sig_type=std_logic lab=leg5_b5}
 C {devices/lab_pin.sym} 1760 -260 0 0 {name=l70 sig_type=std_logic lab=code5}
 C {devices/lab_pin.sym} 1800 -230 0 1 {name=l71 sig_type=std_logic lab=in5}
 C {devices/lab_pin.sym} 1800 -260 0 1 {name=l72 sig_type=std_logic lab=vss}
-T {Ron 0.8 % of leg} 1810 -200 0 0 0.2 0.2 {}
+T {Ron 0.9 % of leg} 1810 -200 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po.sym} 2000 -400 0 0 {name=R10
 W=0.655
@@ -375,7 +375,7 @@ C {devices/lab_pin.sym} 2000 -290 0 1 {name=l76 sig_type=std_logic lab=leg5_b6}
 C {devices/lab_pin.sym} 1960 -260 0 0 {name=l77 sig_type=std_logic lab=code6}
 C {devices/lab_pin.sym} 2000 -230 0 1 {name=l78 sig_type=std_logic lab=in5}
 C {devices/lab_pin.sym} 2000 -260 0 1 {name=l79 sig_type=std_logic lab=vss}
-T {Ron 0.8 % of leg} 2010 -200 0 0 0.2 0.2 {}
+T {Ron 0.9 % of leg} 2010 -200 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po.sym} 2200 -400 0 0 {name=R11
 W=1.31
@@ -405,7 +405,7 @@ C {devices/lab_pin.sym} 2200 -290 0 1 {name=l83 sig_type=std_logic lab=leg5_b7}
 C {devices/lab_pin.sym} 2160 -260 0 0 {name=l84 sig_type=std_logic lab=code7}
 C {devices/lab_pin.sym} 2200 -230 0 1 {name=l85 sig_type=std_logic lab=in5}
 C {devices/lab_pin.sym} 2200 -260 0 1 {name=l86 sig_type=std_logic lab=vss}
-T {Ron 0.8 % of leg} 2210 -200 0 0 0.2 0.2 {}
+T {Ron 0.9 % of leg} 2210 -200 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po.sym} 2400 -400 0 0 {name=R12
 W=2.62
@@ -435,7 +435,7 @@ C {devices/lab_pin.sym} 2400 -290 0 1 {name=l90 sig_type=std_logic lab=leg5_b8}
 C {devices/lab_pin.sym} 2360 -260 0 0 {name=l91 sig_type=std_logic lab=code8}
 C {devices/lab_pin.sym} 2400 -230 0 1 {name=l92 sig_type=std_logic lab=in5}
 C {devices/lab_pin.sym} 2400 -260 0 1 {name=l93 sig_type=std_logic lab=vss}
-T {Ron 0.8 % of leg} 2410 -200 0 0 0.2 0.2 {}
+T {Ron 0.9 % of leg} 2410 -200 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po.sym} 2600 -400 0 0 {name=R13
 W=0.35
@@ -465,7 +465,7 @@ C {devices/lab_pin.sym} 2600 -290 0 1 {name=l97 sig_type=std_logic lab=leg2_b9}
 C {devices/lab_pin.sym} 2560 -260 0 0 {name=l98 sig_type=std_logic lab=code9}
 C {devices/lab_pin.sym} 2600 -230 0 1 {name=l99 sig_type=std_logic lab=in2}
 C {devices/lab_pin.sym} 2600 -260 0 1 {name=l100 sig_type=std_logic lab=vss}
-T {Ron 0.8 % of leg} 2610 -200 0 0 0.2 0.2 {}
+T {Ron 0.9 % of leg} 2610 -200 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po.sym} 2800 -400 0 0 {name=R14
 W=0.655
@@ -495,7 +495,7 @@ C {devices/lab_pin.sym} 2800 -290 0 1 {name=l104 sig_type=std_logic lab=leg2_b10
 C {devices/lab_pin.sym} 2760 -260 0 0 {name=l105 sig_type=std_logic lab=code10}
 C {devices/lab_pin.sym} 2800 -230 0 1 {name=l106 sig_type=std_logic lab=in2}
 C {devices/lab_pin.sym} 2800 -260 0 1 {name=l107 sig_type=std_logic lab=vss}
-T {Ron 0.8 % of leg} 2810 -200 0 0 0.2 0.2 {}
+T {Ron 0.9 % of leg} 2810 -200 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po.sym} 3000 -400 0 0 {name=R15
 W=0.35
@@ -525,7 +525,7 @@ C {devices/lab_pin.sym} 3000 -290 0 1 {name=l111 sig_type=std_logic lab=leg6_b11
 C {devices/lab_pin.sym} 2960 -260 0 0 {name=l112 sig_type=std_logic lab=code11}
 C {devices/lab_pin.sym} 3000 -230 0 1 {name=l113 sig_type=std_logic lab=in6}
 C {devices/lab_pin.sym} 3000 -260 0 1 {name=l114 sig_type=std_logic lab=vss}
-T {Ron 0.8 % of leg} 3010 -200 0 0 0.2 0.2 {}
+T {Ron 0.9 % of leg} 3010 -200 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po.sym} 3200 -400 0 0 {name=R16
 W=0.655
@@ -555,7 +555,7 @@ C {devices/lab_pin.sym} 3200 -290 0 1 {name=l118 sig_type=std_logic lab=leg6_b12
 C {devices/lab_pin.sym} 3160 -260 0 0 {name=l119 sig_type=std_logic lab=code12}
 C {devices/lab_pin.sym} 3200 -230 0 1 {name=l120 sig_type=std_logic lab=in6}
 C {devices/lab_pin.sym} 3200 -260 0 1 {name=l121 sig_type=std_logic lab=vss}
-T {Ron 0.8 % of leg} 3210 -200 0 0 0.2 0.2 {}
+T {Ron 0.9 % of leg} 3210 -200 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po.sym} 3400 -400 0 0 {name=R17
 W=1.31
@@ -585,4 +585,4 @@ C {devices/lab_pin.sym} 3400 -290 0 1 {name=l125 sig_type=std_logic lab=leg6_b13
 C {devices/lab_pin.sym} 3360 -260 0 0 {name=l126 sig_type=std_logic lab=code13}
 C {devices/lab_pin.sym} 3400 -230 0 1 {name=l127 sig_type=std_logic lab=in6}
 C {devices/lab_pin.sym} 3400 -260 0 1 {name=l128 sig_type=std_logic lab=vss}
-T {Ron 0.8 % of leg} 3410 -200 0 0 0.2 0.2 {}
+T {Ron 0.9 % of leg} 3410 -200 0 0 0.2 0.2 {}

@@ -11,7 +11,7 @@ easel-octet is an eight-phase passive mixer-first receiver front end for a 200 M
                                            ┌──────────── bb_amp x4 <──────────────┤
                                            │   inp = bi_j, inn = bi_(j+4)         │
                                            v                                      │
-                         bo0..bo7 ──> csb_network (code0..code11) ────────────────┘
+                         bo0..bo7 ──> csb_network (code0..code13) ────────────────┘
                             └──> bb_p0..3, bb_n0..3 to the next stage
  ibias 20 uA ──> bias ──> amplifier bias currents, vcm = vdd/4
 ```
@@ -57,7 +57,7 @@ At typical the same run gives 31.8 dB of conversion gain, S11 of -25.5 dB, 21.3 
 | mixer_core | xschem/mixer_core.sch | Cac, eight drivers, eight 150/0.15 um switches, eight CB |
 | bb_amp | xschem/bb_amp.sch | lvt PMOS folded cascode, Monticelli class-AB output, resistive-sense CMFB |
 | bias | xschem/bias.sch | mirrors of the bench current, vcm divider |
-| csb_phase | xschem/csb_phase.sch | 15 switched res_high_po legs of one output phase |
+| csb_phase | xschem/csb_phase.sch | 18 switched res_high_po legs of one output phase, code fields of 5, 4, 2 and 3 bits on legs 0, 3 and 5, 2 and 6 |
 | csb_network | spice/csb_network.spice | eight csb_phase as a circulant |
 | easel_octet | spice/easel_octet.spice | the whole front end |
 
