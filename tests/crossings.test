@@ -24,11 +24,14 @@ proc write_case {name text} {
 
 # BENCH OUTPUT
 
-test run-known {figures and row verdict of a mixer_ron run} -body {
-    set parsed [crossings::parse_run mixer_ron tt [case_text crossings_mixer_ron.txt]]
-    list [dict get $parsed figures] [dict keys [dict get $parsed rows]] \
-         [string match "met *" [dict get $parsed rows switch_resistance]]
-} -result {{rsw_ohm 8.707 crf_pf 0.77357} switch_resistance 1}
+test run-known {row verdicts of a mixer_ron run} -body {
+    set rows [crossings::parse_run mixer_ron tt [case_text crossings_mixer_ron.txt]]
+    list [dict keys $rows] [string match "met *" [dict get $rows switch_resistance]]
+} -result {switch_resistance 1}
+
+test run-cut-short {a summary with spans and a cut-short tail is read} -body {
+    dict keys [crossings::parse_run amp_loop ff_cold_high_rc [case_text crossings_amp_loop.txt]]
+} -result {pm_dm pm_cm}
 
 test run-other-corner {a run printed for another corner is not taken} -body {
     crossings::parse_run mixer_ron ff_hot_low_vdd [case_text crossings_mixer_ron.txt]
@@ -38,9 +41,34 @@ test run-voided {a run voided by an ngspice error fails} -body {
     crossings::parse_run csb_ac tt "csb_ac tt: ngspice: Error: indexing a scalar (g); see run.log\n"
 } -returnCodes error -match glob -result {csb_ac at tt: unreadable figure*}
 
+test run-garbled {a garbled figure in the summary fails} -body {
+    crossings::parse_run amp_gain tt "amp_gain tt: a_h3_1=24.8, a_h3_5=2x3\n"
+} -returnCodes error -result {amp_gain at tt: unreadable figure 'a_h3_5=2x3'}
+
 test run-empty {a run that printed nothing fails} -body {
     crossings::parse_run amp_gain tt ""
 } -returnCodes error -result {amp_gain at tt printed no figures}
+
+# LOG VALUES
+
+test log-known {every printed value of a name, in log order} -body {
+    set values [crossings::log_values [list [file join $here cases crossings_post.log]]]
+    list [dict get $values pm_dm_deg] [dict get $values pm_cm_deg] [dict get $values a_h3_1]
+} -result {{99.874 71.237 180.000} 61.245 3.384558e+01}
+
+test log-span {the span runs from lowest to highest in either order} -body {
+    list [crossings::span {99.874 71.237 180.0}] [crossings::span {180.0 71.237 99.874}] \
+         [crossings::span {-7.26 -13.6}] [crossings::span {-13.6 -7.26}] [crossings::span {1 1}]
+} -result {71.24..180 71.24..180 -13.6..-7.26 -13.6..-7.26 1}
+
+test log-text {a value that is not a number is not taken} -body {
+    set values [crossings::log_values [list [write_case text.log "pulses = none\npulses = 1\n"]]]
+    dict get $values pulses
+} -result 1
+
+test log-none {a span of no values fails} -body {
+    crossings::span {}
+} -returnCodes error -result {no values}
 
 # CONFIGURATION
 

@@ -1,6 +1,19 @@
 #!/usr/bin/env tclsh
 
-namespace eval crossings {}
+namespace eval crossings {
+    # Figures reported for each short bench
+    variable figures {
+        lo_phase   {skew_ps duty_pct overlap_ps pulse_ps}
+        lo_startup {pulses}
+        mixer_ron  {rsw_ohm crf_pf}
+        amp_gain   {a_h3_1 a_h3_5 lag_h3_1_deg lag_h3_5_deg load_ratio idd_ma pole_mhz}
+        amp_loop   {pm_dm_deg pm_cm_deg}
+        amp_noise  {vn_nv}
+        bb_startup {cm_error_mv}
+        csb_ac     {h3_ratio sign_im_yb1 yb1_re_ms yb1_im_ms}
+    }
+    variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+}
 
 # Corners of the crossing configuration itself, in file order
 proc crossings::corners {path} {
@@ -21,27 +34,61 @@ proc crossings::corners {path} {
     return $corners
 }
 
-# Figures and row verdicts from the output of one signoff sim run
+# Row verdicts from the output of one signoff sim run. The summary line must
+# list figures, so a run voided by an ngspice error fails here. Its last
+# entries can be cut short ("and 2 more"), so the figures themselves are read
+# from the logs.
 proc crossings::parse_run {bench corner output} {
-    set figures {}
+    variable number
+    set summary 0
     set rows {}
     foreach line [split $output \n] {
         if {[regexp "^$bench $corner: (.*)$" $line -> list]} {
+            regsub { and [0-9]+ more$} $list {} list
             foreach item [split $list ,] {
-                if {[regexp {^\s*(\w+)=(\S+)\s*$} $item -> name value]} {
-                    dict set figures $name $value
-                } else {
-                    error "$bench at $corner: unreadable figure '$item'"
+                if {![regexp "^\\s*\\w+=${number}(\\.\\.${number})?(\\(sigma \[^)\]*\\))?\\s*\$" $item]} {
+                    error "$bench at $corner: unreadable figure '[string trim $item]'"
                 }
+                incr summary
             }
         } elseif {[regexp {^row (\w+), (.*)$} $line -> row verdict]} {
             dict set rows $row $verdict
         }
     }
-    if {![dict size $figures]} {
+    if {!$summary} {
         error "$bench at $corner printed no figures"
     }
-    return [dict create figures $figures rows $rows]
+    return $rows
+}
+
+# Every value printed as "name = number" in the given logs, by name
+proc crossings::log_values {paths} {
+    variable number
+    set values {}
+    foreach path $paths {
+        set handle [open $path r]
+        set text [read $handle]
+        close $handle
+        foreach {-> name value} [regexp -all -inline -line "^\\s*(\\w+)\\s*=\\s*($number)\\s*\$" $text] {
+            dict lappend values $name $value
+        }
+    }
+    return $values
+}
+
+# One table entry: the value, or the span lowest..highest when a bench
+# prints a figure more than once
+proc crossings::span {values} {
+    if {![llength $values]} {
+        error "no values"
+    }
+    set sorted [lsort -real $values]
+    set low [lindex $sorted 0]
+    set high [lindex $sorted end]
+    if {$low == $high} {
+        return [format %.4g $low]
+    }
+    return [format %.4g..%.4g $low $high]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
@@ -50,7 +97,7 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
 
     set config crossings/easel_octet.toml
     set report doc/crossings.md
-    set benches {lo_phase lo_startup mixer_ron amp_gain amp_loop amp_noise bb_startup csb_ac}
+    set benches [dict keys $crossings::figures]
     set long {bb_startup lo_startup}
     set parallel 3
 
@@ -85,27 +132,42 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
         file mkdir [file dirname $out]
         set pipe [open [list |signoff sim $config $bench --corner $corner --samples 0 --out $out 2>@1] r]
         fconfigure $pipe -blocking 0
-        fileevent $pipe readable [list collect $pipe $bench $corner]
+        fileevent $pipe readable [list collect $pipe $bench $corner $out]
         set ::output($pipe) {}
         incr running
         puts "start $bench at $corner"
     }
 
-    proc collect {pipe bench corner} {
+    proc collect {pipe bench corner out} {
         global running results failures
         append ::output($pipe) [read $pipe]
         if {![eof $pipe]} {
             return
         }
         fconfigure $pipe -blocking 1
-        set status [catch {close $pipe}]
+        catch {close $pipe}
         set text $::output($pipe)
         unset ::output($pipe)
-        if {[catch {crossings::parse_run $bench $corner $text} parsed]} {
-            lappend failures "$bench at $corner: $parsed"
-            puts stderr "$bench at $corner: $parsed\n$text"
+        set handle [open $out.log w]
+        puts -nonewline $handle $text
+        close $handle
+
+        set logs [glob -nocomplain -directory [file join $out spec $bench $corner] run.log post.log]
+        if {[catch {
+            set rows [crossings::parse_run $bench $corner $text]
+            set values [crossings::log_values $logs]
+            set figures {}
+            foreach name [dict get $crossings::figures $bench] {
+                if {![dict exists $values $name]} {
+                    error "$bench at $corner: no $name in its logs"
+                }
+                dict set figures $name [crossings::span [dict get $values $name]]
+            }
+        } message]} {
+            lappend failures $message
+            puts stderr "$message\n$text"
         } else {
-            dict set results $bench $corner $parsed
+            dict set results $bench $corner [dict create figures $figures rows $rows]
             puts "done $bench at $corner"
         }
         incr running -1
@@ -128,9 +190,28 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
         "" \
         "# Crossings" \
         "" \
-        "Each short bench run once at each crossing of $config, at commit $commit, by" \
-        "`signoff sim $config BENCH --corner CROSSING --samples 0`, schematic netlists with estimated wire loads." \
+        "Each short bench ran once at each crossing of $config, at commit $commit, as" \
+        "`signoff sim $config BENCH --corner CROSSING --samples 0 --out DIR` on the schematic netlists with estimated wire loads." \
+        "A figure that a bench prints more than once (one line per case, mode or edge) is given as lowest..highest." \
         ""]
+
+    lappend lines "| Crossing | Process | Supply | Temperature | Resistors and capacitors |" "|---|---|---|---|---|"
+    set handle [open $config r]
+    set text [read $handle]
+    close $handle
+    foreach block [lrange [split [string map {"\[\[corner\]\]" \x01} $text] \x01] 1 end] {
+        regexp {^[^\[]*} $block block
+        set fields {}
+        foreach key {name process vdd temp res} {
+            if {![regexp -line "^$key\\s*=\\s*\"?(\[^\"\\s\]+)\"?" $block -> value]} {
+                set value ?
+            }
+            lappend fields $value
+        }
+        lassign $fields name process vdd temp res
+        lappend lines "| $name | $process | $vdd V | $temp C | $res |"
+    }
+    lappend lines ""
 
     set header "| Figure |"
     set rule "|---|"
@@ -140,29 +221,13 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
     }
     lappend lines $header $rule
     foreach bench $benches {
-        set names {}
-        foreach corner $corners {
-            if {[dict exists $results $bench $corner]} {
-                foreach name [dict keys [dict get $results $bench $corner figures]] {
-                    if {$name ni $names} {
-                        lappend names $name
-                    }
-                }
-            }
-        }
-        if {![llength $names]} {
-            set names {(no figures)}
-        }
-        foreach name $names {
+        foreach name [dict get $crossings::figures $bench] {
             set row "| $bench.$name |"
             foreach corner $corners {
-                set key [list $bench $corner figures $name]
-                if {[dict exists $results {*}$key]} {
-                    append row " [dict get $results {*}$key] |"
-                } elseif {[dict exists $results $bench $corner]} {
-                    append row " |"
+                if {[dict exists $results $bench $corner]} {
+                    append row " [dict get $results $bench $corner figures $name] |"
                 } else {
-                    append row " no run |"
+                    append row " failed |"
                 }
             }
             lappend lines $row
