@@ -3,6 +3,7 @@
 namespace eval csb_code {
     variable pi [expr {acos(-1.0)}]
     variable phases 8
+
     # Code fields: leg indices, first bit, bit count
     variable fields {
         {0}   0 5

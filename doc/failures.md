@@ -19,3 +19,17 @@ Each entry is a failure met while the first-cut circuits were designed at typica
 - **Code fields too coarse for 3 %.** Leg 6 needs about 108 uS from only three units, which forced a unit near 36 uS. The H3 = 5 code then needed a leg-0 to leg-3 ratio of 1.95 but could only get 2, and its predicted H3 landed 8.1 % low (4.59, `make codes` at 2ebf89e). csb_ac measured 4.72 at tt, above the row's 4, and rx605 gave 6.84 dB at ss_hot. The fields were widened to 4 bits for legs 3 and 5 and 3 bits for leg 6 on a 16 uS unit. At d90bc39 the H3 = 5 code lands 1.7 % high in predicted H3 (5.08) and 1.8 % off in Y_B,1, csb_ac measures 5.22 at tt (worst of 30 samples 5.17) and rx605 gives 7.88 dB at ss_hot. The H3 = 1 code moves from 1.1 % to 4.6 % off in Y_B,1, because leg 0 and leg 6 each need about 6.7 units of 16 uS. The code notes (Circulant codes, Against the earlier fields) keep the full comparison.
 - **Narrow poly strips are not binary.** At the 16 uS unit the 1-unit strip is 0.35 um wide, where the kit's effective width loses more to the edges than at 0.69 um and above. At L = 62.7 um a 0.70 um strip gave 2.14 times the conductance of a 0.35 um strip, not 2. Each strip is now trimmed to its weight (0.35, 0.655, 1.31, 2.62, 5.245 um at L = 61.3 um, within 0.3 % at tt), and the code tool adds up the conductances that csb_legs measures instead of unit multiples.
 - **No sign function in ngspice's `let`.** csb_ac takes the sign of Im(Y_B,1) as `2*(x gt 0) - 1`.
+
+## Crossings
+
+The short benches ran once at the five crossings of the specification's ranges (`make crossings` at 280c303, figures in doc/crossings.md). Where a block figure left its own row, rx205 and rx605 ran there too, as `signoff sim crossings/easel_octet.toml rx205 --corner C --out DIR` at the same commit.
+
+| Crossing | A, H3 = 1 and H3 = 5 loads | Gain | S11 | 605 MHz rejection |
+|---|---|---|---|---|
+| ss, 1.62 V, 85 C, low passives (ss_hot_low_rc) | 18.3, 17.0 | 29.0 dB | -15.9 dB | 8.34 dB |
+| ff, 1.62 V, 85 C, low passives (ff_hot_low_vdd) | 14.8, 13.1 | 28.5 dB | -12.7 dB | 7.86 dB |
+| ff, 1.62 V, 85 C, high passives (ff_hot_low_vdd_high_rc) | 14.9, 12.9 | 29.1 dB | -8.0 dB | 6.47 dB |
+
+- **Amplifier gain below its window when hot at low supply.** A leaves the 20 to 35 window of the plan at the three hot, low-supply crossings above. At ss the low passives cost about a quarter of A, because A is the pair's gm times a poly resistor. At ff A hardly moves between low and high passives (14.8 and 14.9), so there the transistors set the loss, not the resistor. Every binding row of the short benches held at every crossing. The proposed fix is a bias whose gm tracks res_high_po, after the folding node and the output stage have been checked for headroom at ff, 1.62 V, 85 C (the headroom table of the amplifier notes covers ss_cold only). It is listed in signoff/pending.
+- **S11 misses at fast, hot, low supply with slow passives.** At ff, 1.62 V, 85 C and high passives rx205 gives S11 of -8.0 dB against the row's -10 dB. csb_ac, which measures Y_B,1 under the H3 = 5 code, gives a real part of 1.59 mS there against 2.76 mS at tt, because A and the leg conductances fall together. The H3 = 1 code is built from the same legs and loses its match the same way. The H3 = 1 code already uses all seven units of leg 6, so no code of the present fields can restore it. The proposed fix is the same gm bias, which would leave Y_B,1 set by gm times a ratio of poly resistors. A fourth leg-6 bit with a trim code chosen per part is the fallback. It is listed in signoff/pending.
+
