@@ -53,4 +53,4 @@ The earlier fields gave legs 3 and 5 three bits and leg 6 two bits, on a 36 uS u
 | 605 MHz rejection, ss_hot | 6.84 dB | 7.88 dB | rx605 --corner ss_hot |
 | Gain and S11 at 205 MHz, tt | 31.82 dB, -26.9 dB | 31.61 dB, -30.5 dB | rx205 --corner tt |
 
-Every run is `signoff sim signoff/easel_octet.toml BENCH --corner C` on the schematic netlists. The wider fields raise the worst 605 MHz rejection by 1 dB and hold every other figure, so they are kept.
+Every run is `signoff sim signoff/easel_octet.toml BENCH --corner C` on the schematic netlists. The wider fields raise the 605 MHz rejection at ss_hot, the worst of the four corners for the earlier fields, by 1 dB and hold every other figure, so they are kept. The other corners were not rerun with the wider fields.
