@@ -1,6 +1,6 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist layout layout-png rx205 test check signoff codes clean
+.PHONY: all netlist layout layout-png rx205 test check signoff codes crossings clean
 
 all: rx205
 
@@ -36,6 +36,10 @@ layout-png: layout
 
 codes: netlist
 	tclsh tools/csb_iterate.tcl
+
+# Short benches at the crossings, run by hand and never by CI
+crossings: netlist
+	tclsh tools/crossings.tcl
 
 clean:
 	rm -rf build

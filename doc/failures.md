@@ -23,10 +23,25 @@ Each entry is a failure met while the first-cut circuits were designed at typica
 - **Buffered vcm held the baseband nodes off their own level.** The buffer of the previous entry is an ideal amplifier and a DC path that the chip does not have. Through the 480 ohm stand-ins it pulled the bi nodes of amp_loop and csb_ac to 0.4507 V at tt, 6.7 mV below the 0.4574 V that the amplifiers and the network set on their own and that rx205 shows. The stand-ins now meet at a node returned through a capacitor alone (the RF node and Cac for the mixer, a CB for the amplifier loads), so they carry no DC current, and the operating point converges without help.
 - **Common-mode loop margin at ss_cold.** The first CMFB error pair ran at 20 uA and amp_loop gave 51.7 degrees of common-mode margin at ss_cold. Halving the pair current to 10 uA moved the dominant pole down and gave 65.9 degrees there.
 - **Two stacked gate-source drops in the class-AB bias.** A diode stack for the floating pair left the sink below it with almost no headroom at ss_cold. Each floating-pair gate is now set by a 20 uA replica servo.
-- **Code fields too coarse for 3 %.** Leg 6 needs about 108 uS from only three units, which forces a unit near 36 uS. The H3 = 5 code then needs a leg-0 to leg-3 ratio of 1.95 but can only get 2, and its predicted H3 lands 7 to 8 % low (4.59 to 4.65). csb_ac measures 4.72 at typical, above the row's 4. Wider fields (4 bits for legs 3 and 5, 3 bits for leg 6 at about 16 uS) would bring both codes within about 4 %, but they change the plan's code table and wait for its review.
+- **Code fields too coarse for 3 %.** Leg 6 needs about 108 uS from only three units, which forced a unit near 36 uS. The H3 = 5 code then needed a leg-0 to leg-3 ratio of 1.95 but could only get 2, and its predicted H3 landed 8.1 % low (4.59, `make codes` at 2ebf89e). csb_ac measured 4.72 at tt, above the row's 4, and rx605 gave 6.84 dB at ss_hot. The fields were widened to 4 bits for legs 3 and 5 and 3 bits for leg 6 on a 16 uS unit. At d90bc39 the H3 = 5 code lands 1.7 % high in predicted H3 (5.08) and 1.8 % off in Y_B,1, csb_ac measures 5.22 at tt (worst of 30 samples 5.17) and rx605 gives 7.88 dB at ss_hot. The H3 = 1 code moves from 1.1 % to 4.6 % off in Y_B,1, because leg 0 and leg 6 each need about 6.7 units of 16 uS. The code notes (Circulant codes, Against the earlier fields) keep the full comparison.
+- **Narrow poly strips are not binary.** At the 16 uS unit the 1-unit strip is 0.35 um wide, where the kit's effective width loses more to the edges than at 0.69 um and above. At L = 62.7 um a 0.70 um strip gave 2.14 times the conductance of a 0.35 um strip, not 2. Each strip is now trimmed to its weight (0.35, 0.655, 1.31, 2.62, 5.245 um at L = 61.3 um, within 0.3 % at tt), and the code tool adds up the conductances that csb_legs measures instead of unit multiples.
 - **A zero imaginary part passed the sign check.** Lacking a sign function in `let`, csb_ac took the sign of Im(Y_B,1) as `2*(x gt 0) - 1`, which reads -1, the passing value, when the leg-6 term is missing altogether. tools/eigen.tcl now reads 0 for it, which the complex_match_sign row refuses.
 
 ## Benches and tools
 
 - **Run times labelled as CPU time were wall time.** tools/signoff_all.tcl printed ngspice's "Total elapsed time" as `cpu`. This build of ngspice has neither getrusage nor times, so `rusage totalcputime` reads the clock since start-up (a deck that sleeps 3 s reports 3.0 s). The lines now say `wall`, and the sum over every run, fault reruns included, is printed. A log without a time fails the sum instead of counting as zero.
 - **Saves dropped by reset.** A `save` command placed before `reset` in a control section no longer applies after it, so a wrdata of those vectors fails with "no such vector" after the whole transient. Saves that a later analysis needs go after the last `reset`.
+
+## Crossings
+
+The short benches ran once at the five crossings of the specification's ranges (`make crossings` at 280c303, figures in doc/crossings.md). Where a block figure left its own row, rx205 and rx605 ran there too, as `signoff sim crossings/easel_octet.toml rx205 --corner C --out DIR` at the same commit.
+
+| Crossing | A, H3 = 1 and H3 = 5 loads | Gain | S11 | 605 MHz rejection |
+|---|---|---|---|---|
+| ss, 1.62 V, 85 C, low passives (ss_hot_low_rc) | 18.3, 17.0 | 29.0 dB | -15.9 dB | 8.34 dB |
+| ff, 1.62 V, 85 C, low passives (ff_hot_low_vdd) | 14.8, 13.1 | 28.5 dB | -12.7 dB | 7.86 dB |
+| ff, 1.62 V, 85 C, high passives (ff_hot_low_vdd_high_rc) | 14.9, 12.9 | 29.1 dB | -8.0 dB | 6.47 dB |
+
+- **Amplifier gain below its window when hot at low supply.** A leaves the 20 to 35 window of the plan at the three hot, low-supply crossings above. At ss the low passives cost about a quarter of A, because A is the pair's gm times a poly resistor. At ff A hardly moves between low and high passives (14.8 and 14.9), so there the transistors set the loss, not the resistor. Every binding row of the short benches held at every crossing. The proposed fix is a bias whose gm tracks res_high_po, after the folding node and the output stage have been checked for headroom at ff, 1.62 V, 85 C (the headroom table of the amplifier notes covers ss_cold only). It is listed in signoff/pending.
+- **S11 misses at fast, hot, low supply with slow passives.** At ff, 1.62 V, 85 C and high passives rx205 gives S11 of -8.0 dB against the row's -10 dB. csb_ac, which measures Y_B,1 under the H3 = 5 code, gives a real part of 1.59 mS there against 2.76 mS at tt, because A and the leg conductances fall together. The H3 = 1 code is built from the same legs and loses its match the same way. The H3 = 1 code already uses all seven units of leg 6, so no code of the present fields can restore it. The proposed fix is the same gm bias, which would leave Y_B,1 set by gm times a ratio of poly resistors. A fourth leg-6 bit with a trim code chosen per part is the fallback. It is listed in signoff/pending.
+
