@@ -24,7 +24,7 @@ C {sky130_fd_pr/res_high_po.sym} 380 120 0 0 {name=RREF W=0.69 L=9.69 mult=1 mod
 C {devices/lab_pin.sym} 380 90 0 0 {name=l5 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 380 150 0 0 {name=l6 sig_type=std_logic lab=ref_s}
 C {devices/lab_pin.sym} 360 120 0 1 {name=l7 sig_type=std_logic lab=vss}
-T {INPUT PAIR  W=800 L=0.5 at 0.6 mA gives gm 6.5 mS at ss_hot for the noise budget, L=0.5 keeps ro high at the folding node. Tail 1.2 mA (60 units), bodies at the tail} 0 290 0 0 0.3 0.3 {}
+T {INPUT PAIR  W=800 L=0.5 at 0.6 mA gives gm 6.5 mS at ss_hot for the noise budget, L=0.5 keeps ro high at the folding node. Tail 1.2 mA (60 units). Bodies at vdd: the body effect lifts the tail, so the pair keeps its drain-source voltage above the folding node at ff, 85 C, 1.62 V} 0 290 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 380 0 0 {name=MTAIL L=0.5 W=480 nf=48 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 410 0 0 {name=l8 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -20 380 0 1 {name=l9 sig_type=std_logic lab=ibias}
@@ -38,12 +38,12 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 760 380 0 0 {name=MINP L=0.5 W=800 nf=80 mult
 C {devices/lab_pin.sym} 780 410 0 0 {name=l15 sig_type=std_logic lab=fold_p}
 C {devices/lab_pin.sym} 740 380 0 1 {name=l16 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 780 350 0 0 {name=l17 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 780 380 0 0 {name=l18 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 780 380 0 0 {name=l18 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 380 0 0 {name=MINN L=0.5 W=800 nf=80 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1160 410 0 0 {name=l19 sig_type=std_logic lab=fold_n}
 C {devices/lab_pin.sym} 1120 380 0 1 {name=l20 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 1160 350 0 0 {name=l21 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 1160 380 0 0 {name=l22 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 1160 380 0 0 {name=l22 sig_type=std_logic lab=vdd}
 T {FOLDING SINKS  L=2 for low flicker, W=300 for 0.15 V saturation, 0.17 V of res_high_po degeneration cuts their thermal and flicker noise. cm_in drives the whole sink current} 0 550 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 640 0 0 {name=MSINKP L=2 W=300 nf=30 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 610 0 0 {name=l23 sig_type=std_logic lab=fold_p}
@@ -113,13 +113,13 @@ C {devices/lab_pin.sym} 1160 1130 0 0 {name=l71 sig_type=std_logic lab=gate_pn}
 C {devices/lab_pin.sym} 1120 1160 0 1 {name=l72 sig_type=std_logic lab=ab_n_bias}
 C {devices/lab_pin.sym} 1160 1190 0 0 {name=l73 sig_type=std_logic lab=gate_nn}
 C {devices/lab_pin.sym} 1160 1160 0 0 {name=l74 sig_type=std_logic lab=vss}
-T {OUTPUT STAGE  0.4 mA each device. The output NMOS is lvt L=0.25 so its gate sits near 0.7 V, which leaves the sink stack its headroom} 0 1330 0 0 0.3 0.3 {}
+T {OUTPUT STAGE  0.4 mA each device. The output NMOS is lvt L=0.25 so its gate sits near 0.7 V, which leaves the sink stack its headroom. The output PMOS is 150/0.42 so its gate sits low enough for the top source to stay saturated at ff, 85 C, 1.62 V} 0 1330 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1420 0 0 {name=MOUTNP L=0.25 W=30 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1390 0 0 {name=l75 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} -20 1420 0 1 {name=l76 sig_type=std_logic lab=gate_np}
 C {devices/lab_pin.sym} 20 1450 0 0 {name=l77 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 1420 0 0 {name=l78 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 380 1420 0 0 {name=MOUTPP L=0.35 W=200 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 380 1420 0 0 {name=MOUTPP L=0.42 W=150 nf=15 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 400 1450 0 0 {name=l79 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 360 1420 0 1 {name=l80 sig_type=std_logic lab=gate_pp}
 C {devices/lab_pin.sym} 400 1390 0 0 {name=l81 sig_type=std_logic lab=vdd}
@@ -129,7 +129,7 @@ C {devices/lab_pin.sym} 780 1390 0 0 {name=l83 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 740 1420 0 1 {name=l84 sig_type=std_logic lab=gate_nn}
 C {devices/lab_pin.sym} 780 1450 0 0 {name=l85 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 780 1420 0 0 {name=l86 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 1420 0 0 {name=MOUTPN L=0.35 W=200 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 1420 0 0 {name=MOUTPN L=0.42 W=150 nf=15 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1160 1450 0 0 {name=l87 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 1120 1420 0 1 {name=l88 sig_type=std_logic lab=gate_pn}
 C {devices/lab_pin.sym} 1160 1390 0 0 {name=l89 sig_type=std_logic lab=vdd}
@@ -301,7 +301,7 @@ C {devices/lab_pin.sym} 1160 3730 0 0 {name=l213 sig_type=std_logic lab=rep_bot}
 C {devices/lab_pin.sym} 1120 3760 0 1 {name=l214 sig_type=std_logic lab=rep_bot}
 C {devices/lab_pin.sym} 1160 3790 0 0 {name=l215 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1160 3760 0 0 {name=l216 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1520 3760 0 0 {name=MREPOP L=0.35 W=12 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1520 3760 0 0 {name=MREPOP L=0.42 W=9 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1540 3790 0 0 {name=l217 sig_type=std_logic lab=ab_p_bias}
 C {devices/lab_pin.sym} 1500 3760 0 1 {name=l218 sig_type=std_logic lab=rep_gate_p}
 C {devices/lab_pin.sym} 1540 3730 0 0 {name=l219 sig_type=std_logic lab=vdd}
