@@ -49,7 +49,7 @@ iq3 0 cmi3 dc 0 ac {(1-dm)*im} {k*3*45}
 
 * NETWORK
 xnet bo0 bo1 bo2 bo3 bo4 bo5 bo6 bo7 bi0 bi1 bi2 bi3 bi4 bi5 bi6 bi7
-+ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14
 + vdd 0 csb_network
 .include code_pins.inc
 

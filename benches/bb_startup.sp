@@ -20,7 +20,7 @@ xamp3 bi3 bi7 bo7 bo3 vcm ib3 cm3 cm3 vdd 0 bb_amp
 
 * NETWORK
 xnet bo0 bo1 bo2 bo3 bo4 bo5 bo6 bo7 bi0 bi1 bi2 bi3 bi4 bi5 bi6 bi7
-+ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14
 + vdd 0 csb_network
 .include code_pins.inc
 

@@ -13,3 +13,4 @@ vcode10 code10 0 {vdd*(floor(code/1024) - 2*floor(code/2048))}
 vcode11 code11 0 {vdd*(floor(code/2048) - 2*floor(code/4096))}
 vcode12 code12 0 {vdd*(floor(code/4096) - 2*floor(code/8192))}
 vcode13 code13 0 {vdd*(floor(code/8192) - 2*floor(code/16384))}
+vcode14 code14 0 {vdd*(floor(code/16384) - 2*floor(code/32768))}

@@ -8,7 +8,7 @@ vsupply vdd 0 {vdd}
 
 * PHASE
 xphase out in0 in2 in3 in5 in6
-+ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14
 + vdd 0 csb_phase
 .include code_pins.inc
 
@@ -26,7 +26,7 @@ vin6 in6 0 {vdd/4}
 .control
 * Bits 5 to 8 switch one resistor on leg 3 and one on leg 5, so their
 * current is halved to give the conductance per leg.
-foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13
+foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
   alterparam bit = $b
   reset
   ac lin 1 1k 1k

@@ -9,7 +9,7 @@
 .param code = {sel*code_h3_5 + (1-sel)*code_h3_1}
 
 xdut rf_in clk_in ibias
-+ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14
 + bb_p0 bb_p1 bb_p2 bb_p3 bb_n0 bb_n1 bb_n2 bb_n3 vdd 0 easel_octet
 
 * SUPPLY AND BIAS

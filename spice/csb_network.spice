@@ -1,24 +1,24 @@
 .subckt csb_network bo0 bo1 bo2 bo3 bo4 bo5 bo6 bo7 bi0 bi1 bi2 bi3 bi4 bi5 bi6 bi7
-+ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 vdd vss
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14 vdd vss
 
 * PHASES
 * Leg n of phase j runs from bo_j to bi_(j-n), pins out in0 in2 in3 in5 in6
 xphase0 bo0 bi0 bi6 bi5 bi3 bi2
-+ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 vdd vss csb_phase
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14 vdd vss csb_phase
 xphase1 bo1 bi1 bi7 bi6 bi4 bi3
-+ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 vdd vss csb_phase
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14 vdd vss csb_phase
 xphase2 bo2 bi2 bi0 bi7 bi5 bi4
-+ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 vdd vss csb_phase
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14 vdd vss csb_phase
 xphase3 bo3 bi3 bi1 bi0 bi6 bi5
-+ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 vdd vss csb_phase
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14 vdd vss csb_phase
 xphase4 bo4 bi4 bi2 bi1 bi7 bi6
-+ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 vdd vss csb_phase
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14 vdd vss csb_phase
 xphase5 bo5 bi5 bi3 bi2 bi0 bi7
-+ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 vdd vss csb_phase
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14 vdd vss csb_phase
 xphase6 bo6 bi6 bi4 bi3 bi1 bi0
-+ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 vdd vss csb_phase
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14 vdd vss csb_phase
 xphase7 bo7 bi7 bi5 bi4 bi2 bi1
-+ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 vdd vss csb_phase
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14 vdd vss csb_phase
 
 * WIRE-LOAD ESTIMATES
 * bi and bo each cross the array to five phases, the code lines run past all eight
@@ -52,5 +52,6 @@ cwire_code10 code10 vss 200f
 cwire_code11 code11 vss 200f
 cwire_code12 code12 vss 200f
 cwire_code13 code13 vss 200f
+cwire_code14 code14 vss 200f
 
 .ends csb_network

@@ -1,7 +1,7 @@
 * easel-octet receiver front end
 
 .subckt easel_octet rf_in clk_in ibias
-+ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14
 + bb_p0 bb_p1 bb_p2 bb_p3 bb_n0 bb_n1 bb_n2 bb_n3 vdd vss
 
 * LO PATH
@@ -26,7 +26,7 @@ xamp3 bi3 bi7 bb_p3 bb_n3 vcm ib3 cm3 cm3 vdd vss bb_amp
 * CIRCULANT NETWORK
 xnet bb_n0 bb_n1 bb_n2 bb_n3 bb_p0 bb_p1 bb_p2 bb_p3
 + bi0 bi1 bi2 bi3 bi4 bi5 bi6 bi7
-+ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14
 + vdd vss csb_network
 
 .ends

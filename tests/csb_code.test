@@ -206,8 +206,8 @@ test figures-known {the bench line of the tt run gives each bit in order} -body 
     set line [read $handle]
     close $handle
     set values [csb_code::figures $line [csb_code::bit_names]]
-    list [llength $values] [lindex $values 0] [lindex $values 1] [lindex $values 4] [lindex $values 13]
-} -result {14 16 31.91 256.07 64.004}
+    list [llength $values] [lindex $values 0] [lindex $values 1] [lindex $values 4] [lindex $values 13] [lindex $values 14]
+} -result {15 16 31.91 256.07 64.004 127.95}
 
 test figures-missing {a bench line without the last bit fails} -body {
     csb_code::figures "csb_legs tt: g_b0_us=36.0, g_b1_us=72.0" {g_b0_us g_b1_us g_b2_us}

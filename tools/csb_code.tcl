@@ -9,7 +9,7 @@ namespace eval csb_code {
         {0}   0 5
         {3 5} 5 4
         {2}   9 2
-        {6}  11 3
+        {6}  11 4
     }
 
     variable usage {usage: tclsh tools/csb_code.tcl -bits_us {G0 G1 ..} ?-a_h3_1 A? ?-a_h3_5 A? -out FILE

@@ -7,7 +7,7 @@ E {}
 T {LEG 0, CODE0..CODE4} 0 -620 0 0 0.4 0.4 {}
 T {LEGS 3 AND 5, CODE5..CODE8} 1000 -620 0 0 0.4 0.4 {}
 T {LEG 2, CODE9..CODE10} 2600 -620 0 0 0.4 0.4 {}
-T {LEG 6, CODE11..CODE13} 3000 -620 0 0 0.4 0.4 {}
+T {LEG 6, CODE11..CODE14} 3000 -620 0 0 0.4 0.4 {}
 T {Unit conductance is 16 uS at tt, resistor and switch together (62.5k).
 Every bit has its own resistor at L = 61.3 um and its own switch with 2.5 um of width per unit.
 The unit resistor is the narrowest res_high_po (0.35 um). Below 0.69 um the effective width loses
@@ -36,16 +36,17 @@ C {devices/ipin.sym} -400 -80 0 0 {name=p17 lab=code10}
 C {devices/ipin.sym} -400 -50 0 0 {name=p18 lab=code11}
 C {devices/ipin.sym} -400 -20 0 0 {name=p19 lab=code12}
 C {devices/ipin.sym} -400 10 0 0 {name=p20 lab=code13}
+C {devices/ipin.sym} -400 30 0 0 {name=p23 lab=code14}
 C {devices/iopin.sym} -400 50 0 0 {name=p21 lab=vdd}
 C {devices/iopin.sym} -400 80 0 0 {name=p22 lab=vss}
 
 C {devices/capa.sym} -200 -400 0 0 {name=C1
 m=1
-value=36f}
+value=38f}
 C {devices/lab_pin.sym} -200 -430 0 0 {name=l1 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} -200 -370 0 0 {name=l2 sig_type=std_logic lab=vss}
 T {wire-load estimate,
-out rail along 18 legs} -180 -400 0 0 0.2 0.2 {}
+out rail along 19 legs} -180 -400 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po.sym} 0 -400 0 0 {name=R0
 W=0.35
@@ -586,3 +587,32 @@ C {devices/lab_pin.sym} 3360 -260 0 0 {name=l126 sig_type=std_logic lab=code13}
 C {devices/lab_pin.sym} 3400 -230 0 1 {name=l127 sig_type=std_logic lab=in6}
 C {devices/lab_pin.sym} 3400 -260 0 1 {name=l128 sig_type=std_logic lab=vss}
 T {Ron 0.9 % of leg} 3410 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3600 -400 0 0 {name=R18
+W=2.62
+L=61.3
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 3600 -430 0 0 {name=l129 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 3600 -370 0 1 {name=l130 sig_type=std_logic lab=leg6_b14}
+C {devices/lab_pin.sym} 3580 -400 0 0 {name=l131 sig_type=std_logic lab=vss}
+T {8 units, 7.81k} 3610 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3580 -260 0 0 {name=M18
+W=20
+L=0.15
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3600 -290 0 1 {name=l132 sig_type=std_logic lab=leg6_b14}
+C {devices/lab_pin.sym} 3560 -260 0 0 {name=l133 sig_type=std_logic lab=code14}
+C {devices/lab_pin.sym} 3600 -230 0 1 {name=l134 sig_type=std_logic lab=in6}
+C {devices/lab_pin.sym} 3600 -260 0 1 {name=l135 sig_type=std_logic lab=vss}
+T {Ron 0.9 % of leg} 3610 -200 0 0 0.2 0.2 {}
