@@ -1,13 +1,13 @@
 # Circulant codes
 
-Each of the eight csb_phase cells holds a switched res_high_po resistor for every code bit, so a code word sets one circulant for the whole network. The code pins code0 to code13 are shared by all eight phases. Bits of legs 3 and 5 switch one resistor on each leg, which keeps the circulant symmetric and H3 real.
+Each of the eight csb_phase cells holds a switched res_high_po resistor for every code bit, so a code word sets one circulant for the whole network. The code pins code0 to code14 are shared by all eight phases. Bits of legs 3 and 5 switch one resistor on each leg, which keeps the circulant symmetric and H3 real.
 
 | Code bits | Leg index | Bit weights, units |
 |---|---|---|
 | code[4:0] | 0 | 1, 2, 4, 8, 16 |
 | code[8:5] | 3 and 5 together | 1, 2, 4, 8 |
 | code[10:9] | 2 | 1, 2 |
-| code[13:11] | 6 | 1, 2, 4 |
+| code[14:11] | 6 | 1, 2, 4, 8 |
 
 The unit is 16 uS at tt, resistor and switch together (62.5 kOhm). The unit strip is 0.35 um wide and 61.3 um long. Below 0.69 um the kit's effective width loses more to the edges, so each wider strip is trimmed on its own (0.655, 1.31, 2.62 and 5.245 um) to land within 0.3 % of its binary weight. Each switch has 2.5 um of width per unit, which keeps Ron near 0.9 % of its leg at tt and 1.2 % at ss_hot.
 
@@ -19,26 +19,26 @@ The code tool adds up the measured bit conductances, never unit multiples, so wi
 
 ## Bit conductances at tt
 
-From `signoff sim signoff/easel_octet.toml csb_legs --corner tt` at commit d90bc39. Bits 5 to 8 are per leg.
+From `signoff sim signoff/easel_octet.toml csb_legs --corner tt` with the fourth leg-6 bit (2026-12-20). Bits 5 to 8 are per leg.
 
-| Bit | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| uS | 16.00 | 31.91 | 64.00 | 127.95 | 256.07 | 16.00 | 31.91 | 64.00 | 127.95 | 16.00 | 31.91 | 16.00 | 31.91 | 64.00 |
+| Bit | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| uS | 16.00 | 31.91 | 64.00 | 127.95 | 256.07 | 16.00 | 31.91 | 64.00 | 127.95 | 16.00 | 31.91 | 16.00 | 31.91 | 64.00 | 127.95 |
 
 ## Codes
 
-From `make codes` at commit d90bc39 (A = 24.79 and 23.23 at tt, Rsw = 8.7 Ohm, RF node capacitance 0.77 pF). The target is Z_B,1 = 187.2 + j174.6 Ohm. Fields are given in units, in the order of the table above.
+From `make codes` with the drawn core and the amplifier of the ff, 85 C, 1.62 V headroom fix (A = 26.87 and 25.09 at tt, Rsw = 7.78 Ohm and RF node capacitance 2.02 pF from the extracted core). The target is Z_B,1 = 170.0 + j174.9 Ohm. Fields are given in units, in the order of the table above.
 
-| Code | Value | Leg 0 | Legs 3 and 5 | Leg 2 | Leg 6 | Off in Y_B,1 | Predicted H3 | Measured H3 (csb_ac, tt) |
-|---|---|---|---|---|---|---|---|---|
-| H3 = 1 | 14343 | 7 | 0 | 0 | 7 | 4.6 % | 1.00 | not measured |
-| H3 = 5 | 14709 | 21 | 11 | 0 | 7 | 1.8 % | 5.08 | 5.22, worst of 30 samples 5.17 |
+| Code | Value | Leg 0 | Legs 3 and 5 | Leg 2 | Leg 6 | Off in Y_B,1 | Predicted H3 |
+|---|---|---|---|---|---|---|---|
+| H3 = 1 | 14342 | 6 | 0 | 0 | 7 | 2.4 % | 1.00 |
+| H3 = 5 | 14709 | 21 | 11 | 0 | 7 | 4.6 % | 5.17 |
 
-The H3 = 1 code needs about 6.7 units on leg 0 and on leg 6, so it lands 4.6 % heavy in Y_B,1. Its H3 is exact because it uses no leg 3 or 5.
+The extracted RF node carries 2.02 pF against 0.77 pF on the schematic, so the complex-match term grows. With three leg-6 bits the H3 = 5 code would have needed eight units at the earlier gain, one more than the field held, and would have landed 9 % off in Y_B,1. Leg 6 therefore has a fourth bit (code14). Neither code of the table sets it at tt, and it leaves the complex match room for the wiring and pad capacitance of the next level.
 
 ## Against the earlier fields
 
-The earlier fields gave legs 3 and 5 three bits and leg 6 two bits, on a 36 uS unit. Both columns below use codes chosen from the measured bit conductances, at the same amplifier and mixer core.
+The earlier fields gave legs 3 and 5 three bits and leg 6 two bits, on a 36 uS unit. Both columns below use codes chosen from the measured bit conductances, at the same amplifier and the schematic mixer core (RF node 0.77 pF), before the fourth leg-6 bit was added.
 
 | Figure | 36 uS, 5/3/2/2 bits (2ebf89e) | 16 uS, 5/4/2/3 bits (d90bc39) | Run |
 |---|---|---|---|
