@@ -4,8 +4,11 @@ Design review
 The plan was reviewed before design work by reviewers who had only the
 requirements and the plan. Each finding below came with a failing case worked
 through by hand or by a short simulation, and the plan was changed before any
-circuit was drawn. A second reading of the plan added R1 to R3. The last
-column names the run or test that covers each case.
+circuit was drawn. A second reading of the plan added R1 to R3. R4 to R8 came
+from reading the first landed circuit, R9 is the review of the wider code
+fields by a reviewer who had only the specification and the plan, and R10 to
+R12 came from the crossings and the drawn core. The last column names the run
+or test that covers each case.
 
 .. list-table::
    :header-rows: 1
@@ -125,3 +128,95 @@ column names the run or test that covers each case.
        result, and the logic bench will compare each mode with
        spice/csb_codes.spice. The logic is not built yet.
      - logic bench, on the pending list
+   * - R4
+     - rx205 and rx605 settled for 398 ns before their window. The operating
+       point left the RF node at 0.14 V against 0.457 V on bi, so Cac drew
+       45 mV from the CBs at the first pulses and S11 still moved by 0.35 dB
+       per 100 ns at the old window.
+     - serious
+     - The decks start the RF node at the level of bi0 from an operating
+       point, and the window starts at 200 ns, 75 ns after the last
+       systematic change. rx205 took 230 s and rx605 512 s at tt, against
+       608 s and 870 s.
+     - the settling runs in the settling notes, the bench sum printed by CI
+   * - R5
+     - amp_loop, csb_ac, amp_gain and amp_noise returned their stand-ins to
+       an ideal copy of vcm, which held bi 6.7 mV below its own level.
+     - serious
+     - The stand-ins meet at a node returned through a kit capacitor alone,
+       and CB is cap_mim_m3_1. bi and bo sit within 1 mV of their rx205
+       levels at tt.
+     - the operating-point table in the amplifier notes, amp_loop and csb_ac
+       at every corner
+   * - R6
+     - Pulse count, skew, duty, overlap, cm_error_mv, eigen-admittances and
+       rsw were computed by meas and let lines with no tests, and a missing
+       leg-6 term read as the passing sign.
+     - serious
+     - Each moved to a Tcl measurement fed by wrdata (tools/lo.tcl,
+       startup.tcl, eigen.tcl, ron.tcl) with known-answer, both-order and
+       broken-input tests. A zero imaginary part now reads 0 and fails.
+     - tests/lo.test, startup.test, eigen.test, ron.test
+   * - R7
+     - amp_startup had no row, so the amplifier's own start-up was shown by
+       nothing in CI.
+     - minor
+     - Own row amp_startup, cm_error_mv at most 50 mV.
+     - amp_startup at every corner
+   * - R8
+     - The code tool took every bit as an exact multiple of 36 uS, and the
+       H3 = 5 code landed 8 % low in predicted H3 (4.59).
+     - minor
+     - csb_legs measures every bit, the code tool adds up the measured
+       conductances, and the fields widen to 5, 4, 2 and 4 bits on a 16 uS
+       unit (code[14:0]). The H3 = 5 code predicts 5.17, csb_ac measured
+       5.22 (worst of 30 samples 5.17) and the 605 MHz rejection at ss_hot
+       rose from 6.84 to 7.88 dB on the schematic core.
+     - csb_ac h3_ratio with 30 samples, rx605 at every corner, the code
+       notes
+   * - R9
+     - Review of the wider fields. (1) With the extracted 2.02 pF on the RF
+       node the H3 = 5 code needed eight leg-6 units from a field of seven
+       and landed 9.1 % off in Y_B,1. (2) The H3 = 1 code uses about seven
+       units on legs 0 and 6, so one step moves Y_B,1 by 14 %. (3) The
+       H3 = 5 code loads each output with 1.2 kOhm against the 1.5 kOhm of
+       the amplifier budget. (4) A 12-bit literal or a sign probe left on
+       the old bit numbers would set the wrong legs. (5) The trimmed strip
+       widths are not among the kit's five fixed widths.
+     - (1) serious, (2) serious against the plan's 3 %, (3) to (5) minor
+     - (1) Leg 6 has a fourth bit (code14). (2) Not taken: both codes land
+       within 4.6 % in Y_B,1 (2.4 % and 4.6 %), and S11 holds at every
+       corner on the extracted core. Half-unit bits would add two pins and
+       16 legs to every whole-circuit run. (3) The swing into 1.2 kOhm at
+       ss_cold is not yet measured, and stays on the pending list. (4) The
+       sign probe sets code11, the leg-6 LSB, and the logic must take its
+       table from the code tool. (5) Recorded in the porting notes.
+     - rx205 s11 at every corner, the code notes, the pending list
+   * - R10
+     - Crossing ff, 1.62 V, 85 C. The top sources of the amplifier left
+       saturation (vds 0.16 V, vdsat 0.27 V) and the input pair had 0.28 V
+       across it, so A fell to 14.8 and 13.1, and with high passives S11
+       reached -8.0 dB.
+     - serious
+     - Input-pair bodies at vdd, so the body effect lifts the tail, and an
+       output PMOS of 150/0.42 um, so its gate sits lower. With high
+       passives A is 24.8 and 21.8 and S11 -13.0 dB on the extracted core.
+       With low passives A stays at 19.1 and 17.3, under the plan's window,
+       after three recorded attempts (pending list).
+     - own row amp_gain_hot_low_supply, the crossing notes
+   * - R11
+     - The extracted RF node carries 2.02 pF at tt against the plan's
+       1 pF. The Cac bottom plate over the substrate gives 0.76 pF and the
+       drain-to-source coupling of the switches 0.26 pF.
+     - minor
+     - The codes are computed from the extracted capacitance (make codes
+       reads mixer_ron on the drawn core), and leg 6 has the range for it
+       (R9). S11 holds at every corner.
+     - rx205 s11 at every corner on the extracted core
+   * - R12
+     - The flat extraction simulates every switch finger as its own device,
+       and rx205 took 1.6 times as long as on the schematic.
+     - minor
+     - layout/extract.tcl extracts the same layout with parallel fingers
+       merged, which the pex check accepts as the project's own netlist.
+     - the bench sum printed by CI

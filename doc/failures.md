@@ -14,6 +14,9 @@ Each entry is a failure met while the first-cut circuits were designed at typica
 
 ## Mixer core layout
 
+- **Finger-by-finger extraction slowed every whole-circuit run.** Magic's flat extraction gives each switch finger its own device (288 transistors where the schematic has 24), and rx205 at tt took 979 s on it against 608 s on the schematic. layout/extract.tcl extracts the same layout with parallel devices merged, which brings a 100 ns run back to within about 10 % of the schematic's time, and both configurations simulate that netlist.
+- **RF node twice the plan's estimate.** The extracted RF node carries 2.02 pF at tt against 0.77 pF for the schematic devices alone. The Cac bottom plate over the substrate gives 0.76 pF and the drain-to-source coupling of the switch fingers 0.26 pF. With three bits the leg-6 field could not hold the complex match that the H3 = 5 code then needed, so leg 6 got a fourth bit (design review R9).
+
 - **CB and Cac columns left open.** The first layout placed the m4 tabs that join the MIM top plates from a row pitch of 32.8 um, read off a 2-row test array. The generator's row pitch is 31.6 um, so the tabs missed the plates and LVS found 35 separate top plates in place of 9 capacitors. The script now takes the array size as 33.06 nx - 1.2 by 31.6 ny um, which is what the generator draws.
 - **Via1 on the finger strips.** The generator's source and drain strips are 0.23 um of m1, narrower than a via1 landing, and Magic flagged via.5a at every finger. Each via1 now sits on a 0.3 um m1 pad that overlaps the strip by 0.05 um at both ends.
 
@@ -34,7 +37,7 @@ Each entry is a failure met while the first-cut circuits were designed at typica
 
 ## Crossings
 
-The short benches ran once at the five crossings of the specification's ranges (`make crossings` at 280c303, figures in doc/crossings.md). Where a block figure left its own row, rx205 and rx605 ran there too, as `signoff sim crossings/easel_octet.toml rx205 --corner C --out DIR` at the same commit.
+The short benches first ran at the five crossings of the specification's ranges at 280c303, on the schematic core and before the amplifier fix below. Where a block figure left its own row, rx205 and rx605 ran there too, as `signoff sim crossings/easel_octet.toml rx205 --corner C --out DIR` at the same commit. The table gives those first figures. The crossing notes hold the figures of the final circuit.
 
 | Crossing | A, H3 = 1 and H3 = 5 loads | Gain | S11 | 605 MHz rejection |
 |---|---|---|---|---|
@@ -42,6 +45,6 @@ The short benches ran once at the five crossings of the specification's ranges (
 | ff, 1.62 V, 85 C, low passives (ff_hot_low_vdd) | 14.8, 13.1 | 28.5 dB | -12.7 dB | 7.86 dB |
 | ff, 1.62 V, 85 C, high passives (ff_hot_low_vdd_high_rc) | 14.9, 12.9 | 29.1 dB | -8.0 dB | 6.47 dB |
 
-- **Amplifier gain below its window when hot at low supply.** A leaves the 20 to 35 window of the plan at the three hot, low-supply crossings above. At ss the low passives cost about a quarter of A, because A is the pair's gm times a poly resistor. At ff A hardly moves between low and high passives (14.8 and 14.9), so there the transistors set the loss, not the resistor. Every binding row of the short benches held at every crossing. The proposed fix is a bias whose gm tracks res_high_po, after the folding node and the output stage have been checked for headroom at ff, 1.62 V, 85 C (the headroom table of the amplifier notes covers ss_cold only). It is listed in signoff/pending.
-- **S11 misses at fast, hot, low supply with slow passives.** At ff, 1.62 V, 85 C and high passives rx205 gives S11 of -8.0 dB against the row's -10 dB. csb_ac, which measures Y_B,1 under the H3 = 5 code, gives a real part of 1.59 mS there against 2.76 mS at tt, because A and the leg conductances fall together. The H3 = 1 code is built from the same legs and loses its match the same way. The H3 = 1 code already uses all seven units of leg 6, so no code of the present fields can restore it. The proposed fix is the same gm bias, which would leave Y_B,1 set by gm times a ratio of poly resistors. A fourth leg-6 bit with a trim code chosen per part is the fallback. It is listed in signoff/pending.
+- **Amplifier gain below its window when hot at low supply.** A left the 20 to 35 window of the plan at the three hot, low-supply crossings above. At ff A hardly moved between low and high passives (14.8 and 14.9), so the transistors set the loss. The operating point of amp_gain at ff, 1.62 V, 85 C showed why: the output PMOS (200/0.35) needed only 0.23 V of gate drive, which left the top sources 0.16 V against a vdsat of 0.27 V, and the input pair had 0.28 V across it, so its output conductance and the starved cascodes lost a third of the signal current at the folding node. The input-pair bodies now sit at vdd, where the body effect lifts the tail and the pair gets 0.5 V, and the output PMOS is 150/0.42 with its replica scaled, so its gate sits lower. A at that crossing rose to 19.1 and 17.3 with low passives and 24.8 and 21.8 with high passives, and the four corners stay within the window (26.8 and 25.1 at tt, `signoff sim ... amp_gain` on 2026-12-20). Four other attempts are on the pending list with their figures. The low-passive case stays under 20, because A is gm times a low poly resistor there, and it is kept as the pending row amp_gain_hot_low_supply.
+- **S11 missed at fast, hot, low supply with slow passives.** At ff, 1.62 V, 85 C and high passives rx205 gave S11 of -8.0 dB against the row's -10 dB, because A collapsed as above while the leg conductances fell with the high passives. With the amplifier fix and the extracted core rx205 gives -13.0 dB there (`signoff sim crossings/easel_octet.toml rx205 --corner ff_hot_low_vdd_high_rc` on 2026-12-20).
 
