@@ -187,8 +187,10 @@ or test that covers each case.
      - (1) Leg 6 has a fourth bit (code14). (2) Not taken: both codes land
        within 4.6 % in Y_B,1 (2.4 % and 4.6 %), and S11 holds at every
        corner on the extracted core. Half-unit bits would add two pins and
-       16 legs to every whole-circuit run. (3) The swing into 1.2 kOhm at
-       ss_cold is not yet measured, and stays on the pending list. (4) The
+       16 legs to every whole-circuit run. (3) A DC sweep at ss_cold,
+       1.62 V gives 0.478 V of differential output at 90 % of the gain into
+       1.25 kOhm per side and 0.484 V into 1.5 kOhm, so the heavier load
+       costs about 1 % of swing (amplifier notes). (4) The
        sign probe sets code11, the leg-6 LSB, and the logic must take its
        table from the code tool. (5) Recorded in the porting notes.
      - rx205 s11 at every corner, the code notes, the pending list

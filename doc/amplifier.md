@@ -4,7 +4,7 @@ bb_amp is a fully differential PMOS-input folded cascode with a Monticelli class
 
 ## Signal path
 
-- The input pair (pfet_01v8_lvt, W=800 L=0.5, bodies at the tail) carries 0.6 mA per device from a 1.2 mA tail. gm is 6.6 mS per device at ss_hot.
+- The input pair (pfet_01v8_lvt, W=800 L=0.5) carries 0.6 mA per device from a 1.2 mA tail. gm is about 7 mS per device at ss_hot. The bodies sit at vdd, so the body effect lifts the tail by about 0.1 V. The pair then keeps about 0.5 V across it at ff, 85 C, 1.62 V, where its own Vsg falls to 0.33 V and the folding node sits above the input.
 - Each drain folds into a sink of nfet_01v8, W=300 L=2, with 0.17 V of res_high_po degeneration. The long channel and the degeneration keep the sinks' thermal and flicker noise below the pair's. The gate of both sinks is cm_in, so the common-mode loop controls the whole sink current.
 - lvt NMOS cascodes (W=120 L=0.5, weak inversion) carry the signal to the NMOS output gate. A 200 uA PMOS source feeds the PMOS output gate, and the floating class-AB pair joins the two gates.
 - The output devices are common source, 0.4 mA each at rest. A 4.2 kOhm res_high_po from each output back to its NMOS gate closes a local shunt loop around the output stage. The stage then acts as a transimpedance of about that resistor, with an output resistance near 1/gm of the output devices, so the network load hardly moves the gain (A is set by gm of the pair times the resistor, less the current lost at the folding node).
@@ -64,7 +64,7 @@ The schematic carries the reason for every size. The current mirrors share one u
 | MTOPP, MTOPN | pfet_01v8_lvt | 80/0.5 | 0.2 mA |
 | MABPP, MABPN | pfet_01v8_lvt | 40/0.35 | 0.1 mA |
 | MABNP, MABNN | nfet_01v8_lvt | 40/0.5 | 0.1 mA |
-| MOUTPP, MOUTPN | pfet_01v8_lvt | 200/0.35 | 0.4 mA |
+| MOUTPP, MOUTPN | pfet_01v8_lvt | 150/0.42 | 0.4 mA |
 | MOUTNP, MOUTNN | nfet_01v8_lvt | 30/0.25 | 0.4 mA |
 | RFBP, RFBN | res_high_po | 1.41/17.5 | 4.2 kOhm |
 | RSENSEP, RSENSEN | res_high_po | 0.69/160 | 74 kOhm |
@@ -95,6 +95,17 @@ Operating point of the amp_gain bench at ss_cold (vcm 0.405 V). Spare is Vds les
 | AB NMOS servo | MSRVNP (plus 0.1 V degeneration) | 0.74 | 0.14 | 0.60 |
 
 Every device keeps at least 0.10 V. The tightest are the 20 uA sink of the PMOS servo (MSRVPN) and the floating devices with their replicas.
+
+## Output swing under the heaviest code
+
+The H3 = 5 code loads each output with 800 uS of legs, 1.25 kOhm, against the 1.5 kOhm of the plan's swing figure. A DC sweep of the differential input of one amplifier at ss_cold, 1.62 V, with its two loads returned to vcm (scratch deck from amp_gain, 2026-12-20) gives:
+
+| Load per side | Small-signal gain | Differential output at 90 % of the gain | Largest differential output |
+|---|---|---|---|
+| 1.25 kOhm | 30.6 | ±0.478 V | ±0.696 V |
+| 1.5 kOhm | 31.0 | ±0.484 V | ±0.705 V |
+
+The output stage runs out of voltage, not current, so the heavier load costs about 1 % of the swing. The outputs reach ±0.35 V around their common mode of 0.40 V, and stay within 10 % of the small-signal gain to ±0.24 V.
 
 ## Bench stand-ins
 
@@ -145,6 +156,6 @@ pole_mhz is the frequency where the gain under the H3 = 5 load has fallen 3 dB b
 ## Limits and open points
 
 - The supply current is 2.60 mA at tt and 2.74 mA at ff_cold. It is under the 3 mA limit but over the 2.5 mA target.
-- The gain follows gm of the input pair times a poly resistor. The sign-off corners pair hot with high resistance and cold with low, which nearly cancels. At ff, 1.62 V, 85 C with low resistors (`signoff sim signoff/easel_octet.toml amp_gain --corner ff_cold --at vdd=1.62 --at temp=85`) A is 14.8 and 13.4 under the H3 = 1 and H3 = 5 loads, below the 20 V/V floor. At ss, 1.98 V, -40 C (`--corner ss_cold --at vdd=1.98`) it is 33.8 and 32.6. A bias whose gm tracks a res_high_po would remove this spread and is not done yet.
+- The gain follows gm of the input pair times a poly resistor. The sign-off corners pair hot with high resistance and cold with low, which nearly cancels. At ff, 1.62 V, 85 C the output PMOS of 200/0.35 um needed so little gate drive that the top sources left saturation, and A fell to 14.8 and 13.1. With the bodies of the input pair at vdd and a 150/0.42 output PMOS, A there is 19.1 and 17.3 with low resistors and 24.8 and 21.8 with high ones (`signoff sim crossings/easel_octet.toml amp_gain --corner ff_hot_low_vdd`, 2026-12-20). The low-resistor case stays below the 20 V/V floor and is the pending row amp_gain_hot_low_supply. A bias whose gm tracks a res_high_po would remove the spread and is not built.
 - With 1.5 kOhm per output at 1.62 V, a swing of 0.3 V on each output compresses the gain by 0.9 dB at ss_hot and 1.4 dB at ss_cold (local transient at 5 MHz).
 - The loop margins belong to amp_loop, which runs the four amplifiers in the network at the heaviest code. In the `make test` run at commit da133d0 the smallest margins over both codes and every mode were pm_dm of 80.3, 83.6, 74.4 and 73.6 degrees and pm_cm of 66.2, 65.9, 63.8 and 66.7 degrees at tt, ss_hot, ss_cold and ff_cold. The common-mode margin was 51.7 degrees at ss_cold with the error pair at 20 uA (a run of the earlier circuit, not kept), which is why it runs at 10 uA.

@@ -6,6 +6,8 @@ easel-octet takes the eight-phase receiver of Reconfigurable Passive Mixer-First
 
 - The LO is 200 MHz, where the dissertation covers 0.3 to 3.9 GHz. A bulk nfet_01v8 switch of about 10 ohm carries about 0.1 pF of drain and overlap capacitance, so Ron times Coff is near 1 ps. The pulse width of 625 ps keeps the switch's own RC well inside one phase, and the drivers stay near the current budget.
 - The switches are nfet_01v8 (L = 0.15 um, W = 150 um in 30 fingers) with the body at ground and the source at vcm = 0.45 V, where the SOI switches had floating bodies. The gate swings from 0 to vdd. The plan's 110 um gave 19.9 ohm at ss_hot, so the width grew to 150 um for 14.7 ohm there (mixer_ron). The RF node then carries 1.17 pF at tt instead of about 1 pF, and the drivers draw about 0.97 mA instead of 0.8 mA.
+- The final drivers stay in the drawn core beside their switches, and the three pre-driver stages of each phase form their own leaf, lo_predriver, which hands an active-low lob_j to the core. The core is drawn with Magic's device generators, and every whole-circuit bench simulates its extracted netlist.
+- The extracted RF node carries about 2 pF, twice the plan's estimate, mostly the Cac bottom plate over the substrate and the coupling between the drain and source fingers of the switches. The codes are computed with the extracted value.
 - The baseband capacitor CB is 60 pF of cap_mim_m3_1 per phase. It is set by the stability of the k = 3 loop at ff_cold (design review D4), not only by the IF bandwidth.
 - The clock splitter and the ring of dynamic registers follow Section 3.1.1. The bench clock runs at four times the LO (800 MHz) and the registers alternate between the two clock phases.
 - The start-up gate is a NOR of the eight outputs driving the first register, as in the dissertation, where it is drawn as an OR into an NMOS.
@@ -23,6 +25,7 @@ easel-octet takes the eight-phase receiver of Reconfigurable Passive Mixer-First
 - Legs 0, 2, 3, 5 and 6 are kept, as in Section 3.1.3. Leg 4 stays out because it is positive feedback.
 - Each code bit switches a binary-weighted res_high_po resistor of its own through an nfet_01v8 switch at the amplifier-input end. The dissertation put three weighted resistors in series for a logarithmic range. Binary legs give the resolution that the two codes need at the 3 % level.
 - Legs 3 and 5 share their bits, so the circulant stays symmetric and H3 stays real.
+- The unit is 16 uS and the fields are 5, 4, 2 and 4 bits on legs 0, 3 and 5, 2 and 6 (code[14:0]). The strips are trimmed to widths of 0.655, 1.31, 2.62 and 5.245 um so each lands within 0.3 % of its binary weight. These are generic widths of res_high_po, not among the kit's five fixed widths (0.35, 0.69, 1.41, 2.85 and 5.73 um), so the weights rely on the model's width terms, which no process corner varies. Parallel copies of the 0.35 um strip would remove that risk and are the choice for the drawn network.
 - In this circuit the pulse runs lo0 to lo7, so for a tone above the LO leg n adds g_n (1 + A exp(+jn pi/4)) to the fundamental admittance. This is the conjugate of the dissertation's (2.4), and index 6 is the complex-match leg at 205 MHz (design review D2).
 - Each code is computed with the gain A measured under that code's own network, because the class-AB output resistance makes A depend on the load (design review D1).
 - Third-harmonic rejection comes from feedback through the circulant only. The feed-forward harmonic recombination of the dissertation's output buffers is not built.
