@@ -9,6 +9,7 @@ namespace eval baseband {
 }
 
 source [file join [file dirname [info script]] table.tcl]
+source [file join [file dirname [info script]] wave.tcl]
 
 proc baseband::read_table {path} {
     return [table::read $path]
@@ -25,56 +26,20 @@ proc baseband::column {columns name} {
 # the simulator's own time points, with linear interpolation at both edges.
 proc baseband::phasor {times values frequency t0 length} {
     variable pi
-    set t1 [expr {$t0 + $length}]
-    if {[lindex $times 0] > $t0 || [lindex $times end] < $t1} {
-        error "data cover [lindex $times 0] to [lindex $times end] s, not the window $t0 to $t1 s"
-    }
     set w [expr {2.0 * $pi * $frequency}]
     set re 0.0
     set im 0.0
-    set previous_t {}
-    set previous_v {}
-    foreach t $times v $values {
-        if {$previous_t ne {} && $t > $t0 && $previous_t < $t1} {
-            set ta $previous_t
-            set va $previous_v
-            set tb $t
-            set vb $v
-            if {$ta < $t0} {
-                set va [expr {$va + ($vb - $va) * ($t0 - $ta) / ($tb - $ta)}]
-                set ta $t0
-            }
-            if {$tb > $t1} {
-                set vb [expr {$va + ($vb - $va) * ($t1 - $ta) / ($tb - $ta)}]
-                set tb $t1
-            }
-            set h [expr {$tb - $ta}]
-            set re [expr {$re + 0.5 * $h * ($va * cos($w * $ta) + $vb * cos($w * $tb))}]
-            set im [expr {$im - 0.5 * $h * ($va * sin($w * $ta) + $vb * sin($w * $tb))}]
-        }
-        set previous_t $t
-        set previous_v $v
+    foreach piece [wave::segments $times $values $t0 [expr {$t0 + $length}]] {
+        lassign $piece ta va tb vb
+        set h [expr {$tb - $ta}]
+        set re [expr {$re + 0.5 * $h * ($va * cos($w * $ta) + $vb * cos($w * $tb))}]
+        set im [expr {$im - 0.5 * $h * ($va * sin($w * $ta) + $vb * sin($w * $tb))}]
     }
     return [list [expr {2.0 * $re / $length}] [expr {2.0 * $im / $length}]]
 }
 
 proc baseband::mean {times values t0 length} {
-    set t1 [expr {$t0 + $length}]
-    if {[lindex $times 0] > $t0 || [lindex $times end] < $t1} {
-        error "data cover [lindex $times 0] to [lindex $times end] s, not the window $t0 to $t1 s"
-    }
-    set sum 0.0
-    set previous_t {}
-    foreach t $times v $values {
-        if {$previous_t ne {} && $t > $t0 && $previous_t < $t1} {
-            set ta [expr {max($previous_t, $t0)}]
-            set tb [expr {min($t, $t1)}]
-            set sum [expr {$sum + 0.5 * ($previous_v + $v) * ($tb - $ta)}]
-        }
-        set previous_t $t
-        set previous_v $v
-    }
-    return [expr {$sum / $length}]
+    return [wave::mean $times $values $t0 [expr {$t0 + $length}]]
 }
 
 proc baseband::magnitude {z} {

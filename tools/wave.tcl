@@ -66,12 +66,13 @@ proc wave::at {times values t} {
     }
 }
 
-# Trapezoidal mean over [t0, t1]
-proc wave::mean {times values t0 t1} {
+# Pieces {ta va tb vb} of the waveform inside [t0, t1], each end
+# interpolated linearly where the window cuts a step of the simulator
+proc wave::segments {times values t0 t1} {
     if {$t0 < [lindex $times 0] || $t1 > [lindex $times end] || $t1 <= $t0} {
         error "data cover [lindex $times 0] to [lindex $times end] s, not the window $t0 to $t1 s"
     }
-    set sum 0.0
+    set result {}
     set previous_t {}
     set previous_v {}
     foreach t $times v $values {
@@ -88,10 +89,20 @@ proc wave::mean {times values t0 t1} {
                 set vb [expr {$va + ($vb - $va) * ($t1 - $ta) / ($tb - $ta)}]
                 set tb $t1
             }
-            set sum [expr {$sum + 0.5 * ($va + $vb) * ($tb - $ta)}]
+            lappend result [list $ta $va $tb $vb]
         }
         set previous_t $t
         set previous_v $v
+    }
+    return $result
+}
+
+# Trapezoidal mean over [t0, t1]
+proc wave::mean {times values t0 t1} {
+    set sum 0.0
+    foreach piece [segments $times $values $t0 $t1] {
+        lassign $piece ta va tb vb
+        set sum [expr {$sum + 0.5 * ($va + $vb) * ($tb - $ta)}]
     }
     return [expr {$sum / ($t1 - $t0)}]
 }
