@@ -5,7 +5,7 @@ namespace eval baseband {
     variable emf 10e-3         ;# source EMF amplitude, volts
     variable f_if 5e6          ;# baseband tone
     variable window 200e-9     ;# one baseband period
-    variable start 200e-9      ;# end of settling
+    variable start 150e-9      ;# end of settling
 }
 
 source [file join [file dirname [info script]] table.tcl]
