@@ -71,7 +71,7 @@ foreach case 0 1 2 3 4
     reset
   end
 
-  tran 10p 51n
+  tran 20p 51n
   wrdata lo_startup_case{$case}.dat v(vdd) v(lo0) v(lo1) v(lo2) v(lo3) v(lo4) v(lo5) v(lo6) v(lo7)
 end
 rusage totalcputime
