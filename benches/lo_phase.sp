@@ -35,7 +35,7 @@ Rb7 bi7 cm 480
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-tran 10p 27n
+tran 10p 28n
 wrdata lo_phase.dat v(vdd) v(clk_p) v(clk_n) v(lo0) v(lo1) v(xmixer.gate0) v(xmixer.gate1) v(xmixer.gate2) v(xmixer.gate3) v(xmixer.gate4) v(xmixer.gate5) v(xmixer.gate6) v(xmixer.gate7)
 rusage totalcputime
 .endc

@@ -33,6 +33,7 @@ Each entry is a failure met while the first-cut circuits were designed at typica
 ## Benches and tools
 
 - **Run times labelled as CPU time were wall time.** tools/signoff_all.tcl printed ngspice's "Total elapsed time" as `cpu`. This build of ngspice has neither getrusage nor times, so `rusage totalcputime` reads the clock since start-up (a deck that sleeps 3 s reports 3.0 s). The lines now say `wall`, and the sum over every run, fault reruns included, is printed. A log without a time fails the sum instead of counting as zero.
+- **lo_phase ran out of transient at ss.** The phase measures start at 21 ns and end on the next rise of gate0 after the eighth gate falls. With the extracted gate lines and the pre-driver leaf that rise came after the 27 ns end of the run at ss_cold and at both slow crossings, and the measurement script refused the run. The transient now runs to 28 ns.
 - **Start-up bench over its time budget.** With the extracted core as load, lo_startup took 166 to 173 s at tt and ss_cold with a 10 ps step. The pulses are counted from level crossings of the ring outputs, which a 20 ps step resolves. At 20 ps it takes 125 to 127 s, every case still counts one pulse, and the planted kill-device fault still counts two at tt (`signoff sim ... lo_startup` on 2026-12-20).
 - **Saves dropped by reset.** A `save` command placed before `reset` in a control section no longer applies after it, so a wrdata of those vectors fails with "no such vector" after the whole transient. Saves that a later analysis needs go after the last `reset`.
 
