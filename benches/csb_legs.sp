@@ -24,18 +24,14 @@ vin5 in5 0 {vdd/4}
 vin6 in6 0 {vdd/4}
 
 .control
-* Bits 5 to 8 switch one resistor on leg 3 and one on leg 5, so their
-* current is halved to give the conductance per leg.
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
 foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
   alterparam bit = $b
   reset
   ac lin 1 1k 1k
-  let g = -1e6*real(i(vout))
-  if ($b ge 5) & ($b le 8)
-    let g = g/2
-  end
-  let g_b{$b}_us = g
-  print g_b{$b}_us
+  wrdata csb_legs_b{$b}.dat i(vout)
 end
 rusage totalcputime
 .endc
