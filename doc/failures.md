@@ -47,6 +47,14 @@ The short benches first ran at the five crossings of the specification's ranges 
 | ff, 1.62 V, 85 C, low passives (ff_hot_low_vdd) | 14.8, 13.1 | 28.5 dB | -12.7 dB | 7.86 dB |
 | ff, 1.62 V, 85 C, high passives (ff_hot_low_vdd_high_rc) | 14.9, 12.9 | 29.1 dB | -8.0 dB | 6.47 dB |
 
+With the amplifier fix below and the drawn core, rx205 and rx605 ran again at those three crossings (`signoff sim crossings/easel_octet.toml rx205|rx605 --corner C` at c82fd4a, window from 200 ns):
+
+| Crossing | A, H3 = 1 and H3 = 5 loads | Gain | S11 | 605 MHz rejection |
+|---|---|---|---|---|
+| ss_hot_low_rc | 19.5, 18.1 | 30.0 dB | -14.1 dB | 8.66 dB |
+| ff_hot_low_vdd | 19.1, 17.3 | 30.4 dB | -15.2 dB | 8.59 dB |
+| ff_hot_low_vdd_high_rc | 24.8, 21.8 | 33.0 dB | -13.0 dB | 8.11 dB |
+
 - **Amplifier gain below its window when hot at low supply.** A left the 20 to 35 window of the plan at the three hot, low-supply crossings above. At ff A hardly moved between low and high passives (14.8 and 14.9), so the transistors set the loss. The operating point of amp_gain at ff, 1.62 V, 85 C showed why: the output PMOS (200/0.35) needed only 0.23 V of gate drive, which left the top sources 0.16 V against a vdsat of 0.27 V, and the input pair had 0.28 V across it, so its output conductance and the starved cascodes lost a third of the signal current at the folding node. The input-pair bodies now sit at vdd, where the body effect lifts the tail and the pair gets 0.5 V, and the output PMOS is 150/0.42 with its replica scaled, so its gate sits lower. A at that crossing rose to 19.1 and 17.3 with low passives and 24.8 and 21.8 with high passives, and the four corners stay within the window (26.8 and 25.1 at tt, `signoff sim ... amp_gain` on 2026-12-20). Four other attempts are on the pending list with their figures. The low-passive case stays under 20, because A is gm times a low poly resistor there, and it is kept as the pending row amp_gain_hot_low_supply.
 - **S11 missed at fast, hot, low supply with slow passives.** At ff, 1.62 V, 85 C and high passives rx205 gave S11 of -8.0 dB against the row's -10 dB, because A collapsed as above while the leg conductances fell with the high passives. With the amplifier fix and the extracted core rx205 gives -13.0 dB there (`signoff sim crossings/easel_octet.toml rx205 --corner ff_hot_low_vdd_high_rc` on 2026-12-20).
 
