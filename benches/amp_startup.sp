@@ -11,8 +11,8 @@ xamp1 inp1 inn1 outp1 outn1 vcm1 ib10 cm1 cm1 vdd1 0 bb_amp
 * Leg-0 feedback and the mixer's baseband capacitors are the only DC paths at the inputs.
 rleg1p outn1 inp1 3k
 rleg1n outp1 inn1 3k
-cb1p inp1 0 60p
-cb1n inn1 0 60p
+xcb1p inp1 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=33 m=33
+xcb1n inn1 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=33 m=33
 cload1p outp1 0 0.5p
 cload1n outn1 0 0.5p
 .ic v(inp1)={vdd} v(inn1)={vdd} v(outp1)={vdd} v(outn1)={vdd}
@@ -27,8 +27,8 @@ vspare23 ib23 vdd2 0
 xamp2 inp2 inn2 outp2 outn2 vcm2 ib20 cm2 cm2 vdd2 0 bb_amp
 rleg2p outn2 inp2 3k
 rleg2n outp2 inn2 3k
-cb2p inp2 0 60p
-cb2n inn2 0 60p
+xcb2p inp2 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=33 m=33
+xcb2n inn2 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=33 m=33
 cload2p outp2 0 0.5p
 cload2n outn2 0 0.5p
 

@@ -26,14 +26,14 @@ xnet bo0 bo1 bo2 bo3 bo4 bo5 bo6 bo7 bi0 bi1 bi2 bi3 bi4 bi5 bi6 bi7
 
 * MIXER SIDE
 * The RF node is AC-coupled, so the baseband capacitors have no other DC path.
-cb0 bi0 0 60p
-cb1 bi1 0 60p
-cb2 bi2 0 60p
-cb3 bi3 0 60p
-cb4 bi4 0 60p
-cb5 bi5 0 60p
-cb6 bi6 0 60p
-cb7 bi7 0 60p
+xcb0 bi0 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=33 m=33
+xcb1 bi1 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=33 m=33
+xcb2 bi2 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=33 m=33
+xcb3 bi3 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=33 m=33
+xcb4 bi4 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=33 m=33
+xcb5 bi5 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=33 m=33
+xcb6 bi6 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=33 m=33
+xcb7 bi7 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=33 m=33
 cload0 bo0 0 0.25p
 cload1 bo1 0 0.25p
 cload2 bo2 0 0.25p

@@ -6,10 +6,15 @@ set status 0
 set total 0.0
 set runs 0
 set unknown 0
+# At most four runs at a time. ngspice reports only wall time in this build,
+# and eight runs sharing eight cores stretched each run to about 1.5 times
+# its time alone, which the sum would count as CPU time.
+set jobs [expr {min(4, [exec nproc])}]
+
 foreach config $argv {
     set name [file rootname [file tail $config]]
-    puts "signoff run $config"
-    if {[catch {exec signoff run $config >@stdout 2>@stderr}]} {
+    puts "signoff run -j $jobs $config"
+    if {[catch {exec signoff run -j $jobs $config >@stdout 2>@stderr}]} {
         set status 1
     }
 

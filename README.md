@@ -20,34 +20,36 @@ easel-octet is an eight-phase passive mixer-first receiver front end for a 200 M
 
 ## Results
 
-Every figure below comes from one `make test` run (`signoff run signoff/easel_octet.toml`) at commit da133d0, with every block simulated as its schematic netlist, junction areas and estimated wire loads. No layout is drawn yet and the model is not built, so no figure comes from an extracted layout or the model. "Worst" is the worst value over the corners tt, ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C), or over 30 mismatch samples at tt.
+Every figure below comes from one run of `.ci/run` in a fresh clone at commit 957d3a8 (`make test`, which runs `signoff run` on signoff/easel_octet.toml and signoff/mixer_core.toml). mixer_core is simulated as its extracted layout (capacitance only, layout/extract.tcl) in every bench that holds it, and every other block as its schematic netlist with junction areas and estimated wire loads. "Worst" is the worst value over the corners tt, ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C), or over 30 mismatch samples at tt.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Sequence error, 205 MHz, H3 = 1 code | at most 5 deg | 0.58 deg | ss_cold | schematic, rx205 |
-| S11 at 205 MHz, H3 = 1 code | at most -10 dB | -13.7 dB | ss_hot | schematic, rx205 (the row asks for the extracted core) |
-| Conversion gain at 5 MHz | at least 20 dB | 31.0 dB | ff_cold | schematic, rx205 |
-| 605 MHz conversion, H3 = 5 below H3 = 1 | at least 5 dB | 6.9 dB | ss_hot | schematic, rx605 |
-| Total power | at most 28 mW | 21.3 mW | tt | schematic, rx205 |
-| H3 ratio, H3 = 5 code | at least 4 | 4.69 | tt, sample 16 of 30 | schematic, csb_ac |
-| Differential loop phase margin | at least 55 deg | 73.6 deg | ff_cold | schematic, amp_loop |
-| Common-mode loop phase margin | at least 55 deg | 63.8 deg | ss_cold | schematic, amp_loop |
-| Amplifier input noise at 5 MHz | at most 4 nV/rtHz | 3.11 nV/rtHz | ss_hot | schematic, amp_noise |
-| Pulses in the ring after power-up | exactly 1 | 1 | every case and corner | schematic, lo_startup |
-| Baseband common mode after power-up | at most 50 mV | 12.0 mV | ff_cold | schematic, bb_startup (own row) |
+| Sequence error, 205 MHz, H3 = 1 code | at most 5 deg | 0.93 deg | ff_cold | extracted core, rx205 |
+| S11 at 205 MHz, H3 = 1 code | at most -10 dB | -13.3 dB | ss_hot | extracted core, rx205 |
+| Conversion gain at 5 MHz | at least 20 dB | 32.0 dB | ff_cold | extracted core, rx205 |
+| 605 MHz conversion, H3 = 5 below H3 = 1 | at least 5 dB | 8.3 dB | ss_hot | extracted core, rx605 |
+| Total power | at most 28 mW | 21.3 mW | tt | extracted core, rx205 |
+| H3 ratio, H3 = 5 code | at least 4 | 5.28 | tt, sample 16 of 30 | schematic, csb_ac |
+| Differential loop phase margin | at least 55 deg | 66.7 deg | ff_cold | schematic, amp_loop |
+| Common-mode loop phase margin | at least 55 deg | 62.5 deg | ss_cold | schematic, amp_loop |
+| Amplifier input noise at 5 MHz | at most 4 nV/rtHz | 2.95 nV/rtHz | ss_hot | schematic, amp_noise |
+| Pulses in the ring after power-up | exactly 1 | 1 | every case and corner | extracted core as load, lo_startup |
+| Baseband common mode after power-up | at most 50 mV | 12.1 mV | ff_cold | schematic, bb_startup (own row) |
+| Amplifier common mode after power-up | at most 50 mV | 12.1 mV | ff_cold | schematic, amp_startup (own row) |
 | Clock skew | at most 20 ps | 9.1 ps | ss_cold | schematic, lo_phase (own row) |
 | Clock duty | 47 to 53 % | 49.3 % | ss_cold | schematic, lo_phase (own row) |
-| Switch gate overlap | at most 0 ps | -13.6 ps | ff_cold | schematic, lo_phase (own row) |
-| Switch resistance | at most 15 ohm | 14.7 ohm | ss_hot | schematic, mixer_ron (own row) |
-| Amplifier gain, H3 = 1 load | 20 to 35 V/V | 24.8 to 31.1 V/V | tt to ss_cold | schematic, amp_gain (own row) * |
-| Amplifier gain, H3 = 5 load | 20 to 35 V/V | 23.3 to 29.8 V/V | ss_hot to ss_cold | schematic, amp_gain (own row) * |
-| Amplifier lag at 5 MHz | at most 3 deg | 1.78 deg | ss_hot | schematic, amp_gain (own row) * |
-| Gain ratio, H3 = 1 over H3 = 5 load | at most 1.25 | 1.072 | ss_hot | schematic, amp_gain (own row) * |
-| Sign of Im(Y_B,1), one leg-6 bit | -1 (inductive) | -1 | every corner | schematic, csb_ac (own row) * |
+| Switch gate overlap | at most 0 ps | -5.5 ps | ff_cold | extracted core, lo_phase (own row) |
+| Switch resistance | at most 15 ohm | 13.9 ohm | ss_hot | extracted core, mixer_ron (own row, also in mixer_core.toml) |
+| Amplifier gain, H3 = 1 load | 20 to 35 V/V | 26.9 to 32.5 V/V | tt to ss_cold | schematic, amp_gain (own row) |
+| Amplifier gain, H3 = 5 load | 20 to 35 V/V | 24.9 to 30.6 V/V | ss_hot to ss_cold | schematic, amp_gain (own row) |
+| Amplifier lag at 5 MHz | at most 3 deg | 1.86 deg | ss_hot | schematic, amp_gain (own row) |
+| Gain ratio, H3 = 1 over H3 = 5 load | at most 1.25 | 1.088 | ss_hot | schematic, amp_gain (own row) |
+| Sign of Im(Y_B,1), one leg-6 bit | -1 (inductive) | -1 | every corner | schematic, csb_ac (own row) |
+| Amplifier gain at ff, 1.62 V, 85 C, low passives | at least 20 V/V | 17.3 V/V | that crossing | schematic, amp_gain (own row, pending) |
 
-Rows marked * were added after that run. Their figures come from `signoff sim signoff/easel_octet.toml amp_gain --corner C` and `... csb_ac --corner C --samples 0` at each of the four corners.
+At typical the same run gives 32.7 dB of conversion gain, S11 of -26.9 dB, 21.3 mW and a sequence error of 0.23 deg (rx205), and 8.7 dB of 605 MHz rejection (rx605). The drawn core passes the kit's KLayout DRC deck and Magic's full rules, matches its schematic in LVS and measures 400 x 892 um, and `signoff run signoff/mixer_core.toml` ends in SIGNOFF PASS. Its extracted RF node carries 2.02 pF at tt, against 0.77 pF for the schematic devices alone (doc/layout.md).
 
-At typical the same run gives 31.8 dB of conversion gain, S11 of -25.5 dB, 21.3 mW and a sequence error of 0.22 deg (rx205), and 7.3 dB of 605 MHz rejection (rx605). The model, the control logic and its flow, the drawn core, and the planted faults for the model, the layout and the logic are not built yet. They stand in signoff/pending, which CI prints, together with the figures not yet closed. Two circuit faults are planted (tests/faults), aimed at h3_ratio and startup. `signoff run` therefore ends in SIGNOFF OPEN, not SIGNOFF PASS.
+The model, the control logic and its flow, and the planted faults for the model and the logic are not built yet. They stand in signoff/pending, which CI prints, together with the figures not yet closed: the amplifier gain at the crossing above, after three recorded attempts, and the 3 % code accuracy of the plan. Three planted faults are caught: two in circuits (tests/faults, aimed at h3_ratio and startup) and one in the layout (a switch drawn a finger short, caught by LVS). `signoff run signoff/easel_octet.toml` therefore ends in SIGNOFF OPEN, not SIGNOFF PASS.
 
 ## Blocks
 
