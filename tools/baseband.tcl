@@ -5,7 +5,8 @@ namespace eval baseband {
     variable emf 10e-3         ;# source EMF amplitude, volts
     variable f_if 5e6          ;# baseband tone
     variable window 200e-9     ;# one baseband period
-    variable start 150e-9      ;# end of settling
+    variable start 150e-9      ;# end of settling, gain and S11
+    variable start_rx605 100e-9 ;# gain alone, settled from 50 ns
 }
 
 source [file join [file dirname [info script]] table.tcl]
@@ -173,6 +174,9 @@ proc baseband::main {arguments} {
             puts [format "sequence_error_deg = %.4f" [sequence_error_deg $table]]
         }
         rx605 {
+            variable start
+            variable start_rx605
+            set start $start_rx605
             if {[llength $files] != 2} {
                 error "rx605 takes two tables, H3 = 1 code then H3 = 5 code"
             }

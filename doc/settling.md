@@ -58,3 +58,17 @@ ngspice reports wall time in this build (tools/runtime.tcl). Other simulations s
 | rx605 rejection_db | 7.299 | 7.314 |
 
 The S11 of the old window was read on bi nodes still 13 mV below their level, and both values lie within the scatter of one window.
+
+## rx605 window
+
+rx605 reads gain alone, so its window may start earlier than rx205's. With the final circuit and the drawn core, rx605 was run at tt and ff_cold from 0 to 352 ns with every output saved (`signoff sim signoff/easel_octet.toml rx605 --corner C` with the deck saving from 0, 2026-12-21, commit 422e838). The rejection over a 200 ns window:
+
+| Window start (ns) | rejection_db, tt | rejection_db, ff_cold |
+|---|---|---|
+| 50 | 8.720 | 9.083 |
+| 75 | 8.724 | 9.146 |
+| 100 | 8.725 | 9.100 |
+| 125 | 8.724 | 9.068 |
+| 150 | 8.724 | 9.040 |
+
+The rejection is settled to 0.005 dB from 50 ns at tt. At ff_cold it scatters by ±0.05 dB around 9.09 dB with no trend, the resolution of one window. The rx605 window therefore starts at 100 ns (`tran 50p 302n 98n`, `start_rx605` in tools/baseband.tcl), which saves 14 % of each of its two transients.
