@@ -135,9 +135,10 @@ or test that covers each case.
        per 100 ns at the old window.
      - serious
      - The decks start the RF node at the level of bi0 from an operating
-       point, and the window starts at 200 ns, 75 ns after the last
-       systematic change. rx205 took 230 s and rx605 512 s at tt, against
-       608 s and 870 s.
+       point. The window starts at 150 ns in rx205, 25 ns after S11 settles
+       at ff_cold, and at 100 ns in rx605, whose rejection settles from
+       50 ns. At the first step (window from 200 ns) rx205 took 230 s and
+       rx605 512 s at tt, against 608 s and 870 s.
      - the settling runs in the settling notes, the bench sum printed by CI
    * - R5
      - amp_loop, csb_ac, amp_gain and amp_noise returned their stand-ins to
