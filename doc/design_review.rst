@@ -205,7 +205,9 @@ or test that covers each case.
        output PMOS of 150/0.42 um, so its gate sits lower. With high
        passives A is 24.8 and 21.8 and S11 -13.0 dB on the extracted core.
        With low passives A stays at 19.1 and 17.3, under the plan's window,
-       after three recorded attempts (pending list).
+       after three recorded attempts, and at ff, 1.98 V, -40 C with high
+       passives it rises to 37.6, over it. Both stay on the pending list,
+       and the binding rows hold at both crossings.
      - own row amp_gain_hot_low_supply, the crossing notes
    * - R11
      - The extracted RF node carries 2.02 pF at tt against the plan's

@@ -55,6 +55,7 @@ With the amplifier fix below and the drawn core, rx205 and rx605 ran again at th
 | ff_hot_low_vdd | 19.1, 17.3 | 30.4 dB | -15.2 dB | 8.59 dB |
 | ff_hot_low_vdd_high_rc | 24.8, 21.8 | 33.0 dB | -13.0 dB | 8.11 dB |
 
+- **Amplifier gain above its window when cold with slow passives.** The final crossing run (crossing notes) puts A at 37.6 and 35.5 at ff, 1.98 V, -40 C with high passives, above the 35 of the plan, because the headroom fix raised A by about 8 % everywhere and the high poly resistors raise it further. The legs are weaker there by the same poly factor, so the termination holds: rx205 gives 34.9 dB of gain and S11 of -16.7 dB, and rx605 8.88 dB of rejection (`signoff sim crossings/easel_octet.toml rx205|rx605 --corner ff_cold_high_rc` at 01bea98). It is listed in signoff/pending with the low-passive case below.
 - **Amplifier gain below its window when hot at low supply.** A left the 20 to 35 window of the plan at the three hot, low-supply crossings above. At ff A hardly moved between low and high passives (14.8 and 14.9), so the transistors set the loss. The operating point of amp_gain at ff, 1.62 V, 85 C showed why: the output PMOS (200/0.35) needed only 0.23 V of gate drive, which left the top sources 0.16 V against a vdsat of 0.27 V, and the input pair had 0.28 V across it, so its output conductance and the starved cascodes lost a third of the signal current at the folding node. The input-pair bodies now sit at vdd, where the body effect lifts the tail and the pair gets 0.5 V, and the output PMOS is 150/0.42 with its replica scaled, so its gate sits lower. A at that crossing rose to 19.1 and 17.3 with low passives and 24.8 and 21.8 with high passives, and the four corners stay within the window (26.8 and 25.1 at tt, `signoff sim ... amp_gain` on 2026-12-20). Four other attempts are on the pending list with their figures. The low-passive case stays under 20, because A is gm times a low poly resistor there, and it is kept as the pending row amp_gain_hot_low_supply.
 - **S11 missed at fast, hot, low supply with slow passives.** At ff, 1.62 V, 85 C and high passives rx205 gave S11 of -8.0 dB against the row's -10 dB, because A collapsed as above while the leg conductances fell with the high passives. With the amplifier fix and the extracted core rx205 gives -13.0 dB there (`signoff sim crossings/easel_octet.toml rx205 --corner ff_hot_low_vdd_high_rc` on 2026-12-20).
 
