@@ -20,13 +20,13 @@ easel-octet is an eight-phase passive mixer-first receiver front end for a 200 M
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` in a fresh clone at commit 957d3a8 (`make test`, which runs `signoff run` on signoff/easel_octet.toml and signoff/mixer_core.toml). mixer_core is simulated as its extracted layout (capacitance only, layout/extract.tcl) in every bench that holds it, and every other block as its schematic netlist with junction areas and estimated wire loads. "Worst" is the worst value over the corners tt, ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C), or over 30 mismatch samples at tt.
+Every figure below comes from one run of `.ci/run` in a fresh clone at commit 6bd9779 (`make test`, which runs `signoff run` on signoff/easel_octet.toml and signoff/mixer_core.toml). mixer_core is simulated as its extracted layout (capacitance only, layout/extract.tcl) in every bench that holds it, and every other block as its schematic netlist with junction areas and estimated wire loads. "Worst" is the worst value over the corners tt, ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C), or over 30 mismatch samples at tt.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Sequence error, 205 MHz, H3 = 1 code | at most 5 deg | 0.93 deg | ff_cold | extracted core, rx205 |
+| Sequence error, 205 MHz, H3 = 1 code | at most 5 deg | 1.09 deg | ff_cold | extracted core, rx205 |
 | S11 at 205 MHz, H3 = 1 code | at most -10 dB | -13.3 dB | ss_hot | extracted core, rx205 |
-| Conversion gain at 5 MHz | at least 20 dB | 32.0 dB | ff_cold | extracted core, rx205 |
+| Conversion gain at 5 MHz | at least 20 dB | 31.9 dB | ff_cold | extracted core, rx205 |
 | 605 MHz conversion, H3 = 5 below H3 = 1 | at least 5 dB | 8.3 dB | ss_hot | extracted core, rx605 |
 | Total power | at most 28 mW | 21.3 mW | tt | extracted core, rx205 |
 | H3 ratio, H3 = 5 code | at least 4 | 5.28 | tt, sample 16 of 30 | schematic, csb_ac |
@@ -47,7 +47,7 @@ Every figure below comes from one run of `.ci/run` in a fresh clone at commit 95
 | Sign of Im(Y_B,1), one leg-6 bit | -1 (inductive) | -1 | every corner | schematic, csb_ac (own row) |
 | Amplifier gain at ff, 1.62 V, 85 C, low passives | at least 20 V/V | 17.3 V/V | that crossing | schematic, amp_gain (own row, pending) |
 
-At typical the same run gives 32.7 dB of conversion gain, S11 of -26.9 dB, 21.3 mW and a sequence error of 0.23 deg (rx205), and 8.7 dB of 605 MHz rejection (rx605). The drawn core passes the kit's KLayout DRC deck and Magic's full rules, matches its schematic in LVS and measures 400 x 892 um, and `signoff run signoff/mixer_core.toml` ends in SIGNOFF PASS. Its extracted RF node carries 2.02 pF at tt, against 0.77 pF for the schematic devices alone (doc/layout.md).
+At typical the same run gives 32.7 dB of conversion gain, S11 of -26.9 dB, 21.3 mW and a sequence error of 0.23 deg (rx205), and 8.7 dB of 605 MHz rejection (rx605). That run took 2040 s on 8 cores, and its benches 5269 s of wall time run four at a time (88 min, an upper bound of their CPU time). Runs of the same rx205 deck at ff_cold and ss_cold in two such runs and in single `signoff sim` runs differ by up to 0.1 dB in gain and 0.4 deg in sequence error, and the cause was not traced. The drawn core passes the kit's KLayout DRC deck and Magic's full rules, matches its schematic in LVS and measures 400 x 892 um, and `signoff run signoff/mixer_core.toml` ends in SIGNOFF PASS. Its extracted RF node carries 2.02 pF at tt, against 0.77 pF for the schematic devices alone (doc/layout.md).
 
 The model, the control logic and its flow, and the planted faults for the model and the logic are not built yet. They stand in signoff/pending, which CI prints, together with the figures not yet closed: the amplifier gain at the crossing above, after three recorded attempts, and the 3 % code accuracy of the plan. Three planted faults are caught: two in circuits (tests/faults, aimed at h3_ratio and startup) and one in the layout (a switch drawn a finger short, caught by LVS). `signoff run signoff/easel_octet.toml` therefore ends in SIGNOFF OPEN, not SIGNOFF PASS.
 
