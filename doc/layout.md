@@ -77,4 +77,4 @@ lo_phase at tt with the extracted core gives a gate gap of 25.2 ps (overlap_ps =
 
 ### Simulation time
 
-The extracted netlist carries every switch finger and every MIM unit as its own device (288 transistors and 319 capacitors in place of 24 and 9). lo_phase took 41.9 s of ngspice time at tt on the extracted core against 11.8 s on the schematic, and mixer_ron 0.6 s. The whole-circuit benches grow in the same way, so their time budgets need a new measurement with the extracted core before the next full run.
+Magic's flat extraction carries every switch finger and every MIM unit as its own device (288 transistors and 319 capacitors in place of 24 and 9). lo_phase took 41.9 s of ngspice time at tt on it against 11.8 s on the schematic, and rx205 979 s against 608 s. layout/extract.tcl therefore extracts the same GDS with parallel devices merged (24 transistors, every capacitor and every wiring capacitance kept), and both configurations simulate that netlist through their `extracted` key. A 100 ns stretch of rx205 at tt then takes about 10 % longer than on the schematic. The pex check of `signoff run` accepts it as the project's own netlist.
