@@ -47,7 +47,7 @@ Every figure below comes from one run of `.ci/run` in a fresh clone at commit 6b
 | Sign of Im(Y_B,1), one leg-6 bit | -1 (inductive) | -1 | every corner | schematic, csb_ac (own row) |
 | Amplifier gain at ff, 1.62 V, 85 C, low passives | at least 20 V/V | 17.3 V/V | that crossing | schematic, amp_gain (own row, pending) |
 
-At typical the same run gives 32.7 dB of conversion gain, S11 of -26.9 dB, 21.3 mW and a sequence error of 0.23 deg (rx205), and 8.7 dB of 605 MHz rejection (rx605). That run took 2040 s on 8 cores while other simulations shared the machine. A later fresh-clone run at 349096a, with the same circuit and benches and the two configurations side by side, took 1411 s, and its benches 4907 s of wall time run four at a time (82 min, an upper bound of their CPU time). Runs of the same rx205 deck at ff_cold and ss_cold in two such runs and in single `signoff sim` runs differ by up to 0.1 dB in gain and 0.4 deg in sequence error, and the cause was not traced. The drawn core passes the kit's KLayout DRC deck and Magic's full rules, matches its schematic in LVS and measures 400 x 892 um, and `signoff run signoff/mixer_core.toml` ends in SIGNOFF PASS. Its extracted RF node carries 2.02 pF at tt, against 0.77 pF for the schematic devices alone (doc/layout.md).
+At typical the same run gives 32.7 dB of conversion gain, S11 of -26.9 dB, 21.3 mW and a sequence error of 0.23 deg (rx205), and 8.7 dB of 605 MHz rejection (rx605). That run took 2040 s on 8 cores while other simulations shared the machine. A later fresh-clone run at 349096a, with the same circuit and benches and the two configurations side by side, took 1411 s, and its benches 4907 s of wall time run four at a time (82 min, an upper bound of their CPU time). Runs of the same rx205 deck at ff_cold and ss_cold differed by up to 0.1 dB in gain and 0.4 deg in sequence error, because Magic listed the extracted capacitors in a different order on every run. layout/extract.tcl now writes them in a fixed order, and two runs of rx205 at ff_cold give the same figures to the last digit (31.96 dB and 1.14 deg, `signoff sim signoff/easel_octet.toml rx205 --corner ff_cold` twice on 2026-12-21). The drawn core passes the kit's KLayout DRC deck and Magic's full rules, matches its schematic in LVS and measures 400 x 892 um, and `signoff run signoff/mixer_core.toml` ends in SIGNOFF PASS. Its extracted RF node carries 2.02 pF at tt, against 0.77 pF for the schematic devices alone (doc/layout.md).
 
 The model, the control logic and its flow, and the planted faults for the model and the logic are not built yet. They stand in signoff/pending, which CI prints, together with the figures not yet closed: the amplifier gain at the crossing above, after three recorded attempts, and the 3 % code accuracy of the plan. Three planted faults are caught: two in circuits (tests/faults, aimed at h3_ratio and startup) and one in the layout (a switch drawn a finger short, caught by LVS). `signoff run signoff/easel_octet.toml` therefore ends in SIGNOFF OPEN, not SIGNOFF PASS.
 

@@ -136,26 +136,26 @@ Removing the buffer moved the AC figures by little, as these runs of `signoff si
 
 ## Measured figures
 
-All figures are from the xschem netlist of bb_amp and bias (schematic, junction areas from the kit's symbols), run with `signoff sim signoff/easel_octet.toml BENCH --corner C`. The loads are the network conductances of spice/csb_codes.spice (H3 = 1: 216 uS, H3 = 5: 684 uS per output) with 0.5 pF per output.
+All figures are from the xschem netlist of bb_amp and bias (schematic, junction areas from the kit's symbols), run with `signoff sim signoff/easel_octet.toml BENCH --corner C` on 2026-12-21, with the amplifier, bias and codes unchanged since commit 349096a. The loads are the network conductances of spice/csb_codes.spice (H3 = 1: 208 uS, H3 = 5: 800 uS per output) with 0.5 pF per output.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| amp_gain a_h3_1 (V/V) | 24.8 | 25.0 | 31.1 | 25.3 |
-| amp_gain a_h3_5 (V/V) | 23.5 | 23.3 | 29.8 | 24.3 |
-| amp_gain lag_h3_1_deg | 1.21 | 1.52 | 1.11 | 0.93 |
-| amp_gain lag_h3_5_deg | 1.40 | 1.78 | 1.31 | 1.05 |
-| amp_gain load_ratio | 1.055 | 1.072 | 1.046 | 1.040 |
-| amp_gain pole_mhz | 402 | 306 | 422 | 551 |
-| amp_gain idd_ma | 2.60 | 2.45 | 2.22 | 2.74 |
-| amp_noise vn_nv (nV/rtHz) | 2.70 | 3.11 | | |
-| amp_startup cm_error_mv, nodes at vdd | 7.4 | 1.9 | 3.6 | 12.0 |
-| amp_startup cm_error_mv, supply ramp | 7.4 | 1.9 | 3.6 | 12.0 |
+| amp_gain a_h3_1 (V/V) | 26.9 | 27.0 | 32.5 | 27.9 |
+| amp_gain a_h3_5 (V/V) | 25.1 | 24.9 | 30.6 | 26.5 |
+| amp_gain lag_h3_1_deg | 1.17 | 1.47 | 1.11 | 0.90 |
+| amp_gain lag_h3_5_deg | 1.45 | 1.86 | 1.40 | 1.08 |
+| amp_gain load_ratio | 1.071 | 1.088 | 1.064 | 1.055 |
+| amp_gain pole_mhz | 361 | 275 | 376 | 493 |
+| amp_gain idd_ma | 2.52 | 2.39 | 2.16 | 2.66 |
+| amp_noise vn_nv (nV/rtHz) | | 2.95 | | |
+| amp_startup cm_error_mv | 7.5 | 2.0 | 3.5 | 12.1 |
 
-pole_mhz is the frequency where the gain under the H3 = 5 load has fallen 3 dB below its 5 MHz value. The start-up error is the settled common-mode offset of the loop. The case with the nodes at vdd settles within 1 us, and the ramp case settles as the supply reaches its final value.
+amp_startup prints one figure for each of its two cases (nodes released from vdd, supply ramped from 0), and the two agree to the printed digit at every corner. In the fresh-clone run at 349096a amp_loop gave its smallest margins as 66.7 degrees differential at ff_cold and 62.5 degrees common mode at ss_cold.
+
+pole_mhz is the frequency where the gain under the H3 = 5 load has fallen 3 dB below its 5 MHz value. The start-up error is the settled common-mode offset of the loop.
 
 ## Limits and open points
 
-- The supply current is 2.60 mA at tt and 2.74 mA at ff_cold. It is under the 3 mA limit but over the 2.5 mA target.
+- The supply current is 2.52 mA at tt and 2.66 mA at ff_cold (amp_gain idd_ma above). It is under the 3 mA limit and, at ff_cold, over the 2.5 mA target.
 - The gain follows gm of the input pair times a poly resistor. The sign-off corners pair hot with high resistance and cold with low, which nearly cancels. At ff, 1.62 V, 85 C the output PMOS of 200/0.35 um needed so little gate drive that the top sources left saturation, and A fell to 14.8 and 13.1. With the bodies of the input pair at vdd and a 150/0.42 output PMOS, A there is 19.1 and 17.3 with low resistors and 24.8 and 21.8 with high ones (`signoff sim crossings/easel_octet.toml amp_gain --corner ff_hot_low_vdd`, 2026-12-20). The low-resistor case stays below the 20 V/V floor and is the pending row amp_gain_hot_low_supply. A bias whose gm tracks a res_high_po would remove the spread and is not built.
-- With 1.5 kOhm per output at 1.62 V, a swing of 0.3 V on each output compresses the gain by 0.9 dB at ss_hot and 1.4 dB at ss_cold (local transient at 5 MHz).
-- The loop margins belong to amp_loop, which runs the four amplifiers in the network at the heaviest code. In the `make test` run at commit da133d0 the smallest margins over both codes and every mode were pm_dm of 80.3, 83.6, 74.4 and 73.6 degrees and pm_cm of 66.2, 65.9, 63.8 and 66.7 degrees at tt, ss_hot, ss_cold and ff_cold. The common-mode margin was 51.7 degrees at ss_cold with the error pair at 20 uA (a run of the earlier circuit, not kept), which is why it runs at 10 uA.
+- The loop margins belong to amp_loop, which runs the four amplifiers in the network at the heaviest code. The smallest margins over both codes and every mode are given under Measured figures. The common-mode margin was 51.7 degrees at ss_cold with the error pair at 20 uA (a run of an earlier circuit, not kept), which is why it runs at 10 uA.

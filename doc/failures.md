@@ -15,6 +15,7 @@ Each entry is a failure met while the first-cut circuits were designed at typica
 ## Mixer core layout
 
 - **Finger-by-finger extraction slowed every whole-circuit run.** Magic's flat extraction gives each switch finger its own device (288 transistors where the schematic has 24), and rx205 at tt took 979 s on it against 608 s on the schematic. layout/extract.tcl extracts the same layout with parallel devices merged, which brings a 100 ns run back to within about 10 % of the schematic's time, and both configurations simulate that netlist.
+- **Extracted netlist in a new order on every run.** Magic numbered the wiring capacitors and devices of the extraction in a different order each time, and rx205 at ff_cold and ss_cold moved by up to 0.1 dB in gain and 0.4 deg in sequence error between otherwise identical runs. The extraction also left its .ext file in the source tree, where it was once committed. layout/extract.tcl now works in build/layout and writes every element sorted by its nodes and value, so two extractions are byte-identical and two rx205 runs at ff_cold agree to the last digit.
 - **RF node twice the plan's estimate.** The extracted RF node carries 2.02 pF at tt against 0.77 pF for the schematic devices alone. The Cac bottom plate over the substrate gives 0.76 pF and the drain-to-source coupling of the switch fingers 0.26 pF. With three bits the leg-6 field could not hold the complex match that the H3 = 5 code then needed, so leg 6 got a fourth bit (design review R9).
 
 - **CB and Cac columns left open.** The first layout placed the m4 tabs that join the MIM top plates from a row pitch of 32.8 um, read off a 2-row test array. The generator's row pitch is 31.6 um, so the tabs missed the plates and LVS found 35 separate top plates in place of 9 capacitors. The script now takes the array size as 33.06 nx - 1.2 by 31.6 ny um, which is what the generator draws.
