@@ -3,6 +3,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 set table spice/csb_codes.spice
+set modes rtl/csb_modes.svh
 source tools/csb_code.tcl
 
 proc codes {path} {
@@ -34,7 +35,7 @@ for {set pass 1} {$pass <= 6} {incr pass} {
     set before [codes $table]
     lassign [measured amp_gain {a_h3_1 a_h3_5}] a1 a5
     exec tclsh tools/csb_code.tcl -bits_us $bits -a_h3_1 $a1 -a_h3_5 $a5 -rsw $rsw \
-        -crf ${crf}e-12 -out $table >@stdout 2>@stderr
+        -crf ${crf}e-12 -out $table -rtl $modes >@stdout 2>@stderr
     set after [codes $table]
     puts "pass $pass: A = $a1 and $a5, codes $before -> $after"
     if {$after eq $before} {
