@@ -13,7 +13,7 @@ The unit is 16 uS at tt, resistor and switch together (62.5 kOhm). The unit stri
 
 ## How the codes are made
 
-`make codes` runs tools/csb_iterate.tcl. It measures Rsw and the RF node capacitance (mixer_ron), the conductance of every bit (csb_legs) and the amplifier gain under each code's own load (amp_gain), all at tt. tools/csb_code.tcl then picks, for each code, the realizable circulant nearest to the design equations of Reconfigurable Passive Mixer-First Receivers, Section 2.4.2, and writes spice/csb_codes.spice. The gain is measured again under the new loads until the codes stop moving.
+`make codes` runs tools/csb_iterate.tcl. It measures Rsw and the RF node capacitance (mixer_ron), the conductance of every bit (csb_legs) and the amplifier gain under each code's own load (amp_gain), all at tt. tools/csb_code.tcl then picks, for each code, the realizable circulant nearest to the design equations of Reconfigurable Passive Mixer-First Receivers, Section 2.4.2, and writes spice/csb_codes.spice, and with `-rtl` the mode table rtl/csb_modes.svh of the control logic. The gain is measured again under the new loads until the codes stop moving.
 
 The code tool adds up the measured bit conductances, never unit multiples, so width bias, head resistance and switch resistance are counted as they are. It refuses a list with the wrong number of bits, a garbled value, or a bit more than 20 % away from its binary weight times bit 0, which catches a list in the wrong order or unit.
 
