@@ -114,6 +114,15 @@ module csb_ctrl_tb;
     check_status("refused flag after a read with a mode field", 8'h81);
     check_status("refused flag cleared", 8'h01);
 
+    // Fastest sclk with every edge just after a rising clk edge
+    frame_delay = 10.5;
+    spi_command(8'h81);
+    check_code("write H3 = 5 with late sclk edges", code_h3_5);
+    check_status("read with late sclk edges", 8'h01);
+    spi_command(8'h80);
+    check_code("write H3 = 1 with late sclk edges", code_h3_1);
+    frame_delay = 0.0;
+
     // Slower sclk off the clock grid
     sclk_half = 233.7;
     spi_command(8'h80);

@@ -1,13 +1,17 @@
 // SPI MASTER
 // Mode 0, MSB first. Needs clk, spi_* and sclk_half in the including module.
-// A frame starts on a falling clk edge when sclk_half is a whole number of
-// clock periods, so no sclk edge lands on a rising clk edge.
+// A frame starts frame_delay after a falling clk edge. With no delay and
+// sclk_half a whole number of clock periods, every sclk edge lands between
+// rising clk edges. A delay just over half a period puts each edge just
+// after a rising clk edge, the slowest case for the synchronisers.
 
-int miso_unknown = 0;
+int  miso_unknown = 0;
+real frame_delay = 0.0;
 
 task automatic spi_frame(input logic [15:0] bits, input int length, output logic [15:0] answer);
   answer = 16'h0000;
   @(negedge clk);
+  #(frame_delay);
   spi_csn = 1'b0;
   for (int i = length - 1; i >= 0; i--) begin
     spi_mosi = bits[i];
