@@ -1,0 +1,80 @@
+#!/usr/bin/env tclsh
+
+source [file join [file dirname [info script]] loopgain.tcl]
+
+# Magnitude in dB and unwrapped phase in degrees of each sweep point
+proc bode {frequencies gains} {
+    set pi [expr {acos(-1.0)}]
+    set rows {}
+    set unwrapped 0.0
+    set previous {}
+    foreach f $frequencies gain $gains {
+        lassign $gain re im
+        set phase [expr {atan2($im, $re) * 180.0 / $pi}]
+        if {$previous eq ""} {
+            set unwrapped $phase
+        } else {
+            set step [expr {$phase - $previous}]
+            set unwrapped [expr {$unwrapped + $step - 360.0 * round($step / 360.0)}]
+        }
+        set previous $phase
+        lappend rows [format "%.6e %.4f %.3f" $f [expr {20.0 * log10(hypot($re, $im))}] $unwrapped]
+    }
+    return $rows
+}
+
+# Eigenmode loop gains of one amp_loop run folder under the H3 = 5 code, the
+# heaviest load, drawn to a PNG with gnuplot
+proc plot {folder title output} {
+    set scratch [file join build plots loopgain]
+    file mkdir $scratch
+    set curves {}
+    foreach {kind modes} {dm {1 3 5 7} cm {0 2 4 6}} {
+        foreach k $modes {
+            set stem [file join $folder loop_${kind}_k${k}_h3_5]
+            lassign [loopgain::mode ${stem}_v.dat ${stem}_i.dat] frequencies gains
+            set data [file join $scratch ${kind}_k$k.dat]
+            set handle [open $data w]
+            puts $handle [join [bode $frequencies $gains] \n]
+            close $handle
+            lappend curves $data [expr {$kind eq "dm" ? "k = $k" : "k = $k, common mode"}]
+        }
+    }
+    set magnitude {}
+    set phase {}
+    set index 0
+    foreach {data label} $curves {
+        incr index
+        set style [expr {[string match *common* $label] ? "dashtype 2" : "dashtype 1"}]
+        lappend magnitude "'$data' using 1:2 with lines linecolor $index $style linewidth 1.5 title '$label'"
+        lappend phase "'$data' using 1:(180+\$3) with lines linecolor $index $style linewidth 1.5 notitle"
+    }
+    set script [file join $scratch loopgain.gp]
+    set handle [open $script w]
+    puts $handle "set terminal pngcairo size 800,640 font ',10' noenhanced
+set output '$output'
+set multiplot layout 2,1 title '$title'
+set logscale x
+set format x '%.0s%c'
+set grid
+set xrange \[1e5:1e10\]
+set ylabel 'loop gain (dB)'
+set key outside right
+plot [join $magnitude {, }]
+set ylabel 'phase margin at f (deg)'
+set xlabel 'frequency (Hz)'
+set yrange \[-90:270\]
+plot [join $phase {, }]
+unset multiplot"
+    close $handle
+    exec gnuplot $script
+}
+
+if {[llength $argv] != 3} {
+    puts stderr "usage: plot_loopgain.tcl AMP_LOOP_RUN_FOLDER TITLE OUTPUT_PNG"
+    exit 1
+}
+if {[catch {plot {*}$argv} message]} {
+    puts stderr "plot_loopgain: $message"
+    exit 1
+}
