@@ -1,0 +1,114 @@
+# easel-octet datasheet
+
+easel-octet is an eight-phase passive mixer-first receiver front end for the 200 MHz band on SKY130 at 1.8 V. The antenna drives eight nfet_01v8 switches through an on-chip coupling capacitor, with no LNA ahead of them. Each switch joins the RF node to its own 60 pF baseband capacitor for one eighth of the 5 ns LO period. Four fully differential class-AB amplifiers and a circulant network of switched poly-resistor legs around them set the input match and the baseband gain. The termination that the mixer presents at LO harmonic k is the k-th DFT eigenvalue of the circulant, so the network code that matches the input at 200 MHz can also lower conversion at 600 MHz, in place of feed-forward harmonic recombination.
+
+Two codes are supported. The H3 = 1 code gives the match and the gain. The H3 = 5 code keeps the match and raises the third-harmonic termination five times, which lowers conversion of a 605 MHz tone by more than 5 dB. A small SPI controller, csb_ctrl, selects one of them.
+
+```
+ clk_in 800 MHz ──> clk_split ──> lo_ring ──lo0..lo7──> lo_predriver ──lob0..lob7──┐
+                                                                                   v
+ rf_in ─────────────────────────────────────────────────> mixer_core ──bi0..bi7──┐
+                                                                                 v
+                                            ┌──────────── bb_amp x4 <────────────┤
+                                            v                                    │
+                          bo0..bo7 ──> csb_network (code0..code14) ──────────────┘
+                             └──> bb_p0..3, bb_n0..3
+ spi, clk 50 MHz ──> csb_ctrl ──> code0..code14
+```
+
+## Pins
+
+| Pin | Direction | Level or range | Function |
+|---|---|---|---|
+| rf_in | input | 50 ohm source, AC-coupled on chip (Cac, 55 pF) | RF input, 100 to 300 MHz |
+| clk_in | input | 0 to vdd square wave, 800 MHz, 50 ps edges | LO reference, divided by four in the pulse ring |
+| ibias | input | 20 uA into the pin | bias reference for the amplifiers and vcm |
+| code0 to code14 | input | CMOS, 0 or vdd, static | network code, driven by csb_ctrl |
+| bb_p0 to bb_p3, bb_n0 to bb_n3 | output | common mode vdd/4, up to 0.2 pF each | differential baseband outputs, 45 degrees apart |
+| vdd | supply | 1.62 to 1.98 V | one supply for every block |
+| vss | ground | 0 V | |
+
+Output pair j carries bb_p[j] - bb_n[j]. For a tone above the LO, pair j leads pair 0 by j x 45 degrees.
+
+## Operating conditions
+
+| Condition | Minimum | Typical | Maximum | Unit |
+|---|---|---|---|---|
+| Supply vdd | 1.62 | 1.8 | 1.98 | V |
+| Temperature | -40 | 27 | 85 | C |
+| clk_in frequency | | 800 | | MHz |
+| LO frequency | | 200 | | MHz |
+| Bias current into ibias | | 20 | | uA |
+| Baseband load per output | | 0.2 | | pF |
+| csb_ctrl clock | | 50 | | MHz |
+
+Process corners tt, ss and ff, with poly resistors and MIM capacitors at their low and high corners, are covered as listed under Characterization. Nothing is trimmed.
+
+## Electrical characteristics
+
+Every figure in this table comes from {run}. The minimum and maximum are taken over the four corners tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 85 C, high passives), ss_cold (ss, 1.62 V, -40 C, high passives) and ff_cold (ff, 1.98 V, -40 C, low passives), or over 30 mismatch samples at tt where the row says so. Typical is the tt value, or the mean of the samples. Source names the netlist and the testbench. "Extracted core" means the drawn mixer_core with its extracted capacitance inside the whole transistor circuit, with every other block as its schematic with estimated wire loads.
+
+| Parameter | Conditions | Minimum | Typical | Maximum | Unit | Limit | Source |
+|---|---|---|---|---|---|---|---|
+| Conversion gain | 205 MHz tone, H3 = 1 code, 5 MHz output, from half the source EMF to one differential output | {min:gain} | {typ:gain} | {max:gain} | dB | at least 20 | extracted core, rx205 |
+| S11 | 205 MHz, H3 = 1 code | {min:s11} | {typ:s11} | {max:s11} | dB | at most -10 | extracted core, rx205 |
+| 605 MHz rejection | conversion of a 605 MHz tone, H3 = 5 code below H3 = 1 code | {min:h3_rejection} | {typ:h3_rejection} | {max:h3_rejection} | dB | at least 5 | extracted core, rx605 |
+| Phase sequence error | largest departure of the four output phase steps from 45 degrees | {min:function} | {typ:function} | {max:function} | deg | at most 5 | extracted core, rx205 |
+| Total power | whole circuit, tt only | {min:power} | {typ:power} | {max:power} | mW | at most 28 | extracted core, rx205 |
+| Model against transistors | conversion gain at 205 MHz, magnitude of the difference | {min:model_agreement} | {typ:model_agreement} | {max:model_agreement} | dB | at most 1 | model and extracted core, model bench |
+| Noise figure (estimate) | from .noise through the harmonic LTI model | {min:nf} | {typ:nf} | {max:nf} | dB | at most 10 (stretch) | model, model bench |
+| H3 ratio | H3 = 5 code, 30 mismatch samples at tt | {min:h3_ratio} | {typ:h3_ratio} | {max:h3_ratio} | | at least 4 | schematic, csb_ac |
+| Differential loop phase margin | heaviest code, every eigenmode | {min:pm_dm} | {typ:pm_dm} | {max:pm_dm} | deg | at least 55 | schematic, amp_loop |
+| Common-mode loop phase margin | heaviest code | {min:pm_cm} | {typ:pm_cm} | {max:pm_cm} | deg | at least 55 | schematic, amp_loop |
+| Amplifier input noise | 5 MHz, differential, ss_hot only | {min:noise} | | {max:noise} | nV/rtHz | at most 4 | schematic, amp_noise |
+| Amplifier gain | 5 MHz, under the H3 = 1 load | {min:amp_gain_h3_1} | {typ:amp_gain_h3_1} | {max:amp_gain_h3_1} | V/V | 20 to 35 | schematic, amp_gain |
+| Amplifier gain | 5 MHz, under the H3 = 5 load | {min:amp_gain_h3_5} | {typ:amp_gain_h3_5} | {max:amp_gain_h3_5} | V/V | 20 to 35 | schematic, amp_gain |
+| Switch resistance | gate at vdd, source at vcm | {min:switch_resistance} | {typ:switch_resistance} | {max:switch_resistance} | ohm | at most 15 | extracted core, mixer_ron |
+| Switch gate overlap | negative is a gap between adjacent phases | {min:gate_overlap} | {typ:gate_overlap} | {max:gate_overlap} | ps | at most 0 | extracted core, lo_phase |
+| Clock skew | clk_p against clk_n at the ring | {min:clock_skew} | {typ:clock_skew} | {max:clock_skew} | ps | at most 20 | schematic, lo_phase |
+| Clock duty | clk_p and clk_n | {min:clock_duty} | {typ:clock_duty} | {max:clock_duty} | % | 47 to 53 | schematic, lo_phase |
+| Pulses in the ring after power-up | every starting state and a supply ramp | {min:startup} | {typ:startup} | {max:startup} | | exactly 1 | extracted core as load, lo_startup |
+| Baseband common-mode error after power-up | | {min:bb_startup} | {typ:bb_startup} | {max:bb_startup} | mV | at most 50 | schematic, bb_startup |
+| csb_ctrl setup slack | slow and fast Liberty corners, 5 % derate | {min:flow_setup} | | | ns | at least 0 | routed csb_ctrl, flow |
+| csb_ctrl hold slack | slow and fast Liberty corners, 5 % derate | {min:flow_hold} | | | ns | at least 0 | routed csb_ctrl, flow |
+
+The noise figure is an estimate. ngspice has no periodic noise analysis and its devices make no noise in a transient, so the noise of the amplifiers and the network is taken from .noise and carried through the harmonic LTI model.
+
+## Network codes
+
+| Mode | Code (decimal) | H3 | Use |
+|---|---|---|---|
+| 0 | 14342 | 1 | match and gain at 200 MHz, selected at reset |
+| 1 | 14709 | 5 | match with 605 MHz rejection |
+
+The codes are generated by tools/csb_code.tcl from the design equations of Reconfigurable Passive Mixer-First Receivers (Section 2.4.2), with the amplifier gain measured under each code's own load and every code bit's conductance measured on the network (doc/codes.md). No other code is benched, so csb_ctrl accepts no raw code.
+
+## Control interface
+
+@CONTROL@
+
+## Plots
+
+S11 from 100 to 300 MHz for both codes, from the model with block parameters at each corner (`make s11`):
+
+@PLOT_S11@
+
+Conversion gain against RF frequency for both codes, from the model:
+
+@PLOT_CONVERSION@
+
+Gain compression of a 205 MHz tone against a blocker, from the model with the amplifier's measured output swing as its only nonlinearity (`make blocker`):
+
+@PLOT_BLOCKER@
+
+Eigenmode loop gains of the amplifiers under the H3 = 5 code at ff_cold, from the amp_loop bench of {run} (`make plots`):
+
+![Eigenmode loop gains](loopgain.png)
+
+The drawn mixer core, 400 x 892 um (`make layout-png`):
+
+![mixer_core layout](mixer_core_layout.png)
+
+## Open items
+
+@OPEN@
