@@ -56,15 +56,28 @@ write_log build/signoff/easel_octet/spec/csb_ac/tt_sample_3/run.log "Total elaps
 write_log build/signoff/easel_octet/faults/lo_reg_kill_a_on_vdd/run/spec/lo_startup/ss_cold/run.log "Total elapsed time (seconds) = 30.0 "
 write_log build/signoff/easel_octet/faults/lo_reg_kill_a_on_vdd/run.log "signoff run ...\nSIGNOFF FAIL"
 write_log build/signoff/easel_octet/faults/lo_reg_kill_a_on_vdd/build.log "netlist: lo_reg"
+write_log build/signoff/easel_octet/spec/logic/tt/command.log "failures = 0\nTotal CPU time (seconds) = 12.5"
 
 test logs-found {own runs and fault reruns are found, the fault's own signoff log is not} -body {
     lmap log [runtime::logs $folder] {string range $log [string length $folder/] end}
-} -result {faults/lo_reg_kill_a_on_vdd/run/spec/lo_startup/ss_cold/run.log spec/csb_ac/tt_sample_3/run.log spec/rx205/tt/run.log}
+} -result {faults/lo_reg_kill_a_on_vdd/run/spec/lo_startup/ss_cold/run.log spec/csb_ac/tt_sample_3/run.log spec/logic/tt/command.log spec/rx205/tt/run.log}
 
 test sum-known {the sum counts every run once} -body {
     lassign [runtime::collect [runtime::logs $folder]] times missing
     list [runtime::sum $times] [llength $missing]
-} -result {732.5 0}
+} -result {745.0 0}
+
+test command-kind {a command bench's time is CPU time} -body {
+    runtime::seconds [file join $folder spec logic tt command.log]
+} -result {12.5 cpu}
+
+test command-missing {a command bench that prints no time is reported, not counted as zero} -body {
+    set other [file join $scratch command]
+    write_log command/spec/model/tt/command.log "gain_db = 32.1"
+    write_log command/spec/rx205/tt/run.log "Total elapsed time (seconds) = 700.0 "
+    lassign [runtime::collect [runtime::logs $other]] times missing
+    list [runtime::sum $times] [lmap log $missing {file tail [file dirname [file dirname $log]]}]
+} -result {700.0 model}
 
 test sum-missing-first {a run without a time is reported, not counted as zero, when it sorts first} -body {
     set other [file join $scratch other]

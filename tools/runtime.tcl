@@ -24,11 +24,12 @@ proc runtime::seconds {log} {
     return [list $value [expr {$kind eq "CPU" ? "cpu" : "wall"}]]
 }
 
-# Run logs of a configuration's own runs and of the runs of its planted faults
+# Run logs of a configuration's own runs and of the runs of its planted
+# faults. A deck writes run.log, a command bench command.log.
 proc runtime::logs {folder} {
     set logs {}
     foreach spec [concat [list [file join $folder spec]] [glob -nocomplain -types d -directory $folder faults/*/run/spec]] {
-        foreach pattern {*/*/run.log */*/*/run.log} {
+        foreach pattern {*/*/run.log */*/*/run.log */*/command.log} {
             lappend logs {*}[glob -nocomplain -types f -directory $spec $pattern]
         }
     }
