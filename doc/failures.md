@@ -38,6 +38,12 @@ Each entry is a failure met while the first-cut circuits were designed at typica
 - **Start-up bench over its time budget.** With the extracted core as load, lo_startup took 166 to 173 s at tt and ss_cold with a 10 ps step. The pulses are counted from level crossings of the ring outputs, which a 20 ps step resolves. At 20 ps it takes 125 to 127 s, every case still counts one pulse, and the planted kill-device fault still counts two at tt (`signoff sim ... lo_startup` on 2026-12-20).
 - **Saves dropped by reset.** A `save` command placed before `reset` in a control section no longer applies after it, so a wrdata of those vectors fails with "no such vector" after the whole transient. Saves that a later analysis needs go after the last `reset`.
 
+## Control logic
+
+- **Code table row count doubled.** The RTL table writer of tools/csb_code.tcl counted list elements instead of name and code pairs, so it reported 34 rows for 17. It now counts pairs and refuses a list of odd length, and the test rtl-rows covers it.
+- **Reset bench variable bound too late.** Icarus could not bind code_h3_1 inside the reset bench's watch task because the variable was declared after the task. The declaration now comes first.
+- **Command bench times not counted.** A command bench writes command.log, not run.log, so the bench sum skipped the logic bench without a word. tools/runtime.tcl now reads both, and a command log without a time fails the sum like any other run.
+
 ## Crossings
 
 The short benches first ran at the five crossings of the specification's ranges at 280c303, on the schematic core and before the amplifier fix below. Where a block figure left its own row, rx205 and rx605 ran there too, as `signoff sim crossings/easel_octet.toml rx205 --corner C --out DIR` at the same commit. The table gives those first figures. The crossing notes hold the figures of the final circuit.
