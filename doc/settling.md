@@ -71,4 +71,6 @@ rx605 reads gain alone, so its window may start earlier than rx205's. With the f
 | 125 | 8.724 | 9.068 |
 | 150 | 8.724 | 9.040 |
 
-The rejection is settled to 0.005 dB from 50 ns at tt. At ff_cold it scatters by ±0.05 dB around 9.09 dB with no trend, the resolution of one window. The rx605 window therefore starts at 100 ns (`tran 50p 302n 98n`, `start_rx605` in tools/baseband.tcl), which saves 14 % of each of its two transients.
+The rejection is settled to 0.005 dB from 50 ns at tt. At ff_cold it scatters by ±0.05 dB around 9.09 dB with no trend, the resolution of one window. The rx605 window first started at 100 ns (`tran 50p 302n 98n`), which saved 14 % of each of its two transients.
+
+The model bench adds one whole-circuit run at every corner, which took the bench sum past its budget, so the rx605 window now starts at 50 ns (`tran 50p 252n 48n`, `start_rx605` in tools/baseband.tcl), where the table above shows the rejection settled. This saves another 17 % of each transient. The same rx605 deck at tt gave 8.7199 dB with the window at 50 ns against 8.7246 dB at 100 ns (`signoff sim signoff/easel_octet.toml rx605 --corner tt`, 2026-12-21).
