@@ -17,11 +17,6 @@ set results [file join $work results]
 set logs [file join $work logs]
 set reports [file join $work reports]
 set objects [file join $work objects]
-set liberty [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib]
-set corners [dict create \
-    slow [file join $liberty sky130_fd_sc_hd__ss_100C_1v60.lib] \
-    fast [file join $liberty sky130_fd_sc_hd__ff_n40C_1v95.lib]]
-
 set cpu 0.0
 
 # Runs a command under /usr/bin/time with its output in a log, and adds its
@@ -35,14 +30,22 @@ proc timed {name log args} {
     }
     if {$failed} {
         if {[file exists $log]} {
-            puts stderr [exec tail -n 30 $log]
+            puts stderr [join [lrange [split [string trimright [flow::read_text $log]] \n] end-29 end] \n]
         }
         error "$name failed: [lindex [split $message \n] end]"
     }
 }
 
 proc run {} {
-    global root flow_home work results logs reports objects corners
+    global root flow_home work results logs reports objects
+
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set liberty [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib]
+    set corners [dict create \
+        slow [file join $liberty sky130_fd_sc_hd__ss_100C_1v60.lib] \
+        fast [file join $liberty sky130_fd_sc_hd__ff_n40C_1v95.lib]]
 
     # FRESH RUN
     foreach folder [list $results $logs $reports $objects] {
