@@ -35,7 +35,7 @@ The router's report is empty when nothing is left, so its count must equal the l
 
 ## Results
 
-Two runs of `signoff sim signoff/easel_octet.toml flow --corner tt` gave the same figures to the last digit.
+Three runs of `signoff sim signoff/easel_octet.toml flow --corner tt` gave the same figures to the last digit.
 
 | Figure | slow | fast | Row |
 |---|---|---|---|
@@ -49,7 +49,7 @@ Two runs of `signoff sim signoff/easel_octet.toml flow --corner tt` gave the sam
 | Cells, without fill and tap cells | 145 (37 flops) |
 | Design area, utilisation | 1973 um2, 38 % |
 | Die | 75.1 x 75.1 um |
-| Run time on 2 threads | 186 s wall, 251 s CPU |
+| Run time on 2 threads | 172 to 186 s wall, 229 to 251 s CPU |
 
 The worst setup path at the slow corner is the clock-to-output path of a code bit into its 0.6 pF load. The worst hold path at the fast corner is the hold loop of a mode register bit through one AND gate, with the 0.2 ns uncertainty counted on the hold side too. Pin access, which the global and the detailed router each run, takes about half of the CPU time.
 
