@@ -42,6 +42,8 @@ Each entry is a failure met while the first-cut circuits were designed at typica
 
 - **Code table row count doubled.** The RTL table writer of tools/csb_code.tcl counted list elements instead of name and code pairs, so it reported 34 rows for 17. It now counts pairs and refuses a list of odd length, and the test rtl-rows covers it.
 - **Reset bench variable bound too late.** Icarus could not bind code_h3_1 inside the reset bench's watch task because the variable was declared after the task. The declaration now comes first.
+- **Flow driver test read the wrong line.** Tcl's exec appends "child process exited abnormally" after a failed command's output, so the test of a failing flow step read that line instead of the step's message. The test now reads the line before it.
+- **check_setup is no gate.** In this OpenROAD, check_setup returns 1 even after an output delay has been removed, so the flow driver cannot use it to refuse a broken constraint. Its output only goes to the log.
 - **Command bench times not counted.** A command bench writes command.log, not run.log, so the bench sum skipped the logic bench without a word. tools/runtime.tcl now reads both, and a command log without a time fails the sum like any other run.
 
 ## Crossings
