@@ -15,7 +15,7 @@ let level = v(xdut.bi0)
 alterparam rf_start = $&level
 reset
 
-tran 50p 352n 148n
+tran 50p 327n 123n
 let p_supply = -v(vdd)*i(vsupply)
 wrdata rx205.dat v(src) v(rf_in) v(bb_p0) v(bb_p1) v(bb_p2) v(bb_p3) v(bb_n0) v(bb_n1) v(bb_n2) v(bb_n3) p_supply
 rusage totalcputime

@@ -5,7 +5,7 @@ namespace eval baseband {
     variable emf 10e-3         ;# source EMF amplitude, volts
     variable f_if 5e6          ;# baseband tone
     variable window 200e-9     ;# one baseband period
-    variable start 150e-9      ;# end of settling, gain and S11
+    variable start 125e-9      ;# end of settling, gain and S11
     variable start_rx605 50e-9  ;# gain alone, settled from 50 ns
 }
 
