@@ -41,7 +41,7 @@ With the RF node started at the baseband level, rx205 was run at tt and at ff_co
 - S11 at ff_cold is within 0.05 dB of its late value from 125 ns.
 - S11 at tt never settles to 0.05 dB. Over window starts from 50 to 400 ns in 10 ns steps it scatters between -27.47 and -26.51 dB without a trend, and at ff_cold between -16.70 and -16.53 dB from 120 ns on. The reflected wave at tt is about 0.2 mV, so a few microvolts in the 205 MHz bin move it by tenths of a dB. We read this as the resolution of one 200 ns window, not as settling.
 
-The window first started at 200 ns, 75 ns after the last systematic change. With the drawn core in every whole-circuit run the bench sum grew past its budget, so the window moved to 150 ns, still 25 ns after S11 at ff_cold settles to 0.05 dB and 100 ns after the gain does. The model bench then added one more whole-circuit run at every corner, and the window now starts at 125 ns (`tran 50p 327n 123n`), where S11 at ff_cold is within 0.05 dB of its late value and the gain has been settled for 75 ns. This saves 7 % of every rx205 transient and of the model's own run. The figures of one run are good to about 0.03 dB in gain and 0.5 dB in S11 at tt.
+The window first started at 200 ns, 75 ns after the last systematic change. With the drawn core in every whole-circuit run the bench sum grew past its budget, so the window moved to 150 ns, still 25 ns after S11 at ff_cold settles to 0.05 dB and 100 ns after the gain does. The model bench then added one more whole-circuit run at every corner, and the window now starts at 125 ns (`tran 50p 327n 123n`), where S11 at ff_cold is within 0.05 dB of its late value and the gain has been settled for 75 ns. This saves 7 % of every rx205 transient and of the model's own run. With the window at 125 ns rx205 gave 32.676 dB, -26.947 dB and 0.2273 deg at tt and 32.861 dB, -13.254 dB and 0.1418 deg at ss_hot (gain, S11, sequence error; `signoff sim signoff/easel_octet.toml rx205 --corner C`, 2026-12-21), against 32.676 dB, -26.948 dB and 0.2275 deg, and 32.862 dB, -13.254 dB and 0.1447 deg with the window at 150 ns (the fresh-clone run at 3b79290). The figures of one run are good to about 0.03 dB in gain and 0.5 dB in S11 at tt.
 
 ## Run time and figures
 
