@@ -6,9 +6,10 @@ requirements and the plan. Each finding below came with a failing case worked
 through by hand or by a short simulation, and the plan was changed before any
 circuit was drawn. A second reading of the plan added R1 to R3. R4 to R8 came
 from reading the first landed circuit, R9 is the review of the wider code
-fields by a reviewer who had only the specification and the plan, and R10 to
-R12 came from the crossings and the drawn core. The last column names the run
-or test that covers each case.
+fields by a reviewer who had only the specification and the plan, R10 to R12
+came from the crossings and the drawn core, and R13 onwards from building the
+model, the control logic and its flow. The last column names the run or test
+that covers each case.
 
 .. list-table::
    :header-rows: 1
@@ -225,3 +226,48 @@ or test that covers each case.
      - layout/extract.tcl extracts the same layout with parallel fingers
        merged, which the pex check accepts as the project's own netlist.
      - the bench sum printed by CI
+   * - R13
+     - CI at four corners with the model bench. Its whole-circuit run at
+       every corner, the flow and the new planted faults bring the bench sum
+       to about 102 min, estimated from the run times of the fresh-clone run
+       at 3b79290, over the 100 min budget.
+     - serious
+     - The rx605 window starts at 50 ns and the rx205 window at 125 ns,
+       where both have settled (settling notes). The parameter sweep for
+       the blocker target stays out of the model bench.
+     - the bench sum printed by CI
+   * - R14
+     - A command bench writes command.log and no run.log, so the bench sum
+       skipped the logic, flow and model benches without a word.
+     - serious
+     - tools/runtime.tcl reads command.log too, every command bench prints
+       its children's CPU time as its last line, and a log without a time
+       fails the sum.
+     - tests/runtime.test (command-kind, command-missing)
+   * - R15
+     - An SPI clock at clk/4. The readback misses a bit, because the
+       synchronisers and the edge detector take up to three clk periods.
+     - minor
+     - The logic notes state clk/8 as the maximum. The logic bench writes
+       and reads back at clk/8 with every sclk edge just after a rising clk
+       edge. The same bench with a faster sclk passed at clk/6 and failed at
+       clk/4.
+     - logic bench (logic_bench row)
+   * - R16
+     - Power-up with the code register unknown. An x code can switch in
+       any set of legs, a heavier load than any benched code.
+     - serious
+     - The code register resets at once to the H3 = 1 code while rst_n is
+       low, before the first clock edge, and its release passes two flops.
+       A write of an unknown mode is refused and there is no raw code.
+     - reset test (logic_reset row), planted fault
+       csb_ctrl_code_not_reset
+   * - R17
+     - The kit's Liberty views do not sit at the project's corners: the
+       slow view is 1.60 V and 100 C against 1.62 V and 85 C, the fast view
+       1.95 V against 1.98 V. The fast view is slightly optimistic for hold.
+     - minor
+     - A hold margin of 0.1 ns in the flow and the 0.2 ns clock
+       uncertainty, which also applies to hold. Worst hold slack is
+       0.095 ns at the fast corner after both (flow notes).
+     - flow_hold row
