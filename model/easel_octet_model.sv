@@ -9,6 +9,7 @@ module easel_octet_model #(
   parameter real CRF = 2.0154e-12,      // RF node to ground
   parameter real CAC = 110.7e-12,       // coupling capacitor
   parameter real CB = 62.89e-12,        // baseband capacitor, each phase
+  parameter real ON_FRACTION = 1.0,     // effective on-time over T / N
 
   // Amplifier gain at 5 MHz under each code's own load
   parameter real A_H3_1 = 26.867,
@@ -238,6 +239,18 @@ module easel_octet_model #(
     return sinc(PI * k / N) ** 2 / N;
   endfunction
 
+  // Each switch conducts for an effective fraction D of its T / N slot, as
+  // its gate edges leave it. The charge balance of (2.9) over the shorter
+  // window scales the baseband current by D sinc(pi k D / N) and the
+  // source admittance by D.
+  function automatic real sinc_on(input int k);
+    return sinc(PI * k * ON_FRACTION / N);
+  endfunction
+
+  function automatic real turns(input int k);
+    return ON_FRACTION * sinc_on(k);
+  endfunction
+
   // SOURCE SEEN BY THE SWITCHES
   // The 50 ohm source reaches the switches through Cac, with the RF node
   // capacitance to ground, so the antenna impedance Z_a of the reference is
@@ -271,19 +284,25 @@ module easel_octet_model #(
 
   // Back impedance Z_back,k = Z'_a / Gamma_N,k (2.22), as an admittance
   function automatic complex_t y_back(input int k, input real f_if);
-    return cscale(cinv(z_a_switch(k, f_if)), gamma_n(k));
+    return cscale(cinv(z_a_switch(k, f_if)), ON_FRACTION * sinc_on(k) ** 2 / N);
   endfunction
 
   // Re-radiation admittance (2.19): every other harmonic m = k mod N that
-  // converts to the same baseband mode, each through its own Z'_a. With a
-  // flat Z_a the sum gives (2.18).
+  // converts to the same baseband mode, each through its own Z'_a and
+  // weighted by Gamma_N,m. The weights are scaled to the charge balance,
+  // D (1 - sinc^2(pi k D / N)) / N in all, so a flat Z_a gives (2.18).
   function automatic complex_t y_rad(input int k, input real f_if);
     complex_t total;
+    real weight;
     total = cx(0.0, 0.0);
+    weight = 0.0;
     for (int m = -HARMONICS; m <= HARMONICS; m++)
-      if (m != k && m != 0 && ((m - k) % N) == 0)
+      if (m != k && m != 0 && ((m - k) % N) == 0) begin
         total = cadd(total, cscale(cinv(z_a_switch(m, f_if)), gamma_n(m)));
-    return total;
+        weight += gamma_n(m);
+      end
+    if (weight == 0.0) return cx(0.0, 0.0);
+    return cscale(total, ON_FRACTION * (1.0 - sinc_on(k) ** 2) / N / weight);
   endfunction
 
   // Z_i,k = Z_back,k || Z_rad,k (2.23), as an admittance
@@ -322,7 +341,7 @@ module easel_octet_model #(
     k = harmonic_of(f_rf);
     f_if = f_rf - k * F_LO;
     if (!is_odd(k)) return cx(0.0, 0.0);
-    divider = cscale(cdiv(y_back(k, f_if), y_i(k, f_if)), 4.0 / sinc(PI * k / N));
+    divider = cscale(cdiv(y_back(k, f_if), y_i(k, f_if)), 4.0 / sinc_on(k));
     return cmul(cmul(closed_loop(word, k, f_if), divider), emf_ratio(f_rf));
   endfunction
 
@@ -335,17 +354,19 @@ module easel_octet_model #(
 
   // INPUT IMPEDANCE
   // Z_in (2.20) summed over harmonics of both signs, then the RF node
-  // capacitance and Cac
+  // capacitance and Cac. With the shorter window the switch is in series
+  // for a fraction D of the time, so Rsw becomes Rsw / D and each harmonic
+  // is coupled by sinc^2(pi k D / N) / N.
 
   function automatic complex_t z_mixer(input logic [14:0] word, input real f_rf);
     complex_t total, y_total;
     real f_if;
-    total = cx(RSW, 0.0);
+    total = cx(RSW / ON_FRACTION, 0.0);
     for (int k = -HARMONICS; k <= HARMONICS; k++) begin
+      if (k % N == 0) continue;
       f_if = f_rf - k * F_LO;
-      if (gamma_n(k) == 0.0) continue;
       y_total = cadd(y_b_if(word, k, f_if), y_rad(k, f_if));
-      total = cadd(total, cscale(cinv(y_total), gamma_n(k)));
+      total = cadd(total, cscale(cinv(y_total), sinc_on(k) ** 2 / N));
     end
     return total;
   endfunction
@@ -393,7 +414,7 @@ module easel_octet_model #(
 
   // Mode current per volt of EMF at the RF node through harmonic m
   function automatic real source_current(input int m, input real f_if);
-    return (sinc(PI * m / N) / N) ** 2 / cabs2(z_a_switch(m, f_if));
+    return (turns(m) / N) ** 2 / cabs2(z_a_switch(m, f_if));
   endfunction
 
   function automatic real emf_ratio2(input int m, input real f_if);

@@ -1,0 +1,3 @@
+broken: deck whose include is missing
+.include parts/absent.inc
+.end

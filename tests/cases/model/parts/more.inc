@@ -1,0 +1,1 @@
+.param c_value = 1p

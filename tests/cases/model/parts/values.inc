@@ -1,0 +1,2 @@
+.param r_value = 1k
+.include more.inc
