@@ -1,6 +1,6 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist layout layout-png rx205 test check signoff codes crossings clean
+.PHONY: all netlist layout layout-png rx205 test check signoff codes crossings s11 blocker clean
 
 all: rx205
 
@@ -40,6 +40,13 @@ codes: netlist
 # Short benches at the crossings, run by hand and never by CI
 crossings: netlist
 	tclsh tools/crossings.tcl
+
+# Model sweeps at every corner, run by hand and never by CI
+s11: netlist layout
+	tclsh tools/model_plots.tcl s11
+
+blocker: netlist layout
+	tclsh tools/model_plots.tcl blocker
 
 clean:
 	rm -rf build

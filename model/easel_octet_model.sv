@@ -43,8 +43,9 @@ module easel_octet_model #(
   parameter real IN_NET_H3_5 = 2.07e-12,
   parameter real TEMP_C = 27.0,
 
-  // Amplifier output swing, differential peak at 1 dB compression
-  parameter real SWING = 0.6,
+  // Amplifier output swing under each code's load, differential peak
+  parameter real SWING_H3_1 = 0.794,
+  parameter real SWING_H3_5 = 0.747,
 
   parameter int HARMONICS = 64          // alias sums run to this LO harmonic
 ) (
@@ -197,12 +198,14 @@ module easel_octet_model #(
     return at_h3_1 + (at_h3_5 - at_h3_1) * position;
   endfunction
 
+  real gain_scale = 1.0;                // set only by the blocker functions
+
   // Differential gain at the IF, one pole placed by the lag measured at
   // 5 MHz. A negative IF gives the conjugate.
   function automatic complex_t amp_gain(input logic [14:0] word, input real f_if);
     real position, magnitude, lag, pole, dc;
     position = load_position(word);
-    magnitude = interpolate(A_H3_1, A_H3_5, position);
+    magnitude = gain_scale * interpolate(A_H3_1, A_H3_5, position);
     lag = interpolate(LAG_H3_1_DEG, LAG_H3_5_DEG, position) * PI / 180.0;
     if (lag <= 0.0) return cx(magnitude, 0.0);
     pole = F_AMP / $tan(lag);
@@ -467,6 +470,67 @@ module easel_octet_model #(
   function automatic real nf_polyphase_db(input real f_rf);
     if (!is_odd(harmonic_of(f_rf))) return 300.0;
     return 10.0 * $log10(noise_factor(code, f_rf, 1'b1));
+  endfunction
+
+  // BLOCKERS
+  // The amplifier output is the only nonlinearity, a limiter
+  // SWING tanh(u / SWING) on the differential output u. A blocker of output
+  // amplitude U lowers the amplifier gain it sees to the limiter's
+  // describing function, and the wanted tone sees the mean slope of the
+  // limiter over the blocker's cycle. Both gains go back into the linear
+  // model in place of A.
+
+  localparam int STEPS = 256;
+
+  function automatic real swing(input logic [14:0] word);
+    return interpolate(SWING_H3_1, SWING_H3_5, load_position(word));
+  endfunction
+
+  // Fundamental of the limiter output over the input amplitude u
+  function automatic real describing(input real u, input real limit);
+    real total, theta;
+    if (u <= 0.0) return 1.0;
+    total = 0.0;
+    for (int i = 0; i < STEPS; i++) begin
+      theta = 2.0 * PI * (i + 0.5) / STEPS;
+      total += limit * $tanh(u * $cos(theta) / limit) * $cos(theta);
+    end
+    return 2.0 * total / STEPS / u;
+  endfunction
+
+  function automatic real mean_slope(input real u, input real limit);
+    real total, x;
+    total = 0.0;
+    for (int i = 0; i < STEPS; i++) begin
+      x = u * $cos(2.0 * PI * (i + 0.5) / STEPS) / limit;
+      total += 1.0 - $tanh(x) ** 2;
+    end
+    return total / STEPS;
+  endfunction
+
+  // Gain loss of a small wanted tone at f_wanted, in dB, against a blocker
+  // of blocker_dbm available from the source at f_blocker. The gain scale s
+  // of the amplifier is found by bisection so that it equals the describing
+  // function at the limiter input amplitude that the blocker then makes.
+  function automatic real compression_db(input real f_wanted, input real f_blocker, input real blocker_dbm);
+    real emf, limit, low, high, scale, u, linear_db, compressed;
+    emf = 2.0 * $sqrt(2.0 * RS * 1e-3 * 10.0 ** (blocker_dbm / 10.0));
+    limit = swing(code);
+    gain_scale = 1.0;
+    linear_db = gain_db(f_wanted);
+    low = 0.0;
+    high = 1.0;
+    for (int i = 0; i < 40; i++) begin
+      scale = 0.5 * (low + high);
+      gain_scale = scale;
+      u = cabs(conversion(code, f_blocker)) * emf / 2.0 / scale;
+      if (scale > describing(u, limit)) high = scale;
+      else low = scale;
+    end
+    gain_scale = mean_slope(u, limit);
+    compressed = gain_db(f_wanted);
+    gain_scale = 1.0;
+    return linear_db - compressed;
   endfunction
 
 endmodule

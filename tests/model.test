@@ -101,6 +101,18 @@ test resistor-open {a leg that reads no resistance fails} -body {
     model::resistor_noise_ratio 0 1e-8 27
 } -returnCodes error -result {the leg resistor reads 0 Ohm}
 
+test network-noise-kept {a noisy resistor keeps the .noise current as it is} -body {
+    format %.4e [model::network_noise 1.8549e-12 2.0783e-4 27 1.0]
+} -result 1.8549e-12
+
+test network-noise-added {a noiseless resistor gets 4kT G added} -body {
+    format %.4e [model::network_noise 0.1e-12 2.0783e-4 27 0.0]
+} -result 1.8588e-12
+
+test network-noise-ratio {a ratio far above 1 is refused} -body {
+    model::network_noise 1e-12 2e-4 27 2.0
+} -returnCodes error -result {resistor noise ratio 2.0 is out of range}
+
 test swing-known {half the span of the transfer} -body {
     set table [table::read [write_file sw.dat "v-sweep out_h3_1 out_h3_5\n-0.2 -0.7 -0.5\n0 0.01 0\n0.2 0.9 0.6"]]
     list [format %.3f [model::swing_v $table out_h3_1]] [format %.3f [model::swing_v $table out_h3_5]]

@@ -143,6 +143,18 @@ proc model::resistor_noise_ratio {r_leg vn_leg temp_c} {
     return [expr {$vn_leg / $expected}]
 }
 
+# Network noise current at one bi node, A/rtHz. Where .noise leaves out part
+# of the resistors' thermal noise (ratio below 1), the missing part of
+# 4kT/R of every leg is added back.
+proc model::network_noise {measured conductance temp_c ratio} {
+    variable boltzmann
+    if {$ratio < 0 || $ratio > 1.1} {
+        error "resistor noise ratio $ratio is out of range"
+    }
+    set missing [expr {max(0.0, 1.0 - $ratio * $ratio) * 4.0 * $boltzmann * ($temp_c + 273.15) * $conductance}]
+    return [expr {sqrt($measured * $measured + $missing)}]
+}
+
 # Differential output swing of each code's load: half the span of the DC
 # transfer, in volts
 proc model::swing_v {table column} {
@@ -214,7 +226,7 @@ proc model::worst_error {model_db transistor_dbs} {
 
 # Runs the parameter benches and returns the model parameters as a dict of
 # names and values in the model's units
-proc model::parameters {directory header netlist temp_c vdd} {
+proc model::parameters {directory header netlist temp_c vdd codes} {
     set result [dict create]
 
     simulate mixer_ron $directory $header $netlist
@@ -251,13 +263,17 @@ proc model::parameters {directory header netlist temp_c vdd} {
     set output [simulate amp_noise $directory $header $netlist]
     dict set result VN [expr {1e-9 * [printed $output vn_nv]}]
 
-    set output [simulate csb_noise $directory $header $netlist]
-    dict set result IN_NET_H3_1 [expr {1e-12 * [printed $output in_h3_1_pa]}]
-    dict set result IN_NET_H3_5 [expr {1e-12 * [printed $output in_h3_5_pa]}]
-
     set output [simulate res_noise $directory $header $netlist]
-    dict set result resistor_noise_ratio \
-        [resistor_noise_ratio [printed $output r_leg] [printed $output vn_leg] $temp_c]
+    set ratio [resistor_noise_ratio [printed $output r_leg] [printed $output vn_leg] $temp_c]
+    dict set result resistor_noise_ratio $ratio
+
+    set output [simulate csb_noise $directory $header $netlist]
+    set bits [lmap bit [lsort -integer [lmap name [dict keys $result G_B*] {string range $name 3 end}]] {dict get $result G_B$bit}]
+    foreach name {h3_1 h3_5} code $codes {
+        set conductance [csb_code::conductance_of $code $bits]
+        dict set result IN_NET_[string toupper $name] \
+            [network_noise [expr {1e-12 * [printed $output in_${name}_pa]}] $conductance $temp_c $ratio]
+    }
 
     simulate amp_swing $directory $header $netlist
     set table [table::read [file join $directory amp_swing.dat]]
@@ -369,12 +385,17 @@ proc model::main {arguments} {
     cd $directory
 
     lassign [codes] code1 code5
-    set parameters [parameters $directory $header $netlist $temp_c [environment SIGNOFF_VDD]]
+    set parameters [parameters $directory $header $netlist $temp_c [environment SIGNOFF_VDD] [list $code1 $code5]]
     dict set parameters CODE_H3_1 $code1
     dict set parameters CODE_H3_5 $code5
     foreach line [report $parameters] {
         puts $line
     }
+    set handle [open [file join $directory model_parameters.txt] w]
+    dict for {name value} $parameters {
+        puts $handle "$name $value"
+    }
+    close $handle
 
     if {!$parameters_only} {
         simulate rx205 $directory $header $netlist
