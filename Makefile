@@ -42,10 +42,10 @@ crossings: netlist
 	tclsh tools/crossings.tcl
 
 # Model sweeps at every corner, run by hand and never by CI
-s11: netlist layout
+s11: netlist
 	tclsh tools/model_plots.tcl s11
 
-blocker: netlist layout
+blocker: netlist
 	tclsh tools/model_plots.tcl blocker
 
 clean:

@@ -7,40 +7,40 @@ module easel_octet_model #(
   // Mixer core, extracted
   parameter real RSW = 7.7838,          // switch resistance, ohm
   parameter real CRF = 2.0154e-12,      // RF node to ground
-  parameter real CAC = 110.7e-12,       // coupling capacitor
-  parameter real CB = 62.89e-12,        // baseband capacitor, each phase
-  parameter real ON_FRACTION = 1.0,     // effective on-time over T / N
+  parameter real CAC = 110.70e-12,      // coupling capacitor
+  parameter real CB = 62.886e-12,       // baseband capacitor, each phase
+  parameter real ON_FRACTION = 0.8931,  // effective on-time over T / N
 
   // Amplifier gain at 5 MHz under each code's own load
   parameter real A_H3_1 = 26.867,
   parameter real LAG_H3_1_DEG = 1.1708,
-  parameter real A_H3_5 = 25.09,
+  parameter real A_H3_5 = 25.090,
   parameter real LAG_H3_5_DEG = 1.4509,
   parameter real A_CM = 0.0,            // common-mode gain, even harmonics
   parameter int CODE_H3_1 = 14342,
   parameter int CODE_H3_5 = 14709,
 
   // Conductance of each code bit, per leg, siemens
-  parameter real G_B0 = 16.00e-6,
-  parameter real G_B1 = 31.91e-6,
-  parameter real G_B2 = 64.00e-6,
-  parameter real G_B3 = 127.95e-6,
-  parameter real G_B4 = 256.07e-6,
-  parameter real G_B5 = 16.00e-6,
-  parameter real G_B6 = 31.91e-6,
-  parameter real G_B7 = 64.00e-6,
-  parameter real G_B8 = 127.95e-6,
-  parameter real G_B9 = 16.00e-6,
-  parameter real G_B10 = 31.91e-6,
-  parameter real G_B11 = 16.00e-6,
-  parameter real G_B12 = 31.91e-6,
-  parameter real G_B13 = 64.00e-6,
-  parameter real G_B14 = 127.95e-6,
+  parameter real G_B0 = 16.000e-6,
+  parameter real G_B1 = 31.910e-6,
+  parameter real G_B2 = 64.004e-6,
+  parameter real G_B3 = 127.947e-6,
+  parameter real G_B4 = 256.066e-6,
+  parameter real G_B5 = 16.000e-6,
+  parameter real G_B6 = 31.910e-6,
+  parameter real G_B7 = 64.004e-6,
+  parameter real G_B8 = 127.947e-6,
+  parameter real G_B9 = 16.000e-6,
+  parameter real G_B10 = 31.910e-6,
+  parameter real G_B11 = 16.000e-6,
+  parameter real G_B12 = 31.910e-6,
+  parameter real G_B13 = 64.004e-6,
+  parameter real G_B14 = 127.947e-6,
 
   // Noise at 5 MHz
-  parameter real VN = 2.70e-9,          // amplifier differential input noise, V/rtHz
-  parameter real IN_NET_H3_1 = 1.06e-12, // network noise current into each bi node, A/rtHz
-  parameter real IN_NET_H3_5 = 2.07e-12,
+  parameter real VN = 2.518e-9,         // amplifier differential input noise, V/rtHz
+  parameter real IN_NET_H3_1 = 1.855e-12, // network noise into each bi node, A/rtHz
+  parameter real IN_NET_H3_5 = 3.639e-12,
   parameter real TEMP_C = 27.0,
 
   // Amplifier output swing under each code's load, differential peak

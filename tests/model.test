@@ -210,8 +210,8 @@ test main-usage {an unknown option fails} -body {
 
 # Circulant of the H3 = 1 code from the default bit conductances
 proc default_circulant {code} {
-    set bits {16.00e-6 31.91e-6 64.00e-6 127.95e-6 256.07e-6 16.00e-6 31.91e-6 64.00e-6 127.95e-6
-              16.00e-6 31.91e-6 16.00e-6 31.91e-6 64.00e-6 127.95e-6}
+    set bits {16.000e-6 31.910e-6 64.004e-6 127.947e-6 256.066e-6 16.000e-6 31.910e-6 64.004e-6 127.947e-6
+              16.000e-6 31.910e-6 16.000e-6 31.910e-6 64.004e-6 127.947e-6}
     return [csb_code::circulant_of $code $bits]
 }
 

@@ -277,6 +277,10 @@ proc model_plots::blocker {} {
 }
 
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
+    if {![file exists [file join $model_plots::root build layout mixer_core.spice]]} {
+        puts stderr "model_plots: no extracted mixer core in build/layout; run make layout first"
+        exit 1
+    }
     if {[llength $argv] != 1 || [lindex $argv 0] ni {s11 blocker}} {
         puts stderr "usage: model_plots.tcl s11|blocker"
         exit 1
