@@ -260,6 +260,22 @@ test model-even-harmonic {an even harmonic never reaches the differential output
     expr {[model::printed $output gain_0] == -300}
 } -result 1
 
+test model-limiter-small {the limiter passes a small signal at full gain} -body {
+    set output [icarus {} {14342} {{d describing {1e-6, 0.8}} {m mean_slope {0.0, 0.8}}}]
+    list [format %.4f [model::printed $output d_0]] [format %.4f [model::printed $output m_0]]
+} -result {1.0000 1.0000}
+
+test model-limiter-hard {far beyond its swing the limiter gives 4 / pi of it} -body {
+    set output [icarus {} {14342} {{d describing {80.0, 0.8}}}]
+    format %.4f [expr {[model::printed $output d_0] * 80.0 / 0.8}]
+} -result 1.2732
+
+test model-blocker {a weak blocker leaves the gain, and the H3 = 5 code resists a 607 MHz one} -body {
+    set output [icarus {} {14342 14709} {{weak compression_db {205e6, 607e6, -70.0}} {strong compression_db {205e6, 607e6, -20.0}}}]
+    list [expr {[model::printed $output weak_0] < 0.01}] \
+        [expr {[model::printed $output strong_0] > 3.0 * [model::printed $output strong_1]}]
+} -result {1 1}
+
 test model-bad-parameter {a garbled parameter fails in Icarus} -body {
     icarus {RSW 7.8x} {14342} {{gain gain_db 205e6}}
 } -returnCodes error -match glob -result {iverilog failed:*}

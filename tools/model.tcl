@@ -4,10 +4,8 @@ namespace eval model {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable cpu_seconds 0.0
     variable boltzmann 1.380649e-23
-
-    # Parameter benches, run in this order, then the whole circuit
-    variable source_ohm 50.0   ;# real part of the source in series with a switch
-    variable window {21e-9 26e-9} ;# an LO period near the end of lo_phase
+    variable source_ohm 50.0        ;# real part of the source in series with a switch
+    variable window {21e-9 26e-9}   ;# an LO period near the end of lo_phase
 }
 
 set here [file dirname [info script]]
@@ -399,7 +397,9 @@ proc model::main {arguments} {
 
     if {!$parameters_only} {
         simulate rx205 $directory $header $netlist
-        set transistor [baseband::gains_db [baseband::read_table [file join $directory rx205.dat]]]
+        set table [baseband::read_table [file join $directory rx205.dat]]
+        set transistor [baseband::gains_db $table]
+        set transistor_s11 [baseband::s11_db $table 205e6]
 
         set output [icarus $directory $parameters [list $code1] \
             {{gain gain_db 205e6} {nf nf_db 205e6} {nf_polyphase nf_polyphase_db 205e6} {s11 s11_db 205e6}}]
@@ -410,6 +410,7 @@ proc model::main {arguments} {
         puts [format "gain_error_db = %.4f" [expr {abs($error)}]]
         puts [format "gain_error_signed_db = %.4f" $error]
         puts [format "s11_db = %.4f" [printed $output s11_0]]
+        puts [format "transistor_s11_db = %.4f" $transistor_s11]
         puts [format "nf_polyphase_db = %.4f" [printed $output nf_polyphase_0]]
         puts [format "nf_db = %.4f" [printed $output nf_0]]
     }

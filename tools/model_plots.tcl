@@ -9,7 +9,7 @@ namespace eval model_plots {
     variable blocker_levels {}
     variable blockers {{605 MHz} 607e6 {220 MHz} 220e6}
     variable wanted 205e6
-    for {set f 100} {$f <= 300} {incr f 2} {lappend s11_frequencies ${f}e6}
+    for {set f 100} {$f <= 300} {incr f} {lappend s11_frequencies ${f}e6}
     for {set f 50} {$f <= 1050} {incr f 5} {lappend gain_frequencies ${f}e6}
     for {set p -40} {$p <= 0} {incr p 2} {lappend blocker_levels $p}
 }
@@ -161,7 +161,7 @@ proc model_plots::s11 {} {
     set lines [header s11 "Model: S11 and conversion"]
     lappend lines "| Corner | Code | S11 at 205 MHz, dB | S11 below -10 dB, MHz | Gain at 205 MHz, dB | Gain at 605 MHz, dB |" \
         "|---|---|---|---|---|---|" {*}$rows ""
-    lappend lines "S11 is swept from 100 to 300 MHz in 2 MHz steps, and the band below -10 dB is read on that grid. The gain is from half the source EMF to one differential output pair, with the tone converted by its nearest LO harmonic." ""
+    lappend lines "S11 is swept from 100 to 300 MHz in 1 MHz steps, and the band below -10 dB is read on that grid. The gain is from half the source EMF to one differential output pair, with the tone converted by its nearest LO harmonic." ""
     if {[llength $failures]} {
         lappend lines "## Failures" ""
         foreach failure $failures {

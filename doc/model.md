@@ -1,0 +1,67 @@
+# Harmonic LTI model
+
+model/easel_octet_model.sv is a real-number model of the whole front end in SystemVerilog, run in Icarus Verilog. It follows the harmonic LTI model of Reconfigurable Passive Mixer-First Receivers, Sections 2.2 to 2.4, and takes every parameter from block simulations at the corner it stands for. The model bench (`signoff sim signoff/easel_octet.toml model --corner CORNER`) measures the parameters, runs the whole circuit once at 205 MHz and compares the two conversion gains.
+
+## Interface
+
+The module takes the code pins and nothing else. Its parameters default to the figures that the model bench measured at tt.
+
+| Port or function | Meaning |
+|---|---|
+| `code[14:0]` | the code pins code0 to code14 of the network, bit k on code<k> |
+| `gain_db(f_rf)` | conversion gain in dB from half the source EMF to one differential output pair, for a tone at f_rf converted by the nearest LO harmonic |
+| `s11_db(f_rf)` | S11 in dB at f_rf, 50 Ohm reference |
+| `nf_db(f_rf)` | noise-figure estimate in dB at one differential output pair |
+| `nf_polyphase_db(f_rf)` | noise-figure estimate in dB with the four outputs combined into the tone's own mode |
+| `z_in_re(f_rf)`, `z_in_im(f_rf)` | input impedance at rf_in |
+| `y_b_re(k)`, `y_b_im(k)` | termination admittance Y_B,k at 5 MHz |
+| `compression_db(f_wanted, f_blocker, dbm)` | gain loss of a small wanted tone against a blocker of the given available power |
+
+## Equations
+
+Leg n of the circulant joins output phase j to input phase (j - n) mod 8. The circulant is built from the code pins and the measured conductance of each bit (code[4:0] leg 0, code[8:5] legs 3 and 5, code[10:9] leg 2, code[14:11] leg 6). The termination of harmonic k is equation (2.4) in this circuit's sign, Y_B,k = y_sum + A Y_k with Y_k = sum of g_n exp(+j n k pi/4), because the pulse runs lo0 to lo7. Odd harmonics see the differential gain A, even harmonics the common-mode gain, which the common-mode loop holds near zero. CB is added at the IF as in (2.21).
+
+The source reaches the switches through Cac and the RF node capacitance. The model uses the Thevenin impedance of that network as Z_a of the reference at every harmonic, and the EMF that it passes on. The re-radiation admittance is the sum (2.19) over the harmonics m = k mod 8, each through its own Z_a, so the RF node capacitance loads the high harmonics as it does on the chip. Conversion gain follows (2.22) to (2.27). Input impedance follows (2.20), summed over harmonics of both signs, with the RF node capacitance and Cac added outside it.
+
+The model departs from the reference in four places.
+
+- The circulant loads each input node with y_sum + A Y_k, not with (1 + A) Y_k as a single feedback impedance would. The feedback factor (2.24) is therefore taken against Y_i + y_sum + j w CB, which gives (2.24) again when y_sum = Y_k and CB is left out.
+- The switches do not conduct for their whole 625 ps slot, because their gates take time to rise and fall. The effective on-time D is the mean conductance of a switch in series with the 50 Ohm source over one LO period, taken from the gate waveforms of lo_phase and a DC sweep of one switch, over that of a switch fully on for one slot. The charge balance (2.9) over the shorter window scales the baseband current by D sinc(pi k D / 8), the source admittance by D, and the series switch resistance seen from RF to Rsw / D.
+- The re-radiation weights of (2.19) are scaled so that their sum matches the charge balance with D. With D = 1 and a flat Z_a the sum is (2.18).
+- The amplifier gain has one pole placed by the lag measured at 5 MHz, so A at a negative IF is the conjugate and A falls at a wide IF. The gain of a code is interpolated along its total leg conductance between the two codes' measured loads.
+
+## Noise-figure estimate
+
+ngspice has no periodic noise analysis, so the noise figure is an estimate from .noise carried through the model (Section 2.3.5 of the reference). The noise at one differential output pair is summed over the odd modes 1, 3, 5 and 7, which all reach a pair. Each mode collects the thermal noise of the source and the switch at every harmonic that converts to it, as in (2.28) and (2.31). The network adds the noise current that .noise gives for one phase's legs (benches/csb_noise.sp), independent from phase to phase. The amplifier adds its input noise from amp_noise, which the node admittance other than the active term turns into a current, as in (2.29) and (2.30). The reference is the source noise at the tone itself. The figure at one pair includes the image at 195 MHz and the 3rd and 5th harmonics, so `nf_polyphase_db`, with the four outputs combined into mode 1, is the lower figure that a later polyphase stage could reach.
+
+The kit's res_high_po makes its thermal noise in .noise. benches/res_noise.sp drives one unit leg resistor through a noiseless 62.5 kOhm resistor, and its output noise is 1.000 times the 4kT/R that its value predicts (tt, 27 C). The model bench repeats this check at every corner and adds back any missing part of 4kT/R for every leg, which has not been needed.
+
+## Parameters
+
+| Parameter | tt | Block bench |
+|---|---|---|
+| Rsw | 7.784 Ohm | mixer_ron, tools/ron.tcl |
+| RF node capacitance | 2.015 pF | mixer_ron, extracted core |
+| Effective on-time D | 0.893 | lo_phase and benches/mixer_switch.sp |
+| CB | 62.89 pF | benches/mixer_caps.sp, extracted core, 5 MHz |
+| Cac | 110.7 pF | benches/mixer_caps.sp, extracted core, 200 MHz |
+| A and lag, H3 = 1 load | 26.87, 1.17 deg | amp_gain |
+| A and lag, H3 = 5 load | 25.09, 1.45 deg | amp_gain |
+| Bit conductances | 16.00 to 256.07 uS | csb_legs, tools/legs.tcl |
+| Amplifier input noise | 2.518 nV/rtHz | amp_noise |
+| Network noise per bi node, H3 = 1 and H3 = 5 | 1.855 and 3.639 pA/rtHz | benches/csb_noise.sp |
+| Output swing, H3 = 1 and H3 = 5 load | 0.794 and 0.747 V | benches/amp_swing.sp |
+
+The model bench builds a run deck for each block bench from its own deck, with the corner's header and cells in place of the relative includes, and runs them one after the other. Then it runs rx205 with its own deck and window and reads the four outputs with tools/baseband.tcl. Last, it writes a testbench around the model with the measured parameters and runs it in Icarus. It prints every parameter, `gain_db` (model), `transistor_gain_db` (the output farthest from the model), `gain_error_db` (the magnitude of their difference), `gain_error_signed_db`, `s11_db`, `nf_polyphase_db` and `nf_db`, and the CPU time of every child.
+
+## Results
+
+RESULTS
+
+## Agreement with the transistors
+
+ATTEMPTS
+
+## Sweeps
+
+`make s11` and `make blocker` run the parameter benches alone at each corner through model/easel_octet.toml and sweep the model. Their tables and plots are doc/model_s11.md and doc/model_blocker.md. In the blocker sweep the amplifier output is the only nonlinearity, a limiter whose swing comes from the DC transfer of bb_amp at the same corner. The blocker's own gain through the limiter is found self-consistently, and the wanted tone sees the limiter's mean slope over the blocker's cycle.
