@@ -145,7 +145,10 @@ proc model_plots::s11 {} {
                 set s11 [lmap f $s11_frequencies {dict get $values s11_[format %.0f [expr {$f / 1e6}]]_$index}]
                 set gain [lmap f $gain_frequencies {dict get $values gain_[format %.0f [expr {$f / 1e6}]]_$index}]
                 write_lines [file join $data s11_${corner}_$name.dat] [lmap f $s11_frequencies v $s11 {format "%g %s" [expr {$f / 1e6}] $v}]
-                write_lines [file join $data gain_${corner}_$name.dat] [lmap f $gain_frequencies v $gain {format "%g %s" [expr {$f / 1e6}] $v}]
+                # Even harmonics never reach the differential output; a blank line breaks the curve there
+                write_lines [file join $data gain_${corner}_$name.dat] [lmap f $gain_frequencies v $gain {
+                    expr {$v > -299 ? [format "%g %s" [expr {$f / 1e6}] $v] : ""}
+                }]
                 set s205 [dict get $values s11_205_$index]
                 set band [band_below [lmap f $s11_frequencies {expr {$f / 1e6}}] $s11 -10.0 205]
                 set band_text [expr {$band eq {} ? "none" : [format "%.0f to %.0f" {*}$band]}]
@@ -183,7 +186,7 @@ proc model_plots::s11 {} {
         }
     }
     if {[llength $curves]} {
-        gnuplot "set terminal pngcairo size 800,500\nset output '[file join $root doc model_s11.png]'\nset xlabel 'RF frequency (MHz)'\nset ylabel 'S11 (dB)'\nset grid\nset key bottom right\nplot [join $curves {, }]\n"
+        gnuplot "set terminal pngcairo size 800,500 noenhanced\nset output '[file join $root doc model_s11.png]'\nset xlabel 'RF frequency (MHz)'\nset ylabel 'S11 (dB)'\nset grid\nset key bottom right\nplot [join $curves {, }]\n"
     }
     set curves {}
     foreach name {h3_1 h3_5} dash {1 2} {
@@ -193,7 +196,7 @@ proc model_plots::s11 {} {
         }
     }
     if {[llength $curves]} {
-        gnuplot "set terminal pngcairo size 800,500\nset output '[file join $root doc model_conversion.png]'\nset xlabel 'RF frequency (MHz)'\nset ylabel 'Conversion gain (dB)'\nset yrange \[-10:40\]\nset grid\nplot [join $curves {, }]\n"
+        gnuplot "set terminal pngcairo size 800,500 noenhanced\nset output '[file join $root doc model_conversion.png]'\nset xlabel 'RF frequency (MHz)'\nset ylabel 'Conversion gain (dB)'\nset yrange \[-10:40\]\nset grid\nplot [join $curves {, }]\n"
     }
     if {[llength $failures]} {
         error "[llength $failures] corner(s) failed"
@@ -269,7 +272,7 @@ proc model_plots::blocker {} {
         }
     }
     if {[llength $curves]} {
-        gnuplot "set terminal pngcairo size 800,500\nset output '[file join $root doc model_blocker.png]'\nset xlabel 'Blocker power (dBm)'\nset ylabel 'Compression of the 205 MHz tone (dB)'\nset yrange \[0:10\]\nset grid\nset key top left\nplot [join $curves {, }]\n"
+        gnuplot "set terminal pngcairo size 800,500 noenhanced\nset output '[file join $root doc model_blocker.png]'\nset xlabel 'Blocker power (dBm)'\nset ylabel 'Compression of the 205 MHz tone (dB)'\nset yrange \[0:10\]\nset grid\nset key top left\nplot [join $curves {, }]\n"
     }
     if {[llength $failures]} {
         error "[llength $failures] corner(s) failed"

@@ -56,11 +56,30 @@ The model bench builds a run deck for each block bench from its own deck, with t
 
 ## Results
 
-RESULTS
+From `signoff sim signoff/easel_octet.toml model --corner CORNER`, one corner at a time, on 2026-12-21. The transistor gain is the output of rx205 farthest from the model. The noise figures are estimates.
+
+| Corner | Rsw, Ohm | D | A (H3 = 1) | Model gain, dB | Transistor gain, dB | Error, dB | Model S11, dB | Transistor S11, dB | nf_db | nf_polyphase_db | CPU, s |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 7.78 | 0.893 | 26.87 | 32.62 | 32.74 | -0.12 | -30.8 | -26.9 | 9.11 | 4.79 | 341 |
+| ss_hot | 13.85 | 0.810 | 27.04 | 32.55 | 32.91 | -0.36 | -15.9 | -13.3 | 10.38 | 6.21 | 346 |
+| ss_cold | 11.00 | 0.851 | 32.50 | 33.24 | 33.69 | -0.45 | -36.6 | -26.2 | 9.36 | 5.09 | 380 |
+| ff_cold | 4.46 | 0.936 | 27.93 | 32.14 | 31.96 | +0.18 | -13.1 | -15.2 | 8.27 | 3.75 | 384 |
+
+The model agrees with the transistors within 0.45 dB at every corner, against the specification's 1 dB. The noise-figure estimate at one output pair misses the 10 dB stretch row at ss_hot (10.38 dB), where the amplifier noise (2.95 nV/rtHz) and Rsw are highest. Most of the CPU time is rx205 (255 to 305 s). The ss_cold and ff_cold runs still swept the output swing in 2 mV steps, which cost 50 s more than the 10 mV steps of the other two.
+
+The model's S11 at 205 MHz lies within 4 dB of the transistors' at tt, ss_hot and ff_cold. Both are below -25 dB at ss_cold, where a difference of 10 dB in S11 is about 1.5 Ohm in the input impedance.
 
 ## Agreement with the transistors
 
-ATTEMPTS
+Each row is the same four transistor runs against the model with the parameters measured at that corner, so the rows differ only in the model's equations. The error is the model less the farthest of the four outputs.
+
+| Model | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Equations of the reference alone: flat 50 Ohm source, full on-time | +0.44 | +0.73 | +0.46 | +0.38 |
+| Cac and the RF node capacitance as Z_a at every harmonic, full on-time | +0.46 | +0.62 | +0.46 | +0.53 |
+| The same with the effective on-time D | -0.12 | -0.36 | -0.45 | +0.18 |
+
+The source network hardly moves the gain, but it sets the input impedance. At tt the flat source gives S11 of -15.8 dB at 205 MHz against -27.5 dB with Cac and the RF node capacitance, and -26.9 dB on the transistors. The model without D was high by 0.4 to 0.6 dB at every corner, which pointed at a loss common to all harmonics. The gates rise and fall over a large part of the 625 ps slot (D = 0.81 at ss_hot, 0.94 at ff_cold), and with D the error changes sign at three corners and shrinks at all four, if barely at ss_cold. The lag of A is worth 0.07 to 0.14 dB of the gain.
 
 ## Sweeps
 
