@@ -460,13 +460,14 @@ module easel_octet_model #(
     return noise / reference;
   endfunction
 
-  // One output pair, every odd mode included
+  // Noise-figure estimate at one output pair, every odd mode included
   function automatic real nf_db(input real f_rf);
     if (!is_odd(harmonic_of(f_rf))) return 300.0;
     return 10.0 * $log10(noise_factor(code, f_rf, 1'b0));
   endfunction
 
-  // The four outputs combined into the tone's own mode
+  // Noise-figure estimate with the four outputs combined into the tone's
+  // own mode
   function automatic real nf_polyphase_db(input real f_rf);
     if (!is_odd(harmonic_of(f_rf))) return 300.0;
     return 10.0 * $log10(noise_factor(code, f_rf, 1'b1));

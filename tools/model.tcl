@@ -411,6 +411,7 @@ proc model::main {arguments} {
         puts [format "gain_error_signed_db = %.4f" $error]
         puts [format "s11_db = %.4f" [printed $output s11_0]]
         puts [format "transistor_s11_db = %.4f" $transistor_s11]
+        # Both noise figures are estimates from .noise through the model
         puts [format "nf_polyphase_db = %.4f" [printed $output nf_polyphase_0]]
         puts [format "nf_db = %.4f" [printed $output nf_0]]
     }
