@@ -40,7 +40,7 @@ test band-none {no band when the centre itself is above the level} -body {
 
 test parameters-failure {a corner whose benches fail is an error, never a zero} -body {
     set model_plots::config [file join [file dirname [file normalize [info script]]] cases model absent.toml]
-    model_plots::parameters tt
+    model_plots::parameters test tt
 } -returnCodes error -match glob -result {parameter benches failed at tt:*}
 
 cleanupTests

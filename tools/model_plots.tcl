@@ -19,11 +19,12 @@ source [file join [file dirname [info script]] model.tcl]
 # PARAMETERS AT A CORNER
 
 # Runs the parameter benches through signoff and reads the parameter file
-# that the bench leaves in its run folder
-proc model_plots::parameters {corner} {
+# that the bench leaves in its run folder. Each target has its own folder,
+# so that make s11 and make blocker can run side by side.
+proc model_plots::parameters {target corner} {
     variable root
     variable config
-    set out [file join $root build signoff model_plots $corner]
+    set out [file join $root build signoff model_plots $target.$corner]
     file delete -force $out
     set status [catch {exec signoff sim $config model_parameters --corner $corner --out $out 2>@1} output]
     set path [file join $out spec model_parameters $corner model_parameters.txt]
@@ -130,7 +131,7 @@ proc model_plots::s11 {} {
     set failures {}
     foreach corner $corners {
         if {[catch {
-            set parameters [parameters $corner]
+            set parameters [parameters s11 $corner]
             set calls {}
             foreach f $s11_frequencies {
                 lappend calls [list s11_[format %.0f [expr {$f / 1e6}]] s11_db $f]
@@ -217,7 +218,7 @@ proc model_plots::blocker {} {
     set failures {}
     foreach corner $corners {
         if {[catch {
-            set parameters [parameters $corner]
+            set parameters [parameters blocker $corner]
             set calls {}
             foreach {label f} $blockers {
                 foreach p $blocker_levels {
