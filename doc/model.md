@@ -85,7 +85,7 @@ The source network hardly moves the gain, but it sets the input impedance. At tt
 
 `make s11` and `make blocker` run the parameter benches alone at each corner through model/easel_octet.toml and sweep the model. Their tables and plots are in doc/model_s11.md and doc/model_blocker.md.
 
-- With the H3 = 1 code, S11 stays below -10 dB from 199 to 211 MHz at tt and is -13.1 dB at 205 MHz at ff_cold, the worst corner. The H3 = 5 code matches as well within 0.4 dB.
+- With the H3 = 1 code, S11 stays below -10 dB from 199 to 211 MHz at tt and is -13.1 dB at 205 MHz at ff_cold, the worst corner. At 205 MHz the H3 = 5 code lies within 0.4 dB of it, except at ss_cold, where both are below -36 dB.
 - At tt the model converts a 605 MHz tone 8.65 dB less with the H3 = 5 code than with the H3 = 1 code. The last full run of rx605 gave 8.7 dB.
 - A blocker at 607 MHz compresses the 205 MHz tone by 1 dB at -21.8 dBm with the H3 = 1 code and at -15.5 dBm with the H3 = 5 code (tt). A blocker at 220 MHz does so at -23.7 dBm, whichever the code.
 
