@@ -62,10 +62,10 @@ From `signoff sim signoff/easel_octet.toml model --corner CORNER`, one corner at
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | tt | 7.78 | 0.893 | 26.87 | 32.62 | 32.74 | -0.12 | -30.8 | -26.9 | 9.11 | 4.79 | 341 |
 | ss_hot | 13.85 | 0.810 | 27.04 | 32.55 | 32.91 | -0.36 | -15.9 | -13.3 | 10.38 | 6.21 | 346 |
-| ss_cold | 11.00 | 0.851 | 32.50 | 33.24 | 33.69 | -0.45 | -36.6 | -26.2 | 9.36 | 5.09 | 380 |
-| ff_cold | 4.46 | 0.936 | 27.93 | 32.14 | 31.96 | +0.18 | -13.1 | -15.2 | 8.27 | 3.75 | 384 |
+| ss_cold | 11.00 | 0.851 | 32.50 | 33.24 | 33.69 | -0.45 | -36.6 | -26.2 | 9.36 | 5.09 | 294 |
+| ff_cold | 4.46 | 0.936 | 27.93 | 32.14 | 31.96 | +0.18 | -13.1 | -15.2 | 8.27 | 3.75 | 385 |
 
-The model agrees with the transistors within 0.45 dB at every corner, against the specification's 1 dB. The noise-figure estimate at one output pair misses the 10 dB stretch row at ss_hot (10.38 dB), where the amplifier noise (2.95 nV/rtHz) and Rsw are highest. Most of the CPU time is rx205 (255 to 305 s). The ss_cold and ff_cold runs still swept the output swing in 2 mV steps, which cost 50 s more than the 10 mV steps of the other two.
+The model agrees with the transistors within 0.45 dB at every corner, against the specification's 1 dB. The noise-figure estimate at one output pair misses the 10 dB stretch row at ss_hot (10.38 dB), where the amplifier noise (2.95 nV/rtHz) and Rsw are highest. Most of the CPU time is rx205, 250 to 345 s, which varies by some 50 s between runs of the same corner on a shared machine.
 
 The model's S11 at 205 MHz lies within 4 dB of the transistors' at tt, ss_hot and ff_cold. Both are below -25 dB at ss_cold, where a difference of 10 dB in S11 is about 1.5 Ohm in the input impedance.
 
