@@ -7,43 +7,45 @@ module easel_octet_model #(
   // Mixer core, extracted
   parameter real RSW = 7.7838,          // switch resistance, ohm
   parameter real CRF = 2.0154e-12,      // RF node to ground
-  parameter real CAC = 110.7e-12,       // coupling capacitor
-  parameter real CB = 62.89e-12,        // baseband capacitor, each phase
+  parameter real CAC = 110.70e-12,      // coupling capacitor
+  parameter real CB = 62.886e-12,       // baseband capacitor, each phase
+  parameter real ON_FRACTION = 0.8931,  // effective on-time over T / N
 
   // Amplifier gain at 5 MHz under each code's own load
   parameter real A_H3_1 = 26.867,
   parameter real LAG_H3_1_DEG = 1.1708,
-  parameter real A_H3_5 = 25.09,
+  parameter real A_H3_5 = 25.090,
   parameter real LAG_H3_5_DEG = 1.4509,
   parameter real A_CM = 0.0,            // common-mode gain, even harmonics
   parameter int CODE_H3_1 = 14342,
   parameter int CODE_H3_5 = 14709,
 
   // Conductance of each code bit, per leg, siemens
-  parameter real G_B0 = 16.00e-6,
-  parameter real G_B1 = 31.91e-6,
-  parameter real G_B2 = 64.00e-6,
-  parameter real G_B3 = 127.95e-6,
-  parameter real G_B4 = 256.07e-6,
-  parameter real G_B5 = 16.00e-6,
-  parameter real G_B6 = 31.91e-6,
-  parameter real G_B7 = 64.00e-6,
-  parameter real G_B8 = 127.95e-6,
-  parameter real G_B9 = 16.00e-6,
-  parameter real G_B10 = 31.91e-6,
-  parameter real G_B11 = 16.00e-6,
-  parameter real G_B12 = 31.91e-6,
-  parameter real G_B13 = 64.00e-6,
-  parameter real G_B14 = 127.95e-6,
+  parameter real G_B0 = 16.000e-6,
+  parameter real G_B1 = 31.910e-6,
+  parameter real G_B2 = 64.004e-6,
+  parameter real G_B3 = 127.947e-6,
+  parameter real G_B4 = 256.066e-6,
+  parameter real G_B5 = 16.000e-6,
+  parameter real G_B6 = 31.910e-6,
+  parameter real G_B7 = 64.004e-6,
+  parameter real G_B8 = 127.947e-6,
+  parameter real G_B9 = 16.000e-6,
+  parameter real G_B10 = 31.910e-6,
+  parameter real G_B11 = 16.000e-6,
+  parameter real G_B12 = 31.910e-6,
+  parameter real G_B13 = 64.004e-6,
+  parameter real G_B14 = 127.947e-6,
 
   // Noise at 5 MHz
-  parameter real VN = 2.70e-9,          // amplifier differential input noise, V/rtHz
-  parameter real IN_NET_H3_1 = 1.06e-12, // network noise current into each bi node, A/rtHz
-  parameter real IN_NET_H3_5 = 2.07e-12,
+  parameter real VN = 2.518e-9,         // amplifier differential input noise, V/rtHz
+  parameter real IN_NET_H3_1 = 1.855e-12, // network noise into each bi node, A/rtHz
+  parameter real IN_NET_H3_5 = 3.639e-12,
   parameter real TEMP_C = 27.0,
 
-  // Amplifier output swing, differential peak at 1 dB compression
-  parameter real SWING = 0.6,
+  // Amplifier output swing under each code's load, differential peak
+  parameter real SWING_H3_1 = 0.794,
+  parameter real SWING_H3_5 = 0.747,
 
   parameter int HARMONICS = 64          // alias sums run to this LO harmonic
 ) (
@@ -196,12 +198,14 @@ module easel_octet_model #(
     return at_h3_1 + (at_h3_5 - at_h3_1) * position;
   endfunction
 
+  real gain_scale = 1.0;                // set only by the blocker functions
+
   // Differential gain at the IF, one pole placed by the lag measured at
   // 5 MHz. A negative IF gives the conjugate.
   function automatic complex_t amp_gain(input logic [14:0] word, input real f_if);
     real position, magnitude, lag, pole, dc;
     position = load_position(word);
-    magnitude = interpolate(A_H3_1, A_H3_5, position);
+    magnitude = gain_scale * interpolate(A_H3_1, A_H3_5, position);
     lag = interpolate(LAG_H3_1_DEG, LAG_H3_5_DEG, position) * PI / 180.0;
     if (lag <= 0.0) return cx(magnitude, 0.0);
     pole = F_AMP / $tan(lag);
@@ -238,6 +242,18 @@ module easel_octet_model #(
     return sinc(PI * k / N) ** 2 / N;
   endfunction
 
+  // Each switch conducts for an effective fraction D of its T / N slot, as
+  // its gate edges leave it. The charge balance of (2.9) over the shorter
+  // window scales the baseband current by D sinc(pi k D / N) and the
+  // source admittance by D.
+  function automatic real sinc_on(input int k);
+    return sinc(PI * k * ON_FRACTION / N);
+  endfunction
+
+  function automatic real turns(input int k);
+    return ON_FRACTION * sinc_on(k);
+  endfunction
+
   // SOURCE SEEN BY THE SWITCHES
   // The 50 ohm source reaches the switches through Cac, with the RF node
   // capacitance to ground, so the antenna impedance Z_a of the reference is
@@ -271,19 +287,25 @@ module easel_octet_model #(
 
   // Back impedance Z_back,k = Z'_a / Gamma_N,k (2.22), as an admittance
   function automatic complex_t y_back(input int k, input real f_if);
-    return cscale(cinv(z_a_switch(k, f_if)), gamma_n(k));
+    return cscale(cinv(z_a_switch(k, f_if)), ON_FRACTION * sinc_on(k) ** 2 / N);
   endfunction
 
   // Re-radiation admittance (2.19): every other harmonic m = k mod N that
-  // converts to the same baseband mode, each through its own Z'_a. With a
-  // flat Z_a the sum gives (2.18).
+  // converts to the same baseband mode, each through its own Z'_a and
+  // weighted by Gamma_N,m. The weights are scaled to the charge balance,
+  // D (1 - sinc^2(pi k D / N)) / N in all, so a flat Z_a gives (2.18).
   function automatic complex_t y_rad(input int k, input real f_if);
     complex_t total;
+    real weight;
     total = cx(0.0, 0.0);
+    weight = 0.0;
     for (int m = -HARMONICS; m <= HARMONICS; m++)
-      if (m != k && m != 0 && ((m - k) % N) == 0)
+      if (m != k && m != 0 && ((m - k) % N) == 0) begin
         total = cadd(total, cscale(cinv(z_a_switch(m, f_if)), gamma_n(m)));
-    return total;
+        weight += gamma_n(m);
+      end
+    if (weight == 0.0) return cx(0.0, 0.0);
+    return cscale(total, ON_FRACTION * (1.0 - sinc_on(k) ** 2) / N / weight);
   endfunction
 
   // Z_i,k = Z_back,k || Z_rad,k (2.23), as an admittance
@@ -322,7 +344,7 @@ module easel_octet_model #(
     k = harmonic_of(f_rf);
     f_if = f_rf - k * F_LO;
     if (!is_odd(k)) return cx(0.0, 0.0);
-    divider = cscale(cdiv(y_back(k, f_if), y_i(k, f_if)), 4.0 / sinc(PI * k / N));
+    divider = cscale(cdiv(y_back(k, f_if), y_i(k, f_if)), 4.0 / sinc_on(k));
     return cmul(cmul(closed_loop(word, k, f_if), divider), emf_ratio(f_rf));
   endfunction
 
@@ -335,17 +357,19 @@ module easel_octet_model #(
 
   // INPUT IMPEDANCE
   // Z_in (2.20) summed over harmonics of both signs, then the RF node
-  // capacitance and Cac
+  // capacitance and Cac. With the shorter window the switch is in series
+  // for a fraction D of the time, so Rsw becomes Rsw / D and each harmonic
+  // is coupled by sinc^2(pi k D / N) / N.
 
   function automatic complex_t z_mixer(input logic [14:0] word, input real f_rf);
     complex_t total, y_total;
     real f_if;
-    total = cx(RSW, 0.0);
+    total = cx(RSW / ON_FRACTION, 0.0);
     for (int k = -HARMONICS; k <= HARMONICS; k++) begin
+      if (k % N == 0) continue;
       f_if = f_rf - k * F_LO;
-      if (gamma_n(k) == 0.0) continue;
       y_total = cadd(y_b_if(word, k, f_if), y_rad(k, f_if));
-      total = cadd(total, cscale(cinv(y_total), gamma_n(k)));
+      total = cadd(total, cscale(cinv(y_total), sinc_on(k) ** 2 / N));
     end
     return total;
   endfunction
@@ -393,7 +417,7 @@ module easel_octet_model #(
 
   // Mode current per volt of EMF at the RF node through harmonic m
   function automatic real source_current(input int m, input real f_if);
-    return (sinc(PI * m / N) / N) ** 2 / cabs2(z_a_switch(m, f_if));
+    return (turns(m) / N) ** 2 / cabs2(z_a_switch(m, f_if));
   endfunction
 
   function automatic real emf_ratio2(input int m, input real f_if);
@@ -436,16 +460,78 @@ module easel_octet_model #(
     return noise / reference;
   endfunction
 
-  // One output pair, every odd mode included
+  // Noise-figure estimate at one output pair, every odd mode included
   function automatic real nf_db(input real f_rf);
     if (!is_odd(harmonic_of(f_rf))) return 300.0;
     return 10.0 * $log10(noise_factor(code, f_rf, 1'b0));
   endfunction
 
-  // The four outputs combined into the tone's own mode
+  // Noise-figure estimate with the four outputs combined into the tone's
+  // own mode
   function automatic real nf_polyphase_db(input real f_rf);
     if (!is_odd(harmonic_of(f_rf))) return 300.0;
     return 10.0 * $log10(noise_factor(code, f_rf, 1'b1));
+  endfunction
+
+  // BLOCKERS
+  // The amplifier output is the only nonlinearity, a limiter
+  // SWING tanh(u / SWING) on the differential output u. A blocker of output
+  // amplitude U lowers the amplifier gain it sees to the limiter's
+  // describing function, and the wanted tone sees the mean slope of the
+  // limiter over the blocker's cycle. Both gains go back into the linear
+  // model in place of A.
+
+  localparam int STEPS = 256;
+
+  function automatic real swing(input logic [14:0] word);
+    return interpolate(SWING_H3_1, SWING_H3_5, load_position(word));
+  endfunction
+
+  // Fundamental of the limiter output over the input amplitude u
+  function automatic real describing(input real u, input real limit);
+    real total, theta;
+    if (u <= 0.0) return 1.0;
+    total = 0.0;
+    for (int i = 0; i < STEPS; i++) begin
+      theta = 2.0 * PI * (i + 0.5) / STEPS;
+      total += limit * $tanh(u * $cos(theta) / limit) * $cos(theta);
+    end
+    return 2.0 * total / STEPS / u;
+  endfunction
+
+  function automatic real mean_slope(input real u, input real limit);
+    real total, x;
+    total = 0.0;
+    for (int i = 0; i < STEPS; i++) begin
+      x = u * $cos(2.0 * PI * (i + 0.5) / STEPS) / limit;
+      total += 1.0 - $tanh(x) ** 2;
+    end
+    return total / STEPS;
+  endfunction
+
+  // Gain loss of a small wanted tone at f_wanted, in dB, against a blocker
+  // of blocker_dbm available from the source at f_blocker. The gain scale s
+  // of the amplifier is found by bisection so that it equals the describing
+  // function at the limiter input amplitude that the blocker then makes.
+  function automatic real compression_db(input real f_wanted, input real f_blocker, input real blocker_dbm);
+    real emf, limit, low, high, scale, u, linear_db, compressed;
+    emf = 2.0 * $sqrt(2.0 * RS * 1e-3 * 10.0 ** (blocker_dbm / 10.0));
+    limit = swing(code);
+    gain_scale = 1.0;
+    linear_db = gain_db(f_wanted);
+    low = 0.0;
+    high = 1.0;
+    for (int i = 0; i < 40; i++) begin
+      scale = 0.5 * (low + high);
+      gain_scale = scale;
+      u = cabs(conversion(code, f_blocker)) * emf / 2.0 / scale;
+      if (scale > describing(u, limit)) high = scale;
+      else low = scale;
+    end
+    gain_scale = mean_slope(u, limit);
+    compressed = gain_db(f_wanted);
+    gain_scale = 1.0;
+    return linear_db - compressed;
   endfunction
 
 endmodule
