@@ -1,6 +1,6 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist layout layout-png rx205 test check signoff codes crossings s11 blocker clean
+.PHONY: all netlist layout layout-png rx205 test check signoff codes crossings s11 blocker plots datasheet clean
 
 all: rx205
 
@@ -47,6 +47,16 @@ s11: netlist
 
 blocker: netlist
 	tclsh tools/model_plots.tcl blocker
+
+# Datasheet figures from a finished sign-off run, named by RUN_NAME
+RUN ?= build/signoff/easel_octet
+RUN_NAME ?= the sign-off run in $(RUN)
+
+plots:
+	tclsh tools/plot_loopgain.tcl $(RUN)/spec/amp_loop/ff_cold "Eigenmode loop gains, H3 = 5 code, ff_cold" doc/loopgain.png
+
+datasheet:
+	tclsh tools/datasheet.tcl doc/datasheet.template.md $(RUN)/spec/values.csv "$(RUN_NAME)" doc/datasheet.md
 
 clean:
 	rm -rf build
