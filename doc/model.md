@@ -81,6 +81,10 @@ Each row is the same four transistor runs against the model with the parameters 
 
 The source network hardly moves the gain, but it sets the input impedance. At tt the flat source gives S11 of -15.8 dB at 205 MHz against -27.5 dB with Cac and the RF node capacitance, and -26.9 dB on the transistors. The model without D was high by 0.4 to 0.6 dB at every corner, which pointed at a loss common to all harmonics. The gates rise and fall over a large part of the 625 ps slot (D = 0.81 at ss_hot, 0.94 at ff_cold), and with D the error changes sign at three corners and shrinks at all four, if barely at ss_cold. The lag of A is worth 0.07 to 0.14 dB of the gain.
 
+## Planted fault
+
+tests/faults/bb_amp_feedback_half_length.patch draws the amplifier's shunt feedback resistors at half their length, a slip that halves A. The amp_gain rows catch it, and the model follows it through its parameter benches. At tt with the fault, A under the H3 = 1 load falls from 26.87 to 13.16, the model's gain from 32.62 to 29.00 dB and the transistors' from 32.74 to 29.08 dB, so gain_error_db stays at 0.08 dB against 0.12 dB without the fault (`signoff sim signoff/easel_octet.toml model --corner tt` on the patched copy and on main at 42d96fc, 2026-12-21).
+
 ## Sweeps
 
 `make s11` and `make blocker` run the parameter benches alone at each corner through model/easel_octet.toml and sweep the model. Their tables and plots are in doc/model_s11.md and doc/model_blocker.md.
