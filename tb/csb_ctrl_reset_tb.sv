@@ -18,21 +18,10 @@ module csb_ctrl_reset_tb;
 
   `include "spi_master.svh"
 
-  // CHECKS
-  int code_h3_1;
-  int checks = 0;
-  int failures = 0;
-  logic [15:0] unknown_pins = 16'h0000;  // {spi_miso, code}, set once seen unknown
+  `include "checks.svh"
 
-  task automatic check(input string what, input logic ok);
-    checks++;
-    if (ok === 1'b1) begin
-      $display("pass: %s", what);
-    end else begin
-      failures++;
-      $display("FAIL: %s", what);
-    end
-  endtask
+  int code_h3_1;
+  logic [15:0] unknown_pins = 16'h0000;  // {spi_miso, code}, set once seen unknown
 
   function automatic logic [15:0] unknown_now();
     logic [15:0] pins;

@@ -19,19 +19,7 @@ module csb_ctrl_tb;
 
   `include "spi_master.svh"
 
-  // CHECKS
-  int checks = 0;
-  int failures = 0;
-
-  task automatic check(input string what, input logic ok);
-    checks++;
-    if (ok === 1'b1) begin
-      $display("pass: %s", what);
-    end else begin
-      failures++;
-      $display("FAIL: %s", what);
-    end
-  endtask
+  `include "checks.svh"
 
   task automatic check_code(input string what, input int expected);
     check($sformatf("%s, code %0d (expected %0d)", what, code, expected), code === 15'(expected));
