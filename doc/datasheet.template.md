@@ -46,29 +46,29 @@ Process corners tt, ss and ff, with poly resistors and MIM capacitors at their l
 
 ## Electrical characteristics
 
-Every figure in this table comes from {run}. The minimum and maximum are taken over the four corners tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 85 C, high passives), ss_cold (ss, 1.62 V, -40 C, high passives) and ff_cold (ff, 1.98 V, -40 C, low passives), or over 30 mismatch samples at tt where the row says so. Typical is the tt value, or the mean of the samples. Source names the netlist and the testbench. "Extracted core" means the drawn mixer_core with its extracted capacitance inside the whole transistor circuit, with every other block as its schematic with estimated wire loads.
+Every figure in this table comes from {run}. The minimum and maximum are taken over the four corners tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 85 C, high passives), ss_cold (ss, 1.62 V, -40 C, high passives) and ff_cold (ff, 1.98 V, -40 C, low passives), or over 30 mismatch samples at tt where the row says so. Typical is the tt value, or the mean of the samples, and is left blank where a row gives several values at tt (one for each loop, start-up case or clock phase). The phase margins give the smallest margin only, because a loop whose gain never reaches 0 dB counts as 180 degrees. Source names the netlist and the testbench. "Extracted core" means the drawn mixer_core with its extracted capacitance inside the whole transistor circuit, with every other block as its schematic with estimated wire loads.
 
 | Parameter | Conditions | Minimum | Typical | Maximum | Unit | Limit | Source |
 |---|---|---|---|---|---|---|---|
-| Conversion gain | 205 MHz tone, H3 = 1 code, 5 MHz output, from half the source EMF to one differential output | {min:gain} | {typ:gain} | {max:gain} | dB | at least 20 | extracted core, rx205 |
+| Conversion gain | 205 MHz tone, H3 = 1 code, 5 MHz output, from half the source EMF to the weakest of the four differential outputs | {min:gain} | {typ:gain} | {max:gain} | dB | at least 20 | extracted core, rx205 |
 | S11 | 205 MHz, H3 = 1 code | {min:s11} | {typ:s11} | {max:s11} | dB | at most -10 | extracted core, rx205 |
 | 605 MHz rejection | conversion of a 605 MHz tone, H3 = 5 code below H3 = 1 code | {min:h3_rejection} | {typ:h3_rejection} | {max:h3_rejection} | dB | at least 5 | extracted core, rx605 |
 | Phase sequence error | largest departure of the four output phase steps from 45 degrees | {min:function} | {typ:function} | {max:function} | deg | at most 5 | extracted core, rx205 |
-| Total power | whole circuit, tt only | {min:power} | {typ:power} | {max:power} | mW | at most 28 | extracted core, rx205 |
+| Total power | whole circuit, tt only | | {typ:power} | | mW | at most 28 | extracted core, rx205 |
 | Model against transistors | conversion gain at 205 MHz, magnitude of the difference | {min:model_agreement} | {typ:model_agreement} | {max:model_agreement} | dB | at most 1 | model and extracted core, model bench |
 | Noise figure (estimate) | from .noise through the harmonic LTI model | {min:nf} | {typ:nf} | {max:nf} | dB | at most 10 (stretch) | model, model bench |
 | H3 ratio | H3 = 5 code, 30 mismatch samples at tt | {min:h3_ratio} | {typ:h3_ratio} | {max:h3_ratio} | | at least 4 | schematic, csb_ac |
-| Differential loop phase margin | heaviest code, every eigenmode | {min:pm_dm} | {typ:pm_dm} | {max:pm_dm} | deg | at least 55 | schematic, amp_loop |
-| Common-mode loop phase margin | heaviest code | {min:pm_cm} | {typ:pm_cm} | {max:pm_cm} | deg | at least 55 | schematic, amp_loop |
-| Amplifier input noise | 5 MHz, differential, ss_hot only | {min:noise} | | {max:noise} | nV/rtHz | at most 4 | schematic, amp_noise |
+| Differential loop phase margin | heaviest code, every eigenmode | {min:pm_dm} | | | deg | at least 55 | schematic, amp_loop |
+| Common-mode loop phase margin | heaviest code | {min:pm_cm} | | | deg | at least 55 | schematic, amp_loop |
+| Amplifier input noise | 5 MHz, differential, ss_hot only | | | {max:noise} | nV/rtHz | at most 4 | schematic, amp_noise |
 | Amplifier gain | 5 MHz, under the H3 = 1 load | {min:amp_gain_h3_1} | {typ:amp_gain_h3_1} | {max:amp_gain_h3_1} | V/V | 20 to 35 | schematic, amp_gain |
 | Amplifier gain | 5 MHz, under the H3 = 5 load | {min:amp_gain_h3_5} | {typ:amp_gain_h3_5} | {max:amp_gain_h3_5} | V/V | 20 to 35 | schematic, amp_gain |
 | Switch resistance | gate at vdd, source at vcm | {min:switch_resistance} | {typ:switch_resistance} | {max:switch_resistance} | ohm | at most 15 | extracted core, mixer_ron |
 | Switch gate overlap | negative is a gap between adjacent phases | {min:gate_overlap} | {typ:gate_overlap} | {max:gate_overlap} | ps | at most 0 | extracted core, lo_phase |
 | Clock skew | clk_p against clk_n at the ring | {min:clock_skew} | {typ:clock_skew} | {max:clock_skew} | ps | at most 20 | schematic, lo_phase |
-| Clock duty | clk_p and clk_n | {min:clock_duty} | {typ:clock_duty} | {max:clock_duty} | % | 47 to 53 | schematic, lo_phase |
+| Clock duty | clk_p and clk_n | {min:clock_duty} | | {max:clock_duty} | % | 47 to 53 | schematic, lo_phase |
 | Pulses in the ring after power-up | every starting state and a supply ramp | {min:startup} | {typ:startup} | {max:startup} | | exactly 1 | extracted core as load, lo_startup |
-| Baseband common-mode error after power-up | | {min:bb_startup} | {typ:bb_startup} | {max:bb_startup} | mV | at most 50 | schematic, bb_startup |
+| Baseband common-mode error after power-up | | {min:bb_startup} | | {max:bb_startup} | mV | at most 50 | schematic, bb_startup |
 | csb_ctrl setup slack | slow and fast Liberty corners, 5 % derate | {min:flow_setup} | | | ns | at least 0 | routed csb_ctrl, flow |
 | csb_ctrl hold slack | slow and fast Liberty corners, 5 % derate | {min:flow_hold} | | | ns | at least 0 | routed csb_ctrl, flow |
 
@@ -81,7 +81,7 @@ The noise figure is an estimate. ngspice has no periodic noise analysis and its 
 | 0 | 14342 | 1 | match and gain at 200 MHz, selected at reset |
 | 1 | 14709 | 5 | match with 605 MHz rejection |
 
-The codes are generated by tools/csb_code.tcl from the design equations of Reconfigurable Passive Mixer-First Receivers (Section 2.4.2), with the amplifier gain measured under each code's own load and every code bit's conductance measured on the network (doc/codes.md). No other code is benched, so csb_ctrl accepts no raw code.
+The codes are generated by tools/csb_code.tcl from the design equations of Reconfigurable Passive Mixer-First Receivers (Section 2.4.2), with the amplifier gain measured under each code's own load and every code bit's conductance measured on the network (code notes). No other code is benched, so csb_ctrl accepts no raw code.
 
 ## Control interface
 
@@ -99,7 +99,7 @@ A frame is one byte while spi_csn is low: bit 7 selects a write (1) or a read (0
 
 sclk high and low times, spi_csn set-up and hold around sclk and the spi_csn high time between frames must each be at least four clk periods (80 ns), so sclk is at most 6.25 MHz. The code moves three clk periods after spi_csn rises.
 
-The block goes through the stock OpenROAD flow on sky130hd (145 cells with 37 flops, 75 x 75 um die, doc/flow.md), routed with no violation, and is timed at the kit's slow and fast Liberty corners with a 5 % derate. Its slacks are in the table above.
+The block goes through the stock OpenROAD flow on sky130hd (145 cells with 37 flops, 75 x 75 um die, flow notes), routed with no violation, and is timed at the kit's slow and fast Liberty corners with a 5 % derate. Its slacks are in the table above.
 
 ## Plots
 
@@ -125,4 +125,9 @@ The drawn mixer core, 400 x 892 um (`make layout-png`):
 
 ## Open items
 
-@OPEN@
+These figures are not met. Each stands in signoff/pending, which CI prints, with its reason.
+
+- The noise-figure estimate at one output pair is 10.38 dB at ss_hot, against the 10 dB of the specification's stretch row. With the four outputs combined into the tone's own mode (`nf_polyphase_db`, model notes) it is 6.2 dB there.
+- The amplifier gain under the H3 = 5 load is 17.3 at ff, 1.62 V, 85 C with low passives, against the 20 of the plan. The binding rows hold at that crossing (crossing notes).
+- The amplifier gain at ff, 1.98 V, -40 C with high passives is 37.6 and 35.5, above the 35 of the plan. The binding rows hold there too.
+- The H3 = 5 code lands 4.6 % off its design value of Y_B,1, against the 3 % of the plan. Its measured H3 ratio is above 5 in every mismatch sample.
