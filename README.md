@@ -20,20 +20,27 @@ easel-octet is an eight-phase passive mixer-first receiver front end for a 200 M
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` in a fresh clone at commit 6bd9779 (`make test`, which runs `signoff run` on signoff/easel_octet.toml and signoff/mixer_core.toml). mixer_core is simulated as its extracted layout (capacitance only, layout/extract.tcl) in every bench that holds it, and every other block as its schematic netlist with junction areas and estimated wire loads. "Worst" is the worst value over the corners tt, ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C), or over 30 mismatch samples at tt.
+The datasheet (doc/datasheet.md) gives the pins, the operating conditions, minimum, typical and maximum of every figure, the control interface and the plots. Every figure below comes from one run of `.ci/run` in a fresh clone at commit 8e4f1a4 (`make test`, which runs `signoff run` on signoff/easel_octet.toml and signoff/mixer_core.toml). mixer_core is simulated as its extracted layout (capacitance only, layout/extract.tcl) in every bench that holds it, and every other block as its schematic netlist with junction areas and estimated wire loads. "Worst" is the worst value over the corners tt, ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C), or over 30 mismatch samples at tt.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Sequence error, 205 MHz, H3 = 1 code | at most 5 deg | 1.09 deg | ff_cold | extracted core, rx205 |
+| Sequence error, 205 MHz, H3 = 1 code | at most 5 deg | 0.99 deg | ff_cold | extracted core, rx205 |
 | S11 at 205 MHz, H3 = 1 code | at most -10 dB | -13.3 dB | ss_hot | extracted core, rx205 |
-| Conversion gain at 5 MHz | at least 20 dB | 31.9 dB | ff_cold | extracted core, rx205 |
+| Conversion gain at 5 MHz | at least 20 dB | 32.0 dB | ff_cold | extracted core, rx205 |
 | 605 MHz conversion, H3 = 5 below H3 = 1 | at least 5 dB | 8.3 dB | ss_hot | extracted core, rx605 |
 | Total power | at most 28 mW | 21.3 mW | tt | extracted core, rx205 |
+| Model against transistors, conversion gain | at most 1 dB | 0.46 dB | ss_cold | model and extracted core, model |
+| Noise figure, estimate (stretch) | at most 10 dB | 10.4 dB, missed | ss_hot | model, model |
 | H3 ratio, H3 = 5 code | at least 4 | 5.28 | tt, sample 16 of 30 | schematic, csb_ac |
 | Differential loop phase margin | at least 55 deg | 66.7 deg | ff_cold | schematic, amp_loop |
 | Common-mode loop phase margin | at least 55 deg | 62.5 deg | ss_cold | schematic, amp_loop |
 | Amplifier input noise at 5 MHz | at most 4 nV/rtHz | 2.95 nV/rtHz | ss_hot | schematic, amp_noise |
 | Pulses in the ring after power-up | exactly 1 | 1 | every case and corner | extracted core as load, lo_startup |
+| Logic bench failures | 0 | 0 | Icarus | csb_ctrl and the model, logic |
+| Outputs unknown after reset | 0 | 0 | Icarus | csb_ctrl, logic |
+| csb_ctrl setup slack, slow and fast, 5 % derate | at least 0 ns | 8.80 ns | slow | routed csb_ctrl, flow |
+| csb_ctrl hold slack, slow and fast, 5 % derate | at least 0 ns | 0.0945 ns | fast | routed csb_ctrl, flow |
+| Routing and antenna violations | 0 | 0 | | routed csb_ctrl, flow |
 | Baseband common mode after power-up | at most 50 mV | 12.1 mV | ff_cold | schematic, bb_startup (own row) |
 | Amplifier common mode after power-up | at most 50 mV | 12.1 mV | ff_cold | schematic, amp_startup (own row) |
 | Clock skew | at most 20 ps | 9.1 ps | ss_cold | schematic, lo_phase (own row) |
@@ -47,9 +54,9 @@ Every figure below comes from one run of `.ci/run` in a fresh clone at commit 6b
 | Sign of Im(Y_B,1), one leg-6 bit | -1 (inductive) | -1 | every corner | schematic, csb_ac (own row) |
 | Amplifier gain at ff, 1.62 V, 85 C, low passives | at least 20 V/V | 17.3 V/V | that crossing | schematic, amp_gain (own row, pending) |
 
-At typical the same run gives 32.7 dB of conversion gain, S11 of -26.9 dB, 21.3 mW and a sequence error of 0.23 deg (rx205), and 8.7 dB of 605 MHz rejection (rx605). That run took 2040 s on 8 cores while other simulations shared the machine. A later fresh-clone run at 349096a, with the same circuit and benches and the two configurations side by side, took 1411 s, and its benches 4907 s of wall time run four at a time (82 min, an upper bound of their CPU time). Runs of the same rx205 deck at ff_cold and ss_cold differed by up to 0.1 dB in gain and 0.4 deg in sequence error, because Magic listed the extracted capacitors in a different order on every run. layout/extract.tcl now writes them in a fixed order, and two runs of rx205 at ff_cold give the same figures to the last digit (31.96 dB and 1.14 deg, `signoff sim signoff/easel_octet.toml rx205 --corner ff_cold` twice on 2026-12-21). The drawn core passes the kit's KLayout DRC deck and Magic's full rules, matches its schematic in LVS and measures 400 x 892 um, and `signoff run signoff/mixer_core.toml` ends in SIGNOFF PASS. Its extracted RF node carries 2.02 pF at tt, against 0.77 pF for the schematic devices alone (doc/layout.md).
+At typical the same run gives 32.7 dB of conversion gain, S11 of -26.9 dB, 21.3 mW and a sequence error of 0.23 deg (rx205), and 8.7 dB of 605 MHz rejection (rx605). The model gives 32.6 dB against the transistors' 32.7 dB there. The model's gain error at the four corners is -0.12, -0.36, -0.46 and +0.18 dB (tt, ss_hot, ss_cold, ff_cold, model less transistors), and its noise-figure estimate at one output pair is 9.1, 10.4, 9.4 and 8.3 dB. The run took 1704 s on 8 cores, and its benches 5510 s (92 min): wall time for the decks, run four at a time, and CPU time for the command benches. The drawn core passes the kit's KLayout DRC deck and Magic's full rules, matches its schematic in LVS and measures 400 x 892 um, and `signoff run signoff/mixer_core.toml` ends in SIGNOFF PASS. Its extracted RF node carries 2.02 pF at tt, against 0.77 pF for the schematic devices alone (doc/layout.md).
 
-The model, the control logic and its flow, and the planted faults for the model and the logic are not built yet. They stand in signoff/pending, which CI prints, together with the figures not yet closed: the amplifier gain at the crossing above, after three recorded attempts, and the 3 % code accuracy of the plan. Three planted faults are caught: two in circuits (tests/faults, aimed at h3_ratio and startup) and one in the layout (a switch drawn a finger short, caught by LVS). `signoff run signoff/easel_octet.toml` therefore ends in SIGNOFF OPEN, not SIGNOFF PASS.
+Six planted faults are caught: three in circuits (tests/faults, aimed at h3_ratio, startup and the amplifier gain, the last of which moves the model's gain by 3.6 dB at tt, model notes), one in the layout (a switch drawn a finger short, caught by LVS) and two in the logic (a frame one bit short and a code register left out of reset). signoff/pending, which CI prints, holds the figures not yet met: the noise-figure estimate of the stretch row, the amplifier gain at two crossings of the specification's ranges, after three recorded attempts, and the 3 % code accuracy of the plan. Only the first is a row of the specification's limits file, and it is a stretch row. The amplifier gain at the hot, low-supply crossing is an own row, so `signoff run signoff/easel_octet.toml` ends in SIGNOFF OPEN, not SIGNOFF PASS.
 
 ## Blocks
 
