@@ -269,5 +269,5 @@ that covers each case.
      - minor
      - A hold margin of 0.1 ns in the flow and the 0.2 ns clock
        uncertainty, which also applies to hold. Worst hold slack is
-       0.095 ns at the fast corner after both (flow notes).
+       0.0945 ns at the fast corner after both (flow notes).
      - flow_hold row

@@ -38,6 +38,18 @@ Each entry is a failure met while the first-cut circuits were designed at typica
 - **Start-up bench over its time budget.** With the extracted core as load, lo_startup took 166 to 173 s at tt and ss_cold with a 10 ps step. The pulses are counted from level crossings of the ring outputs, which a 20 ps step resolves. At 20 ps it takes 125 to 127 s, every case still counts one pulse, and the planted kill-device fault still counts two at tt (`signoff sim ... lo_startup` on 2026-12-20).
 - **Saves dropped by reset.** A `save` command placed before `reset` in a control section no longer applies after it, so a wrdata of those vectors fails with "no such vector" after the whole transient. Saves that a later analysis needs go after the last `reset`.
 
+## Model
+
+- **Model compared against a stale run.** The model read 1.27 dB high against a 31.89 dB rx205 result left in another build folder, while its own run gave 32.68 dB. The model bench now compares only against the rx205 run it makes itself.
+- **Model high at every corner.** With the reference's equations the model read 0.4 to 0.7 dB above the transistors at all four corners, because the switch gates rise and fall over much of their 625 ps slot. The effective on-time D, measured from the lo_phase gate waveforms and a DC sweep of one switch, brought the error to 0.12 to 0.46 dB (model notes).
+- **Icarus lacks function outputs and real structs.** The complex arithmetic of the model could not return two reals. Complex values are now 128-bit images of two reals.
+- **A Verilog keyword as a name.** A variable named `small`, a charge strength in Verilog, stopped the compile. It was renamed.
+- **ngspice errors passed unseen.** In a Tcl regexp `\b` is a backspace, so the model bench's check for ngspice error lines never matched. The pattern uses `\y`, and a test covers it.
+- **Markdown run as a command.** An image link `![...]` inside a Tcl string in double quotes was run as a command. Such strings are now in braces.
+- **S11 sweep missed 205 MHz.** A 2 MHz step from 100 MHz has no 205 MHz point. The sweep steps by 1 MHz.
+- **Output swing sweep too slow.** The DC sweep of amp_swing in 2 mV steps took 50 s of CPU at each corner. 10 mV steps give the same swing in 12 s.
+- **Sweep results lost.** `signoff sim` empties a bench's run folder, so a second corner's run deleted the first one's figures, and `make s11` and `make blocker` side by side deleted each other's parameters. Each corner and each target now has its own folder (`--out`).
+
 ## Control logic
 
 - **Code table row count doubled.** The RTL table writer of tools/csb_code.tcl counted list elements instead of name and code pairs, so it reported 34 rows for 17. It now counts pairs and refuses a list of odd length, and the test rtl-rows covers it.
@@ -45,6 +57,7 @@ Each entry is a failure met while the first-cut circuits were designed at typica
 - **Flow driver test read the wrong line.** Tcl's exec appends "child process exited abnormally" after a failed command's output, so the test of a failing flow step read that line instead of the step's message. The test now reads the line before it.
 - **check_setup is no gate.** In this OpenROAD, check_setup returns 1 even after an output delay has been removed, so the flow driver cannot use it to refuse a broken constraint. Its output only goes to the log.
 - **Command bench times not counted.** A command bench writes command.log, not run.log, so the bench sum skipped the logic bench without a word. tools/runtime.tcl now reads both, and a command log without a time fails the sum like any other run.
+- **A child's time could go missing.** The model and flow benches skipped a child whose time file was missing, so its CPU time counted as zero. The three command benches now run their children through one procedure in tools/runtime.tcl, which fails when a time is missing or garbled.
 
 ## Crossings
 

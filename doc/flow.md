@@ -35,7 +35,7 @@ The router's report is empty when nothing is left, so its count must equal the l
 
 ## Results
 
-Three runs of `signoff sim signoff/easel_octet.toml flow --corner tt` gave the same figures to the last digit.
+Three runs of `signoff sim signoff/easel_octet.toml flow --corner tt` on 2026-12-21, with the flow scripts of 7467712, gave the same figures to the last digit, and so did the flow bench of the fresh-clone CI run at b37806f.
 
 | Figure | slow | fast | Row |
 |---|---|---|---|

@@ -38,6 +38,8 @@ The kit's res_high_po makes its thermal noise in .noise. benches/res_noise.sp dr
 
 ## Parameters
 
+The tt values below are those of the model bench in the fresh-clone CI run at b37806f, and they are also the model's defaults.
+
 | Parameter | tt | Block bench |
 |---|---|---|
 | Rsw | 7.784 Ohm | mixer_ron, tools/ron.tcl |
@@ -56,22 +58,22 @@ The model bench builds a run deck for each block bench from its own deck, with t
 
 ## Results
 
-From `signoff sim signoff/easel_octet.toml model --corner CORNER`, one corner at a time, on 2026-12-21. The transistor gain is the output of rx205 farthest from the model. The noise figures are estimates.
+From the model bench of the fresh-clone CI run at b37806f (2026-12-21), one run a corner. The transistor gain is the output of rx205 farthest from the model. The noise figures are estimates. CPU is the time of all the bench's children.
 
 | Corner | Rsw, Ohm | D | A (H3 = 1) | Model gain, dB | Transistor gain, dB | Error, dB | Model S11, dB | Transistor S11, dB | nf_db | nf_polyphase_db | CPU, s |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 7.78 | 0.893 | 26.87 | 32.62 | 32.74 | -0.12 | -30.8 | -26.9 | 9.11 | 4.79 | 341 |
-| ss_hot | 13.85 | 0.810 | 27.04 | 32.55 | 32.91 | -0.36 | -15.9 | -13.3 | 10.38 | 6.21 | 346 |
-| ss_cold | 11.00 | 0.851 | 32.50 | 33.24 | 33.69 | -0.45 | -36.6 | -26.2 | 9.36 | 5.09 | 294 |
-| ff_cold | 4.46 | 0.936 | 27.93 | 32.14 | 31.96 | +0.18 | -13.1 | -15.2 | 8.27 | 3.75 | 385 |
+| tt | 7.78 | 0.893 | 26.87 | 32.62 | 32.74 | -0.12 | -30.8 | -26.9 | 9.11 | 4.79 | 278 |
+| ss_hot | 13.85 | 0.809 | 27.04 | 32.55 | 32.91 | -0.36 | -15.9 | -13.3 | 10.38 | 6.21 | 236 |
+| ss_cold | 11.00 | 0.851 | 32.50 | 33.24 | 33.70 | -0.46 | -36.6 | -26.2 | 9.36 | 5.09 | 232 |
+| ff_cold | 4.46 | 0.936 | 27.93 | 32.14 | 31.96 | +0.18 | -13.1 | -15.2 | 8.27 | 3.75 | 340 |
 
-The model agrees with the transistors within 0.45 dB at every corner, against the specification's 1 dB. The noise-figure estimate at one output pair misses the 10 dB stretch row at ss_hot (10.38 dB), where the amplifier noise (2.95 nV/rtHz) and Rsw are highest. Most of the CPU time is rx205, 250 to 345 s, which varies by some 50 s between runs of the same corner on a shared machine.
+The model agrees with the transistors within 0.46 dB at every corner, against the specification's 1 dB. The noise-figure estimate at one output pair misses the 10 dB stretch row at ss_hot (10.38 dB), where the amplifier noise (2.95 nV/rtHz) and Rsw are highest. Most of the CPU time is rx205's own deck.
 
 The model's S11 at 205 MHz lies within 4 dB of the transistors' at tt, ss_hot and ff_cold. Both are below -25 dB at ss_cold, where a difference of 10 dB in S11 is about 1.5 Ohm in the input impedance.
 
 ## Agreement with the transistors
 
-Each row is the same four transistor runs against the model with the parameters measured at that corner, so the rows differ only in the model's equations. The error is the model less the farthest of the four outputs.
+Each row is the same four transistor runs against the model with the parameters measured at that corner, so the rows differ only in the model's equations. These were scratch runs of the model bench on 2026-12-21 while the model was built (216384f to 2e65f5b), with the rx205 window then starting at 150 ns, which gives the same gains to 0.01 dB (settling notes). The error is the model less the farthest of the four outputs.
 
 | Model | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
