@@ -2,6 +2,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools flow.tcl]
+source [file join $root tools runtime.tcl]
 
 if {[info exists env(FLOW_HOME)] && $env(FLOW_HOME) ne ""} {
     set flow_home $env(FLOW_HOME)
@@ -22,17 +23,11 @@ set cpu 0.0
 # Runs a command under /usr/bin/time with its output in a log, and adds its
 # CPU time to the total.
 proc timed {name log args} {
-    set times [file join $::work $name.time]
-    file delete $times
-    set failed [catch {exec /usr/bin/time -f "%U %S" -o $times {*}$args >$log 2>@1} message]
-    if {[file exists $times]} {
-        set ::cpu [expr {$::cpu + [flow::cpu_seconds $times]}]
-    }
-    if {$failed} {
-        if {[file exists $log]} {
-            puts stderr [join [lrange [split [string trimright [flow::read_text $log]] \n] end-29 end] \n]
-        }
-        error "$name failed: [lindex [split $message \n] end]"
+    lassign [runtime::timed $log [file join $::work $name.time] $args] status output seconds
+    set ::cpu [expr {$::cpu + $seconds}]
+    if {$status} {
+        puts stderr [join [lrange [split [string trimright $output] \n] end-29 end] \n]
+        error "$name failed: exit status $status"
     }
 }
 

@@ -137,7 +137,7 @@ test antenna-missing-report {a missing antenna report fails} -body {
     flow::antenna_count [file join $scratch absent_antenna.log] [case flow_route_clean.log]
 } -returnCodes error -match glob -result {no report at*}
 
-# SUMMARY AND CPU TIME
+# SUMMARY
 
 test size-known {cells without fill and tap cells, design area and utilisation} -body {
     flow::design_size [case flow_report.log]
@@ -146,18 +146,6 @@ test size-known {cells without fill and tap cells, design area and utilisation} 
 test size-no-area {a report without the design area fails} -body {
     flow::design_size [write_file no_area.log "Cell type report:   Count  Area\n  Total   716    5139.93\n"]
 } -returnCodes error -match glob -result {*gives no design area}
-
-test cpu-known {user and system seconds add up} -body {
-    flow::cpu_seconds [write_file known.time "213.97 15.77\n"]
-} -result 229.74
-
-test cpu-failed-child {the note of a failed child comes before the times} -body {
-    flow::cpu_seconds [write_file failed.time "Command exited with non-zero status 2\n0.50 0.25\n"]
-} -result 0.75
-
-test cpu-garbled {a garbled time fails} -body {
-    flow::cpu_seconds [write_file garbled.time "0:01.02 0.13\n"]
-} -returnCodes error -match glob -result {user time is not a number*}
 
 # DRIVER
 

@@ -101,24 +101,6 @@ test summary-no-checks {a run of no checks fails} -body {
     logic::summary csb_ctrl_tb "csb_ctrl_tb: 0 checks, 0 failures" 0
 } -returnCodes error -result {csb_ctrl_tb ran no checks}
 
-# CPU TIME
-
-test cpu-known {user and system seconds add up} -body {
-    logic::cpu_seconds "0.52 0.10\n"
-} -result 0.62
-
-test cpu-failed-child {the status line of a failed child is skipped} -body {
-    logic::cpu_seconds "Command exited with non-zero status 1\n1.50 0.25\n"
-} -result 1.75
-
-test cpu-garbled {a garbled time fails} -body {
-    logic::cpu_seconds "0.5x 0.10"
-} -returnCodes error -result {CPU time '0.5x' is not a number}
-
-test cpu-empty {an empty time file fails} -body {
-    logic::cpu_seconds ""
-} -returnCodes error -result {CPU time '' is not two numbers}
-
 # COMMAND LINE
 
 test cli-missing-model {a missing model file fails without figures} -body {

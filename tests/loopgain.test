@@ -144,4 +144,21 @@ test missing-mode {the command fails when a mode's tables are missing} -body {
     exec tclsh [file join [file dirname [info script]] .. tools loopgain.tcl] $scratch
 } -returnCodes error -match glob -result {*no table at*}
 
+# BODE
+
+test bode-known {magnitude in dB and phase of each point} -body {
+    lassign [loopgain::bode {{0.0 -10.0} {0.1 0.0}}] decibels phases
+    list [lmap d $decibels {format %.3f $d}] [lmap p $phases {format %.1f $p}]
+} -result {{20.000 -20.000} {-90.0 0.0}}
+
+test bode-unwrap {the phase runs on past -180 degrees instead of jumping to +170} -body {
+    set pi [expr {acos(-1.0)}]
+    set gains [lmap degrees {-170 -180.5 -190} {list [expr {cos($degrees * $pi / 180)}] [expr {sin($degrees * $pi / 180)}]}]
+    lmap p [lindex [loopgain::bode $gains] 1] {format %.1f $p}
+} -result {-170.0 -180.5 -190.0}
+
+test bode-zero {a zero gain fails} -body {
+    loopgain::bode {{1.0 0.0} {0.0 0.0}}
+} -returnCodes error -result {loop gain is zero at a sweep point}
+
 cleanupTests

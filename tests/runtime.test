@@ -95,4 +95,40 @@ test sum-missing-last {a run without a time is reported when it sorts last} -bod
     list [runtime::sum $times] [lmap log $missing {file tail [file dirname [file dirname $log]]}]
 } -result {1.5 rx605}
 
+# CHILDREN OF A COMMAND BENCH
+
+test child-known {user and system seconds add up} -body {
+    runtime::child_seconds "213.97 15.77\n"
+} -result 229.74
+
+test child-failed {the status note of a failed child comes before the times} -body {
+    runtime::child_seconds "Command exited with non-zero status 2\n0.50 0.25\n"
+} -result 0.75
+
+test child-garbled {a garbled time fails} -body {
+    runtime::child_seconds "0:01.02 0.13"
+} -returnCodes error -result {CPU time '0:01.02' is not a number}
+
+test child-garbled-digits {a number with a stray letter fails} -body {
+    runtime::child_seconds "0.5x 0.10"
+} -returnCodes error -result {CPU time '0.5x' is not a number}
+
+test child-empty {an empty time file fails} -body {
+    runtime::child_seconds ""
+} -returnCodes error -result {CPU time '' is not two numbers}
+
+test timed-known {a child's output, exit status and CPU time} -body {
+    lassign [runtime::timed [file join $scratch ok.log] [file join $scratch ok.time] {sh -c {echo done}}] status output seconds
+    list $status [string trim $output] [expr {$seconds >= 0}]
+} -result {0 done 1}
+
+test timed-exit-status {a failing child returns its own exit status and still its time} -body {
+    lassign [runtime::timed [file join $scratch bad.log] [file join $scratch bad.time] {sh -c {echo oops; exit 3}}] status output seconds
+    list $status [string trim $output] [expr {$seconds >= 0}]
+} -result {3 oops 1}
+
+test timed-no-command {a command that can't start returns the failing status 127} -body {
+    lindex [runtime::timed [file join $scratch none.log] [file join $scratch none.time] {/no/such/program}] 0
+} -result 127
+
 cleanupTests

@@ -115,14 +115,3 @@ proc flow::design_size {log} {
     return [dict create cells $cells area_um2 [number $area "design area"] \
         utilisation_pct [number $utilisation utilisation]]
 }
-
-# User and system seconds that /usr/bin/time -f "%U %S" wrote
-proc flow::cpu_seconds {path} {
-    set text [string trim [read_text $path]]
-    set fields [split [lindex [split $text \n] end]]
-    if {[llength $fields] != 2} {
-        error "$path gives no CPU time"
-    }
-    lassign $fields user system
-    return [expr {[number $user "user time"] + [number $system "system time"]}]
-}

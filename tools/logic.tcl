@@ -1,5 +1,7 @@
 #!/usr/bin/env tclsh
 
+source [file join [file dirname [info script]] runtime.tcl]
+
 namespace eval logic {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable usage {usage: tclsh tools/logic.tcl ?-model FILE? ?-codes FILE? ?-dir FOLDER?}
@@ -66,45 +68,6 @@ proc logic::summary {bench text with_unknown} {
     return [dict create checks [scan $checks %d] failures [scan $failures %d] unknown [scan $unknown %d]]
 }
 
-# CPU TIME
-
-# User plus system seconds from a file written by /usr/bin/time -f "%U %S"
-proc logic::cpu_seconds {text} {
-    set numbers [regexp -all -inline {\S+} [lindex [split [string trim $text] \n] end]]
-    if {[llength $numbers] != 2} {
-        error "CPU time '[string trim $text]' is not two numbers"
-    }
-    set total 0.0
-    foreach number $numbers {
-        if {![regexp {^[0-9]+(\.[0-9]*)?$} $number]} {
-            error "CPU time '$number' is not a number"
-        }
-        set total [expr {$total + $number}]
-    }
-    return $total
-}
-
-# Runs a command under /usr/bin/time; returns {exit_status output cpu_seconds}
-proc logic::timed {folder name command} {
-    set times [file join $folder $name.time]
-    set log [file join $folder $name.log]
-    file delete $times
-    set status [catch {exec /usr/bin/time -f "%U %S" -o $times {*}$command >& $log} message options]
-    if {$status && [lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
-        error "$name: $message"
-    }
-    set handle [open $log r]
-    set output [read $handle]
-    close $handle
-    if {![file exists $times]} {
-        error "$name: /usr/bin/time wrote no CPU time"
-    }
-    set handle [open $times r]
-    set seconds [cpu_seconds [read $handle]]
-    close $handle
-    return [list $status $output $seconds]
-}
-
 # MAIN
 
 proc logic::read_text {path} {
@@ -161,13 +124,15 @@ proc logic::main {arguments} {
         set image [file join $folder $bench.vvp]
         file delete $image
 
-        lassign [timed $folder $bench.compile [list iverilog -g2012 -I rtl -I tb -o $image {*}$sources]] status output seconds
+        lassign [runtime::timed [file join $folder $bench.compile.log] [file join $folder $bench.compile.time] \
+            [list iverilog -g2012 -I rtl -I tb -o $image {*}$sources]] status output seconds
         set cpu [expr {$cpu + $seconds}]
         if {$status || ![file isfile $image]} {
             error "$bench does not compile:\n$output"
         }
 
-        lassign [timed $folder $bench [list vvp -n $image {*}$plusargs]] status output seconds
+        lassign [runtime::timed [file join $folder $bench.log] [file join $folder $bench.time] \
+            [list vvp -n $image {*}$plusargs]] status output seconds
         set cpu [expr {$cpu + $seconds}]
         puts [string trimright $output]
         if {$status} {

@@ -21,6 +21,33 @@ proc loopgain::combine {return_voltage forward_voltage probe_current} {
     return [complex::divide $numerator $denominator]
 }
 
+# Magnitude in dB and phase in degrees of each sweep point, the phase
+# unwrapped from the lowest frequency
+proc loopgain::bode {gains} {
+    variable pi
+    set decibels {}
+    set phases {}
+    set previous {}
+    foreach gain $gains {
+        lassign $gain re im
+        set magnitude [expr {hypot($re, $im)}]
+        if {$magnitude <= 0} {
+            error "loop gain is zero at a sweep point"
+        }
+        lappend decibels [expr {20.0 * log10($magnitude)}]
+        set phase [expr {atan2($im, $re) * 180.0 / $pi}]
+        if {$previous eq {}} {
+            set unwrapped $phase
+        } else {
+            set step [expr {$phase - $previous}]
+            set unwrapped [expr {$unwrapped + $step - 360.0 * round($step / 360.0)}]
+        }
+        set previous $phase
+        lappend phases $unwrapped
+    }
+    return [list $decibels $phases]
+}
+
 # Phase margin over a sweep: 180 degrees plus the phase of T, unwrapped from
 # the lowest frequency, at each falling 0 dB crossing; the smallest is kept.
 # A loop whose gain never reaches 0 dB counts as 180 degrees.
@@ -33,24 +60,7 @@ proc loopgain::margin {frequencies gains} {
     if {abs($phase_first) > 90.0} {
         error "loop gain has phase $phase_first degrees at the lowest frequency, not negative feedback"
     }
-    set decibels {}
-    set phases {}
-    set unwrapped $phase_first
-    set previous $phase_first
-    foreach gain $gains {
-        lassign $gain re im
-        set magnitude [expr {hypot($re, $im)}]
-        if {$magnitude <= 0} {
-            error "loop gain is zero at a sweep point"
-        }
-        lappend decibels [expr {20.0 * log10($magnitude)}]
-        set phase [expr {atan2($im, $re) * 180.0 / $pi}]
-        set step [expr {$phase - $previous}]
-        set step [expr {$step - 360.0 * round($step / 360.0)}]
-        set unwrapped [expr {$unwrapped + $step}]
-        set previous $phase
-        lappend phases $unwrapped
-    }
+    lassign [bode $gains] decibels phases
     if {[lindex $decibels end] >= 0} {
         error "loop gain is still [format %.2f [lindex $decibels end]] dB at the top of the sweep"
     }

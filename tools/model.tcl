@@ -14,6 +14,7 @@ source [file join $here ron.tcl]
 source [file join $here legs.tcl]
 source [file join $here baseband.tcl]
 source [file join $here wave.tcl]
+source [file join $here runtime.tcl]
 
 # RUN DECKS
 
@@ -53,26 +54,11 @@ proc model::deck_of {path header netlist} {
 # output. A non-zero exit or an error line of ngspice fails the bench.
 proc model::run {name directory command} {
     variable cpu_seconds
-    set log [file join $directory $name.log]
-    set timing [file join $directory $name.time]
-    file delete -force $timing
-    set status [catch {
-        exec /usr/bin/time -f "%U %S" -o $timing {*}$command >$log 2>@1
-    } message]
-    if {[file readable $timing]} {
-        set handle [open $timing r]
-        set words [regexp -all -inline {\S+} [read $handle]]
-        close $handle
-        lassign [lrange $words end-1 end] user system
-        if {[string is double -strict $user] && [string is double -strict $system]} {
-            set cpu_seconds [expr {$cpu_seconds + $user + $system}]
-        }
-    }
-    set handle [open $log r]
-    set output [read $handle]
-    close $handle
+    lassign [runtime::timed [file join $directory $name.log] [file join $directory $name.time] $command] \
+        status output seconds
+    set cpu_seconds [expr {$cpu_seconds + $seconds}]
     if {$status} {
-        error "$name failed: $message\n[join [lrange [split $output \n] end-15 end] \n]"
+        error "$name failed: exit status $status\n[join [lrange [split $output \n] end-15 end] \n]"
     }
     foreach line [split $output \n] {
         if {[regexp {^\s*(Error|ERROR)\y|[Ff]atal|Simulation interrupted|doAnalyses: TRAN:  Timestep too small} $line]} {
@@ -256,7 +242,8 @@ proc model::parameters {directory header netlist temp_c vdd codes} {
         set g [legs::conductance_us $table [expr {$bit in $shared ? 2 : 1}]]
         dict set result G_B$bit [expr {1e-6 * $g}]
     }
-    csb_code::check_bits [lmap bit [lsort -integer [lmap name [dict keys $result G_B*] {string range $name 3 end}]] {dict get $result G_B$bit}]
+    set bits [lmap bit [lsort -integer [lmap name [dict keys $result G_B*] {string range $name 3 end}]] {dict get $result G_B$bit}]
+    csb_code::check_bits $bits
 
     set output [simulate amp_noise $directory $header $netlist]
     dict set result VN [expr {1e-9 * [printed $output vn_nv]}]
@@ -266,7 +253,6 @@ proc model::parameters {directory header netlist temp_c vdd codes} {
     dict set result resistor_noise_ratio $ratio
 
     set output [simulate csb_noise $directory $header $netlist]
-    set bits [lmap bit [lsort -integer [lmap name [dict keys $result G_B*] {string range $name 3 end}]] {dict get $result G_B$bit}]
     foreach name {h3_1 h3_5} code $codes {
         set conductance [csb_code::conductance_of $code $bits]
         dict set result IN_NET_[string toupper $name] \

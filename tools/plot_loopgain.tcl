@@ -2,27 +2,6 @@
 
 source [file join [file dirname [info script]] loopgain.tcl]
 
-# Magnitude in dB and unwrapped phase in degrees of each sweep point
-proc bode {frequencies gains} {
-    set pi [expr {acos(-1.0)}]
-    set rows {}
-    set unwrapped 0.0
-    set previous {}
-    foreach f $frequencies gain $gains {
-        lassign $gain re im
-        set phase [expr {atan2($im, $re) * 180.0 / $pi}]
-        if {$previous eq ""} {
-            set unwrapped $phase
-        } else {
-            set step [expr {$phase - $previous}]
-            set unwrapped [expr {$unwrapped + $step - 360.0 * round($step / 360.0)}]
-        }
-        set previous $phase
-        lappend rows [format "%.6e %.4f %.3f" $f [expr {20.0 * log10(hypot($re, $im))}] $unwrapped]
-    }
-    return $rows
-}
-
 # Eigenmode loop gains of one amp_loop run folder under the H3 = 5 code, the
 # heaviest load, drawn to a PNG with gnuplot
 proc plot {folder title output} {
@@ -35,7 +14,10 @@ proc plot {folder title output} {
             lassign [loopgain::mode ${stem}_v.dat ${stem}_i.dat] frequencies gains
             set data [file join $scratch ${kind}_k$k.dat]
             set handle [open $data w]
-            puts $handle [join [bode $frequencies $gains] \n]
+            lassign [loopgain::bode $gains] decibels phases
+            foreach f $frequencies db $decibels phase $phases {
+                puts $handle [format "%.6e %.4f %.3f" $f $db $phase]
+            }
             close $handle
             lappend curves $data [expr {$kind eq "dm" ? "k = $k" : "k = $k, common mode"}]
         }

@@ -57,3 +57,47 @@ proc runtime::sum {times} {
     }
     return $total
 }
+
+# CHILDREN OF A COMMAND BENCH
+
+# User plus system seconds from what /usr/bin/time -f "%U %S" wrote. A failed
+# child's status note comes first, so the times are the last line.
+proc runtime::child_seconds {text} {
+    set numbers [regexp -all -inline {\S+} [lindex [split [string trim $text] \n] end]]
+    if {[llength $numbers] != 2} {
+        error "CPU time '[string trim $text]' is not two numbers"
+    }
+    set total 0.0
+    foreach number $numbers {
+        if {![regexp {^[0-9]+(\.[0-9]*)?$} $number]} {
+            error "CPU time '$number' is not a number"
+        }
+        set total [expr {$total + $number}]
+    }
+    return $total
+}
+
+# Runs a command under /usr/bin/time with its output in LOG and its times in
+# TIMES. Returns {exit_status output cpu_seconds}. A command that can't start,
+# or leaves no time, fails.
+proc runtime::timed {log times command} {
+    file delete $times
+    set status 0
+    if {[catch {exec /usr/bin/time -f "%U %S" -o $times {*}$command >$log 2>@1} message options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            error "[lindex $command 0]: $message"
+        }
+        set status [lindex $code 2]
+    }
+    set handle [open $log r]
+    set output [read $handle]
+    close $handle
+    if {![file exists $times]} {
+        error "[lindex $command 0]: /usr/bin/time wrote no CPU time"
+    }
+    set handle [open $times r]
+    set seconds [child_seconds [read $handle]]
+    close $handle
+    return [list $status $output $seconds]
+}
