@@ -1,7 +1,7 @@
 lo_startup: pulses left in the ring from each starting state
 .include ../spice/lo_ring.spice
 
-.param s1=0 s3=0 s5=0 s7=0 vstart={vdd}
+.param s1=0 s3=0 s5=0 s7=0 e4=0 vstart={vdd}
 
 * SUPPLY AND CLOCK
 Vdd vdd 0 PWL(0 {vstart} 10n {vdd})
@@ -30,23 +30,26 @@ Rb7 bi7 cm 480
 * STARTING STATE
 * The clock is held low until 1 ns, so only the odd registers hold a state.
 * Each one is set at full supply through its output and its dynamic node,
-* because an operating point left to itself can settle half-way.
-.ic v(lo0)=0 v(lo2)=0 v(lo4)=0 v(lo6)=0
+* because an operating point left to itself can settle half-way. e4 sets
+* even register 4 as well, which is transparent then and must lose it.
+.ic v(lo0)=0 v(lo2)=0 v(lo4)={e4*vstart} v(lo6)=0
+.ic v(xring.xreg4.held_b)={(1-e4)*vstart}
 .ic v(lo1)={s1*vstart} v(lo3)={s3*vstart} v(lo5)={s5*vstart} v(lo7)={s7*vstart}
 .ic v(xring.xreg1.held_b)={(1-s1)*vstart} v(xring.xreg3.held_b)={(1-s3)*vstart}
 .ic v(xring.xreg5.held_b)={(1-s5)*vstart} v(xring.xreg7.held_b)={(1-s7)*vstart}
 .ic v(bi0)=0.45 v(bi1)=0.45 v(bi2)=0.45 v(bi3)=0.45
 .ic v(bi4)=0.45 v(bi5)=0.45 v(bi6)=0.45 v(bi7)=0.45
 
-.save vdd lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7
+.save vdd lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 xring.xreg4.held_b
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
 
-* cases: all low, two pulses two apart, two four apart, all high, supply ramp
-foreach case 0 1 2 3 4
+* cases: all low, two pulses two apart, two four apart, all high, three
+* pulses, an even and an odd register set together, supply ramp
+foreach case 0 1 2 3 4 5 6
   if $case = 1
     alterparam s1=1
     alterparam s3=1
@@ -63,16 +66,24 @@ foreach case 0 1 2 3 4
     reset
   end
   if $case = 4
-    alterparam s1=0
+    alterparam s7=0
+    reset
+  end
+  if $case = 5
     alterparam s3=0
     alterparam s5=0
-    alterparam s7=0
+    alterparam e4=1
+    reset
+  end
+  if $case = 6
+    alterparam s1=0
+    alterparam e4=0
     alterparam vstart=0
     reset
   end
 
   tran 20p 51n
-  wrdata lo_startup_case{$case}.dat v(vdd) v(lo0) v(lo1) v(lo2) v(lo3) v(lo4) v(lo5) v(lo6) v(lo7)
+  wrdata lo_startup_case{$case}.dat v(vdd) v(lo0) v(lo1) v(lo2) v(lo3) v(lo4) v(lo5) v(lo6) v(lo7) v(xring.xreg4.held_b)
 end
 rusage totalcputime
 .endc

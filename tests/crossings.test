@@ -100,5 +100,83 @@ test corners-project {the crossing configuration holds the five crossings} -body
     llength [crossings::corners [file join $here .. crossings easel_octet.toml]]
 } -result 5
 
+# ROWS WITH A CONDITION OF THEIR OWN
+
+set own_text {
+[[corner]]
+name = "ff_cold"
+process = "ff"
+vdd = 1.98
+temp = -40
+res = "low"
+
+[[corner]]
+name = "ss_hot"
+process = "ss"
+vdd = 1.62
+temp = 85
+res = "high"
+
+[[spec]]
+name = "plain"
+figure = "amp_gain.a_h3_5"
+min = 20
+
+[[spec]]
+name = "hot_low_supply"
+figure = "amp_gain.a_h3_5"
+min = 20
+corners = ["ff_cold"]
+at = {vdd = 1.62, temp = 85}
+}
+
+test own-known {the row's corner takes the row's supply and temperature} -body {
+    crossings::own_conditions $own_text
+} -result {hot_low_supply {{process ff res low vdd 1.62 temp 85}}}
+
+test own-all-corners {a row without corners is judged at every corner} -body {
+    set text "$own_text\n\[\[spec\]\]\nname = \"cold\"\nat = {temp = -40}\n"
+    dict get [crossings::own_conditions $text] cold
+} -result {{process ff res low vdd 1.98 temp -40} {process ss res high vdd 1.62 temp -40}}
+
+test own-match {the fast, hot, low-supply, low-passive crossing matches and its cold neighbours do not} -body {
+    set conditions [dict get [crossings::own_conditions $own_text] hot_low_supply]
+    lmap crossing {
+        {name ff_hot_low_vdd process ff vdd 1.62 temp 85 res low}
+        {name ss_cold_low_rc process ss vdd 1.62 temp -40 res low}
+        {name ff_hot_low_vdd_high_rc process ff vdd 1.62 temp 85 res high}
+        {name ff_cold_high_rc process ff vdd 1.98 temp -40 res high}
+    } {crossings::matches $conditions $crossing}
+} -result {1 0 0 0}
+
+test own-match-number-forms {1.62 and 1.620 are the same supply} -body {
+    crossings::matches {{process ff res low vdd 1.620 temp 85.0}} {process ff vdd 1.62 temp 85 res low}
+} -result 1
+
+test own-unknown-corner {a row on a corner that does not exist fails} -body {
+    crossings::own_conditions [string map {{corners = ["ff_cold"]} {corners = ["nowhere"]}} $own_text]
+} -returnCodes error -result {row hot_low_supply: no corner nowhere}
+
+test own-garbled {an unreadable condition fails} -body {
+    crossings::own_conditions [string map {{vdd = 1.62} {vdd = low}} $own_text]
+} -returnCodes error -match glob -result {row hot_low_supply: unreadable condition*}
+
+test own-unreadable-line {a line that is not key = value fails} -body {
+    crossings::blocks "\[\[spec\]\]\nname = \"x\"\nthis is not toml\n" spec
+} -returnCodes error -result {unreadable line 'this is not toml' in a spec table}
+
+test own-project {the project's own rows: amp_gain_hot_low_supply matches ff_hot_low_vdd alone} -body {
+    set text [crossings::read_text [file join $here .. signoff easel_octet.limits.toml]]
+    append text \n [crossings::read_text [file join $here .. signoff easel_octet.toml]]
+    set conditions [dict get [crossings::own_conditions $text] amp_gain_hot_low_supply]
+    set hits {}
+    foreach crossing [crossings::blocks [crossings::read_text [file join $here .. crossings easel_octet.toml]] corner] {
+        if {[crossings::matches $conditions $crossing]} {
+            lappend hits [dict get $crossing name]
+        }
+    }
+    set hits
+} -result ff_hot_low_vdd
+
 file delete -force $scratch
 cleanupTests

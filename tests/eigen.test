@@ -70,7 +70,7 @@ test figures-known {every figure from three known tables} -body {
     set mode3 [read_one [write_table f3.dat 3 {2.5 0.1}]]
     set check [read_one [write_table fs.dat 1 {0.4 -0.05}]]
     formatted [eigen::figures $mode1 $mode3 $check]
-} -result {yb1_re_ms 0.5000 yb1_im_ms -0.2000 yb3_re_ms 2.5000 yb3_im_ms 0.1000 h3_ratio 5.0000 sign_yb1_im_ms -0.0500 sign_im_yb1 -1.0000}
+} -result {yb1_re_ms 0.5000 yb1_im_ms -0.2000 yb3_re_ms 2.5000 yb3_im_ms 0.1000 h3_ratio 5.0000 h3_magnitude 4.6461 sign_yb1_im_ms -0.0500 sign_im_yb1 -1.0000}
 
 test figures-ratio-order {h3_ratio is Re(Y_B,3) over Re(Y_B,1), not the inverse} -body {
     set mode1 [read_one [write_table r1.dat 1 {2.0 0.0}]]
@@ -78,6 +78,14 @@ test figures-ratio-order {h3_ratio is Re(Y_B,3) over Re(Y_B,1), not the inverse}
     set check [read_one [write_table rs.dat 1 {0.4 -0.05}]]
     format %.4f [dict get [eigen::figures $mode1 $mode3 $check] h3_ratio]
 } -result 0.2500
+
+test figures-magnitude {the magnitude of Y_B,3 / Y_B,1 of the built H3 = 5 code is 3.84 where h3_ratio is 5.18} -body {
+    set mode1 [read_one [write_table b1.dat 1 {2.99 -2.81}]]
+    set mode3 [read_one [write_table b3.dat 3 {15.5 2.8}]]
+    set check [read_one [write_table bs.dat 1 {0.4 -0.05}]]
+    set figures [eigen::figures $mode1 $mode3 $check]
+    list [format %.2f [dict get $figures h3_ratio]] [format %.2f [dict get $figures h3_magnitude]]
+} -result {5.18 3.84}
 
 test sign-capacitive {a capacitive Y_B,1 reads +1} -body {
     set mode1 [read_one [write_table c1.dat 1 {0.5 -0.2}]]
@@ -116,8 +124,8 @@ test command-line-garbled {the command fails on a garbled table} -body {
     exec tclsh $tool [write_table g1.dat 1 {0.5 -0.2}] [write_table g3.dat 3 {2.5 0.1}] $path
 } -returnCodes error -match glob -result {*is not a number}
 
-test command-line-prints {the command prints the seven figures by name} -body {
+test command-line-prints {the command prints the eight figures by name} -body {
     exec tclsh $tool [write_table p1.dat 1 {0.5 -0.2}] [write_table p3.dat 3 {2.5 0.1}] [write_table ps.dat 1 {0.4 -0.05}]
-} -result "yb1_re_ms = 0.5\nyb1_im_ms = -0.2\nyb3_re_ms = 2.5\nyb3_im_ms = 0.1\nh3_ratio = 5\nsign_yb1_im_ms = -0.05\nsign_im_yb1 = -1"
+} -result "yb1_re_ms = 0.5\nyb1_im_ms = -0.2\nyb3_re_ms = 2.5\nyb3_im_ms = 0.1\nh3_ratio = 5\nh3_magnitude = 4.6461\nsign_yb1_im_ms = -0.05\nsign_im_yb1 = -1"
 
 cleanupTests

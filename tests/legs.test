@@ -44,8 +44,63 @@ test main-order {every bit is printed in order, shared bits halved} -body {
         lappend files [write_bit b$bit.dat [expr {-1e-6 * ($bit + 1)}]]
     }
     set lines [split [run_main $files] \n]
-    list [llength $lines] [lindex $lines 0] [lindex $lines 5] [lindex $lines 9] [lindex $lines end]
-} -result {15 {g_b0_us = 1.0000} {g_b5_us = 3.0000} {g_b9_us = 10.0000} {g_b14_us = 15.0000}}
+    list [llength $lines] [lindex $lines 0] [lindex $lines 5] [lindex $lines 9] [lindex $lines end-1]
+} -result {16 {g_b0_us = 1.0000} {g_b5_us = 3.0000} {g_b9_us = 10.0000} {g_b14_us = 15.0000}}
+
+# Binary bit conductances of the present fields on a 16 uS unit
+proc binary_bits {} {
+    set bits {}
+    foreach {indices first count} $csb_code::fields {
+        for {set i 0} {$i < $count} {incr i} {
+            lappend bits [expr {16.0 * (1 << $i)}]
+        }
+    }
+    return $bits
+}
+
+test weight-exact {exactly binary bits are 0 % off} -body {
+    format %.3f [legs::weight_error_pct [binary_bits]]
+} -result 0.000
+
+test weight-known {a bit 3 % high reads 3 %, whatever its field} -body {
+    set bits [binary_bits]
+    lset bits 13 [expr {[lindex $bits 13] * 1.03}]
+    format %.3f [legs::weight_error_pct $bits]
+} -result 3.000
+
+test weight-worst-first {a 2.5 % low bit early outweighs a 1 % high bit late} -body {
+    set bits [binary_bits]
+    lset bits 1 [expr {[lindex $bits 1] * 0.975}]
+    lset bits 14 [expr {[lindex $bits 14] * 1.01}]
+    format %.3f [legs::weight_error_pct $bits]
+} -result 2.500
+
+test weight-worst-last {a 2.5 % low bit late outweighs a 1 % high bit early} -body {
+    set bits [binary_bits]
+    lset bits 1 [expr {[lindex $bits 1] * 1.01}]
+    lset bits 14 [expr {[lindex $bits 14] * 0.975}]
+    format %.3f [legs::weight_error_pct $bits]
+} -result 2.500
+
+test weight-unit-high {a high bit 0 moves every other bit off its weight} -body {
+    set bits [binary_bits]
+    lset bits 0 [expr {[lindex $bits 0] * 1.05}]
+    format %.3f [legs::weight_error_pct $bits]
+} -result 4.762
+
+test weight-count {a list one bit short fails} -body {
+    legs::weight_error_pct [lrange [binary_bits] 1 end]
+} -returnCodes error -match glob -result {expected * bit conductances, not *}
+
+test main-weight {the command prints the weight error after the bits} -body {
+    set files {}
+    set bit 0
+    foreach g [binary_bits] {
+        lappend files [write_bit w$bit.dat [expr {-1e-6 * $g * ($bit in [legs::shared_bits] ? 2 : 1)}]]
+        incr bit
+    }
+    lindex [split [run_main $files] \n] end
+} -result {weight_error_pct = 0.000}
 
 # BROKEN INPUTS
 

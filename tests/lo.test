@@ -198,4 +198,42 @@ test command-line-prints {the command prints one pulses line per table} -body {
     exec tclsh $tool startup [write_ring first.dat {0}] [write_ring second.dat {0 4}]
 } -result "pulses = 1.0000\npulses = 2.0000"
 
+# EVEN REGISTER CLEARED
+
+# held_b of register 4 starting at start_v and rising through half supply
+# on a 40 ps edge centred at cross seconds
+proc write_held {name start_v cross {supply 1.8}} {
+    set lambda [format {expr {%s + (%s - %s) * min(1.0, max(0.0, ($t - %s + 20e-12) / 40e-12))}} \
+        $start_v $supply $start_v $cross]
+    write_table $name 0 2e-9 [dict create v(vdd) "return $supply" v(xring.xreg4.held_b) "return \[$lambda\]"]
+}
+
+test cleared-known {a state overwritten 150 ps into the run reads 150 ps} -body {
+    format %.1f [lo::cleared [table::read [write_held cleared_150.dat 0.0 150e-12]]]
+} -result 150.0
+
+test cleared-later {a later overwrite reads later, so a swapped edge cannot pass} -body {
+    format %.1f [lo::cleared [table::read [write_held cleared_900.dat 0.0 900e-12]]]
+} -result 900.0
+
+test cleared-low-supply {the half-supply level follows the supply} -body {
+    format %.1f [lo::cleared [table::read [write_held cleared_low.dat 0.0 300e-12 1.62]]]
+} -result 300.0
+
+test cleared-not-set {a register that starts clear fails rather than reading zero} -body {
+    lo::cleared [table::read [write_held cleared_none.dat 1.8 150e-12]]
+} -returnCodes error -match glob -result {held_b of register 4 starts at*}
+
+test cleared-never {a state that is never overwritten fails} -body {
+    lo::cleared [table::read [write_held cleared_never.dat 0.0 5e-9]]
+} -returnCodes error -match glob -result {no rise through*}
+
+test cleared-missing-column {a table without held_b fails} -body {
+    lo::cleared [table::read [write_ring plain.dat {0}]]
+} -returnCodes error -result {table has no column v(xring.xreg4.held_b)}
+
+test command-line-cleared {the command prints the cleared time} -body {
+    exec tclsh $tool cleared [write_held cleared_cli.dat 0.0 150e-12]
+} -result "even_cleared_ps = 150.0"
+
 cleanupTests

@@ -4,15 +4,22 @@ namespace eval crossings {
     # Figures reported for each short bench
     variable figures {
         lo_phase   {skew_ps duty_pct overlap_ps pulse_ps}
-        lo_startup {pulses}
+        lo_startup {pulses even_cleared_ps}
         mixer_ron  {rsw_ohm crf_pf}
         amp_gain   {a_h3_1 a_h3_5 lag_h3_1_deg lag_h3_5_deg load_ratio idd_ma pole_mhz}
         amp_loop   {pm_dm_deg pm_cm_deg}
         amp_noise  {vn_nv}
         bb_startup {cm_error_mv}
-        csb_ac     {h3_ratio sign_im_yb1 yb1_re_ms yb1_im_ms}
+        csb_ac     {h3_ratio h3_magnitude sign_im_yb1 yb1_re_ms yb1_im_ms}
     }
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+}
+
+proc crossings::read_text {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
 }
 
 # Corners of the crossing configuration itself, in file order
@@ -32,6 +39,104 @@ proc crossings::corners {path} {
         error "$path defines no corner"
     }
     return $corners
+}
+
+# Key and value pairs of every [[kind]] table in a TOML text, in file order.
+# Strings lose their quotes, other values stay as written.
+proc crossings::blocks {text kind} {
+    set result {}
+    set inside 0
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[string match {\[*} $line]} {
+            if {$inside} {
+                lappend result $fields
+            }
+            set inside [expr {$line eq "\[\[$kind\]\]"}]
+            set fields {}
+            continue
+        }
+        if {!$inside || $line eq {} || [string match #* $line]} {
+            continue
+        }
+        if {![regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
+            error "unreadable line '$line' in a $kind table"
+        }
+        regexp {^"(.*)"$} $value -> value
+        dict set fields $key $value
+    }
+    if {$inside} {
+        lappend result $fields
+    }
+    return $result
+}
+
+# Rows that carry their own condition (at), each with the conditions it is
+# judged at as a list of {process res vdd temp}: the row's corners with its
+# own supply and temperature in place of theirs
+proc crossings::own_conditions {text} {
+    set corners {}
+    foreach corner [blocks $text corner] {
+        dict set corners [dict get $corner name] $corner
+    }
+    set result {}
+    foreach row [blocks $text spec] {
+        if {![dict exists $row at]} {
+            continue
+        }
+        set name [dict get $row name]
+        set at {}
+        foreach pair [split [string trim [dict get $row at] "{} "] ,] {
+            if {![regexp {^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$} $pair -> key value]} {
+                error "row $name: unreadable condition '[string trim $pair]'"
+            }
+            dict set at $key $value
+        }
+        if {[dict exists $row corners]} {
+            set names [regexp -all -inline {[^\s",\[\]]+} [dict get $row corners]]
+        } else {
+            set names [dict keys $corners]
+        }
+        set conditions {}
+        foreach corner $names {
+            if {![dict exists $corners $corner]} {
+                error "row $name: no corner $corner"
+            }
+            set condition {}
+            foreach key {process res vdd temp} {
+                if {[dict exists $at $key]} {
+                    dict set condition $key [dict get $at $key]
+                } elseif {[dict exists $corners $corner $key]} {
+                    dict set condition $key [dict get $corners $corner $key]
+                } else {
+                    dict set condition $key typical
+                }
+            }
+            lappend conditions $condition
+        }
+        dict set result $name $conditions
+    }
+    return $result
+}
+
+# Whether a crossing, given as a corner table, sits at one of the conditions
+proc crossings::matches {conditions crossing} {
+    foreach condition $conditions {
+        set same 1
+        foreach key {process res vdd temp} {
+            set want [dict get $condition $key]
+            set have [expr {[dict exists $crossing $key] ? [dict get $crossing $key] : "typical"}]
+            if {[string is double -strict $want] && [string is double -strict $have]} {
+                set same [expr {$same && $want == $have}]
+            } else {
+                set same [expr {$same && $want eq $have}]
+            }
+        }
+        if {$same} {
+            return 1
+        }
+    }
+    return 0
 }
 
 # Row verdicts from the output of one signoff sim run. The summary line must
@@ -234,13 +339,38 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
         }
     }
 
-    lappend lines "" "## Rows" "" "| Crossing | Bench | Row | Verdict |" "|---|---|---|---|"
+    # A row with its own condition is judged there at every crossing, so it
+    # is reported once, at the crossing that matches its condition.
+    set own [crossings::own_conditions [join [list \
+        [crossings::read_text signoff/easel_octet.limits.toml] [crossings::read_text signoff/easel_octet.toml]] \n]]
+    set crossing_tables {}
+    foreach crossing [crossings::blocks [crossings::read_text $config] corner] {
+        dict set crossing_tables [dict get $crossing name] $crossing
+    }
+    lappend lines "" "## Rows" ""
+    dict for {row conditions} $own {
+        set where {}
+        foreach corner $corners {
+            if {[crossings::matches $conditions [dict get $crossing_tables $corner]]} {
+                lappend where $corner
+            }
+        }
+        if {[llength $where]} {
+            lappend lines "Row $row has a condition of its own and is reported at [join $where {, }] alone."
+        } else {
+            lappend lines "Row $row has a condition of its own that no crossing matches, so it is not reported here."
+        }
+    }
+    lappend lines "" "| Crossing | Bench | Row | Verdict |" "|---|---|---|---|"
     foreach corner $corners {
         foreach bench $benches {
             if {![dict exists $results $bench $corner]} {
                 continue
             }
             dict for {row verdict} [dict get $results $bench $corner rows] {
+                if {[dict exists $own $row] && ![crossings::matches [dict get $own $row] [dict get $crossing_tables $corner]]} {
+                    continue
+                }
                 lappend lines "| $corner | $bench | $row | $verdict |"
             }
         }

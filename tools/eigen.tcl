@@ -44,7 +44,9 @@ proc eigen::sign {y} {
 }
 
 # Figures as name value pairs, in the order printed, from the tables of mode 1
-# and mode 3 under the H3 = 5 code and of mode 1 under the sign-check code
+# and mode 3 under the H3 = 5 code and of mode 1 under the sign-check code.
+# h3_ratio is Re(Y_B,3) / Re(Y_B,1), the H3 of the code equations, and
+# h3_magnitude the magnitude of Y_B,3 / Y_B,1, printed for information.
 proc eigen::figures {mode1 mode3 sign_check} {
     lassign [admittance $mode1 1] re1 im1
     lassign [admittance $mode3 3] re3 im3
@@ -56,6 +58,7 @@ proc eigen::figures {mode1 mode3 sign_check} {
         yb1_re_ms [expr {1e3 * $re1}] yb1_im_ms [expr {1e3 * $im1}] \
         yb3_re_ms [expr {1e3 * $re3}] yb3_im_ms [expr {1e3 * $im3}] \
         h3_ratio [expr {$re3 / $re1}] \
+        h3_magnitude [complex::magnitude [complex::divide [list $re3 $im3] [list $re1 $im1]]] \
         sign_yb1_im_ms [expr {1e3 * [lindex $check 1]}] \
         sign_im_yb1 [sign $check]]
 }

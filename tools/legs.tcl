@@ -30,6 +30,25 @@ proc legs::conductance_us {table legs_driven} {
     return $g
 }
 
+# Worst departure in per cent of any bit from its binary weight within its
+# field times bit 0, the assumption of the code table. Bit 0 of the word is
+# the unit of every field.
+proc legs::weight_error_pct {conductances} {
+    if {[llength $conductances] != [csb_code::bit_count]} {
+        error "expected [csb_code::bit_count] bit conductances, not [llength $conductances]"
+    }
+    set unit [lindex $conductances 0]
+    set worst 0.0
+    foreach {indices first count} $csb_code::fields {
+        for {set i 0} {$i < $count} {incr i} {
+            set g [lindex $conductances [expr {$first + $i}]]
+            set error [expr {100.0 * abs($g / ($unit * (1 << $i)) - 1.0)}]
+            set worst [expr {max($worst, $error)}]
+        }
+    }
+    return $worst
+}
+
 # COMMAND LINE
 
 # Tables from ngspice wrdata (wr_singlescale, wr_vecnames), one per bit, by
@@ -47,11 +66,15 @@ proc legs::main {arguments} {
     }
     set shared [shared_bits]
     set bit 0
+    set conductances {}
     foreach path $files {
         set driven [expr {$bit in $shared ? 2 : 1}]
-        puts [format "g_b%d_us = %.4f" $bit [conductance_us [table::read $path 1] $driven]]
+        set g [conductance_us [table::read $path 1] $driven]
+        puts [format "g_b%d_us = %.4f" $bit $g]
+        lappend conductances $g
         incr bit
     }
+    puts [format "weight_error_pct = %.3f" [weight_error_pct $conductances]]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {

@@ -46,6 +46,26 @@ proc lo::pulses {table} {
     return $pulses
 }
 
+# EVEN REGISTER CLEARED
+
+# Time from the start of the run until the held state set in even register 4
+# is overwritten, which is when its held_b node rises through half supply.
+# That register is transparent while the clock is held, so the state must
+# go within one half period.
+proc lo::cleared {table} {
+    set times [table::column $table time]
+    set values [table::column $table v(xring.xreg4.held_b)]
+    set supply [lindex [table::column $table v(vdd)] end]
+    if {$supply <= 0} {
+        error "the supply is at $supply V at the end of the run"
+    }
+    set half [expr {$supply / 2.0}]
+    if {[lindex $values 0] >= $half} {
+        error "held_b of register 4 starts at [lindex $values 0] V, so no state was set in it"
+    }
+    return [expr {([wave::first_crossing $times $values $half rise [lindex $times 0]] - [lindex $times 0]) * 1e12}]
+}
+
 # CLOCK AND GATE TIMING
 
 proc lo::edge {table node level direction from} {
@@ -108,16 +128,19 @@ proc lo::phase {table} {
 # COMMAND LINE
 
 # Tables from ngspice wrdata (wr_singlescale, wr_vecnames), by default from
-# $SIGNOFF_DIR: lo_startup_case0.dat to lo_startup_case4.dat, or lo_phase.dat
+# $SIGNOFF_DIR: lo_startup_case0.dat to lo_startup_case6.dat, where case 5
+# also gives the cleared time of the even register, or lo_phase.dat
 proc lo::main {arguments} {
     set command [lindex $arguments 0]
     set files [lrange $arguments 1 end]
+    set even {}
     if {![llength $files] && [info exists ::env(SIGNOFF_DIR)]} {
         switch -- $command {
             startup {
-                foreach case {0 1 2 3 4} {
+                foreach case {0 1 2 3 4 5 6} {
                     lappend files [file join $::env(SIGNOFF_DIR) lo_startup_case$case.dat]
                 }
+                set even [lindex $files 5]
             }
             phase {set files [list [file join $::env(SIGNOFF_DIR) lo_phase.dat]]}
         }
@@ -130,6 +153,15 @@ proc lo::main {arguments} {
             foreach path $files {
                 puts [format "pulses = %.4f" [pulses [table::read $path]]]
             }
+            if {$even ne {}} {
+                puts [format "even_cleared_ps = %.1f" [cleared [table::read $even]]]
+            }
+        }
+        cleared {
+            if {[llength $files] != 1} {
+                error "cleared takes one table"
+            }
+            puts [format "even_cleared_ps = %.1f" [cleared [table::read [lindex $files 0]]]]
         }
         phase {
             if {[llength $files] != 1} {
@@ -140,7 +172,7 @@ proc lo::main {arguments} {
             }
         }
         default {
-            error "usage: lo.tcl startup|phase ?FILE ...?"
+            error "usage: lo.tcl startup|cleared|phase ?FILE ...?"
         }
     }
 }

@@ -9,12 +9,11 @@ T {LEGS 3 AND 5, CODE5..CODE8} 1000 -620 0 0 0.4 0.4 {}
 T {LEG 2, CODE9..CODE10} 2600 -620 0 0 0.4 0.4 {}
 T {LEG 6, CODE11..CODE14} 3000 -620 0 0 0.4 0.4 {}
 T {Unit conductance is 16 uS at tt, resistor and switch together (62.5k).
-Every bit has its own resistor at L = 61.3 um and its own switch with 2.5 um of width per unit.
-The unit resistor is the narrowest res_high_po (0.35 um). Below 0.69 um the effective width loses
-more to the edges, so the 2-unit strip is 0.655 um and not twice 0.35, and each wider strip is
-trimmed to within 0.3 % of its binary weight at tt. The switch keeps Ron near 0.9 % of its leg
-at tt and 1.2 % at ss_hot. It sits at the amplifier-input end, where the node stays near vcm.
-The code tool uses each bit as measured by csb_legs, so the trim sets only how evenly the codes step.} 0 -920 0 0 0.3 0.3 {}
+Every bit is made of unit strips of res_high_po, 0.35 x 61.3 um, in parallel (mult), with its own switch of 2.5 um of width per unit.
+One strip width for every bit keeps the binary weights at every corner: the kit's width bias moves
+with process, and trimmed wider strips that matched at tt were up to 3.2 % off their weight at ff_cold.
+The switch keeps Ron near 0.9 % of its leg at tt and 1.2 % at ss_hot. It sits at the amplifier-input end,
+where the node stays near vcm. The code tool uses each bit as measured by csb_legs at tt.} 0 -920 0 0 0.3 0.3 {}
 
 C {devices/iopin.sym} -400 -560 0 0 {name=p1 lab=out}
 C {devices/iopin.sym} -400 -530 0 0 {name=p2 lab=in0}
@@ -79,15 +78,15 @@ C {devices/lab_pin.sym} 0 -260 0 1 {name=l9 sig_type=std_logic lab=vss}
 T {Ron 0.9 % of leg} 10 -200 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po.sym} 200 -400 0 0 {name=R1
-W=0.655
+W=0.35
 L=61.3
 model=res_high_po
 spiceprefix=X
-mult=1}
+mult=2}
 C {devices/lab_pin.sym} 200 -430 0 0 {name=l10 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 200 -370 0 1 {name=l11 sig_type=std_logic lab=leg0_b1}
 C {devices/lab_pin.sym} 180 -400 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {2 units, 31.3k} 210 -440 0 0 0.2 0.2 {}
+T {2 unit strips, 31.3k} 210 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 180 -260 0 0 {name=M1
 W=5
 L=0.15
@@ -109,15 +108,15 @@ C {devices/lab_pin.sym} 200 -260 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {Ron 0.9 % of leg} 210 -200 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po.sym} 400 -400 0 0 {name=R2
-W=1.31
+W=0.35
 L=61.3
 model=res_high_po
 spiceprefix=X
-mult=1}
+mult=4}
 C {devices/lab_pin.sym} 400 -430 0 0 {name=l17 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 400 -370 0 1 {name=l18 sig_type=std_logic lab=leg0_b2}
 C {devices/lab_pin.sym} 380 -400 0 0 {name=l19 sig_type=std_logic lab=vss}
-T {4 units, 15.6k} 410 -440 0 0 0.2 0.2 {}
+T {4 unit strips, 15.6k} 410 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 380 -260 0 0 {name=M2
 W=10
 L=0.15
@@ -139,15 +138,15 @@ C {devices/lab_pin.sym} 400 -260 0 1 {name=l23 sig_type=std_logic lab=vss}
 T {Ron 0.9 % of leg} 410 -200 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po.sym} 600 -400 0 0 {name=R3
-W=2.62
+W=0.35
 L=61.3
 model=res_high_po
 spiceprefix=X
-mult=1}
+mult=8}
 C {devices/lab_pin.sym} 600 -430 0 0 {name=l24 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 600 -370 0 1 {name=l25 sig_type=std_logic lab=leg0_b3}
 C {devices/lab_pin.sym} 580 -400 0 0 {name=l26 sig_type=std_logic lab=vss}
-T {8 units, 7.81k} 610 -440 0 0 0.2 0.2 {}
+T {8 unit strips, 7.81k} 610 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 580 -260 0 0 {name=M3
 W=20
 L=0.15
@@ -169,15 +168,15 @@ C {devices/lab_pin.sym} 600 -260 0 1 {name=l30 sig_type=std_logic lab=vss}
 T {Ron 0.9 % of leg} 610 -200 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po.sym} 800 -400 0 0 {name=R4
-W=5.245
+W=0.35
 L=61.3
 model=res_high_po
 spiceprefix=X
-mult=1}
+mult=16}
 C {devices/lab_pin.sym} 800 -430 0 0 {name=l31 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 800 -370 0 1 {name=l32 sig_type=std_logic lab=leg0_b4}
 C {devices/lab_pin.sym} 780 -400 0 0 {name=l33 sig_type=std_logic lab=vss}
-T {16 units, 3.91k} 810 -440 0 0 0.2 0.2 {}
+T {16 unit strips, 3.91k} 810 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 -260 0 0 {name=M4
 W=40
 L=0.15
@@ -229,15 +228,15 @@ C {devices/lab_pin.sym} 1000 -260 0 1 {name=l44 sig_type=std_logic lab=vss}
 T {Ron 0.9 % of leg} 1010 -200 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po.sym} 1200 -400 0 0 {name=R6
-W=0.655
+W=0.35
 L=61.3
 model=res_high_po
 spiceprefix=X
-mult=1}
+mult=2}
 C {devices/lab_pin.sym} 1200 -430 0 0 {name=l45 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1200 -370 0 1 {name=l46 sig_type=std_logic lab=leg3_b6}
 C {devices/lab_pin.sym} 1180 -400 0 0 {name=l47 sig_type=std_logic lab=vss}
-T {2 units, 31.3k} 1210 -440 0 0 0.2 0.2 {}
+T {2 unit strips, 31.3k} 1210 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1180 -260 0 0 {name=M6
 W=5
 L=0.15
@@ -259,15 +258,15 @@ C {devices/lab_pin.sym} 1200 -260 0 1 {name=l51 sig_type=std_logic lab=vss}
 T {Ron 0.9 % of leg} 1210 -200 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po.sym} 1400 -400 0 0 {name=R7
-W=1.31
+W=0.35
 L=61.3
 model=res_high_po
 spiceprefix=X
-mult=1}
+mult=4}
 C {devices/lab_pin.sym} 1400 -430 0 0 {name=l52 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1400 -370 0 1 {name=l53 sig_type=std_logic lab=leg3_b7}
 C {devices/lab_pin.sym} 1380 -400 0 0 {name=l54 sig_type=std_logic lab=vss}
-T {4 units, 15.6k} 1410 -440 0 0 0.2 0.2 {}
+T {4 unit strips, 15.6k} 1410 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1380 -260 0 0 {name=M7
 W=10
 L=0.15
@@ -289,15 +288,15 @@ C {devices/lab_pin.sym} 1400 -260 0 1 {name=l58 sig_type=std_logic lab=vss}
 T {Ron 0.9 % of leg} 1410 -200 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po.sym} 1600 -400 0 0 {name=R8
-W=2.62
+W=0.35
 L=61.3
 model=res_high_po
 spiceprefix=X
-mult=1}
+mult=8}
 C {devices/lab_pin.sym} 1600 -430 0 0 {name=l59 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1600 -370 0 1 {name=l60 sig_type=std_logic lab=leg3_b8}
 C {devices/lab_pin.sym} 1580 -400 0 0 {name=l61 sig_type=std_logic lab=vss}
-T {8 units, 7.81k} 1610 -440 0 0 0.2 0.2 {}
+T {8 unit strips, 7.81k} 1610 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1580 -260 0 0 {name=M8
 W=20
 L=0.15
@@ -349,15 +348,15 @@ C {devices/lab_pin.sym} 1800 -260 0 1 {name=l72 sig_type=std_logic lab=vss}
 T {Ron 0.9 % of leg} 1810 -200 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po.sym} 2000 -400 0 0 {name=R10
-W=0.655
+W=0.35
 L=61.3
 model=res_high_po
 spiceprefix=X
-mult=1}
+mult=2}
 C {devices/lab_pin.sym} 2000 -430 0 0 {name=l73 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 2000 -370 0 1 {name=l74 sig_type=std_logic lab=leg5_b6}
 C {devices/lab_pin.sym} 1980 -400 0 0 {name=l75 sig_type=std_logic lab=vss}
-T {2 units, 31.3k} 2010 -440 0 0 0.2 0.2 {}
+T {2 unit strips, 31.3k} 2010 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1980 -260 0 0 {name=M10
 W=5
 L=0.15
@@ -379,15 +378,15 @@ C {devices/lab_pin.sym} 2000 -260 0 1 {name=l79 sig_type=std_logic lab=vss}
 T {Ron 0.9 % of leg} 2010 -200 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po.sym} 2200 -400 0 0 {name=R11
-W=1.31
+W=0.35
 L=61.3
 model=res_high_po
 spiceprefix=X
-mult=1}
+mult=4}
 C {devices/lab_pin.sym} 2200 -430 0 0 {name=l80 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 2200 -370 0 1 {name=l81 sig_type=std_logic lab=leg5_b7}
 C {devices/lab_pin.sym} 2180 -400 0 0 {name=l82 sig_type=std_logic lab=vss}
-T {4 units, 15.6k} 2210 -440 0 0 0.2 0.2 {}
+T {4 unit strips, 15.6k} 2210 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2180 -260 0 0 {name=M11
 W=10
 L=0.15
@@ -409,15 +408,15 @@ C {devices/lab_pin.sym} 2200 -260 0 1 {name=l86 sig_type=std_logic lab=vss}
 T {Ron 0.9 % of leg} 2210 -200 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po.sym} 2400 -400 0 0 {name=R12
-W=2.62
+W=0.35
 L=61.3
 model=res_high_po
 spiceprefix=X
-mult=1}
+mult=8}
 C {devices/lab_pin.sym} 2400 -430 0 0 {name=l87 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 2400 -370 0 1 {name=l88 sig_type=std_logic lab=leg5_b8}
 C {devices/lab_pin.sym} 2380 -400 0 0 {name=l89 sig_type=std_logic lab=vss}
-T {8 units, 7.81k} 2410 -440 0 0 0.2 0.2 {}
+T {8 unit strips, 7.81k} 2410 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2380 -260 0 0 {name=M12
 W=20
 L=0.15
@@ -469,15 +468,15 @@ C {devices/lab_pin.sym} 2600 -260 0 1 {name=l100 sig_type=std_logic lab=vss}
 T {Ron 0.9 % of leg} 2610 -200 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po.sym} 2800 -400 0 0 {name=R14
-W=0.655
+W=0.35
 L=61.3
 model=res_high_po
 spiceprefix=X
-mult=1}
+mult=2}
 C {devices/lab_pin.sym} 2800 -430 0 0 {name=l101 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 2800 -370 0 1 {name=l102 sig_type=std_logic lab=leg2_b10}
 C {devices/lab_pin.sym} 2780 -400 0 0 {name=l103 sig_type=std_logic lab=vss}
-T {2 units, 31.3k} 2810 -440 0 0 0.2 0.2 {}
+T {2 unit strips, 31.3k} 2810 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2780 -260 0 0 {name=M14
 W=5
 L=0.15
@@ -529,15 +528,15 @@ C {devices/lab_pin.sym} 3000 -260 0 1 {name=l114 sig_type=std_logic lab=vss}
 T {Ron 0.9 % of leg} 3010 -200 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po.sym} 3200 -400 0 0 {name=R16
-W=0.655
+W=0.35
 L=61.3
 model=res_high_po
 spiceprefix=X
-mult=1}
+mult=2}
 C {devices/lab_pin.sym} 3200 -430 0 0 {name=l115 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 3200 -370 0 1 {name=l116 sig_type=std_logic lab=leg6_b12}
 C {devices/lab_pin.sym} 3180 -400 0 0 {name=l117 sig_type=std_logic lab=vss}
-T {2 units, 31.3k} 3210 -440 0 0 0.2 0.2 {}
+T {2 unit strips, 31.3k} 3210 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3180 -260 0 0 {name=M16
 W=5
 L=0.15
@@ -559,15 +558,15 @@ C {devices/lab_pin.sym} 3200 -260 0 1 {name=l121 sig_type=std_logic lab=vss}
 T {Ron 0.9 % of leg} 3210 -200 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po.sym} 3400 -400 0 0 {name=R17
-W=1.31
+W=0.35
 L=61.3
 model=res_high_po
 spiceprefix=X
-mult=1}
+mult=4}
 C {devices/lab_pin.sym} 3400 -430 0 0 {name=l122 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 3400 -370 0 1 {name=l123 sig_type=std_logic lab=leg6_b13}
 C {devices/lab_pin.sym} 3380 -400 0 0 {name=l124 sig_type=std_logic lab=vss}
-T {4 units, 15.6k} 3410 -440 0 0 0.2 0.2 {}
+T {4 unit strips, 15.6k} 3410 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3380 -260 0 0 {name=M17
 W=10
 L=0.15
@@ -588,15 +587,15 @@ C {devices/lab_pin.sym} 3400 -230 0 1 {name=l127 sig_type=std_logic lab=in6}
 C {devices/lab_pin.sym} 3400 -260 0 1 {name=l128 sig_type=std_logic lab=vss}
 T {Ron 0.9 % of leg} 3410 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3600 -400 0 0 {name=R18
-W=2.62
+W=0.35
 L=61.3
 model=res_high_po
 spiceprefix=X
-mult=1}
+mult=8}
 C {devices/lab_pin.sym} 3600 -430 0 0 {name=l129 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 3600 -370 0 1 {name=l130 sig_type=std_logic lab=leg6_b14}
 C {devices/lab_pin.sym} 3580 -400 0 0 {name=l131 sig_type=std_logic lab=vss}
-T {8 units, 7.81k} 3610 -440 0 0 0.2 0.2 {}
+T {8 unit strips, 7.81k} 3610 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3580 -260 0 0 {name=M18
 W=20
 L=0.15

@@ -9,7 +9,9 @@ Each of the eight csb_phase cells holds a switched res_high_po resistor for ever
 | code[10:9] | 2 | 1, 2 |
 | code[14:11] | 6 | 1, 2, 4, 8 |
 
-The unit is 16 uS at tt, resistor and switch together (62.5 kOhm). The unit strip is 0.35 um wide and 61.3 um long. Below 0.69 um the kit's effective width loses more to the edges, so each wider strip is trimmed on its own (0.655, 1.31, 2.62 and 5.245 um) to land within 0.3 % of its binary weight. Each switch has 2.5 um of width per unit, which keeps Ron near 0.9 % of its leg at tt and 1.2 % at ss_hot.
+The unit is 16 uS at tt, resistor and switch together (62.5 kOhm). The unit strip is 0.35 um wide and 61.3 um long, and a bit of weight 2^k is 2^k unit strips in parallel. Each switch has 2.5 um of width per unit, which keeps Ron near 0.9 % of its leg at tt and 1.2 % at ss_hot.
+
+The code table assumes that every bit holds its binary weight times bit 0 at every corner, because the codes are computed from the bit conductances at tt. The own row code_weights holds csb_legs to 2 % at every corner. With unit strips the worst bit is 0.04, 0.09, 0.05 and 0.03 % off at tt, ss_hot, ss_cold and ff_cold (`signoff sim signoff/easel_octet.toml csb_legs --corner C`, 2026-12-21). The earlier strips, trimmed in width to their weights at tt, were 2.9 % off at ss_hot and 3.2 % at ff_cold in the same runs, because the kit's width bias moves with process.
 
 ## How the codes are made
 

@@ -29,6 +29,7 @@ Each entry is a failure met while the first-cut circuits were designed at typica
 - **Two stacked gate-source drops in the class-AB bias.** A diode stack for the floating pair left the sink below it with almost no headroom at ss_cold. Each floating-pair gate is now set by a 20 uA replica servo.
 - **Code fields too coarse for 3 %.** Leg 6 needs about 108 uS from only three units, which forced a unit near 36 uS. The H3 = 5 code then needed a leg-0 to leg-3 ratio of 1.95 but could only get 2, and its predicted H3 landed 8.1 % low (4.59, `make codes` at 2ebf89e). csb_ac measured 4.72 at tt, above the row's 4, and rx605 gave 6.84 dB at ss_hot. The fields were widened to 4 bits for legs 3 and 5 and 3 bits for leg 6 on a 16 uS unit. At d90bc39 the H3 = 5 code lands 1.7 % high in predicted H3 (5.08) and 1.8 % off in Y_B,1, csb_ac measures 5.22 at tt (worst of 30 samples 5.17) and rx605 gives 7.88 dB at ss_hot. The H3 = 1 code moves from 1.1 % to 4.6 % off in Y_B,1, because leg 0 and leg 6 each need about 6.7 units of 16 uS. The code notes (Circulant codes, Against the earlier fields) keep the full comparison.
 - **Narrow poly strips are not binary.** At the 16 uS unit the 1-unit strip is 0.35 um wide, where the kit's effective width loses more to the edges than at 0.69 um and above. At L = 62.7 um a 0.70 um strip gave 2.14 times the conductance of a 0.35 um strip, not 2. Each strip is now trimmed to its weight (0.35, 0.655, 1.31, 2.62, 5.245 um at L = 61.3 um, within 0.3 % at tt), and the code tool adds up the conductances that csb_legs measures instead of unit multiples.
+- **Trimmed strips lose their weights at the corners.** The trimmed strips of the previous entry held their weights within 0.3 % at tt, but csb_legs gave 2.9 % at ss_hot and 3.2 % at ff_cold for the worst bit, because the kit's width bias moves with process and acts on each width differently. The codes are computed at tt, so the ratios they rely on shifted at the corners. Every bit is now 2^k unit strips of 0.35 um in parallel, which holds every weight within 0.1 % at all four corners, and the own row code_weights keeps it there.
 - **A zero imaginary part passed the sign check.** Lacking a sign function in `let`, csb_ac took the sign of Im(Y_B,1) as `2*(x gt 0) - 1`, which reads -1, the passing value, when the leg-6 term is missing altogether. tools/eigen.tcl now reads 0 for it, which the complex_match_sign row refuses.
 
 ## Benches and tools

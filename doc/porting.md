@@ -25,7 +25,7 @@ easel-octet takes the eight-phase receiver of Reconfigurable Passive Mixer-First
 - Legs 0, 2, 3, 5 and 6 are kept, as in Section 3.1.3. Leg 4 stays out because it is positive feedback.
 - Each code bit switches a binary-weighted res_high_po resistor of its own through an nfet_01v8 switch at the amplifier-input end. The dissertation put three weighted resistors in series for a logarithmic range. Binary legs give the resolution that the two codes need at the 3 % level.
 - Legs 3 and 5 share their bits, so the circulant stays symmetric and H3 stays real.
-- The unit is 16 uS and the fields are 5, 4, 2 and 4 bits on legs 0, 3 and 5, 2 and 6 (code[14:0]). The strips are trimmed to widths of 0.655, 1.31, 2.62 and 5.245 um so each lands within 0.3 % of its binary weight. These are generic widths of res_high_po, not among the kit's five fixed widths (0.35, 0.69, 1.41, 2.85 and 5.73 um), so the weights rely on the model's width terms, which no process corner varies. Parallel copies of the 0.35 um strip would remove that risk and are the choice for the drawn network.
+- The unit is 16 uS and the fields are 5, 4, 2 and 4 bits on legs 0, 3 and 5, 2 and 6 (code[14:0]). Every bit is made of parallel 0.35 um unit strips, the narrowest of the kit's fixed widths, so the binary weights do not rely on the model's width terms. Strips trimmed in width to their weights at tt moved by up to 3.2 % at ff_cold, where the kit's width bias changes.
 - In this circuit the pulse runs lo0 to lo7, so for a tone above the LO leg n adds g_n (1 + A exp(+jn pi/4)) to the fundamental admittance. This is the conjugate of the dissertation's (2.4), and index 6 is the complex-match leg at 205 MHz (design review D2).
 - Each code is computed with the gain A measured under that code's own network, because the class-AB output resistance makes A depend on the load (design review D1).
 - Third-harmonic rejection comes from feedback through the circulant only. The feed-forward harmonic recombination of the dissertation's output buffers is not built.
