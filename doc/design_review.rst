@@ -7,8 +7,10 @@ through by hand or by a short simulation, and the plan was changed before any
 circuit was drawn. A second reading of the plan added R1 to R3. R4 to R8 came
 from reading the first landed circuit, R9 is the review of the wider code
 fields by a reviewer who had only the specification and the plan, R10 to R12
-came from the crossings and the drawn core, and R13 onwards from building the
-model, the control logic and its flow. The last column names the run or test
+came from the crossings and the drawn core, R13 to R17 from building the
+model, the control logic and its flow, and R18 onwards from the review of the
+release plan by a reviewer who had the specification, the plan and the
+measured figures, and from the release work. The last column names the run or test
 that covers each case.
 
 .. list-table::
@@ -110,8 +112,8 @@ that covers each case.
        over the whole sink current. bb_startup releases the bias block, the
        four amplifiers, the network and the eight baseband capacitors from
        vdd at both codes, and ramps the supply from 0 in 10 us.
-     - bb_startup cm_error_mv at every corner (own row bb_startup), and the
-       single-amplifier bench amp_startup, which no row runs in CI
+     - bb_startup cm_error_mv at every corner (own row bb_startup), and
+       amp_startup cm_error_mv at every corner (own row amp_startup, R7)
    * - R2
      - The model agreement row has only a maximum. A model that reads 6 dB
        low prints -6 and passes at every corner.
@@ -271,3 +273,58 @@ that covers each case.
        uncertainty, which also applies to hold. Worst hold slack is
        0.0945 ns at the fast corner after both (flow notes).
      - flow_hold row
+   * - R18
+     - tt with ibias at 18 uA instead of 20 uA, under a gm servo that drives
+       a replica to k times the bench current through a poly resistor. gm
+       settles at k/R1, so the bench current cancels and a res_high_po
+       becomes the bias reference.
+     - serious
+     - No servo. With the constant bench current gm = I/(n VT) falls as 1/T
+       while R_FB hardly moves, so A spans 2.2 times over the crossings
+       against the 1.75 of the 20 to 35 window. amp_gain_hot_low_supply
+       carries out_of_reach with its three attempts and this analysis
+       (doc/attempts), and crossing_ff_cold_high_passives in the pending
+       list cites the same. The datasheet gives A against the bias
+       current's temperature law.
+     - own row amp_gain_hot_low_supply (unmet, out of reach), the crossing
+       notes, the datasheet
+   * - R22
+     - Ring start-up with an odd pulse spacing, such as lo0 and lo3 high,
+       which the kill devices two and four stages ahead would not remove.
+     - minor
+     - None needed: only the registers of one clock phase hold a state, the
+       others are transparent, so two pulses sit an even number of stages
+       apart. lo_startup adds three pulses, and a case that sets even
+       register 4 beside odd register 1. Register 4 loses its state 90 ps
+       into the run at tt, within the 625 ps half period, and one pulse is
+       left at the end of every case.
+     - lo_startup at every corner (rows startup and startup_even_cleared)
+   * - R23
+     - The built H3 = 5 code has Y_B,1 = 2.99 - j2.81 mS and
+       Y_B,3 = 15.5 + j2.8 mS. The ratio of real parts is 5.2 and the
+       magnitude of the ratio 3.84, and the specification calls H3 a ratio
+       of eigenvalues.
+     - minor
+     - H3 stays Re(Y_B,3) / Re(Y_B,1), as in (2.33) of Reconfigurable
+       Passive Mixer-First Receivers, stated in the code notes. csb_ac
+       prints h3_magnitude beside h3_ratio for information.
+     - csb_ac h3_ratio with 30 samples, tests/eigen.test
+   * - R24
+     - The crossing notes judged amp_gain_hot_low_supply with its own
+       supply and temperature at every crossing and printed "missed at
+       ss_cold_low_rc temp=85 vdd=1.62", which reads as a miss at a cold
+       crossing.
+     - minor
+     - tools/crossings.tcl reads each row's own condition and reports the
+       row only at the crossing that matches it (ff_hot_low_vdd).
+     - tests/crossings.test (own-*), make crossings
+   * - R25
+     - signoff reported csb_legs as not run, as no row used it, so the code
+       table's assumption of binary bit weights at every corner was shown
+       by nothing. Given a row, the trimmed strips were 2.9 % off at ss_hot
+       and 3.2 % at ff_cold.
+     - minor
+     - Every bit is 2^k parallel unit strips of 0.35 um, within 0.1 % of
+       its weight at all four corners. csb_legs prints weight_error_pct and
+       the own row code_weights holds it to 2 %.
+     - csb_legs at every corner (own row code_weights), tests/legs.test
