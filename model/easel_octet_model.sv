@@ -426,8 +426,15 @@ module easel_octet_model #(
     return cabs2(emf_ratio(f < 0.0 ? -f : f));
   endfunction
 
-  // Output noise of mode q over |2A|^2, V^2/Hz at the bi node
-  function automatic real mode_noise(input logic [14:0] word, input int q, input real f_if, input bit source_only, input int k_signal);
+  // Noise parts, for the breakdown of the estimate
+  localparam int NOISE_ALL = 0;
+  localparam int NOISE_SOURCE = 1;      // source at harmonic m, every m when m = 0
+  localparam int NOISE_SWITCH = 2;
+  localparam int NOISE_NETWORK = 3;
+  localparam int NOISE_AMPLIFIER = 4;
+
+  // Output noise of mode q over |2A|^2, V^2/Hz at the bi node, of one part
+  function automatic real mode_noise_part(input logic [14:0] word, input int q, input real f_if, input int part, input int harmonic);
     complex_t y_total, y_amp, gain;
     real total, in_net2;
     gain = amp_gain(word, f_if);
@@ -435,16 +442,25 @@ module easel_octet_model #(
     total = 0.0;
     for (int m = -HARMONICS; m <= HARMONICS; m++) begin
       if (m == 0 || ((m - q) % N) != 0) continue;
-      if (source_only && m != k_signal) continue;
-      total += kt4() * (RS * emf_ratio2(m, f_if) + (source_only ? 0.0 : RSW)) * source_current(m, f_if);
+      if (part == NOISE_ALL || (part == NOISE_SOURCE && (harmonic == 0 || m == harmonic)))
+        total += kt4() * RS * emf_ratio2(m, f_if) * source_current(m, f_if);
+      if (part == NOISE_ALL || part == NOISE_SWITCH)
+        total += kt4() * RSW * source_current(m, f_if);
     end
-    if (!source_only) begin
+    if (part == NOISE_ALL || part == NOISE_NETWORK) begin
       in_net2 = interpolate(IN_NET_H3_1 ** 2, IN_NET_H3_5 ** 2, load_position(word));
       total += in_net2 / N;
+    end
+    if (part == NOISE_ALL || part == NOISE_AMPLIFIER) begin
       y_amp = cadd(y_i(q, f_if), cx(y_sum(word), 2.0 * PI * f_if * CB));
       total += VN ** 2 / (2.0 * N) * cabs2(y_amp);
     end
     return cabs2(gain) * total / cabs2(y_total);
+  endfunction
+
+  function automatic real mode_noise(input logic [14:0] word, input int q, input real f_if, input bit source_only, input int k_signal);
+    return source_only ? mode_noise_part(word, q, f_if, NOISE_SOURCE, k_signal)
+                       : mode_noise_part(word, q, f_if, NOISE_ALL, 0);
   endfunction
 
   function automatic real noise_factor(input logic [14:0] word, input real f_rf, input bit polyphase);
@@ -471,6 +487,24 @@ module easel_octet_model #(
   function automatic real nf_polyphase_db(input real f_rf);
     if (!is_odd(harmonic_of(f_rf))) return 300.0;
     return 10.0 * $log10(noise_factor(code, f_rf, 1'b1));
+  endfunction
+
+  // Share of one part in the noise at one output pair, as nf_db counts it.
+  // The source at harmonic m is its noise converted at m F_LO + f_if, so m
+  // = -1 is the image.
+  function automatic real noise_share(input real f_rf, input int part, input int harmonic);
+    int k;
+    real f_if, share, total;
+    k = harmonic_of(f_rf);
+    if (!is_odd(k)) return 0.0;
+    f_if = f_rf - k * F_LO;
+    share = 0.0;
+    total = 0.0;
+    for (int q = 1; q < N; q += 2) begin
+      share += mode_noise_part(code, q, f_if, part, harmonic);
+      total += mode_noise_part(code, q, f_if, NOISE_ALL, 0);
+    end
+    return share / total;
   endfunction
 
   // BLOCKERS

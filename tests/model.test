@@ -276,6 +276,57 @@ test model-blocker {a weak blocker leaves the gain, and the H3 = 5 code resists 
         [expr {[model::printed $output strong_0] > 3.0 * [model::printed $output strong_1]}]
 } -result {1 1}
 
+# NOISE BREAKDOWN
+
+set quiet [dict merge $flat {VN 0.0 IN_NET_H3_1 0.0 IN_NET_H3_5 0.0}]
+
+test noise-source-alone {with a quiet amplifier and network, the tone's own source is 1 / F} -body {
+    set output [icarus $quiet {14342} [list {nf nf_db 205e6} {*}[model::noise_calls 205e6]]]
+    set lines [model::noise_report $output 0]
+    set h1 [model::printed [join $lines \n] noise_source_h1_pct]
+    list [expr {abs($h1 - 100.0 * 10 ** (-[model::printed $output nf_0] / 10.0)) < 1e-4}] \
+        [model::printed [join $lines \n] noise_amplifier_pct] [model::printed [join $lines \n] noise_network_pct]
+} -result {1 0.0000 0.0000}
+
+test noise-amplifier-square {twice the amplifier noise is four times its power} -body {
+    foreach vn {2e-9 4e-9} {
+        set output [icarus [dict merge $flat [list VN $vn]] {14342} [model::noise_calls 205e6]]
+        set share [model::printed $output share_amplifier_0]
+        lappend ratio [expr {$share / (1.0 - $share)}]
+    }
+    format %.4f [expr {[lindex $ratio 1] / [lindex $ratio 0]}]
+} -result 4.0000
+
+test noise-image-side {the image at 195 MHz is the source through harmonic -1} -body {
+    set output [icarus $flat {14342} [model::noise_calls 205e6]]
+    set image [model::printed $output share_source_image_h1_0]
+    set tone [model::printed $output share_source_h1_0]
+    list [expr {$image > 0.0}] [expr {$image < $tone}]
+} -result {1 1}
+
+test noise-report-sum {shares that do not add up to the whole fail} -body {
+    set output "share_source_0 = 0.5\nshare_switch_0 = 0.1\nshare_network_0 = 0.1\nshare_amplifier_0 = 0.1"
+    model::noise_report $output 0
+} -returnCodes error -result {noise shares add up to 0.8000}
+
+test noise-report-missing {a missing share fails} -body {
+    set output "share_source_0 = 0.7\nshare_switch_0 = 0.1\nshare_amplifier_0 = 0.2"
+    model::noise_report $output 0
+} -returnCodes error -result {no share_network_0 in the output}
+
+test noise-report-garbled {a garbled share fails} -body {
+    set output "share_source_0 = 0.7\nshare_switch_0 = 0.1x\nshare_network_0 = 0.0\nshare_amplifier_0 = 0.2"
+    model::noise_report $output 0
+} -returnCodes error -result {share_switch_0 '0.1x' is not a number}
+
+test noise-report-harmonics {source harmonics above the whole source fail} -body {
+    set output "share_source_0 = 0.5\nshare_switch_0 = 0.2\nshare_network_0 = 0.1\nshare_amplifier_0 = 0.2"
+    foreach m {1 -1 3 -3 5 -5 7 -7} {
+        append output "\n[model::noise_name $m]_0 = 0.1"
+    }
+    model::noise_report $output 0
+} -returnCodes error -result {source harmonics add up to more than the source}
+
 test model-bad-parameter {a garbled parameter fails in Icarus} -body {
     icarus {RSW 7.8x} {14342} {{gain gain_db 205e6}}
 } -returnCodes error -match glob -result {iverilog failed:*}

@@ -6,6 +6,10 @@ namespace eval model {
     variable boltzmann 1.380649e-23
     variable source_ohm 50.0        ;# real part of the source in series with a switch
     variable window {21e-9 26e-9}   ;# an LO period near the end of lo_phase
+    # Noise parts as the model numbers them. The source is split by the LO
+    # harmonic that converts it, a negative one being the image side.
+    variable noise_parts {source 1 switch 2 network 3 amplifier 4}
+    variable noise_harmonics {1 -1 3 -3 5 -5 7 -7}
 }
 
 set here [file dirname [info script]]
@@ -270,6 +274,60 @@ proc model::parameters {directory header netlist temp_c vdd codes} {
 
 # MODEL IN ICARUS
 
+# NOISE BREAKDOWN
+
+# Calls of the breakdown, each the share of one part in the noise at one
+# output pair
+proc model::noise_calls {f_rf} {
+    variable noise_parts
+    variable noise_harmonics
+    set calls {}
+    foreach m $noise_harmonics {
+        lappend calls [list [noise_name $m] noise_share "$f_rf, [dict get $noise_parts source], $m"]
+    }
+    dict for {part number} $noise_parts {
+        lappend calls [list share_$part noise_share "$f_rf, $number, 0"]
+    }
+    return $calls
+}
+
+proc model::noise_name {m} {
+    return [expr {$m < 0 ? "share_source_image_h[expr {-$m}]" : "share_source_h$m"}]
+}
+
+# Percent lines of the breakdown from the Icarus output of model index. The
+# four parts must add up to the whole.
+proc model::noise_report {output index} {
+    variable noise_parts
+    variable noise_harmonics
+    set sum 0.0
+    dict for {part number} $noise_parts {
+        set share($part) [printed $output share_${part}_$index]
+        if {$share($part) < 0.0 || $share($part) > 1.0} {
+            error "noise share of the $part $share($part) is out of range"
+        }
+        set sum [expr {$sum + $share($part)}]
+    }
+    if {abs($sum - 1.0) > 1e-6} {
+        error [format "noise shares add up to %.4f" $sum]
+    }
+    set lines {}
+    set listed 0.0
+    foreach m $noise_harmonics {
+        set value [printed $output [noise_name $m]_$index]
+        set listed [expr {$listed + $value}]
+        lappend lines [format "noise_%s_pct = %.4f" [string range [noise_name $m] 6 end] [expr {100.0 * $value}]]
+    }
+    if {$listed > $share(source) + 1e-9} {
+        error "source harmonics add up to more than the source"
+    }
+    lappend lines [format "noise_source_higher_pct = %.4f" [expr {100.0 * ($share(source) - $listed)}]]
+    foreach part {switch network amplifier} {
+        lappend lines [format "noise_%s_pct = %.4f" $part [expr {100.0 * $share($part)}]]
+    }
+    return $lines
+}
+
 # Testbench around the model with the measured parameters, printing the
 # named functions of each code at each frequency
 proc model::testbench {parameters codes calls} {
@@ -388,7 +446,8 @@ proc model::main {arguments} {
         set transistor_s11 [baseband::s11_db $table 205e6]
 
         set output [icarus $directory $parameters [list $code1] \
-            {{gain gain_db 205e6} {nf nf_db 205e6} {nf_polyphase nf_polyphase_db 205e6} {s11 s11_db 205e6}}]
+            [list {gain gain_db 205e6} {nf nf_db 205e6} {nf_polyphase nf_polyphase_db 205e6} {s11 s11_db 205e6} \
+                 {*}[noise_calls 205e6]]]
         set model_db [printed $output gain_0]
         lassign [worst_error $model_db $transistor] error worst
         puts [format "gain_db = %.4f" $model_db]
@@ -400,6 +459,9 @@ proc model::main {arguments} {
         # Both noise figures are estimates from .noise through the model
         puts [format "nf_polyphase_db = %.4f" [printed $output nf_polyphase_0]]
         puts [format "nf_db = %.4f" [printed $output nf_0]]
+        foreach line [noise_report $output 0] {
+            puts $line
+        }
     }
     puts [format "Total CPU time (seconds) = %.2f" $cpu_seconds]
 }
