@@ -14,7 +14,7 @@ C {devices/opin.sym} -400 240 0 0 {name=p7 lab=cm_out}
 C {devices/ipin.sym} -400 280 0 0 {name=p8 lab=cm_in}
 C {devices/iopin.sym} -400 320 0 0 {name=p9 lab=vdd}
 C {devices/iopin.sym} -400 360 0 0 {name=p10 lab=vss}
-T {BIAS REFERENCE  20 uA leaves through ibias. Every PMOS mirror is W=24 L=0.5 per 20 uA with 75 mV of res_high_po degeneration, so ratios hold to the resistors. The wide unit keeps Vdsat of the top sources near 0.16 V at ff, 85 C, 1.62 V, where their drains sit lowest. MTAIL, MNREFP and MSRVNP are trimmed in W to hold their currents against the unit's drift} 0 30 0 0 0.3 0.3 {}
+T {BIAS REFERENCE  20 uA leaves through ibias. Every PMOS mirror is W=24 L=0.5 per 20 uA with 75 mV of res_high_po degeneration, so ratios hold to the resistors. The wide unit keeps Vdsat of the top sources near 0.16 V at ff, 85 C, 1.62 V, where their drains sit lowest. MTAIL and MNREFP are trimmed in W to hold their currents against the unit's drift} 0 30 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 120 0 0 {name=MREF L=0.5 W=24 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 150 0 0 {name=l1 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} -20 120 0 1 {name=l2 sig_type=std_logic lab=ibias}
@@ -206,7 +206,7 @@ C {devices/lab_pin.sym} 1540 2490 0 0 {name=l141 sig_type=std_logic lab=cm_out}
 C {devices/lab_pin.sym} 1500 2460 0 1 {name=l142 sig_type=std_logic lab=cm_mirror}
 C {devices/lab_pin.sym} 1540 2430 0 0 {name=l143 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1540 2460 0 0 {name=l144 sig_type=std_logic lab=vdd}
-T {NMOS REFERENCE AND CASCODE BIAS  casc_bias is a cascode replica over 20 uA in 23 kOhm, so the folding node sits near 0.45 V. The nbias devices are W=16 L=1 per 20 uA for Vdsat near 80 mV at ss_cold} 0 2630 0 0 0.3 0.3 {}
+T {NMOS REFERENCE AND CASCODE BIAS  casc_bias is a cascode replica over 20 uA in 22.5 kOhm, so the folding node sits near 0.45 V and the cascode keeps 0.1 V at ff, 85 C, 1.62 V. The nbias devices are W=16 L=1 per 20 uA for Vdsat near 80 mV at ss_cold} 0 2630 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2720 0 0 {name=MNREFP L=0.5 W=20.3 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 2750 0 0 {name=l145 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} -20 2720 0 1 {name=l146 sig_type=std_logic lab=ibias}
@@ -235,12 +235,12 @@ C {devices/lab_pin.sym} 1920 2690 0 0 {name=l163 sig_type=std_logic lab=casc_bia
 C {devices/lab_pin.sym} 1880 2720 0 1 {name=l164 sig_type=std_logic lab=casc_bias}
 C {devices/lab_pin.sym} 1920 2750 0 0 {name=l165 sig_type=std_logic lab=cb_r}
 C {devices/lab_pin.sym} 1920 2720 0 0 {name=l166 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 2980 0 0 {name=RCB W=0.69 L=47 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 0 2980 0 0 {name=RCB W=0.69 L=46 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 0 2950 0 0 {name=l167 sig_type=std_logic lab=cb_r}
 C {devices/lab_pin.sym} 0 3010 0 0 {name=l168 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -20 2980 0 1 {name=l169 sig_type=std_logic lab=vss}
 T {AB NMOS BIAS SERVO  a 20 uA replica of the output NMOS (W/L ratio 1/17) and of MABN (1/5) set ab_n_bias through a PMOS follower, because a plain two-Vgs stack leaves no headroom at ss_cold} 0 3150 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3240 0 0 {name=MSRVNP L=0.5 W=20.4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3240 0 0 {name=MSRVNP L=0.5 W=18.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 3270 0 0 {name=l170 sig_type=std_logic lab=srv_n}
 C {devices/lab_pin.sym} -20 3240 0 1 {name=l171 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 20 3210 0 0 {name=l172 sig_type=std_logic lab=srv_n_s}
@@ -281,7 +281,7 @@ C {devices/lab_pin.sym} 360 3500 0 1 {name=l199 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 760 3500 0 0 {name=CSRVN W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 760 3470 0 0 {name=l200 sig_type=std_logic lab=srv_n}
 C {devices/lab_pin.sym} 760 3530 0 0 {name=l201 sig_type=std_logic lab=vss}
-T {AB PMOS BIAS SERVO  a 20 uA replica of the output PMOS (1/17) and of MABP (1/5) set ab_p_bias directly, with no PMOS stack of two Vsg} 0 3670 0 0 0.3 0.3 {}
+T {AB PMOS BIAS SERVO  a 20 uA replica of the output PMOS (1/17) and of MABP (1/5) set ab_p_bias directly, with no PMOS stack of two Vsg. MSRVPN (W=14.3) and MSRVNP (W=18.5) are trimmed so that the output devices rest near 0.38 and 0.45 mA at tt, as before the wide mirror unit} 0 3670 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3760 0 0 {name=MSRVPP L=0.5 W=24 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 3790 0 0 {name=l202 sig_type=std_logic lab=rep_gate_p}
 C {devices/lab_pin.sym} -20 3760 0 1 {name=l203 sig_type=std_logic lab=ibias}
@@ -306,7 +306,7 @@ C {devices/lab_pin.sym} 1540 3790 0 0 {name=l217 sig_type=std_logic lab=ab_p_bia
 C {devices/lab_pin.sym} 1500 3760 0 1 {name=l218 sig_type=std_logic lab=rep_gate_p}
 C {devices/lab_pin.sym} 1540 3730 0 0 {name=l219 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1540 3760 0 0 {name=l220 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 3760 0 0 {name=MSRVPN L=1 W=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 3760 0 0 {name=MSRVPN L=1 W=14.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1920 3730 0 0 {name=l221 sig_type=std_logic lab=ab_p_bias}
 C {devices/lab_pin.sym} 1880 3760 0 1 {name=l222 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 1920 3790 0 0 {name=l223 sig_type=std_logic lab=vss}
