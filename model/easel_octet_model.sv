@@ -12,10 +12,10 @@ module easel_octet_model #(
   parameter real ON_FRACTION = 0.8931,  // effective on-time over T / N
 
   // Amplifier gain at 5 MHz under each code's own load
-  parameter real A_H3_1 = 26.867,
-  parameter real LAG_H3_1_DEG = 1.1708,
-  parameter real A_H3_5 = 25.090,
-  parameter real LAG_H3_5_DEG = 1.4509,
+  parameter real A_H3_1 = 26.894,
+  parameter real LAG_H3_1_DEG = 1.5749,
+  parameter real A_H3_5 = 25.095,
+  parameter real LAG_H3_5_DEG = 1.8993,
   parameter real A_CM = 0.0,            // common-mode gain, even harmonics
   parameter int CODE_H3_1 = 14342,
   parameter int CODE_H3_5 = 14709,
@@ -38,14 +38,14 @@ module easel_octet_model #(
   parameter real G_B14 = 127.947e-6,
 
   // Noise at 5 MHz
-  parameter real VN = 2.518e-9,         // amplifier differential input noise, V/rtHz
+  parameter real VN = 2.102e-9,         // amplifier differential input noise, V/rtHz
   parameter real IN_NET_H3_1 = 1.855e-12, // network noise into each bi node, A/rtHz
   parameter real IN_NET_H3_5 = 3.639e-12,
   parameter real TEMP_C = 27.0,
 
   // Amplifier output swing under each code's load, differential peak
-  parameter real SWING_H3_1 = 0.794,
-  parameter real SWING_H3_5 = 0.747,
+  parameter real SWING_H3_1 = 0.752,
+  parameter real SWING_H3_5 = 0.707,
 
   parameter int HARMONICS = 64          // alias sums run to this LO harmonic
 ) (

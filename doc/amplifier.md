@@ -1,13 +1,13 @@
 # Baseband amplifier and bias
 
-bb_amp is a fully differential PMOS-input folded cascode with a Monticelli class-AB output and resistive-sense common-mode feedback. It runs open loop inside the circulant network, so we designed it as a wideband transconductor with a low-impedance output, not as an op amp. Its gain is set by the input pair gm and one resistor per side, and its own poles stay above 300 MHz with the network load.
+bb_amp is a fully differential PMOS-input folded cascode with a Monticelli class-AB output and resistive-sense common-mode feedback. It runs open loop inside the circulant network, so we designed it as a wideband transconductor with a low-impedance output, not as an op amp. Its gain is set by the input pair gm and one resistor per side, and its own poles stay above 200 MHz with the network load.
 
 ## Signal path
 
-- The input pair (pfet_01v8_lvt, W=800 L=0.5) carries 0.6 mA per device from a 1.2 mA tail. gm is about 7 mS per device at ss_hot. The bodies sit at vdd, so the body effect lifts the tail by about 0.1 V. The pair then keeps about 0.5 V across it at ff, 85 C, 1.62 V, where its own Vsg falls to 0.33 V and the folding node sits above the input.
-- Each drain folds into a sink of nfet_01v8, W=300 L=2, with 0.17 V of res_high_po degeneration. The long channel and the degeneration keep the sinks' thermal and flicker noise below the pair's. The gate of both sinks is cm_in, so the common-mode loop controls the whole sink current.
-- lvt NMOS cascodes (W=120 L=0.5, weak inversion) carry the signal to the NMOS output gate. A 200 uA PMOS source feeds the PMOS output gate, and the floating class-AB pair joins the two gates.
-- The output devices are common source, 0.4 mA each at rest. A 4.2 kOhm res_high_po from each output back to its NMOS gate closes a local shunt loop around the output stage. The stage then acts as a transimpedance of about that resistor, with an output resistance near 1/gm of the output devices, so the network load hardly moves the gain (A is set by gm of the pair times the resistor, less the current lost at the folding node).
+- The input pair (pfet_01v8_lvt, W=2400 L=0.5) carries 0.6 mA per device from a 1.2 mA tail. It runs close to weak inversion, and gm is about 8.6 mS per device at ss_hot. The bodies sit at vdd, so the body effect lifts the tail by about 0.1 V. The pair then keeps about 0.5 V across it at ff, 85 C, 1.62 V, where its own Vsg falls to 0.33 V and the folding node sits above the input.
+- Each drain folds into a sink of nfet_01v8, W=600 L=2, with 0.17 V of res_high_po degeneration. The long channel and the degeneration keep the sinks' thermal and flicker noise below the pair's. The gate of both sinks is cm_in, so the common-mode loop controls the whole sink current.
+- lvt NMOS cascodes (W=120 L=0.5, weak inversion) carry the signal to the NMOS output gate. A 190 uA PMOS source feeds the PMOS output gate, and the floating class-AB pair joins the two gates.
+- The output devices are common source, 0.4 mA each at rest. A 3.5 kOhm res_high_po from each output back to its NMOS gate closes a local shunt loop around the output stage. The stage then acts as a transimpedance of about that resistor, with an output resistance near 1/gm of the output devices, so the network load hardly moves the gain (A is set by gm of the pair times the resistor, less the current lost at the folding node).
 
 The shunt resistor carries a small DC current, because the NMOS gate sits about 0.25 V above the output. That current is part of the folded branch budget and is taken up by the common-mode loop.
 
@@ -18,11 +18,11 @@ The floating pair (MABP, MABN) needs gate voltages two gate-source drops from a 
 - ab_p_bias is the drain of a 20 uA replica of the output PMOS, whose gate is held one Vsg above ab_p_bias by a replica of MABP. The loop settles where the replica output device carries its 20 uA, which holds the output PMOS at 17 times that.
 - ab_n_bias is driven by a PMOS follower from the drain of a 20 uA replica of the output NMOS, whose gate is one Vgs below ab_n_bias through a replica of MABN. The follower's pull-up is a resistor, which needs no saturation headroom.
 
-Both servos carry a 0.8 pF MIM capacitor on their high-impedance node, which makes them single-pole loops well below the signal band. The quiescent current of an output device stays between 0.31 and 0.52 mA over the four corners. The output NMOS carries about 60 uA more than the PMOS, which is the DC current of the shunt resistor.
+Both servos carry a 0.8 pF MIM capacitor on their high-impedance node, which makes them single-pole loops well below the signal band. The quiescent current of an output device stays between 0.30 mA (ss_cold) and 0.51 mA (ff, 85 C, 1.62 V). The output NMOS carries about 70 uA more than the PMOS, which is the DC current of the shunt resistor.
 
 ## Common-mode feedback
 
-Two 74 kOhm res_high_po resistors sense the output common mode. Two PMOS followers lift the sense node and vcm by one Vsg, and an NMOS pair with a PMOS mirror load compares them. The error output cm_out rises when the outputs are low, and cm_in drives the sink gates. The top level joins cm_out to cm_in, and a loop bench can open the loop there. The error pair runs at 10 uA and its output sees about 10 pF of sink gates, which is the dominant pole of the common-mode loop. The loop crosses near 25 MHz, well below the poles of the followers and of the output stage.
+Two 74 kOhm res_high_po resistors sense the output common mode. Two PMOS followers lift the sense node and vcm by one Vsg, and an NMOS pair with a PMOS mirror load compares them. The error output cm_out rises when the outputs are low, and cm_in drives the sink gates. The top level joins cm_out to cm_in, and a loop bench can open the loop there. The error pair (lvt, so that its tail keeps its headroom at ff, 85 C, 1.62 V) runs at 10 uA and its output sees about 20 pF of sink gates, which is the dominant pole of the common-mode loop. The loop crosses near 16 MHz at tt, well below the poles of the followers and of the output stage.
 
 When the outputs and the inputs start near vdd, the input pair is cut off and the sinks would pull both output gates down and hold the outputs high. The sense node is then far above vcm, cm_out falls to ground, and the sinks turn off entirely. The top sources pull both output gates up and the output NMOS pulls the outputs down. The outputs are back at vcm within 0.5 us, and the inputs follow through the 3 kOhm legs within about 1 us.
 
@@ -53,52 +53,82 @@ The block draws 20 uA for the diode and 70 uA for the divider at 1.8 V. The 80 u
 
 ## Main device sizes
 
-The schematic carries the reason for every size. The current mirrors share one unit, W=8 L=0.5 per 20 uA with 0.1 V of res_high_po degeneration, so their ratios follow the resistors.
+The schematic carries the reason for every size. The PMOS mirrors share one unit, W=24 L=0.5 per 20 uA with 75 mV of res_high_po degeneration, so their ratios follow the resistors. The wide unit keeps Vdsat of the top sources near 0.16 V at ff, 85 C, 1.62 V. Three mirrors (MTAIL, MNREFP, MSRVNP) are trimmed in width to hold their currents, because the unit's ratios drift by a few percent at its low current density. The NMOS mirrors on nbias are W=16 L=1 per 20 uA.
 
-| Devices | Type | W/L (um) | Current |
+| Devices | Type | W/L (um) | Current at tt |
 |---|---|---|---|
-| MINP, MINN | pfet_01v8_lvt | 800/0.5 | 0.6 mA |
-| MTAIL | pfet_01v8_lvt | 480/0.5 | 1.2 mA |
-| MSINKP, MSINKN | nfet_01v8, 0.17 V degeneration | 300/2 | 0.75 mA |
-| MCASP, MCASN | nfet_01v8_lvt | 120/0.5 | 0.15 mA |
-| MTOPP, MTOPN | pfet_01v8_lvt | 80/0.5 | 0.2 mA |
-| MABPP, MABPN | pfet_01v8_lvt | 40/0.35 | 0.1 mA |
-| MABNP, MABNN | nfet_01v8_lvt | 40/0.5 | 0.1 mA |
-| MOUTPP, MOUTPN | pfet_01v8_lvt | 150/0.42 | 0.4 mA |
-| MOUTNP, MOUTNN | nfet_01v8_lvt | 30/0.25 | 0.4 mA |
-| RFBP, RFBN | res_high_po | 1.41/17.5 | 4.2 kOhm |
+| MINP, MINN | pfet_01v8_lvt | 2400/0.5 | 0.60 mA |
+| MTAIL | pfet_01v8_lvt | 1350/0.5 | 1.19 mA |
+| MSINKP, MSINKN | nfet_01v8, 0.17 V degeneration | 600/2 | 0.72 mA |
+| MCASP, MCASN | nfet_01v8_lvt | 120/0.5 | 0.13 mA |
+| MTOPP, MTOPN | pfet_01v8_lvt | 232/0.5 | 0.19 mA |
+| MABPP, MABPN | pfet_01v8_lvt | 200/0.35 | 0.11 mA |
+| MABNP, MABNN | nfet_01v8_lvt | 80/0.5 | 0.08 mA |
+| MOUTPP, MOUTPN | pfet_01v8_lvt | 160/0.42 | 0.41 mA |
+| MOUTNP, MOUTNN | nfet_01v8_lvt | 40/0.25 | 0.48 mA |
+| MERRS, MERRV | nfet_01v8_lvt | 4/0.5 | 5 uA |
+| RFBP, RFBN | res_high_po | 1.41/14.73 | 3.5 kOhm |
 | RSENSEP, RSENSEN | res_high_po | 0.69/160 | 74 kOhm |
 
-## Headroom at ss_cold, 1.62 V
+The currents are those of the amp_gain operating point at tt.
 
-Operating point of the amp_gain bench at ss_cold (vcm 0.405 V). Spare is Vds less Vdsat as ngspice reports them.
+## Headroom at ss_cold and at ff, 85 C, 1.62 V
 
-| Stack | Device | Vds (V) | Vdsat (V) | Spare (V) |
+Operating point of the amp_gain bench at ss_cold (vcm 0.405 V) and at the crossing ff_hot_low_vdd (ff, 1.62 V, 85 C, low passives), from `signoff sim signoff/easel_octet.toml amp_gain --corner ss_cold` and `signoff sim crossings/easel_octet.toml amp_gain --corner ff_hot_low_vdd` at commit b7f61ae, with `op` and the device's `vds` and `vdsat` printed in a scratch copy of the run deck. Spare is Vds less Vdsat as ngspice reports them. Diode-connected devices (MREF, MNREF, MCB, MLOADV, MREPTOP, MREPBOT) are saturated by construction and left out.
+
+| Stack | Device | Vds (V), ss_cold | Vdsat (V) | Spare (V) | Vds (V), ff_hot_low_vdd | Vdsat (V) | Spare (V) |
+|---|---|---|---|---|---|---|---|
+| input | MTAIL (plus 75 mV degeneration) | 0.41 | 0.09 | 0.318 | 0.73 | 0.16 | 0.576 |
+| input | MINP | 0.67 | 0.05 | 0.617 | 0.35 | 0.10 | 0.253 |
+| input | MSINKP (plus 0.17 V degeneration) | 0.29 | 0.10 | 0.190 | 0.29 | 0.16 | 0.127 |
+| output branch | MTOPP (plus 75 mV degeneration) | 0.61 | 0.09 | 0.523 | 0.27 | 0.17 | 0.108 |
+| output branch | MABPP | 0.19 | 0.07 | 0.123 | 0.62 | 0.10 | 0.523 |
+| output branch | MABNP | 0.19 | 0.07 | 0.128 | 0.63 | 0.08 | 0.543 |
+| output branch | MCASP | 0.27 | 0.06 | 0.212 | 0.20 | 0.09 | 0.105 |
+| output | MOUTNP | 0.40 | 0.09 | 0.310 | 0.41 | 0.15 | 0.265 |
+| output | MOUTPP | 1.22 | 0.09 | 1.124 | 1.20 | 0.19 | 1.008 |
+| CMFB | MFOLS (plus 75 mV degeneration) | 0.43 | 0.09 | 0.338 | 0.74 | 0.15 | 0.583 |
+| CMFB | MERRT | 0.43 | 0.08 | 0.352 | 0.26 | 0.12 | 0.137 |
+| CMFB | MLOADS | 0.68 | 0.16 | 0.522 | 0.76 | 0.27 | 0.485 |
+| cascode bias | MCBP (plus 75 mV degeneration) | 0.41 | 0.09 | 0.316 | 0.53 | 0.16 | 0.373 |
+| nbias reference | MNREFP (plus 75 mV degeneration) | 0.82 | 0.09 | 0.736 | 0.92 | 0.16 | 0.760 |
+| AB PMOS servo | MSRVPP (plus 75 mV degeneration) | 0.61 | 0.09 | 0.522 | 0.29 | 0.16 | 0.132 |
+| AB PMOS servo | MREPABP | 0.19 | 0.07 | 0.120 | 0.63 | 0.09 | 0.537 |
+| AB PMOS servo | MSRVPN | 0.32 | 0.08 | 0.239 | 1.13 | 0.12 | 1.011 |
+| AB NMOS servo | MSRVNP (plus 75 mV degeneration) | 0.89 | 0.09 | 0.799 | 1.01 | 0.16 | 0.852 |
+| AB NMOS servo | MREPON | 0.65 | 0.09 | 0.563 | 0.53 | 0.14 | 0.399 |
+| AB NMOS servo | MREPABN | 0.22 | 0.06 | 0.157 | 0.68 | 0.09 | 0.589 |
+| AB NMOS servo | MREPSNK | 0.74 | 0.08 | 0.656 | 0.63 | 0.12 | 0.511 |
+
+Every device keeps at least 0.10 V at both. The tightest are the cascode (0.105 V) and the top source (0.108 V) at ff, 85 C, 1.62 V, and the floating pair with its replica (0.120 V) at ss_cold. These three set the output stage. The floating pair sits between the two output gates, whose sum of gate drives is largest at ss_cold, while the top source and the cascode need the output PMOS gate drive and the output NMOS gate voltage to be large at ff, 85 C. The wide floating pair and the wide PMOS mirror unit lowered Vdsat enough for both, and the output PMOS width splits the room between them.
+
+At the sibling crossing with high passives (ff_hot_low_vdd_high_rc) the sink degeneration and the cascode bias resistor are 15 % higher, and the cascode keeps -0.007 V and the top source 0.085 V (same run at that crossing). The cascode there is at the edge of saturation, not out of it, and A, the lag and the loop margins hold at that crossing (crossing notes).
+
+## Noise
+
+The input-referred noise of one amplifier is measured by amp_noise at 5 MHz. The breakdown below is the same deck at ss_hot with `noise v(outp,outn) vtest lin 1 5meg 5meg 1`, which makes ngspice keep every device's contribution, and `print all` in the noise1 plot. Each output density is divided by the gain (27.04 before, 27.32 after) and the shares are of the output noise power. The before column is commit f133685, the after column commit b7f61ae, both scratch copies of the `signoff sim signoff/easel_octet.toml amp_noise --corner ss_hot` run deck. The table lists one device of each pair; its twin gives the same.
+
+| Device | Before (nV/rtHz) | Before share | After (nV/rtHz) | After share |
 |---|---|---|---|---|
-| input | MTAIL (plus 0.1 V degeneration) | 0.41 | 0.15 | 0.27 |
-| input | MINP | 0.63 | 0.08 | 0.55 |
-| input | MSINKP (plus 0.17 V degeneration) | 0.29 | 0.14 | 0.15 |
-| output branch | MTOPP (plus 0.1 V degeneration) | 0.51 | 0.15 | 0.36 |
-| output branch | MABPP | 0.24 | 0.13 | 0.12 |
-| output branch | MABNP | 0.25 | 0.08 | 0.16 |
-| output branch | MCASP | 0.29 | 0.06 | 0.23 |
-| output branch | MSINKP | 0.29 | 0.14 | 0.15 |
-| output | MOUTNP | 0.40 | 0.10 | 0.29 |
-| output | MOUTPP | 1.22 | 0.07 | 1.15 |
-| CMFB | MFOLS (plus 0.1 V degeneration) | 0.41 | 0.15 | 0.26 |
-| CMFB | MERRT | 0.33 | 0.19 | 0.14 |
-| CMFB | MLOADS | 0.62 | 0.21 | 0.41 |
-| cascode bias | MCBP (plus 0.1 V degeneration) | 0.38 | 0.15 | 0.23 |
-| AB PMOS servo | MREPABP | 0.25 | 0.13 | 0.12 |
-| AB PMOS servo | MSRVPN | 0.30 | 0.19 | 0.10 |
-| AB NMOS servo | MREPABN | 0.19 | 0.08 | 0.11 |
-| AB NMOS servo | MSRVNP (plus 0.1 V degeneration) | 0.74 | 0.14 | 0.60 |
+| MINP (input pair) | 1.557 | 27.8 % | 1.273 | 26.4 % |
+| RSINKP (sink degeneration) | 0.821 | 7.7 % | 0.719 | 8.5 % |
+| MSINKP (folding sink) | 0.791 | 7.2 % | 0.585 | 5.6 % |
+| RTOPP (top source degeneration) | 0.532 | 3.2 % | 0.528 | 4.6 % |
+| MTOPP (top source) | 0.444 | 2.3 % | 0.402 | 2.6 % |
+| RFBP (shunt resistor) | 0.341 | 1.3 % | 0.311 | 1.6 % |
+| MCASP (cascode) | 0.183 | 0.4 % | 0.189 | 0.6 % |
+| every other device, both sides | | 0.2 % | | 0.3 % |
+| total, amp_noise vn_nv | 2.955 | | 2.474 | |
 
-Every device keeps at least 0.10 V. The tightest are the 20 uA sink of the PMOS servo (MSRVPN) and the floating devices with their replicas.
+The input pair gives 56 % of the noise power before and 53 % after. The rest comes from the folding sinks and their resistors, the top sources and their resistors, and the shunt resistors, in that order. We lowered it without spending supply current on it:
+
+- The input pair is three times wider at the same current. gm at ss_hot rises from 6.5 to 8.6 mS per device, which lowers the pair's own noise by the ratio of gm and every other device's noise current by its square. The shunt resistor is 16 % shorter to hold A at tt.
+- The sinks are twice as wide at the same degeneration, which moves their noise from the transistor to the resistor and frees 55 mV of Vdsat at ff, 85 C. More degeneration does not fit, because the cascode above the sink keeps only 0.10 V there.
+- The top sources keep their current. Deeper degeneration would lower their noise, but the top source is the device with the least headroom at ff, 85 C, 1.62 V. Their unit is three times wider and their degeneration 75 mV instead of 0.1 V, for headroom, and their noise stays near its old value.
 
 ## Output swing under the heaviest code
 
-The H3 = 5 code loads each output with 800 uS of legs, 1.25 kOhm, against the 1.5 kOhm of the plan's swing figure. A DC sweep of the differential input of one amplifier at ss_cold, 1.62 V, with its two loads returned to vcm (scratch deck from amp_gain, 2026-12-20) gives:
+The H3 = 5 code loads each output with 800 uS of legs, 1.25 kOhm, against the 1.5 kOhm of the plan's swing figure. A DC sweep of the differential input of one amplifier at ss_cold, 1.62 V, with its two loads returned to vcm (scratch deck from amp_gain, 2026-12-20, on the circuit before the noise changes) gives:
 
 | Load per side | Small-signal gain | Differential output at 90 % of the gain | Largest differential output |
 |---|---|---|---|
@@ -106,6 +136,8 @@ The H3 = 5 code loads each output with 800 uS of legs, 1.25 kOhm, against the 1.
 | 1.5 kOhm | 31.0 | ±0.484 V | ±0.705 V |
 
 The output stage runs out of voltage, not current, so the heavier load costs about 1 % of the swing. The outputs reach ±0.35 V around their common mode of 0.40 V, and stay within 10 % of the small-signal gain to ±0.24 V.
+
+The model bench's amp_swing, which gives half the span of the DC transfer under each load, read SWING_TT at tt after the noise changes (b7f61ae) against 0.794 and 0.747 V before (b37806f). The sweep above was not repeated.
 
 ## Bench stand-ins
 
@@ -136,26 +168,29 @@ Removing the buffer moved the AC figures by little, as these runs of `signoff si
 
 ## Measured figures
 
-All figures are from the xschem netlist of bb_amp and bias (schematic, junction areas from the kit's symbols), run with `signoff sim signoff/easel_octet.toml BENCH --corner C` on 2026-12-21, with the amplifier, bias and codes unchanged since commit 349096a. The loads are the network conductances of spice/csb_codes.spice (H3 = 1: 208 uS, H3 = 5: 800 uS per output) with 0.5 pF per output.
+All figures are from the xschem netlist of bb_amp and bias (schematic, junction areas from the kit's symbols), run with `signoff sim signoff/easel_octet.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold --samples 0` at commit b7f61ae (2026-12-21). The loads are the network conductances of spice/csb_codes.spice (H3 = 1: 208 uS, H3 = 5: 800 uS per output) with 0.5 pF per output. The last column is amp_gain at the crossing ff_hot_low_vdd (`signoff sim crossings/easel_octet.toml amp_gain --corner ff_hot_low_vdd`, same commit).
 
-| Figure | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| amp_gain a_h3_1 (V/V) | 26.9 | 27.0 | 32.5 | 27.9 |
-| amp_gain a_h3_5 (V/V) | 25.1 | 24.9 | 30.6 | 26.5 |
-| amp_gain lag_h3_1_deg | 1.17 | 1.47 | 1.11 | 0.90 |
-| amp_gain lag_h3_5_deg | 1.45 | 1.86 | 1.40 | 1.08 |
-| amp_gain load_ratio | 1.071 | 1.088 | 1.064 | 1.055 |
-| amp_gain pole_mhz | 361 | 275 | 376 | 493 |
-| amp_gain idd_ma | 2.52 | 2.39 | 2.16 | 2.66 |
-| amp_noise vn_nv (nV/rtHz) | | 2.95 | | |
-| amp_startup cm_error_mv | 7.5 | 2.0 | 3.5 | 12.1 |
+| Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot_low_vdd |
+|---|---|---|---|---|---|
+| amp_gain a_h3_1 (V/V) | 26.89 | 27.31 | 30.36 | 27.67 | 20.88 |
+| amp_gain a_h3_5 (V/V) | 25.10 | 25.09 | 28.41 | 26.20 | 19.17 |
+| amp_gain lag_h3_1_deg | 1.57 | 2.00 | 1.60 | 1.20 | 1.79 |
+| amp_gain lag_h3_5_deg | 1.90 | 2.47 | 1.95 | 1.41 | 2.07 |
+| amp_gain load_ratio | 1.072 | 1.089 | 1.069 | 1.056 | 1.089 |
+| amp_gain pole_mhz | 268 | 198 | 263 | 376 | 241 |
+| amp_gain idd_ma | 2.57 | 2.42 | 2.13 | 2.72 | 2.69 |
+| amp_noise vn_nv (nV/rtHz) | 2.10 | 2.47 | 1.75 | 1.64 | |
+| amp_startup cm_error_mv | 9.7 | 3.6 | 3.0 | 14.6 | |
+| bb_startup cm_error_mv | 9.6..9.7 | 3.6 | 3.0 | 14.6 | |
+| amp_loop pm_dm_deg, smallest | 73.2 | 77.6 | 71.6 | 66.4 | |
+| amp_loop pm_cm_deg, smallest | 68.2 | 67.9 | 66.1 | 68.6 | |
 
-amp_startup prints one figure for each of its two cases (nodes released from vdd, supply ramped from 0), and the two agree to the printed digit at every corner. In the fresh-clone run at 349096a amp_loop gave its smallest margins as 66.7 degrees differential at ff_cold and 62.5 degrees common mode at ss_cold.
+Before this change (commit f133685, same benches) A was 26.87 and 25.09 at tt, 27.04 and 24.85 at ss_hot, 32.50 and 30.56 at ss_cold, 27.93 and 26.48 at ff_cold, and 19.20 and 17.28 at ff_hot_low_vdd. amp_noise gave 2.95 nV/rtHz at ss_hot, and the supply current was 2.52 mA at tt.
 
-pole_mhz is the frequency where the gain under the H3 = 5 load has fallen 3 dB below its 5 MHz value. The start-up error is the settled common-mode offset of the loop.
+amp_startup prints one figure for each of its two cases (nodes released from vdd, supply ramped from 0), and the two agree to the printed digit at every corner. pole_mhz is the frequency where the gain under the H3 = 5 load has fallen 3 dB below its 5 MHz value. The start-up error is the settled common-mode offset of the loop. The wider input pair, sinks and floating pair lowered the pole from 275 to 198 MHz at ss_hot and raised the lag there from 1.86 to 2.47 degrees under the H3 = 5 load.
 
 ## Limits and open points
 
-- The supply current is 2.52 mA at tt and 2.66 mA at ff_cold (amp_gain idd_ma above). It is under the 3 mA limit and, at ff_cold, over the 2.5 mA target.
-- The gain follows gm of the input pair times a poly resistor. The sign-off corners pair hot with high resistance and cold with low, which nearly cancels. At ff, 1.62 V, 85 C the output PMOS of 200/0.35 um needed so little gate drive that the top sources left saturation, and A fell to 14.8 and 13.1. With the bodies of the input pair at vdd and a 150/0.42 output PMOS, A there is 19.1 and 17.3 with low resistors and 24.8 and 21.8 with high ones (`signoff sim crossings/easel_octet.toml amp_gain --corner ff_hot_low_vdd`, 2026-12-20). The low-resistor case stays below the 20 V/V floor and is the pending row amp_gain_hot_low_supply. A bias whose gm tracks a res_high_po would remove the spread and is not built.
+- The supply current is 2.57 mA at tt and 2.72 mA at ff_cold (amp_gain idd_ma above). It is under the 3 mA limit and over the 2.5 mA target. The tail keeps 2 % more current than before the noise changes, from the drift of the wider mirror unit.
+- The gain follows gm of the input pair times a poly resistor. The sign-off corners pair hot with high resistance and cold with low, which nearly cancels. At ff, 1.62 V, 85 C the output PMOS of 200/0.35 um needed so little gate drive that the top sources left saturation, and A fell to 14.8 and 13.1. With the bodies of the input pair at vdd and a 150/0.42 output PMOS, A there was 19.1 and 17.3 with low resistors and 24.8 and 21.8 with high ones (`signoff sim crossings/easel_octet.toml amp_gain --corner ff_hot_low_vdd`, 2026-12-20). With the wide input pair of the noise changes it is 20.9 and 19.2 with low resistors and 26.6 and 23.7 with high ones (same command, b7f61ae). A there now falls to 0.76 of its tt value under the H3 = 5 load, against 0.69 before. The low-resistor case stays below the 20 V/V floor under the H3 = 5 load and is the pending row amp_gain_hot_low_supply. A bias whose gm tracks a res_high_po would remove the spread and is not built.
 - The loop margins belong to amp_loop, which runs the four amplifiers in the network at the heaviest code. The smallest margins over both codes and every mode are given under Measured figures. The common-mode margin was 51.7 degrees at ss_cold with the error pair at 20 uA (a run of an earlier circuit, not kept), which is why it runs at 10 uA.

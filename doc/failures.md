@@ -30,6 +30,12 @@ Each entry is a failure met while the first-cut circuits were designed at typica
 - **Code fields too coarse for 3 %.** Leg 6 needs about 108 uS from only three units, which forced a unit near 36 uS. The H3 = 5 code then needed a leg-0 to leg-3 ratio of 1.95 but could only get 2, and its predicted H3 landed 8.1 % low (4.59, `make codes` at 2ebf89e). csb_ac measured 4.72 at tt, above the row's 4, and rx605 gave 6.84 dB at ss_hot. The fields were widened to 4 bits for legs 3 and 5 and 3 bits for leg 6 on a 16 uS unit. At d90bc39 the H3 = 5 code lands 1.7 % high in predicted H3 (5.08) and 1.8 % off in Y_B,1, csb_ac measures 5.22 at tt (worst of 30 samples 5.17) and rx605 gives 7.88 dB at ss_hot. The H3 = 1 code moves from 1.1 % to 4.6 % off in Y_B,1, because leg 0 and leg 6 each need about 6.7 units of 16 uS. The code notes (Circulant codes, Against the earlier fields) keep the full comparison.
 - **Narrow poly strips are not binary.** At the 16 uS unit the 1-unit strip is 0.35 um wide, where the kit's effective width loses more to the edges than at 0.69 um and above. At L = 62.7 um a 0.70 um strip gave 2.14 times the conductance of a 0.35 um strip, not 2. Each strip is now trimmed to its weight (0.35, 0.655, 1.31, 2.62, 5.245 um at L = 61.3 um, within 0.3 % at tt), and the code tool adds up the conductances that csb_legs measures instead of unit multiples.
 - **A zero imaginary part passed the sign check.** Lacking a sign function in `let`, csb_ac took the sign of Im(Y_B,1) as `2*(x gt 0) - 1`, which reads -1, the passing value, when the leg-6 term is missing altogether. tools/eigen.tcl now reads 0 for it, which the complex_match_sign row refuses.
+- **Headroom table out of date, class-AB stage out of saturation.** The headroom table of the amplifier notes no longer matched the circuit. At f133685 the floating pair had 0.16 V across it at ss_cold against the table's 0.24 V, and the top source 0.08 V more, which fits a PMOS output gate 80 mV lower, as the 150/0.42 output PMOS gives. That operating point gave the floating pair 0.02 V of Vds over Vdsat at ss_cold and the PMOS servo sink 0.00 V, and at ff, 1.62 V, 85 C the top source -0.002 V, the CMFB tail -0.13 V and the folding sink 0.07 V. The wide floating pair and replicas, a PMOS mirror unit three times wider with 75 mV of degeneration, a 600 um sink, an lvt CMFB error pair and wider nbias mirrors give every stack at least 0.105 V at both (amplifier notes, b7f61ae). At the crossing with high passives the cascode stays at -0.007 V and the top source at 0.085 V, because the sink degeneration and the cascode bias resistor grow with the poly there.
+- **Input noise 2.95 nV/rtHz at ss_hot.** The per-device breakdown of amp_noise gave the input pair 56 % of the noise power, the folding sinks and their resistors 30 %, and the top sources 11 %. A pair three times wider at the same current (gm 8.6 mS against 6.5 mS) with a shorter shunt resistor, and sinks twice as wide, bring it to 2.47 nV/rtHz with A unchanged at tt.
+- **Shorter input pair lost gain.** A 1600/0.35 pair gave the same noise as 1600/0.5 (2.58 nV/rtHz at ss_hot) but A fell to 24.9 at tt and 14.7 at ff, 1.62 V, 85 C, low passives, because the pair's output resistance loads the folding node. The pair stays at L = 0.5 (scratch runs of amp_noise and amp_gain on 2026-12-21).
+- **Deeper top-source degeneration cost headroom.** Top sources of 160/0.5 with 0.17 V of degeneration lowered the noise from 2.439 to 2.421 nV/rtHz and left the top source -0.015 V at ff, 1.62 V, 85 C. They went the other way, with a wider unit and 75 mV of degeneration (scratch runs on 2026-12-21).
+- **Wide mirror unit drifted the currents.** With the PMOS unit at W = 24 for every 20 uA the mirror ratios moved by several percent at the lower current density. At tt the tail rose from 1.17 to 1.21 mA and the output devices from 0.38 and 0.44 mA to 0.44 and 0.50 mA, 0.16 mA more supply current. MTAIL, MNREFP and the two servo mirrors are trimmed in width, which brings the output devices back to 0.38 and 0.45 mA and the supply current to 2.57 mA at tt against 2.52 mA before. The tail keeps 2 % more current, because trimming it back would cost about 1 % of noise.
+- **Replica load too long.** MREPTOP at L = 0.5 lifted its own Vsd - Vdsat to 0.19 V but pulled the drain of MREPABN down, which left it 0.04 V at ss_cold. MREPTOP is a diode and saturated by construction, so it stays at L = 0.35.
 
 ## Benches and tools
 

@@ -36,9 +36,34 @@ ngspice has no periodic noise analysis, so the noise figure is an estimate from 
 
 The kit's res_high_po makes its thermal noise in .noise. benches/res_noise.sp drives one unit leg resistor through a noiseless 62.5 kOhm resistor, and its output noise is 1.000 times the 4kT/R that its value predicts (tt, 27 C). The model bench repeats this check at every corner and adds back any missing part of 4kT/R for every leg, which has not been needed.
 
+## Noise-figure breakdown
+
+`noise_share(f_rf, part, m)` returns the share of one part in the noise at one output pair, as `nf_db` counts it: the source converted through LO harmonic m (m = -1 is the image at 195 MHz), the switches, the network or the amplifier. The shares add up to one, and the source at the tone itself is 1/F. The model bench prints them in percent for m = ±1, ±3, ±5 and ±7, the higher harmonics together, the switches, the network and the amplifier, and fails if the four parts do not add up to the whole.
+
+At ss_hot the amplifier was half the noise. The before column is the model with the amplifier figures of commit f133685 at ss_hot (A 27.04 and 24.85, lags 1.47 and 1.86 degrees, 2.95 nV/rtHz) and every other parameter from the after run, which changes no other block. It gives 10.38 dB, as the CI run at that commit did. The after column is `signoff sim signoff/easel_octet.toml model --corner ss_hot` at b7f61ae.
+
+| Part | Before, % | After, % |
+|---|---|---|
+| Source at the tone, 205 MHz (m = 1) | 9.2 | 10.9 |
+| Source at the image, 195 MHz (m = -1) | 3.7 | 4.4 |
+| Source at 605 MHz (m = 3) | 2.5 | 2.9 |
+| Source at 595 MHz (m = -3) | 6.2 | 7.4 |
+| Source at 1005 MHz (m = 5) | 3.3 | 3.9 |
+| Source at 995 MHz (m = -5) | 1.3 | 1.6 |
+| Source at 1405 MHz (m = 7) | 0.5 | 0.6 |
+| Source at 1395 MHz (m = -7) | 1.2 | 1.4 |
+| Source at higher harmonics | 2.0 | 2.4 |
+| Switches (Rsw) | 14.2 | 16.8 |
+| Network | 4.5 | 5.4 |
+| Amplifier | 51.3 | 42.5 |
+| nf_db | 10.38 dB | 9.64 dB |
+| nf_polyphase_db | 6.21 dB | 5.47 dB |
+
+The source at the tone is the reference. Of the other source terms the one at 595 MHz (m = -3, which reaches mode 5) is the largest, then the image. Rsw is highest at ss_hot (13.9 Ohm), so the switches come second to the amplifier.
+
 ## Parameters
 
-The tt values below are those of the model bench in the fresh-clone CI run at b37806f, and they are also the model's defaults.
+The tt values below are those of the model bench in the fresh-clone CI run at b37806f, with the amplifier's figures from the model bench at b7f61ae, and they are also the model's defaults.
 
 | Parameter | tt | Block bench |
 |---|---|---|
@@ -47,29 +72,29 @@ The tt values below are those of the model bench in the fresh-clone CI run at b3
 | Effective on-time D | 0.893 | lo_phase and benches/mixer_switch.sp |
 | CB | 62.89 pF | benches/mixer_caps.sp, extracted core, 5 MHz |
 | Cac | 110.7 pF | benches/mixer_caps.sp, extracted core, 200 MHz |
-| A and lag, H3 = 1 load | 26.87, 1.17 deg | amp_gain |
-| A and lag, H3 = 5 load | 25.09, 1.45 deg | amp_gain |
+| A and lag, H3 = 1 load | 26.89, 1.57 deg | amp_gain |
+| A and lag, H3 = 5 load | 25.10, 1.90 deg | amp_gain |
 | Bit conductances | 16.00 to 256.07 uS | csb_legs, tools/legs.tcl |
-| Amplifier input noise | 2.518 nV/rtHz | amp_noise |
+| Amplifier input noise | 2.102 nV/rtHz | amp_noise |
 | Network noise per bi node, H3 = 1 and H3 = 5 | 1.855 and 3.639 pA/rtHz | benches/csb_noise.sp |
-| Output swing, H3 = 1 and H3 = 5 load | 0.794 and 0.747 V | benches/amp_swing.sp |
+| Output swing, H3 = 1 and H3 = 5 load | 0.752 and 0.707 V | benches/amp_swing.sp |
 
-The model bench builds a run deck for each block bench from its own deck, with the corner's header and cells in place of the relative includes, and runs them one after the other. Then it runs rx205 with its own deck and window and reads the four outputs with tools/baseband.tcl. Last, it writes a testbench around the model with the measured parameters and runs it in Icarus. It prints every parameter, `gain_db` (model), `transistor_gain_db` (the output farthest from the model), `gain_error_db` (the magnitude of their difference), `gain_error_signed_db`, `s11_db`, `nf_polyphase_db` and `nf_db`, and the CPU time of every child.
+The model bench builds a run deck for each block bench from its own deck, with the corner's header and cells in place of the relative includes, and runs them one after the other. Then it runs rx205 with its own deck and window and reads the four outputs with tools/baseband.tcl. Last, it writes a testbench around the model with the measured parameters and runs it in Icarus. It prints every parameter, `gain_db` (model), `transistor_gain_db` (the output farthest from the model), `gain_error_db` (the magnitude of their difference), `gain_error_signed_db`, `s11_db`, `nf_polyphase_db` and `nf_db`, the breakdown of `nf_db` as `noise_*_pct` lines (below), and the CPU time of every child.
 
 ## Results
 
-From the model bench of the fresh-clone CI run at b37806f (2026-12-21), one run a corner. The transistor gain is the output of rx205 farthest from the model. The noise figures are estimates. CPU is the time of all the bench's children.
+From `signoff sim signoff/easel_octet.toml model --corner C` at b7f61ae (2026-12-21), one run a corner, after the amplifier's noise changes. The transistor gain is the output of rx205 farthest from the model. The noise figures are estimates. CPU is the time of all the bench's children.
 
 | Corner | Rsw, Ohm | D | A (H3 = 1) | Model gain, dB | Transistor gain, dB | Error, dB | Model S11, dB | Transistor S11, dB | nf_db | nf_polyphase_db | CPU, s |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 7.78 | 0.893 | 26.87 | 32.62 | 32.74 | -0.12 | -30.8 | -26.9 | 9.11 | 4.79 | 278 |
-| ss_hot | 13.85 | 0.809 | 27.04 | 32.55 | 32.91 | -0.36 | -15.9 | -13.3 | 10.38 | 6.21 | 236 |
-| ss_cold | 11.00 | 0.851 | 32.50 | 33.24 | 33.70 | -0.46 | -36.6 | -26.2 | 9.36 | 5.09 | 232 |
-| ff_cold | 4.46 | 0.936 | 27.93 | 32.14 | 31.96 | +0.18 | -13.1 | -15.2 | 8.27 | 3.75 | 340 |
+| tt | 7.78 | 0.893 | 26.89 | 32.66 | 32.79 | -0.13 | -30.0 | -26.2 | 8.47 | 4.13 | 287 |
+| ss_hot | 13.85 | 0.809 | 27.31 | 32.64 | 32.99 | -0.35 | -16.1 | -13.2 | 9.64 | 5.47 | 242 |
+| ss_cold | 11.00 | 0.851 | 30.36 | 33.09 | 33.53 | -0.43 | -29.5 | -21.4 | 8.81 | 4.55 | 254 |
+| ff_cold | 4.46 | 0.936 | 27.67 | 32.14 | 32.02 | +0.12 | -13.3 | -15.8 | 7.72 | 3.17 | 362 |
 
-The model agrees with the transistors within 0.46 dB at every corner, against the specification's 1 dB. The noise-figure estimate at one output pair misses the 10 dB stretch row at ss_hot (10.38 dB), where the amplifier noise (2.95 nV/rtHz) and Rsw are highest. Most of the CPU time is rx205's own deck.
+The model agrees with the transistors within 0.43 dB at every corner, against the specification's 1 dB. The noise-figure estimate at one output pair meets the 10 dB stretch row at every corner, with 9.64 dB at ss_hot, where the amplifier noise (2.47 nV/rtHz) and Rsw are highest. In the fresh-clone CI run at b37806f, before those changes, it read 9.11, 10.38, 9.36 and 8.27 dB at tt, ss_hot, ss_cold and ff_cold, and the model agreed within 0.46 dB. Most of the CPU time is rx205's own deck.
 
-The model's S11 at 205 MHz lies within 4 dB of the transistors' at tt, ss_hot and ff_cold. Both are below -25 dB at ss_cold, where a difference of 10 dB in S11 is about 1.5 Ohm in the input impedance.
+The model's S11 at 205 MHz lies within 4 dB of the transistors' at tt, ss_hot and ff_cold. Both are below -21 dB at ss_cold, within about 9 Ohm of 50 Ohm, where a few ohms of input impedance move S11 by several dB. The transistors' S11 at ss_cold moved from -26.2 to -21.4 dB with the amplifier changes, as A there fell from 32.5 to 30.4 and the lag rose. The model leaves out the input capacitance of the amplifiers, 2.4 pF per bi node at tt with the wider input pair (cgg of one input device in the amp_gain operating point at b7f61ae) against 63 pF of CB, and agrees in gain as before.
 
 ## Agreement with the transistors
 
