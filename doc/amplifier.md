@@ -4,7 +4,7 @@ bb_amp is a fully differential PMOS-input folded cascode with a Monticelli class
 
 ## Signal path
 
-- The input pair (pfet_01v8_lvt, W=2400 L=0.5) carries 0.6 mA per device from a 1.2 mA tail. It runs close to weak inversion, and gm is about 8.6 mS per device at ss_hot. The bodies sit at vdd, so the body effect lifts the tail by about 0.1 V. The pair then keeps about 0.5 V across it at ff, 85 C, 1.62 V, where its own Vsg falls to 0.33 V and the folding node sits above the input.
+- The input pair (pfet_01v8_lvt, W=2400 L=0.5) carries 0.6 mA per device from a 1.2 mA tail. It runs close to weak inversion, and gm is about 8.6 mS per device at ss_hot. The bodies sit at vdd, so the body effect lifts the tail by about 0.1 V. The pair then keeps 0.35 V across it at ff, 85 C, 1.62 V, 0.25 V above its Vdsat, although the folding node sits above the input there.
 - Each drain folds into a sink of nfet_01v8, W=600 L=2, with 0.17 V of res_high_po degeneration. The long channel and the degeneration keep the sinks' thermal and flicker noise below the pair's. The gate of both sinks is cm_in, so the common-mode loop controls the whole sink current.
 - lvt NMOS cascodes (W=120 L=0.5, weak inversion) carry the signal to the NMOS output gate. A 190 uA PMOS source feeds the PMOS output gate, and the floating class-AB pair joins the two gates.
 - The output devices are common source, 0.4 mA each at rest. A 3.5 kOhm res_high_po from each output back to its NMOS gate closes a local shunt loop around the output stage. The stage then acts as a transimpedance of about that resistor, with an output resistance near 1/gm of the output devices, so the network load hardly moves the gain (A is set by gm of the pair times the resistor, less the current lost at the folding node).
@@ -18,7 +18,7 @@ The floating pair (MABP, MABN) needs gate voltages two gate-source drops from a 
 - ab_p_bias is the drain of a 20 uA replica of the output PMOS, whose gate is held one Vsg above ab_p_bias by a replica of MABP. The loop settles where the replica output device carries its 20 uA, which holds the output PMOS at 17 times that.
 - ab_n_bias is driven by a PMOS follower from the drain of a 20 uA replica of the output NMOS, whose gate is one Vgs below ab_n_bias through a replica of MABN. The follower's pull-up is a resistor, which needs no saturation headroom.
 
-Both servos carry a 0.8 pF MIM capacitor on their high-impedance node, which makes them single-pole loops well below the signal band. The quiescent current of an output device stays between 0.30 mA (ss_cold) and 0.51 mA (ff, 85 C, 1.62 V). The output NMOS carries about 70 uA more than the PMOS, which is the DC current of the shunt resistor.
+Both servos carry a 0.8 pF MIM capacitor on their high-impedance node, which makes them single-pole loops well below the signal band. The quiescent current of an output device stays between 0.28 mA (PMOS at ss_cold) and 0.47 mA (NMOS at ff, 85 C, 1.62 V). At tt the output PMOS rests at 0.38 mA and the NMOS at 0.45 mA. The NMOS carries the DC current of the shunt resistor on top. The servo mirrors MSRVPN and MSRVNP are trimmed to hold these currents where they were before the wider PMOS mirror unit.
 
 ## Common-mode feedback
 
@@ -53,7 +53,7 @@ The block draws 20 uA for the diode and 70 uA for the divider at 1.8 V. The 80 u
 
 ## Main device sizes
 
-The schematic carries the reason for every size. The PMOS mirrors share one unit, W=24 L=0.5 per 20 uA with 75 mV of res_high_po degeneration, so their ratios follow the resistors. The wide unit keeps Vdsat of the top sources near 0.16 V at ff, 85 C, 1.62 V. Three mirrors (MTAIL, MNREFP, MSRVNP) are trimmed in width to hold their currents, because the unit's ratios drift by a few percent at its low current density. The NMOS mirrors on nbias are W=16 L=1 per 20 uA.
+The schematic carries the reason for every size. The PMOS mirrors share one unit, W=24 L=0.5 per 20 uA with 75 mV of res_high_po degeneration, so their ratios follow the resistors. The wide unit keeps Vdsat of the top sources near 0.16 V at ff, 85 C, 1.62 V. MTAIL and MNREFP are trimmed in width to hold their currents, because the unit's ratios drift by a few percent at its low current density, and the servo mirrors are trimmed to hold the quiescent current. The NMOS mirrors on nbias are W=16 L=1 per 20 uA.
 
 | Devices | Type | W/L (um) | Current at tt |
 |---|---|---|---|
@@ -63,9 +63,9 @@ The schematic carries the reason for every size. The PMOS mirrors share one unit
 | MCASP, MCASN | nfet_01v8_lvt | 120/0.5 | 0.13 mA |
 | MTOPP, MTOPN | pfet_01v8_lvt | 232/0.5 | 0.19 mA |
 | MABPP, MABPN | pfet_01v8_lvt | 200/0.35 | 0.11 mA |
-| MABNP, MABNN | nfet_01v8_lvt | 80/0.5 | 0.08 mA |
-| MOUTPP, MOUTPN | pfet_01v8_lvt | 160/0.42 | 0.41 mA |
-| MOUTNP, MOUTNN | nfet_01v8_lvt | 40/0.25 | 0.48 mA |
+| MABNP, MABNN | nfet_01v8_lvt | 80/0.5 | 0.09 mA |
+| MOUTPP, MOUTPN | pfet_01v8_lvt | 160/0.42 | 0.38 mA |
+| MOUTNP, MOUTNN | nfet_01v8_lvt | 40/0.25 | 0.45 mA |
 | MERRS, MERRV | nfet_01v8_lvt | 4/0.5 | 5 uA |
 | RFBP, RFBN | res_high_po | 1.41/14.73 | 3.5 kOhm |
 | RSENSEP, RSENSEN | res_high_po | 0.69/160 | 74 kOhm |
@@ -192,5 +192,5 @@ amp_startup prints one figure for each of its two cases (nodes released from vdd
 ## Limits and open points
 
 - The supply current is 2.57 mA at tt and 2.72 mA at ff_cold (amp_gain idd_ma above). It is under the 3 mA limit and over the 2.5 mA target. The tail keeps 2 % more current than before the noise changes, from the drift of the wider mirror unit.
-- The gain follows gm of the input pair times a poly resistor. The sign-off corners pair hot with high resistance and cold with low, which nearly cancels. At ff, 1.62 V, 85 C the output PMOS of 200/0.35 um needed so little gate drive that the top sources left saturation, and A fell to 14.8 and 13.1. With the bodies of the input pair at vdd and a 150/0.42 output PMOS, A there was 19.1 and 17.3 with low resistors and 24.8 and 21.8 with high ones (`signoff sim crossings/easel_octet.toml amp_gain --corner ff_hot_low_vdd`, 2026-12-20). With the wide input pair of the noise changes it is 20.9 and 19.2 with low resistors and 26.6 and 23.7 with high ones (same command, b7f61ae). A there now falls to 0.76 of its tt value under the H3 = 5 load, against 0.69 before. The low-resistor case stays below the 20 V/V floor under the H3 = 5 load and is the pending row amp_gain_hot_low_supply. A bias whose gm tracks a res_high_po would remove the spread and is not built.
+- The gain follows gm of the input pair times a poly resistor. The sign-off corners pair hot with high resistance and cold with low, which nearly cancels. At ff, 1.62 V, 85 C the output PMOS of 200/0.35 um needed so little gate drive that the top sources left saturation, and A fell to 14.8 and 13.1. With the bodies of the input pair at vdd and a 150/0.42 output PMOS, A there was 19.1 and 17.3 with low resistors and 24.8 and 21.8 with high ones (`signoff sim crossings/easel_octet.toml amp_gain --corner ff_hot_low_vdd`, 2026-12-20). With the wide input pair of the noise changes it is 20.9 and 19.2 with low resistors and 26.6 and 23.7 with high ones (the same command at ff_hot_low_vdd and ff_hot_low_vdd_high_rc, b7f61ae). A there now falls to 0.76 of its tt value under the H3 = 5 load, against 0.69 before. The low-resistor case stays below the 20 V/V floor under the H3 = 5 load and is the pending row amp_gain_hot_low_supply. A bias whose gm tracks a res_high_po would remove the spread and is not built.
 - The loop margins belong to amp_loop, which runs the four amplifiers in the network at the heaviest code. The smallest margins over both codes and every mode are given under Measured figures. The common-mode margin was 51.7 degrees at ss_cold with the error pair at 20 uA (a run of an earlier circuit, not kept), which is why it runs at 10 uA.
