@@ -189,6 +189,23 @@ Before this change (commit f133685, same benches) A was 26.87 and 25.09 at tt, 2
 
 amp_startup prints one figure for each of its two cases (nodes released from vdd, supply ramped from 0), and the two agree to the printed digit at every corner. pole_mhz is the frequency where the gain under the H3 = 5 load has fallen 3 dB below its 5 MHz value. The start-up error is the settled common-mode offset of the loop. The wider input pair, sinks and floating pair lowered the pole from 275 to 198 MHz at ss_hot and raised the lag there from 1.86 to 2.47 degrees under the H3 = 5 load.
 
+## At the crossings
+
+The amplifier benches ran once at each crossing after the noise changes, as `signoff sim crossings/easel_octet.toml amp_gain amp_noise csb_ac bb_startup --corner C --samples 0` and the same for amp_loop, at commit b7f61ae with the extracted mixer core. The crossing notes are from 01bea98, before these changes, and were not regenerated. The figures in parentheses are theirs.
+
+| Figure | ss_cold_low_rc | ss_hot_low_rc | ff_hot_low_vdd | ff_hot_low_vdd_high_rc | ff_cold_high_rc |
+|---|---|---|---|---|---|
+| amp_gain a_h3_1 | 21.55 (23.4) | 19.85 (19.56) | 20.88 (19.2) | 26.62 (24.88) | 37.12 (37.58) |
+| amp_gain a_h3_5 | 20.19 (22.03) | 18.32 (18.08) | 19.17 (17.28) | 23.74 (21.81) | 34.98 (35.46) |
+| amp_gain lag_h3_5_deg | 2.00 | 2.42 | 2.07 | 2.31 | 1.53 |
+| amp_noise vn_nv | 1.88 (2.16) | 2.62 (3.12) | 2.52 (3.06) | 2.42 (2.94) | 1.56 (1.89) |
+| amp_loop pm_dm_deg, smallest | 74.7 (72.0) | 76.7 (80.4) | 78.2 (83.3) | 80.1 (84.3) | 65.7 (65.9) |
+| amp_loop pm_cm_deg, smallest | 69.0 (66.8) | 70.3 (68.1) | 69.9 (69.3) | 69.0 (68.1) | 64.9 (60.0) |
+| csb_ac h3_ratio | 5.12 (5.18) | 5.03 (4.96) | 4.96 (4.78) | 5.30 (5.14) | 5.63 (5.60) |
+| bb_startup cm_error_mv, largest | 0.8 (1.6) | 6.0 (4.1) | 13.3 (12.6) | 10.8 (10.5) | 12.6 (10.4) |
+
+The lowest A under the H3 = 5 load is now 18.3 at ss, 1.62 V, 85 C, low passives, against 17.3 at ff, 1.62 V, 85 C before, and the highest under the H3 = 1 load 37.1 against 37.6.
+
 ## Limits and open points
 
 - The supply current is 2.57 mA at tt and 2.72 mA at ff_cold (amp_gain idd_ma above). It is under the 3 mA limit and over the 2.5 mA target. The tail keeps 2 % more current than before the noise changes, from the drift of the wider mirror unit.
