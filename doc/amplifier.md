@@ -208,6 +208,6 @@ The lowest A under the H3 = 5 load is now 18.3 at ss, 1.62 V, 85 C, low passives
 
 ## Limits and open points
 
-- The supply current is 2.57 mA at tt and 2.72 mA at ff_cold (amp_gain idd_ma above). It is under the 3 mA limit and over the 2.5 mA target. The tail keeps 2 % more current than before the noise changes, from the drift of the wider mirror unit.
+- The supply current is 2.57 mA at tt and 2.72 mA at ff_cold (amp_gain idd_ma above). It is under the 3 mA limit and over the 2.5 mA target. The tail keeps 2 % more current than before the noise changes, from the drift of the wider mirror unit. rx205 at tt gives 21.67 mW for the whole circuit (`signoff sim signoff/easel_octet.toml rx205 --corner tt` at b7f61ae), against 21.3 mW before.
 - The gain follows gm of the input pair times a poly resistor. The sign-off corners pair hot with high resistance and cold with low, which nearly cancels. At ff, 1.62 V, 85 C the output PMOS of 200/0.35 um needed so little gate drive that the top sources left saturation, and A fell to 14.8 and 13.1. With the bodies of the input pair at vdd and a 150/0.42 output PMOS, A there was 19.1 and 17.3 with low resistors and 24.8 and 21.8 with high ones (`signoff sim crossings/easel_octet.toml amp_gain --corner ff_hot_low_vdd`, 2026-12-20). With the wide input pair of the noise changes it is 20.9 and 19.2 with low resistors and 26.6 and 23.7 with high ones (the same command at ff_hot_low_vdd and ff_hot_low_vdd_high_rc, b7f61ae). A there now falls to 0.76 of its tt value under the H3 = 5 load, against 0.69 before. The low-resistor case stays below the 20 V/V floor under the H3 = 5 load and is the pending row amp_gain_hot_low_supply. A bias whose gm tracks a res_high_po would remove the spread and is not built.
 - The loop margins belong to amp_loop, which runs the four amplifiers in the network at the heaviest code. The smallest margins over both codes and every mode are given under Measured figures. The common-mode margin was 51.7 degrees at ss_cold with the error pair at 20 uA (a run of an earlier circuit, not kept), which is why it runs at 10 uA.
