@@ -44,13 +44,13 @@ C {devices/lab_pin.sym} 1160 410 0 0 {name=l19 sig_type=std_logic lab=fold_n}
 C {devices/lab_pin.sym} 1120 380 0 1 {name=l20 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 1160 350 0 0 {name=l21 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1160 380 0 0 {name=l22 sig_type=std_logic lab=vdd}
-T {FOLDING SINKS  L=2 for low flicker, W=600 for Vdsat 0.16 V at ff, 85 C, 1.62 V, 0.17 V of res_high_po degeneration cuts their thermal and flicker noise. More degeneration would not fit under the cascode at that corner. cm_in drives the whole sink current} 0 550 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 640 0 0 {name=MSINKP L=2 W=600 nf=60 mult=1 model=nfet_01v8 spiceprefix=X}
+T {FOLDING SINKS  W=1200 L=1 for Vdsat near 0.10 V at ff, 85 C, 1.62 V. The gate area is that of 600/2, so flicker noise and the load on cm_in stay as they were. 0.17 V of res_high_po degeneration cuts their thermal and flicker noise. cm_in drives the whole sink current} 0 550 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 640 0 0 {name=MSINKP L=1 W=1200 nf=120 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 610 0 0 {name=l23 sig_type=std_logic lab=fold_p}
 C {devices/lab_pin.sym} -20 640 0 1 {name=l24 sig_type=std_logic lab=cm_in}
 C {devices/lab_pin.sym} 20 670 0 0 {name=l25 sig_type=std_logic lab=sink_p}
 C {devices/lab_pin.sym} 20 640 0 0 {name=l26 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 380 640 0 0 {name=MSINKN L=2 W=600 nf=60 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 380 640 0 0 {name=MSINKN L=1 W=1200 nf=120 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 400 610 0 0 {name=l27 sig_type=std_logic lab=fold_n}
 C {devices/lab_pin.sym} 360 640 0 1 {name=l28 sig_type=std_logic lab=cm_in}
 C {devices/lab_pin.sym} 400 670 0 0 {name=l29 sig_type=std_logic lab=sink_n}
@@ -63,13 +63,13 @@ C {sky130_fd_pr/res_high_po.sym} 1140 640 0 0 {name=RSINKN W=5.73 L=3.2 mult=1 m
 C {devices/lab_pin.sym} 1140 610 0 0 {name=l34 sig_type=std_logic lab=sink_n}
 C {devices/lab_pin.sym} 1140 670 0 0 {name=l35 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1120 640 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {CASCODES AND TOP SOURCES  lvt cascodes W=120 run in weak inversion for gm near 2.5 mS. Top sources 190 uA from the wide PMOS unit} 0 810 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 900 0 0 {name=MCASP L=0.5 W=120 nf=12 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {CASCODES AND TOP SOURCES  lvt cascodes W=120 run in weak inversion for gm near 2.5 mS. L=0.25 for Vdsat near 80 mV at ff, 85 C, 1.62 V. Their lower ro does not matter, because the shunt feedback holds gate_np at low impedance. Top sources 190 uA from the wide PMOS unit} 0 810 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 900 0 0 {name=MCASP L=0.25 W=120 nf=12 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 870 0 0 {name=l37 sig_type=std_logic lab=gate_np}
 C {devices/lab_pin.sym} -20 900 0 1 {name=l38 sig_type=std_logic lab=casc_bias}
 C {devices/lab_pin.sym} 20 930 0 0 {name=l39 sig_type=std_logic lab=fold_p}
 C {devices/lab_pin.sym} 20 900 0 0 {name=l40 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 380 900 0 0 {name=MCASN L=0.5 W=120 nf=12 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 380 900 0 0 {name=MCASN L=0.25 W=120 nf=12 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 400 870 0 0 {name=l41 sig_type=std_logic lab=gate_nn}
 C {devices/lab_pin.sym} 360 900 0 1 {name=l42 sig_type=std_logic lab=casc_bias}
 C {devices/lab_pin.sym} 400 930 0 0 {name=l43 sig_type=std_logic lab=fold_n}
@@ -92,7 +92,7 @@ C {sky130_fd_pr/res_high_po.sym} 1900 900 0 0 {name=RTOPN W=3.8 L=3.3 mult=1 mod
 C {devices/lab_pin.sym} 1900 870 0 0 {name=l56 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1900 930 0 0 {name=l57 sig_type=std_logic lab=top_n}
 C {devices/lab_pin.sym} 1880 900 0 1 {name=l58 sig_type=std_logic lab=vss}
-T {CLASS AB CONTROL  floating pair between the two output gates, about 100 uA each, sized as the replicas below times five. Wide (Vdsat near 70 mV at ss_cold) because only 0.18 V lies between the output gates there} 0 1070 0 0 0.3 0.3 {}
+T {CLASS AB CONTROL  floating pair between the two output gates, about 100 uA each, sized as the replicas below times five. Wide (Vdsat near 70 mV at ss_cold) because only 0.19 V lies between the output gates there} 0 1070 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1160 0 0 {name=MABPP L=0.35 W=200 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1190 0 0 {name=l59 sig_type=std_logic lab=gate_np}
 C {devices/lab_pin.sym} -20 1160 0 1 {name=l60 sig_type=std_logic lab=ab_p_bias}
@@ -113,33 +113,33 @@ C {devices/lab_pin.sym} 1160 1130 0 0 {name=l71 sig_type=std_logic lab=gate_pn}
 C {devices/lab_pin.sym} 1120 1160 0 1 {name=l72 sig_type=std_logic lab=ab_n_bias}
 C {devices/lab_pin.sym} 1160 1190 0 0 {name=l73 sig_type=std_logic lab=gate_nn}
 C {devices/lab_pin.sym} 1160 1160 0 0 {name=l74 sig_type=std_logic lab=vss}
-T {OUTPUT STAGE  0.4 mA each device. The output NMOS is lvt 40/0.25 so its gate sits near 0.7 V, which leaves the sink stack its headroom. The output PMOS is 160/0.42, which splits the room between the floating pair at ss_cold and the top source at ff, 85 C, 1.62 V} 0 1330 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1420 0 0 {name=MOUTNP L=0.25 W=40 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {OUTPUT STAGE  0.4 mA each device. Vgs of the output NMOS is the room of the sink stack, Vsg of the output PMOS that of the top source, and what is left of vdd lies across the floating pair. A narrow output PMOS (126/0.42) runs in strong inversion at ff, 85 C, 1.62 V, which raises its Vsg there more than at ss_cold and gives the top source its room. The output NMOS at 48/0.25 gives the floating pair its room at ss_cold} 0 1330 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1420 0 0 {name=MOUTNP L=0.25 W=48 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1390 0 0 {name=l75 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} -20 1420 0 1 {name=l76 sig_type=std_logic lab=gate_np}
 C {devices/lab_pin.sym} 20 1450 0 0 {name=l77 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 1420 0 0 {name=l78 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 380 1420 0 0 {name=MOUTPP L=0.42 W=160 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 380 1420 0 0 {name=MOUTPP L=0.42 W=126 nf=14 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 400 1450 0 0 {name=l79 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 360 1420 0 1 {name=l80 sig_type=std_logic lab=gate_pp}
 C {devices/lab_pin.sym} 400 1390 0 0 {name=l81 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 400 1420 0 0 {name=l82 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 760 1420 0 0 {name=MOUTNN L=0.25 W=40 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 760 1420 0 0 {name=MOUTNN L=0.25 W=48 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 780 1390 0 0 {name=l83 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 740 1420 0 1 {name=l84 sig_type=std_logic lab=gate_nn}
 C {devices/lab_pin.sym} 780 1450 0 0 {name=l85 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 780 1420 0 0 {name=l86 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 1420 0 0 {name=MOUTPN L=0.42 W=160 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 1420 0 0 {name=MOUTPN L=0.42 W=126 nf=14 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1160 1450 0 0 {name=l87 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 1120 1420 0 1 {name=l88 sig_type=std_logic lab=gate_pn}
 C {devices/lab_pin.sym} 1160 1390 0 0 {name=l89 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1160 1420 0 0 {name=l90 sig_type=std_logic lab=vdd}
 T {SHUNT FEEDBACK  3.5 kOhm from each output to its NMOS gate sets A near gm times R and an output resistance near 1/gm of the output pair, so the gain hardly depends on the network load. Length set for A of 26.9 at tt with the wide input pair} 0 1590 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1680 0 0 {name=RFBP W=1.41 L=14.73 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 0 1680 0 0 {name=RFBP W=1.41 L=14.35 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 0 1650 0 0 {name=l91 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 0 1710 0 0 {name=l92 sig_type=std_logic lab=gate_np}
 C {devices/lab_pin.sym} -20 1680 0 1 {name=l93 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 380 1680 0 0 {name=RFBN W=1.41 L=14.73 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 380 1680 0 0 {name=RFBN W=1.41 L=14.35 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 380 1650 0 0 {name=l94 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 380 1710 0 0 {name=l95 sig_type=std_logic lab=gate_nn}
 C {devices/lab_pin.sym} 360 1680 0 1 {name=l96 sig_type=std_logic lab=vss}
@@ -206,7 +206,7 @@ C {devices/lab_pin.sym} 1540 2490 0 0 {name=l141 sig_type=std_logic lab=cm_out}
 C {devices/lab_pin.sym} 1500 2460 0 1 {name=l142 sig_type=std_logic lab=cm_mirror}
 C {devices/lab_pin.sym} 1540 2430 0 0 {name=l143 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1540 2460 0 0 {name=l144 sig_type=std_logic lab=vdd}
-T {NMOS REFERENCE AND CASCODE BIAS  casc_bias is a cascode replica over 20 uA in 22.5 kOhm, so the folding node sits near 0.45 V and the cascode keeps 0.1 V at ff, 85 C, 1.62 V. The nbias devices are W=16 L=1 per 20 uA for Vdsat near 80 mV at ss_cold} 0 2630 0 0 0.3 0.3 {}
+T {NMOS REFERENCE AND CASCODE BIAS  RCB replicates the sink degeneration, res_high_po at 35 times RSINK, so its 20 uA drops what a sink drops. MCB is a regular-Vt nfet_01v8 whose Vgs exceeds that of the lvt cascode by about 0.21 V. The folding node then sits 0.21 V above the sink source at every corner, and a resistor spread moves it with the sink. The nbias devices are W=16 L=1 per 20 uA for Vdsat near 80 mV at ss_cold} 0 2630 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2720 0 0 {name=MNREFP L=0.5 W=20.3 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 2750 0 0 {name=l145 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} -20 2720 0 1 {name=l146 sig_type=std_logic lab=ibias}
@@ -230,12 +230,12 @@ C {sky130_fd_pr/res_high_po.sym} 1520 2720 0 0 {name=RCBS W=0.92 L=9.69 mult=1 m
 C {devices/lab_pin.sym} 1520 2690 0 0 {name=l160 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1520 2750 0 0 {name=l161 sig_type=std_logic lab=cb_s}
 C {devices/lab_pin.sym} 1500 2720 0 1 {name=l162 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 2720 0 0 {name=MCB L=0.5 W=10 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 2720 0 0 {name=MCB L=0.5 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1920 2690 0 0 {name=l163 sig_type=std_logic lab=casc_bias}
 C {devices/lab_pin.sym} 1880 2720 0 1 {name=l164 sig_type=std_logic lab=casc_bias}
 C {devices/lab_pin.sym} 1920 2750 0 0 {name=l165 sig_type=std_logic lab=cb_r}
 C {devices/lab_pin.sym} 1920 2720 0 0 {name=l166 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 2980 0 0 {name=RCB W=0.69 L=46 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 0 2980 0 0 {name=RCB W=0.69 L=17.7 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 0 2950 0 0 {name=l167 sig_type=std_logic lab=cb_r}
 C {devices/lab_pin.sym} 0 3010 0 0 {name=l168 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -20 2980 0 1 {name=l169 sig_type=std_logic lab=vss}
@@ -249,7 +249,7 @@ C {sky130_fd_pr/res_high_po.sym} 380 3240 0 0 {name=RSRVN W=0.92 L=9.69 mult=1 m
 C {devices/lab_pin.sym} 380 3210 0 0 {name=l174 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 380 3270 0 0 {name=l175 sig_type=std_logic lab=srv_n_s}
 C {devices/lab_pin.sym} 360 3240 0 1 {name=l176 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 760 3240 0 0 {name=MREPON L=0.25 W=2.4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 760 3240 0 0 {name=MREPON L=0.25 W=2.88 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 780 3210 0 0 {name=l177 sig_type=std_logic lab=srv_n}
 C {devices/lab_pin.sym} 740 3240 0 1 {name=l178 sig_type=std_logic lab=rep_gate_n}
 C {devices/lab_pin.sym} 780 3270 0 0 {name=l179 sig_type=std_logic lab=vss}
@@ -296,12 +296,12 @@ C {devices/lab_pin.sym} 780 3790 0 0 {name=l209 sig_type=std_logic lab=rep_bot}
 C {devices/lab_pin.sym} 740 3760 0 1 {name=l210 sig_type=std_logic lab=ab_p_bias}
 C {devices/lab_pin.sym} 780 3730 0 0 {name=l211 sig_type=std_logic lab=rep_gate_p}
 C {devices/lab_pin.sym} 780 3760 0 0 {name=l212 sig_type=std_logic lab=rep_gate_p}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1140 3760 0 0 {name=MREPBOT L=0.25 W=2.4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1140 3760 0 0 {name=MREPBOT L=0.25 W=2.88 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1160 3730 0 0 {name=l213 sig_type=std_logic lab=rep_bot}
 C {devices/lab_pin.sym} 1120 3760 0 1 {name=l214 sig_type=std_logic lab=rep_bot}
 C {devices/lab_pin.sym} 1160 3790 0 0 {name=l215 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1160 3760 0 0 {name=l216 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1520 3760 0 0 {name=MREPOP L=0.42 W=9.4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1520 3760 0 0 {name=MREPOP L=0.42 W=7.4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1540 3790 0 0 {name=l217 sig_type=std_logic lab=ab_p_bias}
 C {devices/lab_pin.sym} 1500 3760 0 1 {name=l218 sig_type=std_logic lab=rep_gate_p}
 C {devices/lab_pin.sym} 1540 3730 0 0 {name=l219 sig_type=std_logic lab=vdd}
