@@ -44,7 +44,7 @@ C {devices/lab_pin.sym} 1160 410 0 0 {name=l19 sig_type=std_logic lab=fold_n}
 C {devices/lab_pin.sym} 1120 380 0 1 {name=l20 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 1160 350 0 0 {name=l21 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1160 380 0 0 {name=l22 sig_type=std_logic lab=vdd}
-T {FOLDING SINKS  W=1200 L=1 for Vdsat near 0.10 V at ff, 85 C, 1.62 V. The gate area is that of 600/2, so flicker noise and the load on cm_in stay as they were. 0.17 V of res_high_po degeneration cuts their thermal and flicker noise. cm_in drives the whole sink current} 0 550 0 0 0.3 0.3 {}
+T {FOLDING SINKS  W=1200 L=1 for Vdsat near 0.10 V at ff, 85 C, 1.62 V. The gate area is that of 600/2, so flicker noise and the load on cm_in stay as they were. 0.18 V of res_high_po degeneration at tt cuts their thermal and flicker noise. cm_in drives the whole sink current} 0 550 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 640 0 0 {name=MSINKP L=1 W=1200 nf=120 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 610 0 0 {name=l23 sig_type=std_logic lab=fold_p}
 C {devices/lab_pin.sym} -20 640 0 1 {name=l24 sig_type=std_logic lab=cm_in}

@@ -31,7 +31,8 @@ Each entry is a failure met while the first-cut circuits were designed at typica
 - **Narrow poly strips are not binary.** At the 16 uS unit the 1-unit strip is 0.35 um wide, where the kit's effective width loses more to the edges than at 0.69 um and above. At L = 62.7 um a 0.70 um strip gave 2.14 times the conductance of a 0.35 um strip, not 2. Each strip is now trimmed to its weight (0.35, 0.655, 1.31, 2.62, 5.245 um at L = 61.3 um, within 0.3 % at tt), and the code tool adds up the conductances that csb_legs measures instead of unit multiples.
 - **Trimmed strips lose their weights at the corners.** The trimmed strips of the previous entry held their weights within 0.3 % at tt, but csb_legs gave 2.9 % at ss_hot and 3.2 % at ff_cold for the worst bit, because the kit's width bias moves with process and acts on each width differently. The codes are computed at tt, so the ratios they rely on shifted at the corners. Every bit is now 2^k unit strips of 0.35 um in parallel, which holds every weight within 0.1 % at all four corners, and the own row code_weights keeps it there.
 - **A zero imaginary part passed the sign check.** Lacking a sign function in `let`, csb_ac took the sign of Im(Y_B,1) as `2*(x gt 0) - 1`, which reads -1, the passing value, when the leg-6 term is missing altogether. tools/eigen.tcl now reads 0 for it, which the complex_match_sign row refuses.
-- **Headroom table out of date, class-AB stage out of saturation.** The headroom table of the amplifier notes no longer matched the circuit. At f133685 the floating pair had 0.16 V across it at ss_cold against the table's 0.24 V, and the top source 0.08 V more, which fits a PMOS output gate 80 mV lower, as the 150/0.42 output PMOS gives. That operating point gave the floating pair 0.02 V of Vds over Vdsat at ss_cold and the PMOS servo sink 0.00 V, and at ff, 1.62 V, 85 C the top source -0.002 V, the CMFB tail -0.13 V and the folding sink 0.07 V. The wide floating pair and replicas, a PMOS mirror unit three times wider with 75 mV of degeneration, a 600 um sink, an lvt CMFB error pair and wider nbias mirrors give every stack at least 0.105 V at both (amplifier notes, b7f61ae). At the crossing with high passives the cascode stays at -0.007 V and the top source at 0.085 V, because the sink degeneration and the cascode bias resistor grow with the poly there.
+- **Headroom table out of date, class-AB stage out of saturation.** The headroom table of the amplifier notes no longer matched the circuit. At f133685 the floating pair had 0.16 V across it at ss_cold against the table's 0.24 V, and the top source 0.08 V more, which fits a PMOS output gate 80 mV lower, as the 150/0.42 output PMOS gives. That operating point gave the floating pair 0.02 V of Vds over Vdsat at ss_cold and the PMOS servo sink 0.00 V, and at ff, 1.62 V, 85 C the top source -0.002 V, the CMFB tail -0.13 V and the folding sink 0.07 V. The wide floating pair and replicas, a PMOS mirror unit three times wider with 75 mV of degeneration, a 600 um sink, an lvt CMFB error pair and wider nbias mirrors give every stack at least 0.105 V at both (amplifier notes, b7f61ae). At the crossing with high passives the cascode stayed at -0.007 V and the top source at 0.085 V (next entry).
+- **Cascode out of saturation with high passives.** At b7f61ae the cascode kept -0.007 V over Vdsat and the top source 0.085 V at ff, 1.62 V, 85 C with high passives (ff_hot_low_vdd_high_rc), and the cascode 0.078 V at ss_hot. Its gate sat on 0.45 V of res_high_po drop under an lvt diode, so from low to high passives the folding node rose by 99 mV while the sink source rose by 59 mV. Under the output NMOS gate only 0.16 V was left above the degeneration and the two Vdsat, because the 600/2 sink had 0.16 V of Vdsat there, so no split could give both devices 0.1 V. The cascode gate is now a replica of the sink degeneration (RCB at 35 times RSINK) under a regular-Vt diode, the sinks are 1200/1, the cascodes 120/0.25, the output PMOS 126/0.42 and the output NMOS 48/0.25. Every device keeps at least 0.108 V at the four corners and the five crossings, A holds at tt and the noise falls to 2.45 nV/rtHz at ss_hot (amplifier notes, c26cc7c).
 - **Input noise 2.95 nV/rtHz at ss_hot.** The per-device breakdown of amp_noise gave the input pair 56 % of the noise power, the folding sinks and their resistors 30 %, and the top sources 11 %. A pair three times wider at the same current (gm 8.6 mS against 6.5 mS) with a shorter shunt resistor, and sinks twice as wide, bring it to 2.47 nV/rtHz with A unchanged at tt.
 - **Shorter input pair lost gain.** A 1600/0.35 pair gave the same noise as 1600/0.5 (2.58 nV/rtHz at ss_hot) but A fell to 24.9 at tt and 14.7 at ff, 1.62 V, 85 C, low passives, because the pair's output resistance loads the folding node. The pair stays at L = 0.5 (scratch runs of amp_noise and amp_gain on 2026-12-21).
 - **Deeper top-source degeneration cost headroom.** Top sources of 160/0.5 with 0.17 V of degeneration lowered the noise from 2.439 to 2.421 nV/rtHz and left the top source -0.015 V at ff, 1.62 V, 85 C. They went the other way, with a wider unit and 75 mV of degeneration (scratch runs on 2026-12-21).
@@ -44,6 +45,8 @@ Each entry is a failure met while the first-cut circuits were designed at typica
 - **lo_phase ran out of transient at ss.** The phase measures start at 21 ns and end on the next rise of gate0 after the eighth gate falls. With the extracted gate lines and the pre-driver leaf that rise came after the 27 ns end of the run at ss_cold and at both slow crossings, and the measurement script refused the run. The transient now runs to 28 ns.
 - **Start-up bench over its time budget.** With the extracted core as load, lo_startup took 166 to 173 s at tt and ss_cold with a 10 ps step. The pulses are counted from level crossings of the ring outputs, which a 20 ps step resolves. At 20 ps it takes 125 to 127 s, every case still counts one pulse, and the planted kill-device fault still counts two at tt (`signoff sim ... lo_startup` on 2026-12-20).
 - **Saves dropped by reset.** A `save` command placed before `reset` in a control section no longer applies after it, so a wrdata of those vectors fails with "no such vector" after the whole transient. Saves that a later analysis needs go after the last `reset`.
+
+- **Small start-up error read as a missing prefix.** With the headroom changes amp_startup and bb_startup settled within 1.35 mV of vcm at ss_cold, and signoff reported the row as not measured, because 1.35 against a 50 mV limit looks like a figure printed in volts. Both benches print mV, and their [[bench]] entries now list cm_error_mv in as_printed.
 
 ## Model
 
