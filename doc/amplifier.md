@@ -185,6 +185,8 @@ The output stage runs out of voltage, not current, so the heavier load costs abo
 
 The model bench's amp_swing, which gives half the span of the DC transfer under each load, read SWING_TT at tt after the noise changes (b7f61ae) against 0.794 and 0.747 V before (b37806f). The sweep above was not repeated.
 
+A similar sweep on 2026-12-21 (scratch deck from the amp_gain run deck at ss_cold, inputs and load return at vcm through ideal sources, 1.25 kOhm per side) reaches 90 % of the small-signal gain at ±0.448 V at b7f61ae and at ±0.472 V at c26cc7c, so the headroom changes cost no swing.
+
 ## Bench stand-ins
 
 The AC benches stand in for the mixer and the network with passive parts that carry no DC current. On the chip Cac blocks DC and the amplifier inputs are gates, so the baseband nodes settle where the amplifiers and the network put them, and the benches must leave them there.
