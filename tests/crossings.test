@@ -165,6 +165,15 @@ test own-unreadable-line {a line that is not key = value fails} -body {
     crossings::blocks "\[\[spec\]\]\nname = \"x\"\nthis is not toml\n" spec
 } -returnCodes error -result {unreadable line 'this is not toml' in a spec table}
 
+test blocks-array-lines {an array over several lines is one value} -body {
+    set fields [lindex [crossings::blocks "\[\[spec\]\]\nname = \"x\"\nout_of_reach = \[\n    \"a.md\",\n    \"b.md\",\n\]\nmin = 20\n" spec] 0]
+    list [dict get $fields out_of_reach] [dict get $fields min]
+} -result {{[ "a.md", "b.md", ]} 20}
+
+test blocks-array-open {an array that is never closed fails} -body {
+    crossings::blocks "\[\[spec\]\]\nname = \"x\"\nout_of_reach = \[\n    \"a.md\",\n" spec
+} -returnCodes error -match glob -result {an array that is never closed*}
+
 test own-project {the project's own rows: amp_gain_hot_low_supply matches ff_hot_low_vdd alone} -body {
     set text [crossings::read_text [file join $here .. signoff easel_octet.limits.toml]]
     append text \n [crossings::read_text [file join $here .. signoff easel_octet.toml]]

@@ -46,8 +46,22 @@ proc crossings::corners {path} {
 proc crossings::blocks {text kind} {
     set result {}
     set inside 0
+    set open {}
     foreach line [split $text \n] {
         set line [string trim $line]
+
+        # an array that spans lines is read as one line
+        if {$open ne {}} {
+            append open " " $line
+            if {[string index $line 0] ne "\]"} {
+                continue
+            }
+            set line $open
+            set open {}
+        } elseif {[regexp {^\w+\s*=\s*\[$} $line]} {
+            set open $line
+            continue
+        }
         if {[string match {\[*} $line]} {
             if {$inside} {
                 lappend result $fields
@@ -64,6 +78,9 @@ proc crossings::blocks {text kind} {
         }
         regexp {^"(.*)"$} $value -> value
         dict set fields $key $value
+    }
+    if {$open ne {}} {
+        error "an array that is never closed: '[string range $open 0 40]'"
     }
     if {$inside} {
         lappend result $fields
