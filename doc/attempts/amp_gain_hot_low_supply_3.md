@@ -1,6 +1,6 @@
 # amp_gain_hot_low_supply, attempt 3: bodies at vdd with a 150/0.42 um output PMOS
 
-Same crossing. The input-pair bodies at vdd and an output PMOS of 150/0.42 um give A = 19.1 under the H3 = 1 load and 17.3 under the H3 = 5 load at ff, 1.62 V, 85 C with low passives, and 24.8 and 21.8 with high passives, with the output pole above 250 MHz at every corner. This is the design that was kept (design review R10), and every binding row holds at all five crossings (crossing notes).
+Same crossing. The input-pair bodies at vdd and an output PMOS of 150/0.42 um give A = 19.1 under the H3 = 1 load and 17.3 under the H3 = 5 load at ff, 1.62 V, 85 C with low passives, and 24.8 and 21.8 with high passives, with the output pole above 250 MHz at every corner. This design was kept until attempt 4 (design review R10), and every binding row held at all five crossings (crossing notes at that time).
 
 Runs: `signoff sim crossings/easel_octet.toml amp_gain --corner ff_hot_low_vdd` and `--corner ff_hot_low_vdd_high_rc`, 2026-12-20, on the committed amplifier.
 
