@@ -16,9 +16,12 @@ module easel_octet_model #(
   parameter real LAG_H3_1_DEG = 1.1708,
   parameter real A_H3_5 = 25.090,
   parameter real LAG_H3_5_DEG = 1.4509,
+  parameter real A_DEEP = 24.520,
+  parameter real LAG_DEEP_DEG = 1.5406,
   parameter real A_CM = 0.0,            // common-mode gain, even harmonics
   parameter int CODE_H3_1 = 14342,
   parameter int CODE_H3_5 = 14709,
+  parameter int CODE_DEEP = 14842,
 
   // Conductance of each code bit, per leg, siemens
   parameter real G_B0 = 16.000e-6,
@@ -184,8 +187,8 @@ module easel_octet_model #(
 
   // AMPLIFIER
 
-  // Position of a code's load between the two benched loads; A, its lag and
-  // the network noise are interpolated along it
+  // Position of a code's load between the H3 = 1 and H3 = 5 loads. The
+  // network noise and the swing are linear along it, past the H3 = 5 load too.
   function automatic real load_position(input logic [14:0] word);
     real g1, g5;
     g1 = y_sum(15'(CODE_H3_1));
@@ -198,15 +201,26 @@ module easel_octet_model #(
     return at_h3_1 + (at_h3_5 - at_h3_1) * position;
   endfunction
 
+  // A figure benched under the three loads, linear in the load between the
+  // two nearest of them. Loads above the H3 = 5 code's run towards the deep
+  // code's.
+  function automatic real along_loads(input logic [14:0] word, input real at_h3_1, input real at_h3_5,
+                                      input real at_deep);
+    real g5, g_deep;
+    g5 = y_sum(15'(CODE_H3_5));
+    g_deep = y_sum(15'(CODE_DEEP));
+    if (y_sum(word) <= g5 || g_deep == g5) return interpolate(at_h3_1, at_h3_5, load_position(word));
+    return interpolate(at_h3_5, at_deep, (y_sum(word) - g5) / (g_deep - g5));
+  endfunction
+
   real gain_scale = 1.0;                // set only by the blocker functions
 
   // Differential gain at the IF, one pole placed by the lag measured at
   // 5 MHz. A negative IF gives the conjugate.
   function automatic complex_t amp_gain(input logic [14:0] word, input real f_if);
-    real position, magnitude, lag, pole, dc;
-    position = load_position(word);
-    magnitude = gain_scale * interpolate(A_H3_1, A_H3_5, position);
-    lag = interpolate(LAG_H3_1_DEG, LAG_H3_5_DEG, position) * PI / 180.0;
+    real magnitude, lag, pole, dc;
+    magnitude = gain_scale * along_loads(word, A_H3_1, A_H3_5, A_DEEP);
+    lag = along_loads(word, LAG_H3_1_DEG, LAG_H3_5_DEG, LAG_DEEP_DEG) * PI / 180.0;
     if (lag <= 0.0) return cx(magnitude, 0.0);
     pole = F_AMP / $tan(lag);
     dc = magnitude * $sqrt(1.0 + (F_AMP / pole) ** 2);

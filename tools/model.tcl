@@ -232,8 +232,10 @@ proc model::parameters {directory header netlist temp_c vdd codes} {
     set output [simulate amp_gain $directory $header $netlist]
     dict set result A_H3_1 [printed $output a_h3_1]
     dict set result A_H3_5 [printed $output a_h3_5]
+    dict set result A_DEEP [printed $output a_deep]
     dict set result LAG_H3_1_DEG [printed $output lag_h3_1_deg]
     dict set result LAG_H3_5_DEG [printed $output lag_h3_5_deg]
+    dict set result LAG_DEEP_DEG [printed $output lag_deep_deg]
 
     simulate csb_legs $directory $header $netlist
     set shared [legs::shared_bits]
@@ -253,7 +255,7 @@ proc model::parameters {directory header netlist temp_c vdd codes} {
     dict set result resistor_noise_ratio $ratio
 
     set output [simulate csb_noise $directory $header $netlist]
-    foreach name {h3_1 h3_5} code $codes {
+    foreach name {h3_1 h3_5} code [lrange $codes 0 1] {
         set conductance [csb_code::conductance_of $code $bits]
         dict set result IN_NET_[string toupper $name] \
             [network_noise [expr {1e-12 * [printed $output in_${name}_pa]}] $conductance $temp_c $ratio]
@@ -263,6 +265,8 @@ proc model::parameters {directory header netlist temp_c vdd codes} {
     set table [table::read [file join $directory amp_swing.dat]]
     dict set result SWING_H3_1 [swing_v $table out_h3_1]
     dict set result SWING_H3_5 [swing_v $table out_h3_5]
+    dict set result swing_deep_v [swing_v $table out_deep]
+    dict set result swing_deep_ratio [expr {[dict get $result swing_deep_v] / [dict get $result SWING_H3_5]}]
 
     dict set result TEMP_C $temp_c
     return $result
@@ -324,7 +328,7 @@ proc model::codes {} {
     set handle [open [file join $root spice csb_codes.spice] r]
     set text [read $handle]
     close $handle
-    foreach name {code_h3_1 code_h3_5} {
+    foreach name {code_h3_1 code_h3_5 code_deep} {
         if {![regexp "\\.param $name = (\\d+)" $text -> value]} {
             error "no $name in spice/csb_codes.spice"
         }
@@ -368,10 +372,12 @@ proc model::main {arguments} {
     close $handle
     cd $directory
 
-    lassign [codes] code1 code5
-    set parameters [parameters $directory $header $netlist $temp_c [environment SIGNOFF_VDD] [list $code1 $code5]]
+    lassign [codes] code1 code5 code_deep
+    set parameters [parameters $directory $header $netlist $temp_c [environment SIGNOFF_VDD] \
+        [list $code1 $code5 $code_deep]]
     dict set parameters CODE_H3_1 $code1
     dict set parameters CODE_H3_5 $code5
+    dict set parameters CODE_DEEP $code_deep
     foreach line [report $parameters] {
         puts $line
     }
@@ -400,6 +406,10 @@ proc model::main {arguments} {
         # Both noise figures are estimates from .noise through the model
         puts [format "nf_polyphase_db = %.4f" [printed $output nf_polyphase_0]]
         puts [format "nf_db = %.4f" [printed $output nf_0]]
+
+        set output [icarus $directory $parameters [list $code1 $code5 $code_deep] {{gain gain_db 605e6}}]
+        puts [format "rejection_h3_5_db = %.4f" [expr {[printed $output gain_0] - [printed $output gain_1]}]]
+        puts [format "rejection_deep_db = %.4f" [expr {[printed $output gain_0] - [printed $output gain_2]}]]
     }
     puts [format "Total CPU time (seconds) = %.2f" $cpu_seconds]
 }
