@@ -36,13 +36,14 @@ module csb_ctrl_tb;
   always @(code) if (!spi_csn) moves_in_frame++;
 
   // SEQUENCE
-  int   code_h3_1, code_h3_5;
-  real  gain_h3_1, gain_h3_5, gain_again;
+  int   code_h3_1, code_h3_5, code_deep;
+  real  gain_h3_1, gain_h3_5, gain_deep, gain_again;
   logic [15:0] ignored;
 
   initial begin
-    if (!$value$plusargs("code_h3_1=%d", code_h3_1) || !$value$plusargs("code_h3_5=%d", code_h3_5)) begin
-      $display("FAIL: +code_h3_1 and +code_h3_5 are needed");
+    if (!$value$plusargs("code_h3_1=%d", code_h3_1) || !$value$plusargs("code_h3_5=%d", code_h3_5) ||
+        !$value$plusargs("code_deep=%d", code_deep)) begin
+      $display("FAIL: +code_h3_1, +code_h3_5 and +code_deep are needed");
       $display("csb_ctrl_tb: 0 checks, 1 failures");
       $finish;
     end
@@ -63,6 +64,13 @@ module csb_ctrl_tb;
     check($sformatf("605 MHz gain %.2f dB at H3 = 1 and %.2f dB at H3 = 5, a fall of %.2f dB (at least 5)",
                     gain_h3_1, gain_h3_5, gain_h3_1 - gain_h3_5), gain_h3_1 - gain_h3_5 >= 5.0);
 
+    spi_command(8'h82);
+    check_code("write deep", code_deep);
+    check_status("after the deep write", 8'h02);
+    gain_deep = model.gain_db(605e6);
+    check($sformatf("605 MHz gain %.2f dB at H3 = 1 and %.2f dB deep, a fall of %.2f dB (at least 10)",
+                    gain_h3_1, gain_deep, gain_h3_1 - gain_deep), gain_h3_1 - gain_deep >= 10.0);
+
     spi_command(8'h80);
     check_code("write H3 = 1", code_h3_1);
     check_status("after the H3 = 1 write", 8'h00);
@@ -71,7 +79,7 @@ module csb_ctrl_tb;
 
     // Unknown modes
     spi_command(8'h81);
-    for (int mode = 2; mode < 16; mode++) begin
+    for (int mode = 3; mode < 16; mode++) begin
       spi_command(8'h80 | 8'(mode));
       check_code($sformatf("unknown mode %0d refused", mode), code_h3_5);
     end

@@ -31,20 +31,24 @@ proc run_tool {args} {
 # CODE TABLE
 
 test codes-known {the codes are read by name from the .param lines} -body {
-    logic::codes ".param a_h3_1 = 26.867\n.param code_h3_1 = 14342\n.param code_h3_5 = 14709\n.param gload_h3_1 = 2.0783e-04"
-} -result {code_h3_1 14342 code_h3_5 14709}
+    logic::codes ".param a_h3_1 = 26.867\n.param code_h3_1 = 14342\n.param code_h3_5 = 14709\n.param code_deep = 14842\n.param gload_h3_1 = 2.0783e-04"
+} -result {code_h3_1 14342 code_h3_5 14709 code_deep 14842}
 
 test codes-order {a table listing H3 = 5 first gives the same codes} -body {
-    logic::codes ".param code_h3_5 = 14709\n.param code_h3_1 = 14342"
-} -result {code_h3_1 14342 code_h3_5 14709}
+    logic::codes ".param code_deep = 14842\n.param code_h3_5 = 14709\n.param code_h3_1 = 14342"
+} -result {code_h3_1 14342 code_h3_5 14709 code_deep 14842}
 
 test codes-leading-zero {a code with a leading zero is decimal} -body {
-    logic::codes ".param code_h3_1 = 0900\n.param code_h3_5 = 14709"
-} -result {code_h3_1 900 code_h3_5 14709}
+    logic::codes ".param code_h3_1 = 0900\n.param code_h3_5 = 14709\n.param code_deep = 14842"
+} -result {code_h3_1 900 code_h3_5 14709 code_deep 14842}
 
 test codes-missing {a table without the H3 = 5 code fails} -body {
     logic::codes ".param code_h3_1 = 14342\n.param gload_h3_5 = 7.9971e-04"
 } -returnCodes error -result {the code table has no code_h3_5}
+
+test codes-missing-deep {a table without the deep code fails} -body {
+    logic::codes ".param code_h3_1 = 14342\n.param code_h3_5 = 14709"
+} -returnCodes error -result {the code table has no code_deep}
 
 test codes-garbled {a code in floating point fails} -body {
     logic::codes ".param code_h3_1 = 14.3e3\n.param code_h3_5 = 14709"

@@ -15,10 +15,11 @@ namespace eval logic {
 
 # CODE TABLE
 
-# Codes of the table as {code_h3_1 N code_h3_5 N}, read from the .param lines
+# Codes of the table as {code_h3_1 N code_h3_5 N code_deep N}, read from the
+# .param lines
 proc logic::codes {text} {
     set result {}
-    foreach name {code_h3_1 code_h3_5} {
+    foreach name {code_h3_1 code_h3_5 code_deep} {
         set found [regexp -all -inline -line "^\\.param\\s+$name\\s*=\\s*(\\S+)\\s*\$" $text]
         if {[llength $found] == 0} {
             error "the code table has no $name"
