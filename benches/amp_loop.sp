@@ -4,9 +4,10 @@ amp_loop: eigenmode loop gains of the four amplifiers with the circulant network
 .include ../spice/csb_codes.spice
 
 * k is the eigenmode, dm selects the differential probes (1) or the
-* common-mode probes (0), vm and im select voltage or current injection
+* common-mode probes (0), vm and im select voltage or current injection, sel
+* the code (0 for H3 = 1, 1 for H3 = 5, 2 for the deep code)
 .param k = 1 dm = 1 vm = 1 im = 0 sel = 1
-.param code = {sel*code_h3_5 + (1-sel)*code_h3_1}
+.param code = {sel == 2 ? code_deep : (sel == 1 ? code_h3_5 : code_h3_1)}
 
 * SUPPLY AND BIAS
 vsupply vdd 0 {vdd}
@@ -89,11 +90,16 @@ cload7 bo7 0 0.25p
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-foreach code 1 5
-  if $code = 1
-    alterparam sel = 0
-  else
-    alterparam sel = 1
+foreach sel 0 1 2
+  alterparam sel = $sel
+  if $sel = 0
+    set code = h3_1
+  end
+  if $sel = 1
+    set code = h3_5
+  end
+  if $sel = 2
+    set code = deep
   end
   foreach k 1 3 5 7
     alterparam dm = 1
@@ -104,13 +110,13 @@ foreach code 1 5
     ac dec 40 10k 20g
     let ret = v(r0)
     let fwd = v(bo0)
-    wrdata loop_dm_k{$k}_h3_{$code}_v.dat ret fwd
+    wrdata loop_dm_k{$k}_{$code}_v.dat ret fwd
     alterparam vm = 0
     alterparam im = 1
     reset
     ac dec 40 10k 20g
     let probe = i(vp0)
-    wrdata loop_dm_k{$k}_h3_{$code}_i.dat probe
+    wrdata loop_dm_k{$k}_{$code}_i.dat probe
   end
   foreach k 0 2 4 6
     alterparam dm = 0
@@ -121,13 +127,13 @@ foreach code 1 5
     ac dec 40 10k 20g
     let ret = v(cmo0)
     let fwd = v(cmi0)
-    wrdata loop_cm_k{$k}_h3_{$code}_v.dat ret fwd
+    wrdata loop_cm_k{$k}_{$code}_v.dat ret fwd
     alterparam vm = 0
     alterparam im = 1
     reset
     ac dec 40 10k 20g
     let probe = i(vq0)
-    wrdata loop_cm_k{$k}_h3_{$code}_i.dat probe
+    wrdata loop_cm_k{$k}_{$code}_i.dat probe
   end
 end
 rusage totalcputime

@@ -122,7 +122,7 @@ proc loopgain::main {arguments} {
         error "usage: loopgain.tcl FOLDER"
     }
     set found 0
-    foreach code {h3_1 h3_5} {
+    foreach code {h3_1 h3_5 deep} {
         foreach {kind modes} {dm {1 3 5 7} cm {0 2 4 6}} {
             foreach k $modes {
                 set stem [file join $folder loop_${kind}_k${k}_$code]
