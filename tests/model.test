@@ -34,6 +34,23 @@ test inline-missing {a missing include fails} -body {
     model::inline [file join $cases broken.sp]
 } -returnCodes error -match glob -result {no deck at */parts/absent.inc}
 
+test replace-known {one line of the deck is replaced} -body {
+    model::replace_line "title\ntran 50p 327n 123n\n.end" {tran 50p 327n 123n} {tran 50p 252n 48n}
+} -result "title\ntran 50p 252n 48n\n.end"
+
+test replace-missing {a deck without the line fails} -body {
+    model::replace_line "title\ntran 50p 300n 100n\n.end" {tran 50p 327n 123n} {tran 50p 252n 48n}
+} -returnCodes error -result {the deck holds 'tran 50p 327n 123n' 0 times, not once}
+
+test replace-twice {a deck with the line twice fails} -body {
+    model::replace_line "tran 1n 2n\ntran 1n 2n" {tran 1n 2n} {tran 1n 3n}
+} -returnCodes error -result {the deck holds 'tran 1n 2n' 2 times, not once}
+
+test replace-rx205 {the rx205 deck holds its tran line once} -body {
+    set text [join [model::inline [file join $tests_folder .. benches rx205.sp]] \n]
+    llength [split [model::replace_line $text {tran 50p 327n 123n} {tran 50p 252n 48n}] \n]
+} -match regexp -result {^[0-9]+$}
+
 test run-exit-status {a child that exits non-zero fails the bench} -body {
     model::run false $scratch {sh -c {exit 3}}
 } -returnCodes error -match glob -result {false failed:*}
@@ -218,7 +235,7 @@ proc default_circulant {code} {
 # A flat 50 ohm source (no Cac, no RF node capacitance), a full on-time,
 # A = 25 without lag under both loads and Rsw = 10 ohm
 set flat [dict create CAC 1.0 CRF 1e-18 ON_FRACTION 1.0 RSW 10.0 CB 60e-12 \
-    A_H3_1 25.0 A_H3_5 25.0 LAG_H3_1_DEG 0.0 LAG_H3_5_DEG 0.0]
+    A_H3_1 25.0 A_H3_5 25.0 A_DEEP 25.0 LAG_H3_1_DEG 0.0 LAG_H3_5_DEG 0.0 LAG_DEEP_DEG 0.0]
 
 proc icarus {parameters codes calls} {
     set directory [file join $::scratch icarus]
@@ -254,6 +271,39 @@ test model-rejection {the H3 = 5 code converts 605 MHz at least 5 dB less} -body
     set output [icarus {} {14342 14709} {{gain gain_db 605e6}}]
     expr {[model::printed $output gain_0] - [model::printed $output gain_1] >= 5.0}
 } -result 1
+
+test model-rejection-deep {the deep code converts 605 MHz at least 10 dB less at tt} -body {
+    set output [icarus {} {14342 14842} {{gain gain_db 605e6}}]
+    expr {[model::printed $output gain_0] - [model::printed $output gain_1] >= 10.0}
+} -result 1
+
+# A of 30, 25 and 20 under the three loads, without lag. A code between two
+# loads takes A on the line between them, and the loads are tried lightest
+# first and heaviest first.
+test model-three-loads {A follows the load through the three benched codes} -body {
+    set parameters [dict merge $flat {A_H3_1 30.0 A_H3_5 25.0 A_DEEP 20.0}]
+    set bits {16.000e-6 31.910e-6 64.004e-6 127.947e-6 256.066e-6 16.000e-6 31.910e-6 64.004e-6 127.947e-6
+              16.000e-6 31.910e-6 16.000e-6 31.910e-6 64.004e-6 127.947e-6}
+    set loads [lmap code {14342 14709 14842} {csb_code::conductance_of $code $bits}]
+    set result {}
+    foreach codes {{14342 14709 14842 14775 14500} {14500 14775 14842 14709 14342}} {
+        set output [icarus $parameters $codes {{y1re y_b_re 1}}]
+        set index 0
+        foreach code $codes {
+            set load [csb_code::conductance_of $code $bits]
+            lassign $loads g1 g5 gd
+            if {$load <= $g5} {
+                set gain [expr {30.0 + (25.0 - 30.0) * ($load - $g1) / ($g5 - $g1)}]
+            } else {
+                set gain [expr {25.0 + (20.0 - 25.0) * ($load - $g5) / ($gd - $g5)}]
+            }
+            set expected [lindex [csb_code::eigen [default_circulant $code] $gain 1] 0]
+            lappend result [expr {abs([model::printed $output y1re_$index] - $expected) < 1e-9}]
+            incr index
+        }
+    }
+    set result
+} -result {1 1 1 1 1 1 1 1 1 1}
 
 test model-even-harmonic {an even harmonic never reaches the differential output} -body {
     set output [icarus {} {14342} {{gain gain_db 405e6}}]

@@ -68,11 +68,26 @@ proc model::run {name directory command} {
     return $output
 }
 
-proc model::simulate {bench directory header netlist} {
+# Text with the line old replaced by new, where old must stand exactly once
+proc model::replace_line {text old new} {
+    set lines [split $text \n]
+    set found [lsearch -all -exact $lines $old]
+    if {[llength $found] != 1} {
+        error "the deck holds '$old' [llength $found] times, not once"
+    }
+    return [join [lreplace $lines $found $found $new] \n]
+}
+
+# Runs a bench deck, with lines replaced as {old new ..}
+proc model::simulate {bench directory header netlist {replacements {}}} {
+    variable root
+    set deck [deck_of [file join $root benches $bench.sp] $header $netlist]
+    foreach {old new} $replacements {
+        set deck [replace_line $deck $old $new]
+    }
     set path [file join $directory $bench.sp]
     set handle [open $path w]
-    variable root
-    puts $handle [deck_of [file join $root benches $bench.sp] $header $netlist]
+    puts $handle $deck
     close $handle
     return [run $bench $directory [list ngspice -b $path]]
 }
@@ -388,7 +403,10 @@ proc model::main {arguments} {
     close $handle
 
     if {!$parameters_only} {
-        simulate rx205 $directory $header $netlist
+        # The model row reads gain alone, which is settled from 50 ns, so rx205
+        # runs here with the window of rx605 (settling notes).
+        simulate rx205 $directory $header $netlist {{tran 50p 327n 123n} {tran 50p 252n 48n}}
+        set baseband::start $baseband::start_rx605
         set table [baseband::read_table [file join $directory rx205.dat]]
         set transistor [baseband::gains_db $table]
         set transistor_s11 [baseband::s11_db $table 205e6]
