@@ -1,12 +1,13 @@
 * Whole receiver with its bench sources and loads. The deck sets f_rf and sel
-* (0 for the H3 = 1 code, 1 for the H3 = 5 code).
+* (0 for the H3 = 1 code, 1 for the H3 = 5 code, 2 for the deep code), and
+* may add a second tone of EMF emf_second at f_second.
 
 .include ../spice/lo_ring.spice
 .include ../spice/csb_network.spice
 .include ../spice/easel_octet.spice
 .include ../spice/csb_codes.spice
 
-.param code = {sel*code_h3_5 + (1-sel)*code_h3_1}
+.param code = {sel == 2 ? code_deep : (sel == 1 ? code_h3_5 : code_h3_1)}
 
 xdut rf_in clk_in ibias
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14
@@ -16,8 +17,10 @@ xdut rf_in clk_in ibias
 vsupply vdd 0 {vdd}
 iref vdd ibias 20u
 
-* RF SOURCE, 50 OHM, 10 MV EMF
-vrf src 0 sin(0 10m {f_rf})
+* RF SOURCE, 50 OHM, 10 MV EMF, SECOND TONE IN SERIES
+.param emf_second = 0 f_second = 205e6
+vrf src src_second sin(0 10m {f_rf})
+vsecond src_second 0 sin(0 {emf_second} {f_second})
 rrf src rf_in 50
 
 * 800 MHZ CLOCK, 50 PS EDGES, 50 OHM

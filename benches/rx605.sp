@@ -1,4 +1,4 @@
-rx605: whole receiver, 605 MHz tone, H3 = 1 code then H3 = 5 code
+rx605: whole receiver, 605 MHz tone, H3 = 1 code, H3 = 5 code, then the deep code with a 205 MHz tone beside it
 
 .param f_rf = 605e6
 .param sel = 0
@@ -24,6 +24,14 @@ reset
 tran 50p 252n 48n
 let p_supply = -v(vdd)*i(vsupply)
 wrdata rx605_h3_5.dat v(src) v(rf_in) v(bb_p0) v(bb_p1) v(bb_p2) v(bb_p3) v(bb_n0) v(bb_n1) v(bb_n2) v(bb_n3) p_supply
+
+* Deep code, the 205 MHz tone in mode 1 and the 605 MHz tone in mode 3
+destroy all
+alterparam sel = 2
+alterparam emf_second = 10m
+reset
+tran 50p 252n 48n
+wrdata rx605_deep.dat v(src) v(rf_in) v(bb_p0) v(bb_p1) v(bb_p2) v(bb_p3) v(bb_n0) v(bb_n1) v(bb_n2) v(bb_n3)
 rusage totalcputime
 .endc
 .end

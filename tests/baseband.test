@@ -118,6 +118,124 @@ test rejection-sign {a code that raises conversion gives a negative rejection} -
     format %.2f [baseband::rejection_db $reference $tuned]
 } -result -6.02
 
+# EIGENMODES
+
+# Writes a table whose outputs carry tones in odd eigenmodes, each given as
+# {k amplitude phase_deg}, output j of mode k at phase + k j 45 degrees. The
+# source carries 205 MHz with reflection gamma and 605 MHz with reflection
+# gamma_605.
+proc write_modes {name tones {gamma {0.1 0.0}} {gamma_605 {0.5 0.5}}} {
+    set pi [expr {acos(-1.0)}]
+    set path [file join $::scratch $name]
+    set handle [open $path w]
+    puts -nonewline $handle "time v(src) v(rf_in)"
+    for {set j 0} {$j < 4} {incr j} {
+        puts -nonewline $handle " v(bb_p$j) v(bb_n$j)"
+    }
+    puts $handle ""
+    lassign $gamma gr gi
+    lassign $gamma_605 hr hi
+    set t [expr {$baseband::start - 10e-9}]
+    set end [expr {$baseband::start + $baseband::window + 12e-9}]
+    set step 0
+    while {$t <= $end} {
+        set w205 [expr {2 * $pi * 205e6 * $t}]
+        set w605 [expr {2 * $pi * 605e6 * $t}]
+        set source [expr {10e-3 * (cos($w205) + cos($w605))}]
+        set node [expr {5e-3 * ((1 + $gr) * cos($w205) - $gi * sin($w205) + (1 + $hr) * cos($w605) - $hi * sin($w605))}]
+        set line [format "%.12e %.9e %.9e" $t $source $node]
+        for {set j 0} {$j < 4} {incr j} {
+            set v 0.0
+            foreach tone $tones {
+                lassign $tone k amplitude phase
+                set v [expr {$v + $amplitude * cos(2 * $pi * 5e6 * $t + ($phase + $k * $j * 45.0) * $pi / 180.0)}]
+            }
+            append line [format " %.9e %.9e" [expr {0.45 + $v / 2}] [expr {0.45 - $v / 2}]]
+        }
+        puts $handle $line
+        incr step
+        set t [expr {$t + (($step % 3) ? 11e-12 : 13e-12)}]
+    }
+    close $handle
+    return $path
+}
+
+test mode-one {a balanced 45-degree sequence is mode 1 alone} -body {
+    set table [baseband::read_table [write_table mode1.dat [balanced 0.1]]]
+    set modes [baseband::modes $table]
+    list [format %.2f [baseband::mode_gain_db $table 1]] \
+         [lmap k {3 5 7} {expr {[baseband::magnitude [dict get $modes $k]] < 1e-6}}]
+} -result {26.02 {1 1 1}}
+
+test mode-two-tones {205 MHz in mode 1 and 605 MHz in mode 3 are read apart} -body {
+    set table [baseband::read_table [write_modes two.dat {{1 0.1 10} {3 0.02 -70}}]]
+    list [format %.2f [baseband::mode_gain_db $table 1 3]] [format %.2f [baseband::mode_gain_db $table 3 1]]
+} -result {26.02 12.04}
+
+test mode-unequal-outputs {mode 3 of uneven outputs is the mean of the four} -body {
+    set tones {{3 0.02 0} {1 0.002 0}}
+    set table [baseband::read_table [write_modes uneven.dat $tones]]
+    format %.3f [expr {[baseband::magnitude [dict get [baseband::modes $table] 3]] * 1e3}]
+} -result 20.000
+
+test mode-wrong-sign {a tone in mode 5, the mirror of mode 3, fails as mode 3} -body {
+    set table [baseband::read_table [write_modes mirror.dat {{1 0.1 0} {5 0.02 0} {3 0.001 0}}]]
+    baseband::mode_gain_db $table 3 1
+} -returnCodes error -result {mode 5 carries more than the tone's own mode 3}
+
+test mode-wrong-seven {a tone in mode 7 fails as mode 3 when listed last too} -body {
+    set table [baseband::read_table [write_modes seven.dat {{1 0.1 0} {3 0.001 0} {7 0.02 0}}]]
+    baseband::mode_gain_db $table 3 1
+} -returnCodes error -result {mode 7 carries more than the tone's own mode 3}
+
+test mode-other-tone {the other tone's mode may be larger} -body {
+    set table [baseband::read_table [write_modes other.dat {{1 0.1 0} {3 0.02 0}}]]
+    list [catch {baseband::mode_gain_db $table 3} message] $message
+} -result {1 {mode 1 carries more than the tone's own mode 3}}
+
+test mode-even {an even mode fails} -body {
+    set table [baseband::read_table [write_modes even.dat {{1 0.1 0}}]]
+    baseband::mode_gain_db $table 2
+} -returnCodes error -result {mode 2 is not an odd mode below 8}
+
+test mode-rejection {mode 3 at 0.02 V against 0.005 V beside a 205 MHz tone is 12.04 dB} -body {
+    set reference [baseband::read_table [write_modes ref3.dat {{3 0.02 30}}]]
+    set deep [baseband::read_table [write_modes deep3.dat {{1 0.1 0} {3 0.005 -20}}]]
+    set low [baseband::read_table [write_modes deep3low.dat {{1 0.1 0} {3 0.04 -20}}]]
+    list [format %.2f [baseband::mode_rejection_db $reference $deep]] \
+         [format %.2f [baseband::mode_rejection_db $reference $low]]
+} -result {12.04 -6.02}
+
+test s11-two-tones {S11 at 205 MHz ignores the 605 MHz tone and its reflection} -body {
+    set a [baseband::read_table [write_modes s11two.dat {{1 0.1 0}} {0.1 0.0} {0.9 0.0}]]
+    set b [baseband::read_table [write_modes s11twob.dat {{1 0.1 0}} {0.0 0.01} {-0.5 0.3}]]
+    list [format %.2f [baseband::s11_db $a 205e6]] [format %.2f [baseband::s11_db $b 205e6]]
+} -result {-20.00 -40.00}
+
+test mode-no-tone {outputs without a baseband tone fail} -body {
+    set table [baseband::read_table [write_modes silent.dat {}]]
+    baseband::mode_gain_db $table 1
+} -returnCodes error -result {mode 1 carries no baseband tone}
+
+test command-line-rx605-two {rx605 with two tables fails} -body {
+    set one [write_table rx605a.dat [balanced 0.1]]
+    exec tclsh [file join [file dirname [info script]] .. tools baseband.tcl] rx605 $one $one
+} -returnCodes error -match glob -result {*rx605 takes three tables*}
+
+test command-line-rx605 {rx605 prints the deep-code figures from three tables} -body {
+    set saved $baseband::start
+    set baseband::start $baseband::start_rx605
+    set reference [write_modes rx605_ref.dat {{3 0.02 30}}]
+    set tuned [write_modes rx605_tuned.dat {{3 0.01 30}}]
+    set deep [write_modes rx605_deep.dat {{1 0.1 0} {3 0.005 -20}}]
+    set baseband::start $saved
+    set output [exec tclsh [file join [file dirname [info script]] .. tools baseband.tcl] rx605 $reference $tuned $deep]
+    lmap name {rejection_db rejection_deep_db gain_deep_db s11_deep_db} {
+        regexp -line "^$name = (\\S+)$" $output -> value
+        format %.2f $value
+    }
+} -result {6.02 12.04 26.02 -20.00}
+
 # BROKEN INPUTS
 
 test missing-file {a missing table fails} -body {

@@ -144,10 +144,60 @@ proc baseband::rejection_db {table_h3_1 table_h3_5} {
     return [smallest [lmap a $reference b $tuned {expr {$a - $b}}]]
 }
 
+# EIGENMODES
+
+# Odd eigenmode phasors {k M_k ..} of the four differential outputs at the
+# IF. Output j of mode k carries exp(+j k j pi/4), as bi_p leads bi_0 by
+# p k 45 degrees for a tone above the k-th LO harmonic, and over the four
+# outputs the odd modes are orthogonal.
+proc baseband::modes {table} {
+    variable pi
+    set phasors [outputs $table]
+    set result {}
+    foreach k {1 3 5 7} {
+        set re 0.0
+        set im 0.0
+        foreach z $phasors j {0 1 2 3} {
+            lassign $z zr zi
+            set theta [expr {-$k * $j * $pi / 4.0}]
+            set re [expr {$re + $zr * cos($theta) - $zi * sin($theta)}]
+            set im [expr {$im + $zr * sin($theta) + $zi * cos($theta)}]
+        }
+        lappend result $k [list [expr {$re / 4.0}] [expr {$im / 4.0}]]
+    }
+    return $result
+}
+
+# Conversion gain in dB, from half the EMF, of the tone that lands in mode
+# k. Mode k must be the largest of the odd modes other than those in
+# others (the modes of other tones), so a tone in the wrong mode fails.
+proc baseband::mode_gain_db {table k {others {}}} {
+    variable emf
+    set modes [modes $table]
+    if {![dict exists $modes $k]} {
+        error "mode $k is not an odd mode below 8"
+    }
+    set amplitude [magnitude [dict get $modes $k]]
+    if {$amplitude <= 0} {
+        error "mode $k carries no baseband tone"
+    }
+    dict for {q z} $modes {
+        if {$q != $k && $q ni $others && [magnitude $z] >= $amplitude} {
+            error "mode $q carries more than the tone's own mode $k"
+        }
+    }
+    return [expr {20.0 * log10($amplitude / ($emf / 2.0))}]
+}
+
+# Rejection of the deep code against the H3 = 1 code, both read in mode 3
+proc baseband::mode_rejection_db {table_h3_1 table_deep} {
+    return [expr {[mode_gain_db $table_h3_1 3] - [mode_gain_db $table_deep 3 1]}]
+}
+
 # COMMAND LINE
 
 # Tables from ngspice wrdata (wr_singlescale, wr_vecnames), by default from
-# $SIGNOFF_DIR: rx205.dat, or rx605_h3_1.dat and rx605_h3_5.dat
+# $SIGNOFF_DIR: rx205.dat, or rx605_h3_1.dat, rx605_h3_5.dat and rx605_deep.dat
 proc baseband::main {arguments} {
     set bench [lindex $arguments 0]
     set files [lrange $arguments 1 end]
@@ -155,7 +205,8 @@ proc baseband::main {arguments} {
         switch -- $bench {
             rx205 {set files [list [file join $::env(SIGNOFF_DIR) rx205.dat]]}
             rx605 {set files [list [file join $::env(SIGNOFF_DIR) rx605_h3_1.dat] \
-                                   [file join $::env(SIGNOFF_DIR) rx605_h3_5.dat]]}
+                                   [file join $::env(SIGNOFF_DIR) rx605_h3_5.dat] \
+                                   [file join $::env(SIGNOFF_DIR) rx605_deep.dat]]}
         }
     }
     switch -- $bench {
@@ -177,11 +228,12 @@ proc baseband::main {arguments} {
             variable start
             variable start_rx605
             set start $start_rx605
-            if {[llength $files] != 2} {
-                error "rx605 takes two tables, H3 = 1 code then H3 = 5 code"
+            if {[llength $files] != 3} {
+                error "rx605 takes three tables, H3 = 1 code, H3 = 5 code, then deep code"
             }
             set reference [read_table [lindex $files 0]]
             set tuned [read_table [lindex $files 1]]
+            set deep [read_table [lindex $files 2]]
             foreach gain [gains_db $reference] j {0 1 2 3} {
                 puts [format "gain605_h3_1_out%d_db = %.4f" $j $gain]
             }
@@ -189,6 +241,13 @@ proc baseband::main {arguments} {
                 puts [format "gain605_h3_5_out%d_db = %.4f" $j $gain]
             }
             puts [format "rejection_db = %.4f" [rejection_db $reference $tuned]]
+
+            # Deep code: 605 MHz in mode 3 beside 205 MHz in mode 1
+            puts [format "gain605_h3_1_mode3_db = %.4f" [mode_gain_db $reference 3]]
+            puts [format "gain605_deep_mode3_db = %.4f" [mode_gain_db $deep 3 1]]
+            puts [format "rejection_deep_db = %.4f" [mode_rejection_db $reference $deep]]
+            puts [format "gain_deep_db = %.4f" [mode_gain_db $deep 1 3]]
+            puts [format "s11_deep_db = %.4f" [s11_db $deep 205e6]]
         }
         default {
             error "usage: baseband.tcl rx205|rx605 ?FILE ...?"
