@@ -107,6 +107,15 @@ The H3 = 5 code loads each output with 800 uS of legs, 1.25 kOhm, against the 1.
 
 The output stage runs out of voltage, not current, so the heavier load costs about 1 % of the swing. The outputs reach ±0.35 V around their common mode of 0.40 V, and stay within 10 % of the small-signal gain to ±0.24 V.
 
+The deep code is now the heaviest, 1008 uS of legs per output at tt (0.99 kOhm). benches/amp_swing.sp sweeps one amplifier under each code's load, and the model bench reads the swing as half the span of the differential DC transfer. Under the deep load the swing stays within 2.1 % of the swing under the H3 = 5 load at every corner, against the 10 % of the plan (own row amp_swing_deep, `swing_deep_ratio`). From `signoff sim model/easel_octet.toml model_parameters --corner C` on 2026-12-21 at b6eb059:
+
+| Corner | H3 = 5 load | Deep load | Ratio |
+|---|---|---|---|
+| tt | 0.747 V | 0.731 V | 0.980 |
+| ss_hot | 0.677 V | 0.664 V | 0.980 |
+| ss_cold | 0.699 V | 0.687 V | 0.983 |
+| ff_cold | 0.775 V | 0.760 V | 0.979 |
+
 ## Bench stand-ins
 
 The AC benches stand in for the mixer and the network with passive parts that carry no DC current. On the chip Cac blocks DC and the amplifier inputs are gates, so the baseband nodes settle where the amplifiers and the network put them, and the benches must leave them there.
@@ -146,13 +155,16 @@ All figures are from the xschem netlist of bb_amp and bias (schematic, junction 
 | amp_gain lag_h3_5_deg | 1.45 | 1.86 | 1.40 | 1.08 |
 | amp_gain load_ratio | 1.071 | 1.088 | 1.064 | 1.055 |
 | amp_gain pole_mhz | 361 | 275 | 376 | 493 |
+| amp_gain a_deep (V/V) | 24.5 | 24.2 | 29.9 | 26.0 |
+| amp_gain lag_deep_deg | 1.54 | 1.99 | 1.49 | 1.14 |
+| amp_gain pole_deep_mhz | 330 | 247 | 344 | 460 |
 | amp_gain idd_ma | 2.52 | 2.39 | 2.16 | 2.66 |
 | amp_noise vn_nv (nV/rtHz) | | 2.95 | | |
 | amp_startup cm_error_mv | 7.5 | 2.0 | 3.5 | 12.1 |
 
 amp_startup prints one figure for each of its two cases (nodes released from vdd, supply ramped from 0), and the two agree to the printed digit at every corner. In the fresh-clone run at 349096a amp_loop gave its smallest margins as 66.7 degrees differential at ff_cold and 62.5 degrees common mode at ss_cold.
 
-pole_mhz is the frequency where the gain under the H3 = 5 load has fallen 3 dB below its 5 MHz value. The start-up error is the settled common-mode offset of the loop.
+pole_mhz is the frequency where the gain under the H3 = 5 load has fallen 3 dB below its 5 MHz value, and pole_deep_mhz the same under the deep load. The deep rows come from `signoff sim signoff/easel_octet.toml amp_gain --corner C` on 2026-12-21 at 568261c. Under the deep load the pole at ss_hot is 247 MHz, 3 MHz under the 250 MHz of the plan, while the lag there stays at 1.99 deg. The start-up error is the settled common-mode offset of the loop.
 
 ## Limits and open points
 

@@ -2,6 +2,10 @@
 
 Each of the eight csb_phase cells holds a switched res_high_po resistor for every code bit, so a code word sets one circulant for the whole network. The code pins code0 to code14 are shared by all eight phases. Bits of legs 3 and 5 switch one resistor on each leg, which keeps the circulant symmetric and H3 real.
 
+H3 is Re(Y_B,3) / Re(Y_B,1), the ratio of the conductances of the third-harmonic and fundamental terminations, as equation (2.33) of Reconfigurable Passive Mixer-First Receivers (Section 2.4.2) defines it. The code tool, the model and csb_ac's h3_ratio use this definition. With the complex-match term Y_B,1 and Y_B,3 carry opposite imaginary parts, so the magnitude of their ratio is smaller (3.84 for the H3 = 5 code).
+
+The table holds three codes. The H3 = 1 code matches the input at 205 MHz, the H3 = 5 code also lowers conversion at 605 MHz, and the deep code (H3 = 7) lowers it further at the price of the heaviest load on the amplifiers.
+
 | Code bits | Leg index | Bit weights, units |
 |---|---|---|
 | code[4:0] | 0 | 1, 2, 4, 8, 16 |
@@ -27,14 +31,38 @@ From `signoff sim signoff/easel_octet.toml csb_legs --corner tt` with the fourth
 
 ## Codes
 
-From `make codes` with the drawn core and the amplifier of the ff, 85 C, 1.62 V headroom fix (A = 26.87 and 25.09 at tt, Rsw = 7.78 Ohm and RF node capacitance 2.02 pF from the extracted core). The target is Z_B,1 = 170.0 + j174.9 Ohm. Fields are given in units, in the order of the table above.
+From `make codes` with the drawn core and the amplifier of the ff, 85 C, 1.62 V headroom fix (A = 26.87, 25.09 and 24.52 under the three loads at tt, Rsw = 7.78 Ohm and RF node capacitance 2.02 pF from the extracted core, 2026-12-21, commit b30c70f). The target is Z_B,1 = 170.0 + j174.9 Ohm. Fields are given in units, in the order of the table above.
 
 | Code | Value | Leg 0 | Legs 3 and 5 | Leg 2 | Leg 6 | Off in Y_B,1 | Predicted H3 |
 |---|---|---|---|---|---|---|---|
 | H3 = 1 | 14342 | 6 | 0 | 0 | 7 | 2.4 % | 1.00 |
 | H3 = 5 | 14709 | 21 | 11 | 0 | 7 | 4.6 % | 5.17 |
+| deep, H3 = 7 | 14842 | 26 | 15 | 0 | 7 | 4.9 % | 6.76 |
 
 The extracted RF node carries 2.02 pF against 0.77 pF on the schematic, so the complex-match term grows. With three leg-6 bits the H3 = 5 code would have needed eight units at the earlier gain, one more than the field held, and would have landed 9 % off in Y_B,1. Leg 6 therefore has a fourth bit (code14). Neither code of the table sets it at tt, and it leaves the complex match room for the wiring and pad capacitance of the next level.
+
+## Deep code
+
+The 605 MHz tone reaches each bi node through the node admittance 1/480 Ohm + jwCB + Y_B,3 at the 5 MHz IF, so the rejection against the H3 = 1 code follows the ratio of the two node admittances and the ratio of the two gains A. Re(Y_B,3) is the lever. Im(Y_B,3) from leg 6 adds to the +j of CB, so cancelling it would lose rejection.
+
+The H3 of the deep code is the input `-h3_deep` of the code tool, set in tools/csb_iterate.tcl, and the code tool makes the code from the same equations and measured bits as the other two. We chose H3 = 7 with the model. The model bench's parameter benches were run at every corner (`signoff sim model/easel_octet.toml model_parameters --corner C`, 2026-12-21, with the deep code of the first pass in the table), and the model in Icarus gave the 605 MHz conversion of candidate codes against the H3 = 1 code:
+
+| Code | Fields | H3 | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|---|
+| 14709 (H3 = 5) | 21 11 0 7 | 5.15 | 8.65 dB | 8.22 dB | 8.72 dB | 9.26 dB |
+| 14742 (H3 = 6 asked) | 22 12 0 7 | 5.72 | 9.12 dB | 8.67 dB | 9.18 dB | 9.75 dB |
+| 14842 (H3 = 7 asked) | 26 15 0 7 | 6.76 | 10.53 dB | 10.08 dB | 10.62 dB | 11.19 dB |
+| 16889 (H3 = 8 asked) | 25 15 0 8 | 7.66 | 10.42 dB | 9.97 dB | 10.50 dB | not run |
+
+H3 is the code tool's prediction at A = 24.52. The model reads the H3 = 5 rejection 0.07 dB below the transistors at tt (8.65 against 8.72 dB) and 0.1 dB below them at ss_hot (8.22 against 8.3 dB).
+
+H3 = 7 asks for 15.1 units on legs 3 and 5, so the deep code fills that field. A higher H3 asks for more than the field holds, and the code tool then trades Y_B,1 for H3 and lands 10 % off with less rejection, as the last row shows. The field therefore caps the deep code near H3 = 6.8, and the model leaves it 0.08 dB above the 10 dB of the plan at ss_hot. A fifth bit on legs 3 and 5 (16 units) would allow H3 = 7.4 at 4.6 % off in Y_B,1, and about 0.4 dB more rejection by hand, and H3 = 8.4 with leg 0 full at 31 units, about 1.5 dB more. That is a pin change of csb_phase and was not made.
+
+| Figure at tt | H3 = 1 | H3 = 5 | deep | Run |
+|---|---|---|---|---|
+| Total leg conductance per phase | 208 uS | 800 uS | 1008 uS | code tool |
+| A at 5 MHz, lag | 26.87, 1.17 deg | 25.09, 1.45 deg | 24.52, 1.54 deg | amp_gain |
+| Gain pole | | 361 MHz | 330 MHz | amp_gain |
 
 ## Against the earlier fields
 

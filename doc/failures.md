@@ -29,6 +29,8 @@ Each entry is a failure met while the first-cut circuits were designed at typica
 - **Two stacked gate-source drops in the class-AB bias.** A diode stack for the floating pair left the sink below it with almost no headroom at ss_cold. Each floating-pair gate is now set by a 20 uA replica servo.
 - **Code fields too coarse for 3 %.** Leg 6 needs about 108 uS from only three units, which forced a unit near 36 uS. The H3 = 5 code then needed a leg-0 to leg-3 ratio of 1.95 but could only get 2, and its predicted H3 landed 8.1 % low (4.59, `make codes` at 2ebf89e). csb_ac measured 4.72 at tt, above the row's 4, and rx605 gave 6.84 dB at ss_hot. The fields were widened to 4 bits for legs 3 and 5 and 3 bits for leg 6 on a 16 uS unit. At d90bc39 the H3 = 5 code lands 1.7 % high in predicted H3 (5.08) and 1.8 % off in Y_B,1, csb_ac measures 5.22 at tt (worst of 30 samples 5.17) and rx605 gives 7.88 dB at ss_hot. The H3 = 1 code moves from 1.1 % to 4.6 % off in Y_B,1, because leg 0 and leg 6 each need about 6.7 units of 16 uS. The code notes (Circulant codes, Against the earlier fields) keep the full comparison.
 - **Narrow poly strips are not binary.** At the 16 uS unit the 1-unit strip is 0.35 um wide, where the kit's effective width loses more to the edges than at 0.69 um and above. At L = 62.7 um a 0.70 um strip gave 2.14 times the conductance of a 0.35 um strip, not 2. Each strip is now trimmed to its weight (0.35, 0.655, 1.31, 2.62, 5.245 um at L = 61.3 um, within 0.3 % at tt), and the code tool adds up the conductances that csb_legs measures instead of unit multiples.
+- **Deep code fills the leg-3 and leg-5 field.** The deep-rejection code asks for 15.1 units on legs 3 and 5 at H3 = 7, against the 15 that the four-bit field holds, so the code tool cannot go past H3 = 6.8 without trading Y_B,1. Asked for H3 = 8 it lands 10 % off in Y_B,1 with less rejection than at H3 = 7 (model at ss_hot, 9.97 against 10.08 dB). We kept H3 = 7 (code 14842, 4.9 % off in Y_B,1). The model leaves 0.08 dB over the plan's 10 dB at ss_hot, so a fall of a few per cent in A would take the row below it. A fifth bit on legs 3 and 5 would give about 0.4 to 1.5 dB more and is a pin change that was not made (code notes, Deep code).
+- **Gain pole under the deep load below the plan at ss_hot.** amp_gain puts the 3 dB point of A under the deep load at 247 MHz at ss_hot, against the plan's 250 MHz for the loaded amplifier's own poles (275 MHz under the H3 = 5 load). The lag at 5 MHz is 1.99 deg against the 3 deg row, and amp_loop gives 77.9 and 63.8 deg of differential and common-mode margin under the deep load there, so no row moves. Not fixed.
 - **A zero imaginary part passed the sign check.** Lacking a sign function in `let`, csb_ac took the sign of Im(Y_B,1) as `2*(x gt 0) - 1`, which reads -1, the passing value, when the leg-6 term is missing altogether. tools/eigen.tcl now reads 0 for it, which the complex_match_sign row refuses.
 
 ## Benches and tools
@@ -36,6 +38,7 @@ Each entry is a failure met while the first-cut circuits were designed at typica
 - **Run times labelled as CPU time were wall time.** tools/signoff_all.tcl printed ngspice's "Total elapsed time" as `cpu`. This build of ngspice has neither getrusage nor times, so `rusage totalcputime` reads the clock since start-up (a deck that sleeps 3 s reports 3.0 s). The lines now say `wall`, and the sum over every run, fault reruns included, is printed. A log without a time fails the sum instead of counting as zero.
 - **lo_phase ran out of transient at ss.** The phase measures start at 21 ns and end on the next rise of gate0 after the eighth gate falls. With the extracted gate lines and the pre-driver leaf that rise came after the 27 ns end of the run at ss_cold and at both slow crossings, and the measurement script refused the run. The transient now runs to 28 ns.
 - **Start-up bench over its time budget.** With the extracted core as load, lo_startup took 166 to 173 s at tt and ss_cold with a 10 ps step. The pulses are counted from level crossings of the ring outputs, which a 20 ps step resolves. At 20 ps it takes 125 to 127 s, every case still counts one pulse, and the planted kill-device fault still counts two at tt (`signoff sim ... lo_startup` on 2026-12-20).
+- **A wider time step saved no rx605 time.** To pay for the deep code's transient we ran rx605 at tt with `tran 100p` in place of `tran 50p` (scratch deck, 2026-12-21). The first transient took as long as with 50 ps and wrote 5 % fewer points, because the LO edges and the error control set the step, not the print step. The deck keeps 50 ps, and the time was found in the settling windows instead (settling notes).
 - **Saves dropped by reset.** A `save` command placed before `reset` in a control section no longer applies after it, so a wrdata of those vectors fails with "no such vector" after the whole transient. Saves that a later analysis needs go after the last `reset`.
 
 ## Model

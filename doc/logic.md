@@ -23,13 +23,14 @@ The port runs in SPI mode 0 (sclk idles low, mosi is sampled on the rising edge,
 |---|---|---|
 | 0 | H3 = 1 (reset) | 14342 |
 | 1 | H3 = 5 | 14709 |
+| 2 | deep, H3 = 7 | 14842 |
 
 Every frame returns the status byte on miso, as it stood when spi_csn fell. A frame is accepted when it has exactly eight bits, its reserved bits are zero, and it is either a write of a known mode or a read (command byte 8'h00). The code and the mode change only when spi_csn rises at the end of an accepted write. Anything else is refused, which keeps the code in force and sets the refused flag. The flag stays set until the end of the next accepted read, and the read that clears it also reports it.
 
 Typical use:
 
-- write 8'h81 to select H3 = 5, or 8'h80 to return to H3 = 1
-- read with 8'h00 and expect 8'h01 or 8'h00, bit 7 clear
+- write 8'h81 to select H3 = 5, 8'h82 for the deep code, or 8'h80 to return to H3 = 1
+- read with 8'h00 and expect 8'h01, 8'h02 or 8'h00, bit 7 clear
 
 ## Timing
 
@@ -56,7 +57,7 @@ Yosys (`read_slang rtl/csb_ctrl.sv; synth -top csb_ctrl`) reports no latch and n
 
 `signoff sim signoff/easel_octet.toml logic --corner tt` runs tools/logic.tcl, which compiles and runs two Icarus benches and prints `failures` and `unknown_outputs`.
 
-- tb/csb_ctrl_tb.sv drives csb_ctrl into easel_octet_model. It writes each mode and every unknown mode, frames of 0, 7, 9 and 16 bits, and every reserved bit at clk/8, and writes once more at a slower sclk off the clock grid. At clk/8 it also places every sclk edge just after a rising clk edge, the slowest case for the synchronisers. Each code is checked against the `.param` values of spice/csb_codes.spice (passed as plusargs, so the check does not depend on the generated table). It checks the status byte after each step, that the code never moves while spi_csn is low, and that the model's 605 MHz conversion gain falls by at least 5 dB from the H3 = 1 mode to the H3 = 5 mode.
+- tb/csb_ctrl_tb.sv drives csb_ctrl into easel_octet_model. It writes each mode and every unknown mode, frames of 0, 7, 9 and 16 bits, and every reserved bit at clk/8, and writes once more at a slower sclk off the clock grid. At clk/8 it also places every sclk edge just after a rising clk edge, the slowest case for the synchronisers. Each code is checked against the `.param` values of spice/csb_codes.spice (passed as plusargs, so the check does not depend on the generated table). It checks the status byte after each step, that the code never moves while spi_csn is low, and that the model's 605 MHz conversion gain falls by at least 5 dB from the H3 = 1 mode to the H3 = 5 mode and by at least 10 dB to the deep mode.
 - tb/csb_ctrl_reset_tb.sv checks that spi_miso and every code bit are known from the first nanosecond of reset, through 200 idle clk periods after release and through a second reset asserted in the middle of a frame, and that the code is the H3 = 1 code throughout.
 
 A compile error, a vvp crash, a missing file or a missing summary line stops the command with a non-zero exit and no figures.

@@ -28,7 +28,7 @@ The model departs from the reference in four places.
 - The circulant loads each input node with y_sum + A Y_k, not with (1 + A) Y_k as a single feedback impedance would. The feedback factor (2.24) is therefore taken against Y_i + y_sum + j w CB, which gives (2.24) again when y_sum = Y_k and CB is left out.
 - The switches do not conduct for their whole 625 ps slot, because their gates take time to rise and fall. The effective on-time D is the mean conductance of a switch in series with the 50 Ohm source over one LO period, taken from the gate waveforms of lo_phase and a DC sweep of one switch, over that of a switch fully on for one slot. The charge balance (2.9) over the shorter window scales the baseband current by D sinc(pi k D / 8), the source admittance by D, and the series switch resistance seen from RF to Rsw / D.
 - The re-radiation weights of (2.19) are scaled so that their sum matches the charge balance with D. With D = 1 and a flat Z_a the sum is (2.18).
-- The amplifier gain has one pole placed by the lag measured at 5 MHz, so A at a negative IF is the conjugate and A falls at a wide IF. The gain of a code is interpolated along its total leg conductance between the two codes' measured loads.
+- The amplifier gain has one pole placed by the lag measured at 5 MHz, so A at a negative IF is the conjugate and A falls at a wide IF. The gain of a code and its lag are interpolated along its total leg conductance between the two nearest of the three codes' measured loads (H3 = 1, H3 = 5 and deep). The network noise and the output swing are interpolated between the H3 = 1 and H3 = 5 loads and extended in a straight line past them.
 
 ## Noise-figure estimate
 
@@ -49,12 +49,14 @@ The tt values below are those of the model bench in the fresh-clone CI run at b3
 | Cac | 110.7 pF | benches/mixer_caps.sp, extracted core, 200 MHz |
 | A and lag, H3 = 1 load | 26.87, 1.17 deg | amp_gain |
 | A and lag, H3 = 5 load | 25.09, 1.45 deg | amp_gain |
+| A and lag, deep load | 24.52, 1.54 deg | amp_gain (2026-12-21, b30c70f) |
 | Bit conductances | 16.00 to 256.07 uS | csb_legs, tools/legs.tcl |
 | Amplifier input noise | 2.518 nV/rtHz | amp_noise |
 | Network noise per bi node, H3 = 1 and H3 = 5 | 1.855 and 3.639 pA/rtHz | benches/csb_noise.sp |
 | Output swing, H3 = 1 and H3 = 5 load | 0.794 and 0.747 V | benches/amp_swing.sp |
+| Output swing, deep load (not a model parameter) | 0.731 V | benches/amp_swing.sp (model_parameters at tt, 2026-12-21) |
 
-The model bench builds a run deck for each block bench from its own deck, with the corner's header and cells in place of the relative includes, and runs them one after the other. Then it runs rx205 with its own deck and window and reads the four outputs with tools/baseband.tcl. Last, it writes a testbench around the model with the measured parameters and runs it in Icarus. It prints every parameter, `gain_db` (model), `transistor_gain_db` (the output farthest from the model), `gain_error_db` (the magnitude of their difference), `gain_error_signed_db`, `s11_db`, `nf_polyphase_db` and `nf_db`, and the CPU time of every child.
+The model bench builds a run deck for each block bench from its own deck, with the corner's header and cells in place of the relative includes, and runs them one after the other. Then it runs the rx205 deck with the window of rx605 (from 50 ns, where the gain has settled, settling notes) and reads the four outputs with tools/baseband.tcl. Last, it writes a testbench around the model with the measured parameters and runs it in Icarus. It prints every parameter, `gain_db` (model), `transistor_gain_db` (the output farthest from the model), `gain_error_db` (the magnitude of their difference), `gain_error_signed_db`, `s11_db`, `nf_polyphase_db` and `nf_db`, the model's 605 MHz conversion of the H3 = 5 and deep codes below the H3 = 1 code (`rejection_h3_5_db`, `rejection_deep_db`), the swing under the deep load over the swing under the H3 = 5 load (`swing_deep_ratio`, own row amp_swing_deep), and the CPU time of every child.
 
 ## Results
 
