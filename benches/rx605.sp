@@ -15,13 +15,13 @@ let level = v(xdut.bi0)
 alterparam rf_start = $&level
 reset
 
-tran 50p 252n 48n
+tran 50p 242n 38n
 let p_supply = -v(vdd)*i(vsupply)
 wrdata rx605_h3_1.dat v(src) v(rf_in) v(bb_p0) v(bb_p1) v(bb_p2) v(bb_p3) v(bb_n0) v(bb_n1) v(bb_n2) v(bb_n3) p_supply
 destroy all
 alterparam sel = 1
 reset
-tran 50p 252n 48n
+tran 50p 242n 38n
 let p_supply = -v(vdd)*i(vsupply)
 wrdata rx605_h3_5.dat v(src) v(rf_in) v(bb_p0) v(bb_p1) v(bb_p2) v(bb_p3) v(bb_n0) v(bb_n1) v(bb_n2) v(bb_n3) p_supply
 
@@ -30,7 +30,7 @@ destroy all
 alterparam sel = 2
 alterparam emf_second = 10m
 reset
-tran 50p 252n 48n
+tran 50p 242n 38n
 wrdata rx605_deep.dat v(src) v(rf_in) v(bb_p0) v(bb_p1) v(bb_p2) v(bb_p3) v(bb_n0) v(bb_n1) v(bb_n2) v(bb_n3)
 rusage totalcputime
 .endc

@@ -6,7 +6,7 @@ namespace eval baseband {
     variable f_if 5e6          ;# baseband tone
     variable window 200e-9     ;# one baseband period
     variable start 125e-9      ;# end of settling, gain and S11
-    variable start_rx605 50e-9  ;# gain alone, settled from 50 ns
+    variable start_rx605 40e-9  ;# gain, rejection and S11 of the deep code, settled from 40 ns
 }
 
 source [file join [file dirname [info script]] table.tcl]

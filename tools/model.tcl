@@ -6,6 +6,7 @@ namespace eval model {
     variable boltzmann 1.380649e-23
     variable source_ohm 50.0        ;# real part of the source in series with a switch
     variable window {21e-9 26e-9}   ;# an LO period near the end of lo_phase
+    variable rx205_start 50e-9      ;# gain alone, settled from 50 ns
 }
 
 set here [file dirname [info script]]
@@ -404,9 +405,10 @@ proc model::main {arguments} {
 
     if {!$parameters_only} {
         # The model row reads gain alone, which is settled from 50 ns, so rx205
-        # runs here with the window of rx605 (settling notes).
+        # runs here with a window that starts there (settling notes).
+        variable rx205_start
         simulate rx205 $directory $header $netlist {{tran 50p 327n 123n} {tran 50p 252n 48n}}
-        set baseband::start $baseband::start_rx605
+        set baseband::start $rx205_start
         set table [baseband::read_table [file join $directory rx205.dat]]
         set transistor [baseband::gains_db $table]
         set transistor_s11 [baseband::s11_db $table 205e6]

@@ -73,4 +73,29 @@ rx605 reads gain alone, so its window may start earlier than rx205's. With the f
 
 The rejection is settled to 0.005 dB from 50 ns at tt. At ff_cold it scatters by ±0.05 dB around 9.09 dB with no trend, the resolution of one window. The rx605 window first started at 100 ns (`tran 50p 302n 98n`), which saved 14 % of each of its two transients.
 
-The model bench adds one whole-circuit run at every corner, which took the bench sum past its budget, so the rx605 window now starts at 50 ns (`tran 50p 252n 48n`, `start_rx605` in tools/baseband.tcl), where the table above shows the rejection settled. This saves another 17 % of each transient. The same rx605 deck at tt gave 8.7199 dB with the window at 50 ns against 8.7246 dB at 100 ns (`signoff sim signoff/easel_octet.toml rx605 --corner tt`, 2026-12-21).
+The model bench adds one whole-circuit run at every corner, which took the bench sum past its budget, so the rx605 window then moved to 50 ns (`tran 50p 252n 48n`), where the table above shows the rejection settled. This saved another 17 % of each transient. The same rx605 deck at tt gave 8.7199 dB with the window at 50 ns against 8.7246 dB at 100 ns (`signoff sim signoff/easel_octet.toml rx605 --corner tt`, 2026-12-21).
+
+## rx605 with the deep code
+
+rx605 now runs a third transient with the deep code, where a 205 MHz tone of the same 10 mV EMF sits beside the 605 MHz tone. Both convert to 5 MHz, the 205 MHz tone into eigenmode 1 and the 605 MHz tone into eigenmode 3, and tools/baseband.tcl reads each from its own mode of the four outputs. The same transient gives the deep code's rejection, its conversion gain at 205 MHz and its S11, which rx205 would otherwise need a run of its own for.
+
+With the deep code in place, rx605 was run at tt and ff_cold with every transient saved from 0 to 352 ns (`signoff sim` of a scratch copy of the deck saving from 0, 2026-12-21, at dc40874), and each row is a 200 ns window read with the procedures of tools/baseband.tcl:
+
+| Window start (ns) | rejection_db, tt | rejection_deep_db, tt | gain_deep_db, tt | s11_deep_db, tt | rejection_db, ff_cold | rejection_deep_db, ff_cold | gain_deep_db, ff_cold | s11_deep_db, ff_cold |
+|---|---|---|---|---|---|---|---|---|
+| 20 | 8.679 | 10.704 | 31.685 | -21.70 | 9.192 | 11.320 | 31.170 | -15.23 |
+| 25 | 8.715 | 10.700 | 31.728 | -21.78 | 9.187 | 11.316 | 31.191 | -15.30 |
+| 30 | 8.727 | 10.686 | 31.756 | -21.84 | 9.176 | 11.302 | 31.203 | -15.33 |
+| 40 | 8.724 | 10.656 | 31.788 | -21.92 | 9.163 | 11.301 | 31.208 | -15.35 |
+| 50 | 8.720 | 10.642 | 31.803 | -21.96 | 9.153 | 11.292 | 31.208 | -15.38 |
+| 75 | 8.724 | 10.641 | 31.812 | -22.01 | 9.108 | 11.292 | 31.204 | -15.38 |
+| 100 | 8.725 | 10.643 | 31.813 | -22.02 | 9.198 | 11.301 | 31.204 | -15.39 |
+| 150 | 8.724 | 10.643 | 31.814 | -22.02 | 9.227 | 11.310 | 31.210 | -15.36 |
+
+- From 40 ns every figure is within 0.025 dB of its late value at tt, except S11, which is 0.1 dB short of it and inside the resolution of one window at tt.
+- At ff_cold the figures scatter by ±0.05 dB from 40 ns on without a trend, and S11 is within 0.05 dB of its late value.
+- Before 40 ns the H3 = 1 transient is not settled in mode 3. Its eigenmode-3 gain reads 27.588 dB from 25 ns against 27.530 dB from 50 ns at tt, although its smallest single output has settled, so the deep code's rejection is 0.06 dB high there.
+
+Each rx605 transient therefore starts its window at 40 ns (`tran 50p 242n 38n`, `start_rx605` in tools/baseband.tcl), which saves 10 ns of each of the three transients. The model bench reads gain alone from its rx205 run, which the table of the window section shows settled from 50 ns, so it now runs that deck with `tran 50p 252n 48n` and a window from 50 ns in place of rx205's own 123 ns. This saves 75 ns of the model bench's transient at every corner. rx205 itself keeps its window at 125 ns, which its S11 at ff_cold needs.
+
+The eigenmodes are orthogonal over the four outputs, but any asymmetry of the outputs leaks one mode into the others. With the 605 MHz tone alone (H3 = 1 code, tt) the modes 1, 5 and 7 lie 52 to 62 dB under mode 3. In the deep code's transient the modes 5 and 7, which no tone drives, lie 52 to 61 dB under mode 1 and 37 to 46 dB under mode 3 at tt.
