@@ -164,7 +164,7 @@ All figures are from the xschem netlist of bb_amp and bias (schematic, junction 
 
 amp_startup prints one figure for each of its two cases (nodes released from vdd, supply ramped from 0), and the two agree to the printed digit at every corner. In the fresh-clone run at 349096a amp_loop gave its smallest margins as 66.7 degrees differential at ff_cold and 62.5 degrees common mode at ss_cold.
 
-pole_mhz is the frequency where the gain under the H3 = 5 load has fallen 3 dB below its 5 MHz value, and pole_deep_mhz the same under the deep load. The deep rows come from `signoff sim signoff/easel_octet.toml amp_gain --corner C` on 2026-12-21 at 568261c. Under the deep load the pole at ss_hot is 247 MHz, 3 MHz under the 250 MHz of the plan, while the lag there stays at 1.99 deg. The start-up error is the settled common-mode offset of the loop.
+pole_mhz is the frequency where the gain under the H3 = 5 load has fallen 3 dB below its 5 MHz value, and pole_deep_mhz the same under the deep load. The deep rows come from `signoff sim signoff/easel_octet.toml amp_gain --corner C` on 2026-12-21 at a15ed66. Under the deep load the pole at ss_hot is 247 MHz, 3 MHz under the 250 MHz of the plan, while the lag there stays at 1.99 deg. The start-up error is the settled common-mode offset of the loop.
 
 ## Limits and open points
 

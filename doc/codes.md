@@ -58,11 +58,27 @@ H3 is the code tool's prediction at A = 24.52. The model reads the H3 = 5 reject
 
 H3 = 7 asks for 15.1 units on legs 3 and 5, so the deep code fills that field. A higher H3 asks for more than the field holds, and the code tool then trades Y_B,1 for H3 and lands 10 % off with less rejection, as the last row shows. The field therefore caps the deep code near H3 = 6.8, and the model leaves it 0.08 dB above the 10 dB of the plan at ss_hot. A fifth bit on legs 3 and 5 (16 units) would allow H3 = 7.4 at 4.6 % off in Y_B,1, and about 0.4 dB more rejection by hand, and H3 = 8.4 with leg 0 full at 31 units, about 1.5 dB more. That is a pin change of csb_phase and was not made.
 
-| Figure at tt | H3 = 1 | H3 = 5 | deep | Run |
-|---|---|---|---|---|
-| Total leg conductance per phase | 208 uS | 800 uS | 1008 uS | code tool |
-| A at 5 MHz, lag | 26.87, 1.17 deg | 25.09, 1.45 deg | 24.52, 1.54 deg | amp_gain |
-| Gain pole | | 361 MHz | 330 MHz | amp_gain |
+The deep code loads each amplifier output with 1008 uS of legs at tt, against 800 uS for the H3 = 5 code and 208 uS for the H3 = 1 code.
+
+### Deep code on transistors
+
+rx605 runs the deep code with a 205 MHz tone beside the 605 MHz tone and reads the two in eigenmodes 1 and 3 (settling notes). The 605 MHz rejection of the deep code is taken in mode 3 of both the H3 = 1 and the deep transient. The rows are rejection_deep (at least 10 dB), gain_deep (at least 20 dB) and s11_deep (at most -10 dB) in the whole-circuit configuration, with the extracted core. amp_loop opens the loops under all three codes, and pm_dm and pm_cm take the smallest margin of every mode and code. The figures below are those of the deep code alone.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | Bench |
+|---|---|---|---|---|---|
+| 605 MHz rejection, deep below H3 = 1 | 10.66 dB | 10.26 dB | 10.72 dB | 11.30 dB | rx605 |
+| 605 MHz rejection, H3 = 5 below H3 = 1 | 8.72 dB | 8.32 dB | 8.68 dB | 9.16 dB | rx605 |
+| Conversion gain at 205 MHz | 31.79 dB | 31.95 dB | 33.17 dB | 31.21 dB | rx605 |
+| S11 at 205 MHz | -21.9 dB | -12.6 dB | -21.9 dB | -15.4 dB | rx605 |
+| Differential margin, smallest mode | 76.1 deg | 77.9 deg | 75.4 deg | 73.3 deg | amp_loop |
+| Common-mode margin, smallest mode | 64.1 deg | 63.8 deg | 61.5 deg | 64.5 deg | amp_loop |
+| A at 5 MHz, lag | 24.52, 1.54 deg | 24.17, 1.99 deg | 29.93, 1.49 deg | 26.00, 1.14 deg | amp_gain |
+| Swing over the H3 = 5 load's | 0.980 | 0.980 | 0.983 | 0.979 | model_parameters |
+| Model's 605 MHz rejection | 10.53 dB | 10.08 dB | 10.62 dB | 11.19 dB | model_parameters and the model |
+
+A scratch copy of csb_ac with the deep code in place of the H3 = 5 code measures Y_B,1 = 2.81 - j2.74 mS and Y_B,3 = 19.5 + j2.29 mS at tt, an H3 of 6.94 against the 6.76 that the code tool predicts (`signoff sim` of that copy at tt, 2026-12-21, schematic, nominal devices only).
+
+rx605 ran as `signoff sim signoff/easel_octet.toml rx605 --corner C` with the deck of 7484801 (2026-12-21), amp_loop and amp_gain the same way at a15ed66, and the parameter benches as `signoff sim model/easel_octet.toml model_parameters --corner C` at b6eb059, with the model run on their parameters in Icarus. The rejection of the deep code is worst at ss_hot, 0.26 dB over the row. Its S11 is worst at ss_hot too, where Rsw is highest (13.9 Ohm), like the H3 = 1 code's (-13.3 dB in rx205). With all three codes the smallest margins at the four corners are 66.7 deg differential (H3 = 1 code, ff_cold) and 61.5 deg common mode (deep code, ss_cold). csb_ac, bb_startup and the crossings were not run with the deep code.
 
 ## Against the earlier fields
 

@@ -98,4 +98,15 @@ With the deep code in place, rx605 was run at tt and ff_cold with every transien
 
 Each rx605 transient therefore starts its window at 40 ns (`tran 50p 242n 38n`, `start_rx605` in tools/baseband.tcl), which saves 10 ns of each of the three transients. The model bench reads gain alone from its rx205 run, which the table of the window section shows settled from 50 ns, so it now runs that deck with `tran 50p 252n 48n` and a window from 50 ns in place of rx205's own 123 ns. This saves 75 ns of the model bench's transient at every corner. rx205 itself keeps its window at 125 ns, which its S11 at ff_cold needs.
 
+At tt the deck of the earlier window (two transients from 48 ns, commit f133685) and the present one (three transients from 38 ns) ran side by side on 2026-12-21 (`signoff sim` of the bench and of a scratch copy of the earlier deck, `--corner tt`):
+
+| Run at tt | Simulated | Time |
+|---|---|---|
+| rx605, two codes, window from 50 ns | 2 x 252 ns | 400 s (wall) |
+| rx605, three codes, window from 40 ns | 3 x 242 ns | 651 s (wall) |
+| rx205 deck in the rx205 bench, window from 125 ns | 327 ns | 323 s (wall) |
+| rx205 deck in the model bench, window from 50 ns | 252 ns | 227 s (CPU) |
+
+The third transient costs about 250 s at tt, and the shorter windows win back about 25 s in rx605 and about 75 s in the model bench at every corner. At the other corners the three-code rx605 took 437 s (ss_hot), 419 s (ss_cold) and 755 s (ff_cold) on a busier machine. We expect the bench sum of CI to grow by 8 to 12 minutes, which leaves it near the 100-minute budget at the top of its present range. rx605 at tt gave 8.7241 dB and 10.656 dB with the window at 40 ns against 8.7199 and 10.642 dB at 50 ns.
+
 The eigenmodes are orthogonal over the four outputs, but any asymmetry of the outputs leaks one mode into the others. With the 605 MHz tone alone (H3 = 1 code, tt) the modes 1, 5 and 7 lie 52 to 62 dB under mode 3. In the deep code's transient the modes 5 and 7, which no tone drives, lie 52 to 61 dB under mode 1 and 37 to 46 dB under mode 3 at tt.
