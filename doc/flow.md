@@ -35,21 +35,21 @@ The router's report is empty when nothing is left, so its count must equal the l
 
 ## Results
 
-Three runs of `signoff sim signoff/easel_octet.toml flow --corner tt` on 2026-12-21, with the flow scripts of 7467712, gave the same figures to the last digit, and so did the flow bench of the fresh-clone CI run at b37806f.
+With the deep mode in the code table, `signoff sim signoff/easel_octet.toml flow --corner tt` on 2026-12-21 at 568261c gave the figures below. Before it, with two modes, three runs with the flow scripts of 7467712 gave the same figures to the last digit, and so did the flow bench of the fresh-clone CI run at b37806f (setup slack 8.805 and 10.605 ns, hold slack 0.745 and 0.095 ns, 145 cells with 37 flops, 1973 um2 at 38 %).
 
 | Figure | slow | fast | Row |
 |---|---|---|---|
-| Worst setup slack | 8.805 ns | 10.605 ns | at least 0 |
-| Worst hold slack | 0.745 ns | 0.095 ns | at least 0 |
+| Worst setup slack | 8.814 ns | 10.642 ns | at least 0 |
+| Worst hold slack | 0.745 ns | 0.100 ns | at least 0 |
 
 | Result | Value |
 |---|---|
 | Routing violations after detailed route | 0 |
 | Antenna violations | 0 |
-| Cells, without fill and tap cells | 145 (37 flops) |
-| Design area, utilisation | 1973 um2, 38 % |
+| Cells, without fill and tap cells | 160 (40 flops) |
+| Design area, utilisation | 2163 um2, 39 % |
 | Die | 75.1 x 75.1 um |
-| Run time on 2 threads | 172 to 186 s wall, 229 to 251 s CPU |
+| Run time on 2 threads | 172 to 212 s wall, 229 to 271 s CPU |
 
 The worst setup path at the slow corner is the clock-to-output path of a code bit into its 0.6 pF load. The worst hold path at the fast corner is the hold loop of a mode register bit through one AND gate, with the 0.2 ns uncertainty counted on the hold side too. Pin access, which the global and the detailed router each run, takes about half of the CPU time.
 
