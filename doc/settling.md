@@ -110,3 +110,13 @@ At tt the deck of the earlier window (two transients from 48 ns, commit f133685)
 The third transient costs about 250 s at tt, and the shorter windows win back about 25 s in rx605 and about 75 s in the model bench at every corner. At the other corners the three-code rx605 took 437 s (ss_hot), 419 s (ss_cold) and 755 s (ff_cold) on a busier machine. We expect the bench sum of CI to grow by 8 to 12 minutes, which leaves it near the 100-minute budget at the top of its present range. rx605 at tt gave 8.7241 dB and 10.656 dB with the window at 40 ns against 8.7199 and 10.642 dB at 50 ns.
 
 The eigenmodes are orthogonal over the four outputs, but any asymmetry of the outputs leaks one mode into the others. With the 605 MHz tone alone (H3 = 1 code, tt) the modes 1, 5 and 7 lie 52 to 62 dB under mode 3. In the deep code's transient the modes 5 and 7, which no tone drives, lie 52 to 61 dB under mode 1 and 37 to 46 dB under mode 3 at tt.
+
+The two tones do not disturb each other's reading. The deep code was run at tt with the 605 MHz tone alone and with the 205 MHz tone alone (scratch deck with the rx605 sources, windows from 50 ns, 2026-12-21), and against the two-tone transient of the settling run above:
+
+| Figure at tt, deep code | two tones | one tone |
+|---|---|---|
+| 605 MHz gain, mode 3 | 16.888 dB | 16.893 dB |
+| 205 MHz gain, mode 1 | 31.803 dB | 31.804 dB |
+| S11 at 205 MHz | -21.96 dB | -21.94 dB |
+
+With the 205 MHz tone alone, mode 3 lies 102 dB under mode 1, and the smallest single output reads 31.791 dB, 0.013 dB under mode 1.
