@@ -107,7 +107,7 @@ At tt the deck of the earlier window (two transients from 48 ns, commit f133685)
 | rx205 deck in the rx205 bench, window from 125 ns | 327 ns | 323 s (wall) |
 | rx205 deck in the model bench, window from 50 ns | 252 ns | 227 s (CPU) |
 
-The third transient costs about 250 s at tt, and the shorter windows win back about 25 s in rx605 and about 75 s in the model bench at every corner. At the other corners the three-code rx605 took 437 s (ss_hot), 419 s (ss_cold) and 755 s (ff_cold) on a busier machine. We expect the bench sum of CI to grow by 8 to 12 minutes, which leaves it near the 100-minute budget at the top of its present range. rx605 at tt gave 8.7241 dB and 10.656 dB with the window at 40 ns against 8.7199 and 10.642 dB at 50 ns.
+The third transient costs about 250 s at tt, and the shorter windows win back about 25 s in rx605 and about 95 s in the model bench at every corner. amp_loop, which now opens the loops under three codes, took 79 s at tt against 59 s for the two-code deck (run at different times). At the other corners the three-code rx605 took 437 s (ss_hot), 419 s (ss_cold) and 755 s (ff_cold) with other simulations on the machine. From these runs we expect the bench sum of CI to grow by about 12 minutes, from 82 to 92 minutes to 94 to 104, so it may pass the 100-minute budget at the top of that range. No other window in these notes can start earlier without moving a binding row by more than 0.05 dB. rx605 at tt gave 8.7241 dB and 10.656 dB with the window at 40 ns against 8.7199 and 10.642 dB at 50 ns.
 
 The eigenmodes are orthogonal over the four outputs, but any asymmetry of the outputs leaks one mode into the others. With the 605 MHz tone alone (H3 = 1 code, tt) the modes 1, 5 and 7 lie 52 to 62 dB under mode 3. In the deep code's transient the modes 5 and 7, which no tone drives, lie 52 to 61 dB under mode 1 and 37 to 46 dB under mode 3 at tt.
 
