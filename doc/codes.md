@@ -78,7 +78,7 @@ rx605 runs the deep code with a 205 MHz tone beside the 605 MHz tone and reads t
 
 A scratch copy of csb_ac with the deep code in place of the H3 = 5 code measures Y_B,1 = 2.81 - j2.74 mS and Y_B,3 = 19.5 + j2.29 mS at tt, an H3 of 6.94 against the 6.76 that the code tool predicts (`signoff sim` of that copy at tt, 2026-12-21, schematic, nominal devices only).
 
-rx605 ran as `signoff sim signoff/easel_octet.toml rx605 --corner C` with the deck of 7484801 (2026-12-21), amp_loop and amp_gain the same way at a15ed66, and the parameter benches as `signoff sim model/easel_octet.toml model_parameters --corner C` at b6eb059, with the model run on their parameters in Icarus. The rejection of the deep code is worst at ss_hot, 0.26 dB over the row. Its S11 is worst at ss_hot too, where Rsw is highest (13.9 Ohm), like the H3 = 1 code's (-13.3 dB in rx205). With all three codes the smallest margins at the four corners are 66.7 deg differential (H3 = 1 code, ff_cold) and 61.5 deg common mode (deep code, ss_cold). csb_ac, bb_startup and the crossings were not run with the deep code.
+rx605 ran as `signoff sim signoff/easel_octet.toml rx605 --corner C` with the deck of 7484801 (2026-12-21), amp_loop and amp_gain the same way at a15ed66, and the parameter benches as `signoff sim model/easel_octet.toml model_parameters --corner C` at b6eb059, with the model run on their parameters in Icarus. The rejection of the deep code is worst at ss_hot, 0.26 dB over the row. Its S11 is worst at ss_hot too, where Rsw is highest (13.9 Ohm), like the H3 = 1 code's (-13.3 dB in rx205). With all three codes the smallest margins at the four corners are 66.7 deg differential (H3 = 1 code, ff_cold) and 61.5 deg common mode (deep code, ss_cold). At the crossing of fast devices, 1.62 V, 85 C and low passives, where A under the deep load is 16.7 (amp_gain), rx605 gives 10.56 dB of deep rejection, 28.5 dB of gain and -14.6 dB of S11 for the deep code (`signoff sim crossings/easel_octet.toml rx605 --corner ff_hot_low_vdd`, 2026-12-21, at 73b2b14). At ff, 1.98 V, -40 C and high passives A under the deep load is 34.8 (amp_gain at that crossing). csb_ac, bb_startup and the other crossings were not run with the deep code.
 
 ## Against the earlier fields
 
