@@ -10,6 +10,7 @@ namespace eval model {
     # harmonic that converts it, a negative one being the image side.
     variable noise_parts {source 1 switch 2 network 3 amplifier 4}
     variable noise_harmonics {1 -1 3 -3 5 -5 7 -7}
+    variable rx205_start 50e-9      ;# gain alone, settled from 50 ns
 }
 
 set here [file dirname [info script]]
@@ -72,11 +73,26 @@ proc model::run {name directory command} {
     return $output
 }
 
-proc model::simulate {bench directory header netlist} {
+# Text with the line old replaced by new, where old must stand exactly once
+proc model::replace_line {text old new} {
+    set lines [split $text \n]
+    set found [lsearch -all -exact $lines $old]
+    if {[llength $found] != 1} {
+        error "the deck holds '$old' [llength $found] times, not once"
+    }
+    return [join [lreplace $lines $found $found $new] \n]
+}
+
+# Runs a bench deck, with lines replaced as {old new ..}
+proc model::simulate {bench directory header netlist {replacements {}}} {
+    variable root
+    set deck [deck_of [file join $root benches $bench.sp] $header $netlist]
+    foreach {old new} $replacements {
+        set deck [replace_line $deck $old $new]
+    }
     set path [file join $directory $bench.sp]
     set handle [open $path w]
-    variable root
-    puts $handle [deck_of [file join $root benches $bench.sp] $header $netlist]
+    puts $handle $deck
     close $handle
     return [run $bench $directory [list ngspice -b $path]]
 }
@@ -236,8 +252,10 @@ proc model::parameters {directory header netlist temp_c vdd codes} {
     set output [simulate amp_gain $directory $header $netlist]
     dict set result A_H3_1 [printed $output a_h3_1]
     dict set result A_H3_5 [printed $output a_h3_5]
+    dict set result A_DEEP [printed $output a_deep]
     dict set result LAG_H3_1_DEG [printed $output lag_h3_1_deg]
     dict set result LAG_H3_5_DEG [printed $output lag_h3_5_deg]
+    dict set result LAG_DEEP_DEG [printed $output lag_deep_deg]
 
     simulate csb_legs $directory $header $netlist
     set shared [legs::shared_bits]
@@ -257,7 +275,7 @@ proc model::parameters {directory header netlist temp_c vdd codes} {
     dict set result resistor_noise_ratio $ratio
 
     set output [simulate csb_noise $directory $header $netlist]
-    foreach name {h3_1 h3_5} code $codes {
+    foreach name {h3_1 h3_5} code [lrange $codes 0 1] {
         set conductance [csb_code::conductance_of $code $bits]
         dict set result IN_NET_[string toupper $name] \
             [network_noise [expr {1e-12 * [printed $output in_${name}_pa]}] $conductance $temp_c $ratio]
@@ -267,6 +285,8 @@ proc model::parameters {directory header netlist temp_c vdd codes} {
     set table [table::read [file join $directory amp_swing.dat]]
     dict set result SWING_H3_1 [swing_v $table out_h3_1]
     dict set result SWING_H3_5 [swing_v $table out_h3_5]
+    dict set result swing_deep_v [swing_v $table out_deep]
+    dict set result swing_deep_ratio [expr {[dict get $result swing_deep_v] / [dict get $result SWING_H3_5]}]
 
     dict set result TEMP_C $temp_c
     return $result
@@ -382,7 +402,7 @@ proc model::codes {} {
     set handle [open [file join $root spice csb_codes.spice] r]
     set text [read $handle]
     close $handle
-    foreach name {code_h3_1 code_h3_5} {
+    foreach name {code_h3_1 code_h3_5 code_deep} {
         if {![regexp "\\.param $name = (\\d+)" $text -> value]} {
             error "no $name in spice/csb_codes.spice"
         }
@@ -426,10 +446,12 @@ proc model::main {arguments} {
     close $handle
     cd $directory
 
-    lassign [codes] code1 code5
-    set parameters [parameters $directory $header $netlist $temp_c [environment SIGNOFF_VDD] [list $code1 $code5]]
+    lassign [codes] code1 code5 code_deep
+    set parameters [parameters $directory $header $netlist $temp_c [environment SIGNOFF_VDD] \
+        [list $code1 $code5 $code_deep]]
     dict set parameters CODE_H3_1 $code1
     dict set parameters CODE_H3_5 $code5
+    dict set parameters CODE_DEEP $code_deep
     foreach line [report $parameters] {
         puts $line
     }
@@ -440,7 +462,11 @@ proc model::main {arguments} {
     close $handle
 
     if {!$parameters_only} {
-        simulate rx205 $directory $header $netlist
+        # The model row reads gain alone, which is settled from 50 ns, so rx205
+        # runs here with a window that starts there (settling notes).
+        variable rx205_start
+        simulate rx205 $directory $header $netlist {{tran 50p 327n 123n} {tran 50p 252n 48n}}
+        set baseband::start $rx205_start
         set table [baseband::read_table [file join $directory rx205.dat]]
         set transistor [baseband::gains_db $table]
         set transistor_s11 [baseband::s11_db $table 205e6]
@@ -462,6 +488,10 @@ proc model::main {arguments} {
         foreach line [noise_report $output 0] {
             puts $line
         }
+
+        set output [icarus $directory $parameters [list $code1 $code5 $code_deep] {{gain gain_db 605e6}}]
+        puts [format "rejection_h3_5_db = %.4f" [expr {[printed $output gain_0] - [printed $output gain_1]}]]
+        puts [format "rejection_deep_db = %.4f" [expr {[printed $output gain_0] - [printed $output gain_2]}]]
     }
     puts [format "Total CPU time (seconds) = %.2f" $cpu_seconds]
 }

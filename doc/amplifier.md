@@ -183,9 +183,16 @@ The H3 = 5 code loads each output with 800 uS of legs, 1.25 kOhm, against the 1.
 
 The output stage runs out of voltage, not current, so the heavier load costs about 1 % of the swing. The outputs reach ±0.35 V around their common mode of 0.40 V, and stay within 10 % of the small-signal gain to ±0.24 V.
 
-The model bench's amp_swing, which gives half the span of the DC transfer under each load, read SWING_TT at tt after the noise changes (b7f61ae) against 0.794 and 0.747 V before (b37806f). The sweep above was not repeated.
-
 A similar sweep on 2026-12-21 (scratch deck from the amp_gain run deck at ss_cold, inputs and load return at vcm through ideal sources, 1.25 kOhm per side) reaches 90 % of the small-signal gain at ±0.448 V at b7f61ae and at ±0.472 V at c26cc7c, so the headroom changes cost no swing.
+
+The deep code is now the heaviest, 1008 uS of legs per output at tt (0.99 kOhm). benches/amp_swing.sp sweeps one amplifier under each code's load, and the model bench reads the swing as half the span of the differential DC transfer. Under the deep load the swing stays within 2.1 % of the swing under the H3 = 5 load at every corner, against the 10 % of the plan (own row amp_swing_deep, `swing_deep_ratio`). From `signoff sim model/easel_octet.toml model_parameters --corner C` on 2026-12-21 at b6eb059:
+
+| Corner | H3 = 5 load | Deep load | Ratio |
+|---|---|---|---|
+| tt | 0.747 V | 0.731 V | 0.980 |
+| ss_hot | 0.677 V | 0.664 V | 0.980 |
+| ss_cold | 0.699 V | 0.687 V | 0.983 |
+| ff_cold | 0.775 V | 0.760 V | 0.979 |
 
 ## Bench stand-ins
 
@@ -226,6 +233,9 @@ All figures are from the xschem netlist of bb_amp and bias (schematic, junction 
 | amp_gain lag_h3_5_deg | 1.93 | 2.55 | 2.04 | 1.41 | 2.01 |
 | amp_gain load_ratio | 1.071 | 1.087 | 1.070 | 1.056 | 1.086 |
 | amp_gain pole_mhz | 255 | 186 | 244 | 363 | 243 |
+| amp_gain a_deep (V/V) | 24.5 | 24.2 | 29.9 | 26.0 |
+| amp_gain lag_deep_deg | 1.54 | 1.99 | 1.49 | 1.14 |
+| amp_gain pole_deep_mhz | 330 | 247 | 344 | 460 |
 | amp_gain idd_ma | 2.56 | 2.42 | 2.12 | 2.72 | 2.69 |
 | amp_noise vn_nv (nV/rtHz) | 2.08 | 2.45 | 1.73 | 1.63 | |
 | amp_startup cm_error_mv | 11.5 | 5.8 | 1.3 | 16.2 | |
@@ -235,7 +245,7 @@ All figures are from the xschem netlist of bb_amp and bias (schematic, junction 
 
 Before the headroom changes (commit b7f61ae, same benches) A was 26.89 and 25.10 at tt, 27.31 and 25.09 at ss_hot, 30.36 and 28.41 at ss_cold, 27.67 and 26.20 at ff_cold, and 20.88 and 19.17 at ff_hot_low_vdd. amp_noise gave 2.10, 2.47, 1.75 and 1.64 nV/rtHz, the start-up error 9.7, 3.6, 3.0 and 14.6 mV, the smallest margins 73.2, 77.6, 71.6 and 66.4 degrees (differential) and 68.2, 67.9, 66.1 and 68.6 degrees (common mode), and the supply current 2.57 mA at tt. Before the noise changes (commit f133685) A was 26.87 and 25.09 at tt and 19.20 and 17.28 at ff_hot_low_vdd, amp_noise gave 2.95 nV/rtHz at ss_hot, and the supply current was 2.52 mA at tt.
 
-amp_startup prints one figure for each of its two cases (nodes released from vdd, supply ramped from 0), and the two agree to the printed digit at every corner. bb_startup's cases agree within 8 uV. pole_mhz is the frequency where the gain under the H3 = 5 load has fallen 3 dB below its 5 MHz value. The start-up error is the settled common-mode offset of the loop. The wider input pair, sinks and floating pair lowered the pole from 275 to 198 MHz at ss_hot and raised the lag there from 1.86 to 2.47 degrees under the H3 = 5 load. The drains of the 1200/1 sinks add to the folding node, and the pole there falls further to 186 MHz with 2.55 degrees of lag.
+amp_startup prints one figure for each of its two cases (nodes released from vdd, supply ramped from 0), and the two agree to the printed digit at every corner. bb_startup's cases agree within 8 uV. pole_mhz is the frequency where the gain under the H3 = 5 load has fallen 3 dB below its 5 MHz value. The start-up error is the settled common-mode offset of the loop. pole_deep_mhz is the same under the deep load. The wider input pair, sinks and floating pair lowered the pole from 275 to 198 MHz at ss_hot and raised the lag there from 1.86 to 2.47 degrees under the H3 = 5 load. The drains of the 1200/1 sinks add to the folding node, and the pole there falls further to 186 MHz with 2.55 degrees of lag.
 
 ## At the crossings
 
