@@ -53,7 +53,7 @@ RUN ?= build/signoff/easel_octet
 RUN_NAME ?= the sign-off run in $(RUN)
 
 plots:
-	tclsh tools/plot_loopgain.tcl $(RUN)/spec/amp_loop/ff_cold "Eigenmode loop gains, H3 = 5 code, ff_cold" doc/loopgain.png
+	tclsh tools/plot_loopgain.tcl $(RUN)/spec/amp_loop/ff_cold "Eigenmode loop gains, deep code, ff_cold" doc/loopgain.png
 
 datasheet:
 	tclsh tools/datasheet.tcl doc/datasheet.template.md $(RUN)/spec/values.csv "$(RUN_NAME)" doc/datasheet.md

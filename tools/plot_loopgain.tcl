@@ -2,7 +2,7 @@
 
 source [file join [file dirname [info script]] loopgain.tcl]
 
-# Eigenmode loop gains of one amp_loop run folder under the H3 = 5 code, the
+# Eigenmode loop gains of one amp_loop run folder under the deep code, the
 # heaviest load, drawn to a PNG with gnuplot
 proc plot {folder title output} {
     set scratch [file join build plots loopgain]
@@ -10,7 +10,7 @@ proc plot {folder title output} {
     set curves {}
     foreach {kind modes} {dm {1 3 5 7} cm {0 2 4 6}} {
         foreach k $modes {
-            set stem [file join $folder loop_${kind}_k${k}_h3_5]
+            set stem [file join $folder loop_${kind}_k${k}_deep]
             lassign [loopgain::mode ${stem}_v.dat ${stem}_i.dat] frequencies gains
             set data [file join $scratch ${kind}_k$k.dat]
             set handle [open $data w]

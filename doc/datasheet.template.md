@@ -2,7 +2,7 @@
 
 easel-octet is an eight-phase passive mixer-first receiver front end for the 200 MHz band on SKY130 at 1.8 V. The antenna drives eight nfet_01v8 switches through an on-chip coupling capacitor, with no LNA ahead of them. Each switch joins the RF node to its own 60 pF baseband capacitor for one eighth of the 5 ns LO period. Four fully differential class-AB amplifiers and a circulant network of switched poly-resistor legs around them set the input match and the baseband gain. The termination that the mixer presents at LO harmonic k is the k-th DFT eigenvalue of the circulant, so the network code that matches the input at 200 MHz can also lower conversion at 600 MHz, in place of feed-forward harmonic recombination.
 
-Two codes are supported. The H3 = 1 code gives the match and the gain. The H3 = 5 code keeps the match and raises the third-harmonic termination five times, which lowers conversion of a 605 MHz tone by more than 5 dB. A small SPI controller, csb_ctrl, selects one of them.
+Three codes are supported. The H3 = 1 code gives the match and the gain. The H3 = 5 code keeps the match and raises the third-harmonic termination five times, which lowers conversion of a 605 MHz tone by more than 5 dB. The deep code raises it about seven times and lowers that conversion by at least 10 dB, at the cost of the heaviest load on the amplifiers. A small SPI controller, csb_ctrl, selects one of them.
 
 ```
  clk_in 800 MHz ──> clk_split ──> lo_ring ──lo0..lo7──> lo_predriver ──lob0..lob7──┐
@@ -53,6 +53,9 @@ Every figure in this table comes from {run}. The minimum and maximum are taken o
 | Conversion gain | 205 MHz tone, H3 = 1 code, 5 MHz output, from half the source EMF to the weakest of the four differential outputs | {min:gain} | {typ:gain} | {max:gain} | dB | at least 20 | extracted core, rx205 |
 | S11 | 205 MHz, H3 = 1 code | {min:s11} | {typ:s11} | {max:s11} | dB | at most -10 | extracted core, rx205 |
 | 605 MHz rejection | conversion of a 605 MHz tone, H3 = 5 code below H3 = 1 code | {min:h3_rejection} | {typ:h3_rejection} | {max:h3_rejection} | dB | at least 5 | extracted core, rx605 |
+| 605 MHz rejection, deep code | conversion of a 605 MHz tone, deep code below H3 = 1 code | {min:rejection_deep} | {typ:rejection_deep} | {max:rejection_deep} | dB | at least 10 | extracted core, rx605 |
+| Conversion gain, deep code | 205 MHz tone beside the 605 MHz tone, read in its own eigenmode | {min:gain_deep} | {typ:gain_deep} | {max:gain_deep} | dB | at least 20 | extracted core, rx605 |
+| S11, deep code | 205 MHz | {min:s11_deep} | {typ:s11_deep} | {max:s11_deep} | dB | at most -10 | extracted core, rx605 |
 | Phase sequence error | largest departure of the four output phase steps from 45 degrees | {min:function} | {typ:function} | {max:function} | deg | at most 5 | extracted core, rx205 |
 | Total power | whole circuit, tt only | | {typ:power} | | mW | at most 28 | extracted core, rx205 |
 | Model against transistors | conversion gain at 205 MHz, magnitude of the difference | {min:model_agreement} | {typ:model_agreement} | {max:model_agreement} | dB | at most 1 | model and extracted core, model bench |
@@ -63,12 +66,17 @@ Every figure in this table comes from {run}. The minimum and maximum are taken o
 | Amplifier input noise | 5 MHz, differential, ss_hot only | | | {max:noise} | nV/rtHz | at most 4 | schematic, amp_noise |
 | Amplifier gain | 5 MHz, under the H3 = 1 load | {min:amp_gain_h3_1} | {typ:amp_gain_h3_1} | {max:amp_gain_h3_1} | V/V | 20 to 35 | schematic, amp_gain |
 | Amplifier gain | 5 MHz, under the H3 = 5 load | {min:amp_gain_h3_5} | {typ:amp_gain_h3_5} | {max:amp_gain_h3_5} | V/V | 20 to 35 | schematic, amp_gain |
+| Amplifier gain | 5 MHz, under the deep load | {min:amp_gain_deep} | {typ:amp_gain_deep} | {max:amp_gain_deep} | V/V | 20 to 35 | schematic, amp_gain |
+| Amplifier output swing | under the deep load over under the H3 = 5 load | {min:amp_swing_deep} | {typ:amp_swing_deep} | {max:amp_swing_deep} | | at least 0.9 | schematic, model bench |
+| Code bit weights | worst bit against its binary weight times bit 0 | {min:code_weights} | {typ:code_weights} | {max:code_weights} | % | at most 2 | schematic, csb_legs |
 | Switch resistance | gate at vdd, source at vcm | {min:switch_resistance} | {typ:switch_resistance} | {max:switch_resistance} | ohm | at most 15 | extracted core, mixer_ron |
 | Switch gate overlap | negative is a gap between adjacent phases | {min:gate_overlap} | {typ:gate_overlap} | {max:gate_overlap} | ps | at most 0 | extracted core, lo_phase |
 | Clock skew | clk_p against clk_n at the ring | {min:clock_skew} | {typ:clock_skew} | {max:clock_skew} | ps | at most 20 | schematic, lo_phase |
 | Clock duty | clk_p and clk_n | {min:clock_duty} | | {max:clock_duty} | % | 47 to 53 | schematic, lo_phase |
 | Pulses in the ring after power-up | every starting state and a supply ramp | {min:startup} | {typ:startup} | {max:startup} | | exactly 1 | extracted core as load, lo_startup |
+| State of a transparent register cleared | even register set beside a held odd one | {min:startup_even_cleared} | {typ:startup_even_cleared} | {max:startup_even_cleared} | ps | at most 625 | extracted core as load, lo_startup |
 | Baseband common-mode error after power-up | | {min:bb_startup} | | {max:bb_startup} | mV | at most 50 | schematic, bb_startup |
+| Amplifier common-mode error after power-up | one amplifier | {min:amp_startup} | | {max:amp_startup} | mV | at most 50 | schematic, amp_startup |
 | csb_ctrl setup slack | slow and fast Liberty corners, 5 % derate | {min:flow_setup} | | | ns | at least 0 | routed csb_ctrl, flow |
 | csb_ctrl hold slack | slow and fast Liberty corners, 5 % derate | {min:flow_hold} | | | ns | at least 0 | routed csb_ctrl, flow |
 
@@ -80,6 +88,7 @@ The noise figure is an estimate. ngspice has no periodic noise analysis and its 
 |---|---|---|---|
 | 0 | 14342 | 1 | match and gain at 200 MHz, selected at reset |
 | 1 | 14709 | 5 | match with 605 MHz rejection |
+| 2 | 14842 | 7 | match with deep 605 MHz rejection, heaviest load |
 
 The codes are generated by tools/csb_code.tcl from the design equations of Reconfigurable Passive Mixer-First Receivers (Section 2.4.2), with the amplifier gain measured under each code's own load and every code bit's conductance measured on the network (code notes). No other code is benched, so csb_ctrl accepts no raw code.
 
@@ -95,11 +104,11 @@ csb_ctrl is a 4-wire SPI slave clocked by the 50 MHz control clock. It holds the
 | spi_miso | output | status byte, low while spi_csn is high |
 | code[14:0] | output | to code0 to code14 |
 
-A frame is one byte while spi_csn is low: bit 7 selects a write (1) or a read (0), bits 6 to 4 must be 0, and bits 3 to 0 carry the mode. Every frame returns the status byte {refused, 000, mode in force}. A write of a known mode changes the code when spi_csn rises. A write of an unknown mode, a frame of any other length or with a reserved bit set is refused, keeps the code in force and sets the refused flag, which the next read (8'h00) reports and clears. Typical use is 8'h81 for H3 = 5, 8'h80 for H3 = 1, and 8'h00 to read back.
+A frame is one byte while spi_csn is low: bit 7 selects a write (1) or a read (0), bits 6 to 4 must be 0, and bits 3 to 0 carry the mode. Every frame returns the status byte {refused, 000, mode in force}. A write of a known mode changes the code when spi_csn rises. A write of an unknown mode, a frame of any other length or with a reserved bit set is refused, keeps the code in force and sets the refused flag, which the next read (8'h00) reports and clears. Typical use is 8'h81 for H3 = 5, 8'h82 for the deep code, 8'h80 for H3 = 1, and 8'h00 to read back.
 
 sclk high and low times, spi_csn set-up and hold around sclk and the spi_csn high time between frames must each be at least four clk periods (80 ns), so sclk is at most 6.25 MHz. The code moves three clk periods after spi_csn rises.
 
-The block goes through the stock OpenROAD flow on sky130hd (145 cells with 37 flops, 75 x 75 um die, flow notes), routed with no violation, and is timed at the kit's slow and fast Liberty corners with a 5 % derate. Its slacks are in the table above.
+The block goes through the stock OpenROAD flow on sky130hd (160 cells with 40 flops, 75 x 75 um die, flow notes), routed with no violation, and is timed at the kit's slow and fast Liberty corners with a 5 % derate. Its slacks are in the table above.
 
 ## Plots
 
@@ -115,7 +124,7 @@ Gain compression of a 205 MHz tone against a blocker, from the model with the am
 
 ![Blocker compression from the model](model_blocker.png)
 
-Eigenmode loop gains of the amplifiers under the H3 = 5 code at ff_cold, from the amp_loop bench of {run} (`make plots`):
+Eigenmode loop gains of the amplifiers under the deep code, the heaviest load, at ff_cold, from the amp_loop bench of {run} (`make plots`):
 
 ![Eigenmode loop gains](loopgain.png)
 
