@@ -1,6 +1,6 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist layout layout-png rx205 test check signoff codes crossings s11 blocker plots datasheet clean
+.PHONY: all netlist layout layout-png rx205 test check signoff codes crossings s11 blocker blocker-tran plots datasheet clean
 
 all: rx205
 
@@ -47,6 +47,11 @@ s11: netlist
 
 blocker: netlist
 	tclsh tools/model_plots.tcl blocker
+
+# Blocker compression on the whole receiver at tt and ss_hot, run by hand and
+# never by CI; make blocker reads its 1 dB points
+blocker-tran: netlist
+	tclsh tools/blocker_tran.tcl tt ss_hot
 
 # Datasheet figures from a finished sign-off run, named by RUN_NAME
 RUN ?= build/signoff/easel_octet

@@ -16,8 +16,12 @@ xdut rf_in clk_in ibias
 vsupply vdd 0 {vdd}
 iref vdd ibias 20u
 
-* RF SOURCE, 50 OHM, 10 MV EMF
-vrf src 0 sin(0 10m {f_rf})
+* RF SOURCE, 50 OHM, 10 MV EMF, BLOCKER IN SERIES
+* The blocker is off unless a deck sets blocker_emf after this file.
+.param blocker_emf = 0
+.param f_blocker = 607.5e6
+vrf src blocker sin(0 10m {f_rf})
+vblocker blocker 0 sin(0 {blocker_emf} {f_blocker})
 rrf src rf_in 50
 
 * 800 MHZ CLOCK, 50 PS EDGES, 50 OHM
