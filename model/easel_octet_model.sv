@@ -43,9 +43,12 @@ module easel_octet_model #(
   parameter real IN_NET_H3_5 = 3.639e-12,
   parameter real TEMP_C = 27.0,
 
-  // Amplifier output swing under each code's load, differential peak
+  // Amplifier output swing under each code's load, differential peak, and
+  // the sharpness of its knee
   parameter real SWING_H3_1 = 0.794,
   parameter real SWING_H3_5 = 0.747,
+  parameter real KNEE_H3_1 = 3.6,
+  parameter real KNEE_H3_5 = 3.6,
 
   parameter int HARMONICS = 64          // alias sums run to this LO harmonic
 ) (
@@ -474,12 +477,13 @@ module easel_octet_model #(
   endfunction
 
   // BLOCKERS
-  // The amplifier output is the only nonlinearity, a limiter
-  // SWING tanh(u / SWING) on the differential output u. A blocker of output
-  // amplitude U lowers the amplifier gain it sees to the limiter's
-  // describing function, and the wanted tone sees the mean slope of the
-  // limiter over the blocker's cycle. Both gains go back into the linear
-  // model in place of A.
+  // The amplifier output is the only nonlinearity, a limiter of Rapp's form
+  // y = u / (1 + |u / L|^(2p))^(1 / 2p) on the differential output u. The
+  // swing L and the knee p both come from the DC transfer of bb_amp under
+  // the code's load. A blocker of output amplitude U lowers the amplifier
+  // gain it sees to the limiter's describing function, and the wanted tone
+  // sees the mean slope of the limiter over the blocker's cycle. Both gains
+  // go back into the linear model in place of A.
 
   localparam int STEPS = 256;
 
@@ -487,25 +491,35 @@ module easel_octet_model #(
     return interpolate(SWING_H3_1, SWING_H3_5, load_position(word));
   endfunction
 
+  function automatic real knee(input logic [14:0] word);
+    return interpolate(KNEE_H3_1, KNEE_H3_5, load_position(word));
+  endfunction
+
+  function automatic real limiter(input real u, input real limit, input real sharpness);
+    return u / (1.0 + (((u < 0.0) ? -u : u) / limit) ** (2.0 * sharpness)) ** (0.5 / sharpness);
+  endfunction
+
+  function automatic real limiter_slope(input real u, input real limit, input real sharpness);
+    return (1.0 + (((u < 0.0) ? -u : u) / limit) ** (2.0 * sharpness)) ** (-1.0 - 0.5 / sharpness);
+  endfunction
+
   // Fundamental of the limiter output over the input amplitude u
-  function automatic real describing(input real u, input real limit);
+  function automatic real describing(input real u, input real limit, input real sharpness);
     real total, theta;
     if (u <= 0.0) return 1.0;
     total = 0.0;
     for (int i = 0; i < STEPS; i++) begin
       theta = 2.0 * PI * (i + 0.5) / STEPS;
-      total += limit * $tanh(u * $cos(theta) / limit) * $cos(theta);
+      total += limiter(u * $cos(theta), limit, sharpness) * $cos(theta);
     end
     return 2.0 * total / STEPS / u;
   endfunction
 
-  function automatic real mean_slope(input real u, input real limit);
-    real total, x;
+  function automatic real mean_slope(input real u, input real limit, input real sharpness);
+    real total;
     total = 0.0;
-    for (int i = 0; i < STEPS; i++) begin
-      x = u * $cos(2.0 * PI * (i + 0.5) / STEPS) / limit;
-      total += 1.0 - $tanh(x) ** 2;
-    end
+    for (int i = 0; i < STEPS; i++)
+      total += limiter_slope(u * $cos(2.0 * PI * (i + 0.5) / STEPS), limit, sharpness);
     return total / STEPS;
   endfunction
 
@@ -514,9 +528,10 @@ module easel_octet_model #(
   // of the amplifier is found by bisection so that it equals the describing
   // function at the limiter input amplitude that the blocker then makes.
   function automatic real compression_db(input real f_wanted, input real f_blocker, input real blocker_dbm);
-    real emf, limit, low, high, scale, u, linear_db, compressed;
+    real emf, limit, sharpness, low, high, scale, u, linear_db, compressed;
     emf = 2.0 * $sqrt(2.0 * RS * 1e-3 * 10.0 ** (blocker_dbm / 10.0));
     limit = swing(code);
+    sharpness = knee(code);
     gain_scale = 1.0;
     linear_db = gain_db(f_wanted);
     low = 0.0;
@@ -525,10 +540,10 @@ module easel_octet_model #(
       scale = 0.5 * (low + high);
       gain_scale = scale;
       u = cabs(conversion(code, f_blocker)) * emf / 2.0 / scale;
-      if (scale > describing(u, limit)) high = scale;
+      if (scale > describing(u, limit, sharpness)) high = scale;
       else low = scale;
     end
-    gain_scale = mean_slope(u, limit);
+    gain_scale = mean_slope(u, limit, sharpness);
     compressed = gain_db(f_wanted);
     gain_scale = 1.0;
     return linear_db - compressed;

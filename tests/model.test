@@ -118,6 +118,34 @@ test swing-known {half the span of the transfer} -body {
     list [format %.3f [model::swing_v $table out_h3_1]] [format %.3f [model::swing_v $table out_h3_5]]
 } -result {0.800 0.550}
 
+# Rapp's limiter of swing 0.8 V, knee 3 and gain 25, swept in 1 mV steps
+proc write_rapp {name gain limit sharpness} {
+    set lines [list "v-sweep out_h3_1"]
+    for {set i -200} {$i <= 200} {incr i} {
+        set x [expr {$i * 1e-3}]
+        set u [expr {$gain * $x}]
+        lappend lines [format "%.6e %.9e" $x [expr {$u / (1.0 + (abs($u) / $limit) ** (2.0 * $sharpness)) ** (0.5 / $sharpness)}]]
+    }
+    return [write_file $name [join $lines \n]]
+}
+
+test knee-known {the knee of a Rapp transfer comes back} -body {
+    list [format %.2f [model::knee [table::read [write_rapp rapp3.dat 25.0 0.8 3.0]] out_h3_1]] \
+         [format %.2f [model::knee [table::read [write_rapp rapp6.dat 25.0 0.8 6.0]] out_h3_1]]
+} -result {3.00 6.00}
+
+test knee-tanh {a tanh transfer has a knee of 1.27} -body {
+    set lines [list "v-sweep out_h3_1"]
+    for {set i -200} {$i <= 200} {incr i} {
+        lappend lines [format "%.6e %.9e" [expr {$i * 1e-3}] [expr {0.8 * tanh(25.0 * $i * 1e-3 / 0.8)}]]
+    }
+    format %.2f [model::knee [table::read [write_file tanh.dat [join $lines \n]]] out_h3_1]
+} -result 1.27
+
+test knee-linear {a transfer that never bends fails} -body {
+    model::knee [table::read [write_file linear.dat "v-sweep out_h3_1\n-0.2 -0.8\n-0.1 -0.4\n0 0\n0.1 0.4\n0.2 0.8"]] out_h3_1
+} -returnCodes error -result {the transfer out_h3_1 has no knee}
+
 test swing-flat {a transfer that never crosses zero fails} -body {
     model::swing_v [table::read [write_file flat.dat "v-sweep out_h3_1\n-0.2 0.3\n0.2 0.4"]] out_h3_1
 } -returnCodes error -result {the transfer out_h3_1 does not cross zero}
@@ -261,14 +289,20 @@ test model-even-harmonic {an even harmonic never reaches the differential output
 } -result 1
 
 test model-limiter-small {the limiter passes a small signal at full gain} -body {
-    set output [icarus {} {14342} {{d describing {1e-6, 0.8}} {m mean_slope {0.0, 0.8}}}]
+    set output [icarus {} {14342} {{d describing {1e-6, 0.8, 3.6}} {m mean_slope {0.0, 0.8, 3.6}}}]
     list [format %.4f [model::printed $output d_0]] [format %.4f [model::printed $output m_0]]
 } -result {1.0000 1.0000}
 
 test model-limiter-hard {far beyond its swing the limiter gives 4 / pi of it} -body {
-    set output [icarus {} {14342} {{d describing {80.0, 0.8}}}]
-    format %.4f [expr {[model::printed $output d_0] * 80.0 / 0.8}]
-} -result 1.2732
+    set output [icarus {} {14342} {{d describing {800.0, 0.8, 3.6}}}]
+    format %.3f [expr {[model::printed $output d_0] * 800.0 / 0.8}]
+} -result 1.273
+
+test model-limiter-knee {at its swing the limiter gives 2^(-1/2p) of it, and the slope follows} -body {
+    set output [icarus {} {14342} {{y limiter {0.8, 0.8, 3.0}} {n limiter {-0.8, 0.8, 3.0}} {s limiter_slope {0.8, 0.8, 3.0}}}]
+    list [format %.4f [model::printed $output y_0]] [format %.4f [model::printed $output n_0]] \
+        [format %.4f [model::printed $output s_0]]
+} -result {0.7127 -0.7127 0.4454}
 
 test model-blocker {a weak blocker leaves the gain, and the H3 = 5 code resists a 607 MHz one} -body {
     set output [icarus {} {14342 14709} {{weak compression_db {205e6, 607e6, -70.0}} {strong compression_db {205e6, 607e6, -20.0}}}]

@@ -151,6 +151,30 @@ proc model::swing_v {table column} {
     return [expr {0.5 * ($high - $low)}]
 }
 
+# Sharpness p of the knee of Rapp's limiter y = u / (1 + |u / L|^2p)^(1 / 2p)
+# on the DC transfer. Where the small-signal gain alone would reach the
+# swing L, the limiter gives L 2^(-1 / 2p), so p follows from the transfer
+# at that input, both signs averaged.
+proc model::knee {table column} {
+    set sweep [table::column $table v-sweep]
+    set values [table::column $table $column]
+    set limit [swing_v $table $column]
+    if {[llength $sweep] < 3} {
+        error "the transfer $column has fewer than three points"
+    }
+    set step [expr {[lindex $sweep 1] - [lindex $sweep 0]}]
+    set gain [expr {([wave::at $sweep $values $step] - [wave::at $sweep $values [expr {-$step}]]) / (2.0 * $step)}]
+    if {$gain <= 0} {
+        error "the transfer $column has no gain at zero"
+    }
+    set input [expr {$limit / $gain}]
+    set output [expr {0.5 * ([wave::at $sweep $values $input] - [wave::at $sweep $values [expr {-$input}]])}]
+    if {$output <= 0 || $output >= $limit} {
+        error "the transfer $column has no knee"
+    }
+    return [expr {log(2.0) / (2.0 * log($limit / $output))}]
+}
+
 # Effective on-time of the switches over T / N. Each gate waveform is turned
 # into the conductance of the switch in series with the source, and its
 # mean over one LO period is compared with a switch fully on for one slot.
@@ -263,6 +287,8 @@ proc model::parameters {directory header netlist temp_c vdd codes} {
     set table [table::read [file join $directory amp_swing.dat]]
     dict set result SWING_H3_1 [swing_v $table out_h3_1]
     dict set result SWING_H3_5 [swing_v $table out_h3_5]
+    dict set result KNEE_H3_1 [knee $table out_h3_1]
+    dict set result KNEE_H3_5 [knee $table out_h3_5]
 
     dict set result TEMP_C $temp_c
     return $result
