@@ -177,6 +177,20 @@ test next-limit {the search gives up after its count of levels} -body {
     blocker::next_dbm {{-19 0.1} {-17 0.2} {-15 0.3}} -19 2 3
 } -returnCodes error -result {no 1 dB point within 3 levels}
 
+# SEARCH ON STAND-IN RUNS
+
+test search-known {two chains find -18 dBm from the reference and two levels each} -body {
+    set blocker_tran::runs_folder [file join $scratch search]
+    file delete -force $blocker_tran::runs_folder
+    proc blocker_tran::command {corner sel level} {
+        return [list [info nameofexecutable] [file join $::cases fake_signoff.tcl] $corner $sel $level [folder $corner $sel $level]]
+    }
+    set state [blocker_tran::search {{tt 0} {tt 1}}]
+    lmap chain {{tt 0} {tt 1}} {
+        list [format %.2f [dict get $state $chain point]] [lmap run [dict get $state $chain runs] {lindex $run 0}]
+    }
+} -output {*} -match glob -result {{-18.00 {-40 -19 -17}} {-18.00 {-40 -13 -15 -17 -19}}}
+
 # DATA FILE
 
 test data-known {runs and points read back} -body {

@@ -38,6 +38,10 @@ test band-none {no band when the centre itself is above the level} -body {
     model_plots::band_below {200 205 210} {-12 -8 -12} -10.0 205
 } -result {}
 
+test megahertz-names {blocker frequencies name their files without trailing zeros} -body {
+    list [model_plots::megahertz 607.5e6] [model_plots::megahertz 220e6] [model_plots::level_tag -18] [model_plots::level_tag 0]
+} -result {607.5 220 m18 0}
+
 test parameters-failure {a corner whose benches fail is an error, never a zero} -body {
     set model_plots::config [file join [file dirname [file normalize [info script]]] cases model absent.toml]
     model_plots::parameters test tt

@@ -99,7 +99,7 @@ proc blocker_tran::pump {} {
 proc blocker_tran::read_run {chain channel} {
     variable state
     variable running
-    dict append state $chain output [read $channel]
+    dict set state $chain output [dict get $state $chain output][read $channel]
     if {![eof $channel]} {
         return
     }
@@ -135,9 +135,10 @@ proc blocker_tran::advance {chain status message} {
         set drop 0.0
     } else {
         set drop [blocker::drop_db [dict get $state $chain reference] $gains]
-        dict lappend state $chain points [list $level $drop]
+        dict set state $chain points [linsert [dict get $state $chain points] end [list $level $drop]]
     }
-    dict lappend state $chain runs [list $level [dict get $run read] [baseband::smallest $gains] $drop {*}[dict values [dict get $run swings]]]
+    dict set state $chain runs [linsert [dict get $state $chain runs] end \
+        [list $level [dict get $run read] [baseband::smallest $gains] $drop {*}[dict values [dict get $run swings]]]]
     puts [format "%s %s: %.1f dBm, wanted gain %.3f dB, drop %.3f dB, output blocker %.3f V" $corner \
         [dict get $codes $sel] $level [baseband::smallest $gains] $drop [dict get $run swings output_v]]
 
