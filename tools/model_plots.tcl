@@ -7,14 +7,16 @@ namespace eval model_plots {
     variable s11_frequencies {}
     variable gain_frequencies {}
     variable blocker_levels {}
-    variable blockers {{605 MHz} 607e6 {220 MHz} 220e6}
+    variable blockers {607.5e6 220e6}
+    variable transistors model/blocker_transistors.txt
     variable wanted 205e6
     for {set f 100} {$f <= 300} {incr f} {lappend s11_frequencies ${f}e6}
     for {set f 50} {$f <= 1050} {incr f 5} {lappend gain_frequencies ${f}e6}
-    for {set p -40} {$p <= 0} {incr p 2} {lappend blocker_levels $p}
+    for {set p -40} {$p <= 0} {incr p} {lappend blocker_levels $p}
 }
 
 source [file join [file dirname [info script]] model.tcl]
+source [file join [file dirname [info script]] blocker_tran.tcl]
 
 # PARAMETERS AT A CORNER
 
@@ -206,12 +208,23 @@ proc model_plots::s11 {} {
 
 # BLOCKER COMPRESSION
 
+proc model_plots::megahertz {f} {
+    return [string trimright [string trimright [format %.1f [expr {$f / 1e6}]] 0] .]
+}
+
+# Level name of a call, m for minus
+proc model_plots::level_tag {p} {
+    return [expr {$p < 0 ? "m[expr {-$p}]" : $p}]
+}
+
 proc model_plots::blocker {} {
     variable root
     variable corners
     variable blockers
     variable blocker_levels
     variable wanted
+    variable transistors
+    lassign [blocker_tran::read_data [file join $root $transistors]] runs measured source
     set data [file join $root build model_plots]
     file mkdir $data
     set rows {}
@@ -220,27 +233,39 @@ proc model_plots::blocker {} {
         if {[catch {
             set parameters [parameters blocker $corner]
             set calls {}
-            foreach {label f} $blockers {
+            foreach f $blockers {
                 foreach p $blocker_levels {
-                    lappend calls [list c[format %.0f [expr {$f / 1e6}]]_[expr {$p < 0 ? "m[expr {-$p}]" : $p}] \
-                        compression_db "$wanted, $f, $p"]
+                    lappend calls [list c[megahertz $f]_[level_tag $p] compression_db "$wanted, $f, $p"]
                 }
             }
             set folder [file join $data blocker_$corner]
             file mkdir $folder
             set values [values [model::icarus $folder $parameters [codes $parameters] $calls]]
             foreach index {0 1} name {h3_1 h3_5} {
-                set cells {}
-                foreach {label f} $blockers {
-                    set tag [format %.0f [expr {$f / 1e6}]]
-                    set compression [lmap p $blocker_levels {dict get $values c${tag}_[expr {$p < 0 ? "m[expr {-$p}]" : $p}]_$index}]
+                set points {}
+                foreach f $blockers {
+                    set tag [megahertz $f]
+                    set compression [lmap p $blocker_levels {dict get $values c${tag}_[level_tag $p]_$index}]
                     write_lines [file join $data blocker_${corner}_${name}_$tag.dat] \
                         [lmap p $blocker_levels c $compression {format "%g %s" $p $c}]
-                    set level [crossing $blocker_levels $compression 1.0]
-                    lappend cells [expr {$level eq {} ? "beyond the sweep" : [format %.1f $level]}]
+                    if {[catch {blocker::point_dbm [lmap p $blocker_levels c $compression {list $p $c}]} level]} {
+                        set level {}
+                    }
+                    lappend points $level
                 }
-                lappend rows [format "| %s | H3 = %s | %.3f | %s | %s |" $corner [string index $name end] \
-                    [dict get $parameters SWING_[string toupper $name]] {*}$cells]
+                lassign $points model_607 model_220
+                set code "H3 = [string index $name end]"
+                if {[dict exists $measured $corner,$index]} {
+                    set transistor [format %.1f [dict get $measured $corner,$index]]
+                    set difference [expr {$model_607 eq {} ? "" : [format %+.1f [expr {$model_607 - $transistor}]]}]
+                } else {
+                    set transistor "not run"
+                    set difference ""
+                }
+                lappend rows [format "| %s | %s | %.3f | %.2f | %s | %s | %s | %s |" $corner $code \
+                    [dict get $parameters SWING_[string toupper $name]] [dict get $parameters KNEE_[string toupper $name]] \
+                    [expr {$model_607 eq {} ? "beyond the sweep" : [format %.1f $model_607]}] $transistor $difference \
+                    [expr {$model_220 eq {} ? "beyond the sweep" : [format %.1f $model_220]}]]
             }
         } message]} {
             lappend failures "$corner: [lindex [split $message \n] 0]"
@@ -248,10 +273,20 @@ proc model_plots::blocker {} {
         }
     }
 
-    set lines [header blocker "Model: blocker compression"]
-    lappend lines "| Corner | Code | Amplifier swing, V differential peak | 1 dB compression, 607 MHz blocker, dBm | 1 dB compression, 220 MHz blocker, dBm |" \
-        "|---|---|---|---|---|" {*}$rows ""
-    lappend lines "The wanted tone is at 205 MHz and small. The blocker level is the power available from the 50 Ohm source, swept from -40 to 0 dBm in 2 dB steps, and the table gives the level at which the wanted gain has dropped by 1 dB. The only nonlinearity is the amplifier output, a limiter whose swing is half the span of the DC transfer of bb_amp under each code's load (benches/amp_swing.sp) at the same corner." ""
+    lassign $source commit date
+    set lines [header blocker "Blocker compression"]
+    lappend lines "| Corner | Code | Swing L, V differential peak | Knee p | Model, 607.5 MHz, dBm | Transistors, 607.5 MHz, dBm | Model less transistors, dB | Model, 220 MHz, dBm |" \
+        "|---|---|---|---|---|---|---|---|" {*}$rows ""
+    lappend lines "The wanted tone is at 205 MHz and small, and each figure is the blocker level at which its gain has dropped by 1 dB. The blocker level is the power available from the 50 Ohm source. The model is swept from [lindex $blocker_levels 0] to [lindex $blocker_levels end] dBm in 1 dB steps. Its only nonlinearity is the amplifier output, a limiter of Rapp's form whose swing L and knee p come from the DC transfer of bb_amp under each code's load (benches/amp_swing.sp) at the same corner." ""
+    lappend lines "The transistor figures come from `make blocker-tran` at commit $commit on $date, which runs the whole receiver with the extracted core (`signoff sim blocker/easel_octet.toml rx_blocker --corner CORNER --at sel=SEL --at blocker_dbm=LEVEL`). Each run reads the wanted gain of the four outputs over 400 ns from 123 ns, two periods of the tone's 5 MHz IF and three of the blocker's 7.5 MHz. The drop is the largest loss of any output against a run with the blocker at -40 dBm, and the 1 dB point is interpolated on a log scale of the drop between the two levels either side of it." ""
+    lappend lines "| Corner | Code | Blocker, dBm | Wanted gain, dB | Drop, dB | Blocker at the output, V | Blocker at the input, V | Blocker at the RF node, V | Peak output, V | Lowest output node, V |" \
+        "|---|---|---|---|---|---|---|---|---|---|"
+    foreach run $runs {
+        lassign $run corner sel level read wanted_db drop output input rf peak lowest
+        lappend lines [format "| %s | H3 = %s | %.1f | %.2f | %.2f | %.3f | %.4f | %.4f | %.3f | %.3f |" \
+            $corner [expr {$sel == 0 ? 1 : $sel == 1 ? 5 : "sel $sel"}] $level $wanted_db $drop $output $input $rf $peak $lowest]
+    }
+    lappend lines "" "The blocker amplitudes are at its IF on the differential output and input of amplifier 0 and at 607.5 MHz on the RF node. The peak output is the largest differential output of amplifier 0 over the window, and the lowest output node is the lower of its two outputs." ""
     if {[llength $failures]} {
         lappend lines "## Failures" ""
         foreach failure $failures {
@@ -263,17 +298,28 @@ proc model_plots::blocker {} {
     write_lines [file join $root doc model_blocker.md] $lines
 
     set curves {}
-    foreach {label f} $blockers dash {1 2} {
-        set tag [format %.0f [expr {$f / 1e6}]]
+    foreach f $blockers dash {1 2} {
+        set tag [megahertz $f]
         foreach name {h3_1 h3_5} color {1 2} {
             set path [file join $data blocker_tt_${name}_$tag.dat]
             if {[file exists $path]} {
-                lappend curves "'$path' using 1:2 with linespoints dt $dash lc $color title 'tt, H3 = [string index $name end], blocker at $tag MHz'"
+                lappend curves "'$path' using 1:2 with lines dt $dash lc $color title 'model, tt, H3 = [string index $name end], blocker at $tag MHz'"
             }
         }
     }
+    foreach sel {0 1} name {h3_1 h3_5} color {1 2} {
+        set path [file join $data blocker_tt_${name}_transistors.dat]
+        set points [lmap run $runs {
+            lassign $run corner run_sel level read wanted_db drop
+            expr {$corner eq "tt" && $run_sel == $sel ? "$level $drop" : [continue]}
+        }]
+        if {[llength $points]} {
+            write_lines $path $points
+            lappend curves "'$path' using 1:2 with points pt 7 lc $color title 'transistors, tt, H3 = [string index $name end], blocker at 607.5 MHz'"
+        }
+    }
     if {[llength $curves]} {
-        gnuplot "set terminal pngcairo size 800,500 noenhanced\nset output '[file join $root doc model_blocker.png]'\nset xlabel 'Blocker power (dBm)'\nset ylabel 'Compression of the 205 MHz tone (dB)'\nset yrange \[0:10\]\nset grid\nset key top left\nplot [join $curves {, }]\n"
+        gnuplot "set terminal pngcairo size 800,500 noenhanced\nset output '[file join $root doc model_blocker.png]'\nset xlabel 'Blocker power (dBm)'\nset ylabel 'Compression of the 205 MHz tone (dB)'\nset xrange \[-40:0\]\nset yrange \[0:10\]\nset grid\nset key top left\nplot [join $curves {, }]\n"
     }
     if {[llength $failures]} {
         error "[llength $failures] corner(s) failed"
