@@ -56,7 +56,6 @@ proc blocker_tran::result {corner sel level output} {
 # One chain of runs a corner and code: the reference, then the levels of
 # the search one after the other. At most parallel chains run at once.
 proc blocker_tran::search {chains} {
-    variable parallel
     variable running 0
     variable waiting {}
     variable state
@@ -75,6 +74,7 @@ proc blocker_tran::search {chains} {
 }
 
 proc blocker_tran::pump {} {
+    variable codes
     variable parallel
     variable running
     variable waiting
@@ -89,7 +89,7 @@ proc blocker_tran::pump {} {
         dict set state $chain output {}
         fileevent $channel readable [list ::blocker_tran::read_run $chain $channel]
         incr running
-        puts [format "%s %s: %.1f dBm started" $corner [dict get $::blocker_tran::codes $sel] $level]
+        puts [format "%s %s: %.1f dBm started" $corner [dict get $codes $sel] $level]
     }
     if {!$running && ![llength $waiting]} {
         set ::blocker_tran::finished 1

@@ -36,6 +36,8 @@ Each entry is a failure met while the first-cut circuits were designed at typica
 - **Run times labelled as CPU time were wall time.** tools/signoff_all.tcl printed ngspice's "Total elapsed time" as `cpu`. This build of ngspice has neither getrusage nor times, so `rusage totalcputime` reads the clock since start-up (a deck that sleeps 3 s reports 3.0 s). The lines now say `wall`, and the sum over every run, fault reruns included, is printed. A log without a time fails the sum instead of counting as zero.
 - **lo_phase ran out of transient at ss.** The phase measures start at 21 ns and end on the next rise of gate0 after the eighth gate falls. With the extracted gate lines and the pre-driver leaf that rise came after the 27 ns end of the run at ss_cold and at both slow crossings, and the measurement script refused the run. The transient now runs to 28 ns.
 - **Start-up bench over its time budget.** With the extracted core as load, lo_startup took 166 to 173 s at tt and ss_cold with a 10 ps step. The pulses are counted from level crossings of the ring outputs, which a 20 ps step resolves. At 20 ps it takes 125 to 127 s, every case still counts one pulse, and the planted kill-device fault still counts two at tt (`signoff sim ... lo_startup` on 2026-12-20).
+- **A blocker level that signoff did not see.** signoff refused rx_blocker, saying that the deck never used blocker_dbm, which `--at` sets. Its check reads an expression after an equals sign only up to the first space, and the EMF expression had a space after a comma. The expression is now written without spaces.
+- **Blocker search lost its state.** `dict append` and `dict lappend` take one key, so tools/blocker_tran.tcl wrote each run's output beside its chain instead of into it and stopped after the reference runs. It sets the nested keys with `dict set`, and a test runs a whole search on stand-in runs.
 - **Saves dropped by reset.** A `save` command placed before `reset` in a control section no longer applies after it, so a wrdata of those vectors fails with "no such vector" after the whole transient. Saves that a later analysis needs go after the last `reset`.
 
 ## Model
