@@ -46,9 +46,9 @@ module easel_octet_model #(
   // Amplifier output swing under each code's load, differential peak, and
   // the sharpness of its knee
   parameter real SWING_H3_1 = 0.794,
-  parameter real SWING_H3_5 = 0.747,
-  parameter real KNEE_H3_1 = 3.6,
-  parameter real KNEE_H3_5 = 3.6,
+  parameter real SWING_H3_5 = 0.746,
+  parameter real KNEE_H3_1 = 3.604,
+  parameter real KNEE_H3_5 = 3.495,
 
   parameter int HARMONICS = 64          // alias sums run to this LO harmonic
 ) (

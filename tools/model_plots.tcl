@@ -257,7 +257,10 @@ proc model_plots::blocker {} {
                 set code "H3 = [string index $name end]"
                 if {[dict exists $measured $corner,$index]} {
                     set transistor [format %.1f [dict get $measured $corner,$index]]
-                    set difference [expr {$model_607 eq {} ? "" : [format %+.1f [expr {$model_607 - $transistor}]]}]
+                    set difference {}
+                    if {$model_607 ne {}} {
+                        set difference [format %+.1f [expr {$model_607 - [dict get $measured $corner,$index]}]]
+                    }
                 } else {
                     set transistor "not run"
                     set difference ""
@@ -277,8 +280,8 @@ proc model_plots::blocker {} {
     set lines [header blocker "Blocker compression"]
     lappend lines "| Corner | Code | Swing L, V differential peak | Knee p | Model, 607.5 MHz, dBm | Transistors, 607.5 MHz, dBm | Model less transistors, dB | Model, 220 MHz, dBm |" \
         "|---|---|---|---|---|---|---|---|" {*}$rows ""
-    lappend lines "The wanted tone is at 205 MHz and small, and each figure is the blocker level at which its gain has dropped by 1 dB. The blocker level is the power available from the 50 Ohm source. The model is swept from [lindex $blocker_levels 0] to [lindex $blocker_levels end] dBm in 1 dB steps. Its only nonlinearity is the amplifier output, a limiter of Rapp's form whose swing L and knee p come from the DC transfer of bb_amp under each code's load (benches/amp_swing.sp) at the same corner." ""
-    lappend lines "The transistor figures come from `make blocker-tran` at commit $commit on $date, which runs the whole receiver with the extracted core (`signoff sim blocker/easel_octet.toml rx_blocker --corner CORNER --at sel=SEL --at blocker_dbm=LEVEL`). Each run reads the wanted gain of the four outputs over 400 ns from 123 ns, two periods of the tone's 5 MHz IF and three of the blocker's 7.5 MHz. The drop is the largest loss of any output against a run with the blocker at -40 dBm, and the 1 dB point is interpolated on a log scale of the drop between the two levels either side of it." ""
+    lappend lines "Each figure is the blocker level, as power available from the 50 Ohm source, at which the gain of a 205 MHz tone has dropped by 1 dB. The model takes the wanted tone as small and is swept from [lindex $blocker_levels 0] to [lindex $blocker_levels end] dBm in 1 dB steps. Its only nonlinearity is the amplifier output, a limiter of Rapp's form whose swing L and knee p come from the DC transfer of bb_amp under each code's load (benches/amp_swing.sp) at the same corner." ""
+    lappend lines "The transistor figures come from `make blocker-tran` at commit $commit on $date, which runs the whole receiver with the extracted core (`signoff sim blocker/easel_octet.toml rx_blocker --corner CORNER --at sel=SEL --at blocker_dbm=LEVEL`). The wanted tone has the 10 mV EMF of rx205, about 0.2 V at the outputs. Each run reads the wanted gain of the four outputs over 400 ns from 123 ns, two periods of the tone's 5 MHz IF and three of the blocker's 7.5 MHz. The drop is the largest loss of any output against a run with the blocker at -40 dBm, and the 1 dB point is interpolated on a log scale of the drop between the two levels either side of it." ""
     lappend lines "| Corner | Code | Blocker, dBm | Wanted gain, dB | Drop, dB | Blocker at the output, V | Blocker at the input, V | Blocker at the RF node, V | Peak output, V | Lowest output node, V |" \
         "|---|---|---|---|---|---|---|---|---|---|"
     foreach run $runs {
