@@ -322,7 +322,7 @@ proc model_plots::blocker {} {
         }
     }
     if {[llength $curves]} {
-        gnuplot "set terminal pngcairo size 800,500 noenhanced\nset output '[file join $root doc model_blocker.png]'\nset xlabel 'Blocker power (dBm)'\nset ylabel 'Compression of the 205 MHz tone (dB)'\nset xrange \[-40:0\]\nset yrange \[0:10\]\nset grid\nset key top left\nplot [join $curves {, }]\n"
+        gnuplot "set terminal pngcairo size 800,500 noenhanced\nset output '[file join $root doc model_blocker.png]'\nset xlabel 'Blocker power (dBm)'\nset ylabel 'Compression of the 205 MHz tone (dB)'\nset xrange \[-30:0\]\nset yrange \[0:10\]\nset grid\nset key top left Left reverse\nplot [join $curves {, }]\n"
     }
     if {[llength $failures]} {
         error "[llength $failures] corner(s) failed"

@@ -50,6 +50,8 @@ Each entry is a failure met while the first-cut circuits were designed at typica
 - **Markdown run as a command.** An image link `![...]` inside a Tcl string in double quotes was run as a command. Such strings are now in braces.
 - **S11 sweep missed 205 MHz.** A 2 MHz step from 100 MHz has no 205 MHz point. The sweep steps by 1 MHz.
 - **Output swing sweep too slow.** The DC sweep of amp_swing in 2 mV steps took 50 s of CPU at each corner. 10 mV steps give the same swing in 12 s.
+- **Blocker compression read 3 dB early.** The tanh limiter of the model put the 1 dB point of a 607.5 MHz blocker at -21.8 and -15.5 dBm at tt, where the whole receiver compresses at -18.9 and -12.3 dBm (`make blocker-tran` at c6c88b2). A tanh gives 0.76 of its swing where the linear gain would reach it, but bb_amp's class-AB output gives 0.91, so the tanh bends far too early. The limiter is now of Rapp's form, with its knee read from the same DC transfer, and the model lies 0.4 to 0.8 dB after the transistors at tt and ss_hot (model notes).
+- **Knee unreadable at 10 mV steps.** amp_swing swept the input in 10 mV steps, which leave three points on the knee of a transfer that saturates at 30 mV. It now sweeps 2 mV steps over 60 mV, which read the knee to about 0.5 % in the same 12 s.
 - **Sweep results lost.** `signoff sim` empties a bench's run folder, so a second corner's run deleted the first one's figures, and `make s11` and `make blocker` side by side deleted each other's parameters. Each corner and each target now has its own folder (`--out`).
 
 ## Control logic

@@ -38,7 +38,7 @@ The kit's res_high_po makes its thermal noise in .noise. benches/res_noise.sp dr
 
 ## Parameters
 
-The tt values below are those of the model bench in the fresh-clone CI run at b37806f, and they are also the model's defaults.
+The tt values below are those of the model bench in the fresh-clone CI run at b37806f, and they are also the model's defaults. The output swing and knee come from the model bench at tt at 10d19c2 (`signoff sim signoff/easel_octet.toml model --corner tt`, 2026-12-21), where amp_swing is swept in 2 mV steps.
 
 | Parameter | tt | Block bench |
 |---|---|---|
@@ -52,7 +52,8 @@ The tt values below are those of the model bench in the fresh-clone CI run at b3
 | Bit conductances | 16.00 to 256.07 uS | csb_legs, tools/legs.tcl |
 | Amplifier input noise | 2.518 nV/rtHz | amp_noise |
 | Network noise per bi node, H3 = 1 and H3 = 5 | 1.855 and 3.639 pA/rtHz | benches/csb_noise.sp |
-| Output swing, H3 = 1 and H3 = 5 load | 0.794 and 0.747 V | benches/amp_swing.sp |
+| Output swing L, H3 = 1 and H3 = 5 load | 0.794 and 0.746 V | benches/amp_swing.sp |
+| Output knee p, H3 = 1 and H3 = 5 load | 3.60 and 3.49 | benches/amp_swing.sp |
 
 The model bench builds a run deck for each block bench from its own deck, with the corner's header and cells in place of the relative includes, and runs them one after the other. Then it runs rx205 with its own deck and window and reads the four outputs with tools/baseband.tcl. Last, it writes a testbench around the model with the measured parameters and runs it in Icarus. It prints every parameter, `gain_db` (model), `transistor_gain_db` (the output farthest from the model), `gain_error_db` (the magnitude of their difference), `gain_error_signed_db`, `s11_db`, `nf_polyphase_db` and `nf_db`, and the CPU time of every child.
 
@@ -93,6 +94,44 @@ tests/faults/bb_amp_feedback_half_length.patch draws the amplifier's shunt feedb
 
 - With the H3 = 1 code, S11 stays below -10 dB from 199 to 211 MHz at tt and is -13.1 dB at 205 MHz at ff_cold, the worst corner. At 205 MHz the H3 = 5 code lies within 0.4 dB of it, except at ss_cold, where both are below -36 dB.
 - At tt the model converts a 605 MHz tone 8.65 dB less with the H3 = 5 code than with the H3 = 1 code. The last full run of rx605 gave 8.7 dB.
-- A blocker at 607 MHz compresses the 205 MHz tone by 1 dB at -21.8 dBm with the H3 = 1 code and at -15.5 dBm with the H3 = 5 code (tt). A blocker at 220 MHz does so at -23.7 dBm, whichever the code.
+- A blocker at 607.5 MHz compresses the 205 MHz tone by 1 dB at -18.5 dBm with the H3 = 1 code and at -11.7 dBm with the H3 = 5 code (tt). A blocker at 220 MHz does so at -21.0 dBm, whichever the code. The next section compares the first two with the transistors.
 
-In the blocker sweep the amplifier output is the only nonlinearity, a limiter whose swing comes from the DC transfer of bb_amp at the same corner. The blocker's own gain through the limiter is found self-consistently, and the wanted tone sees the limiter's mean slope over the blocker's cycle. No transistor bench checks the compression yet.
+## Blocker compression
+
+The amplifier output is the model's only nonlinearity. It is a limiter of Rapp's form on the differential output u,
+
+    y = u / (1 + |u / L|^(2p))^(1 / 2p)
+
+The swing L is half the span of the DC transfer of bb_amp under each code's load (benches/amp_swing.sp). The knee p comes from the same transfer at the input where the small-signal gain alone would reach L, because there the limiter gives L 2^(-1/2p). A blocker lowers the amplifier gain that it sees to the limiter's describing function, which is found self-consistently, and the wanted tone sees the limiter's mean slope over the blocker's cycle.
+
+The first model used L tanh(u / L). At u = L a tanh gives 0.76 L, where bb_amp gives 0.91 L at tt (p = 3.6), so the tanh bends from far below the swing. It put the 1 dB points at tt at -21.8 and -15.5 dBm, 2.9 and 3.2 dB before the transistors.
+
+### Transistor bench
+
+benches/rx_blocker.sp is rx205 with a 607.5 MHz source in series with the 50 Ohm source, so the blocker's 7.5 MHz IF fills three periods of the 400 ns window from 123 ns, where the tone's 5 MHz IF fills two. tools/blocker.tcl reads the wanted gain of each output with the blocker present, the blocker level back from the source, and the blocker at the output, the input and the RF node. `make blocker-tran` runs it through blocker/easel_octet.toml, a configuration outside signoff/ that CI never runs, at tt and ss_hot for each code (sel of benches/receiver.inc). Each search is a run with the blocker at -40 dBm as the reference and then runs 2 dB apart until two levels lie either side of a 1 dB drop, which is interpolated on a log scale. The drop is the largest loss of any of the four outputs. Every search here needed three runs of 8 to 10 minutes, two at a time.
+
+| Corner | Code | Model, dBm | Transistors, dBm | Model less transistors, dB |
+|---|---|---|---|---|
+| tt | H3 = 1 | -18.5 | -18.9 | +0.4 |
+| tt | H3 = 5 | -11.7 | -12.3 | +0.6 |
+| ss_hot | H3 = 1 | -19.1 | -19.8 | +0.7 |
+| ss_hot | H3 = 5 | -13.0 | -13.8 | +0.8 |
+
+The model figures are from `make blocker` and the transistor figures from `make blocker-tran` (c6c88b2, 2026-12-21), both in the blocker notes with every run. ss_cold and ff_cold were not run on transistors.
+
+### Where the transistors compress
+
+The runs nearest each 1 dB point show the blocker at the differential output of amplifier 0 against L, the lower of its two output nodes, and the blocker at the amplifier's input (bi0 less bi4) and at the RF node.
+
+| Corner | Code | Blocker, dBm | Drop, dB | Output over L | Lowest output node, V | Input, mV | RF node, mV |
+|---|---|---|---|---|---|---|---|
+| tt | H3 = 1 | -19 | 0.94 | 0.92 | 0.062 | 30 | 21 |
+| tt | H3 = 5 | -13 | 0.65 | 0.80 | 0.099 | 25 | 36 |
+| ss_hot | H3 = 1 | -19 | 1.44 | 0.94 | 0.053 | 28 | 26 |
+| ss_hot | H3 = 5 | -13 | 1.47 | 0.88 | 0.076 | 26 | 51 |
+
+- The outputs rest at vcm = vdd/4, so the lower node reaches ground first. At 1 dB it comes within 50 to 100 mV of ground, where the output NMOS leaves saturation, and the differential output stands at 0.8 to 0.94 of L.
+- The input carries 25 to 30 mV, which the input pair, at a gm/Id near 12 /V, passes within a few percent of its small-signal gain.
+- The RF node carries 1.7 to 2 times more blocker with the H3 = 5 code than with the H3 = 1 code at the same compression, so the switches do not set it.
+
+The output stage therefore sets the compression, as the model assumes. The model compresses 0.4 to 0.8 dB later than the transistors. Part of that is the wanted tone, which the bench drives at the 10 mV EMF of rx205, about 0.2 V at the outputs, where the model takes it as small. At tt a two-tone describing function of the limiter adds about 0.2 dB to the drop near 1 dB, which moves the 1 dB point by about 0.3 dB.
