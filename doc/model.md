@@ -117,7 +117,7 @@ benches/rx_blocker.sp is rx205 with a 607.5 MHz source in series with the 50 Ohm
 | ss_hot | H3 = 1 | -19.1 | -19.8 | +0.7 |
 | ss_hot | H3 = 5 | -13.0 | -13.8 | +0.8 |
 
-The model figures are from `make blocker` and the transistor figures from `make blocker-tran` (c6c88b2, 2026-12-21), both in the blocker notes with every run. ss_cold and ff_cold were not run on transistors.
+The model figures are from `make blocker` at 259352e and the transistor figures from `make blocker-tran` at c6c88b2 (2026-12-21), both in the blocker notes with every run. ss_cold and ff_cold were not run on transistors.
 
 ### Where the transistors compress
 
@@ -134,4 +134,4 @@ The runs nearest each 1 dB point show the blocker at the differential output of 
 - The input carries 25 to 30 mV, which the input pair, at a gm/Id near 12 /V, passes within a few percent of its small-signal gain.
 - The RF node carries 1.7 to 2 times more blocker with the H3 = 5 code than with the H3 = 1 code at the same compression, so the switches do not set it.
 
-The output stage therefore sets the compression, as the model assumes. The model compresses 0.4 to 0.8 dB later than the transistors. Part of that is the wanted tone, which the bench drives at the 10 mV EMF of rx205, about 0.2 V at the outputs, where the model takes it as small. At tt a two-tone describing function of the limiter adds about 0.2 dB to the drop near 1 dB, which moves the 1 dB point by about 0.3 dB.
+The output stage therefore sets the compression, as the model assumes. The model's 1 dB points lie 0.4 to 0.8 dB above the transistors', and most of that is the wanted tone. The bench drives it at the 10 mV EMF of rx205, about 0.2 V at the outputs or a quarter of L, while the model takes it as small. A scratch run at tt with the H3 = 1 code and the wanted tone at 2 mV EMF (a copy of the deck with that source, through a scratch configuration at 506ff88, 2026-12-21) lost 0.72 dB at -19 dBm, against 0.94 dB with 10 mV and 0.72 dB from the model. With the slope of the 10 mV runs that puts the small-tone 1 dB point near -18.4 dBm, against -18.5 dBm from the model. A two-tone describing function of the tt limiter gives the same 0.2 dB for a 0.2 V wanted tone beside a 0.7 V blocker.
