@@ -104,6 +104,8 @@ The amplifier output is the model's only nonlinearity. It is a limiter of Rapp's
 
 The swing L is half the span of the DC transfer of bb_amp under each code's load (benches/amp_swing.sp). The knee p comes from the same transfer at the input where the small-signal gain alone would reach L, because there the limiter gives L 2^(-1/2p). A blocker lowers the amplifier gain that it sees to the limiter's describing function, which is found self-consistently, and the wanted tone sees the limiter's mean slope over the blocker's cycle.
 
+The limiter acts only in `compression_db`, so the model's gain, S11 and noise figures are as before. The model bench gives gain_error_db of 0.12 dB at tt and 0.36 dB at ss_hot with it (`signoff sim signoff/easel_octet.toml model --corner tt` at 10d19c2 and `--corner ss_hot` at 99561f6, 2026-12-21).
+
 The first model used L tanh(u / L). At u = L a tanh gives 0.76 L, where bb_amp gives 0.91 L at tt (p = 3.6), so the tanh bends from far below the swing. It put the 1 dB points at tt at -21.8 and -15.5 dBm, 2.9 and 3.2 dB before the transistors.
 
 ### Transistor bench
