@@ -47,6 +47,8 @@ Each entry is a failure met while the first-cut circuits were designed at typica
 - **lo_phase ran out of transient at ss.** The phase measures start at 21 ns and end on the next rise of gate0 after the eighth gate falls. With the extracted gate lines and the pre-driver leaf that rise came after the 27 ns end of the run at ss_cold and at both slow crossings, and the measurement script refused the run. The transient now runs to 28 ns.
 - **Start-up bench over its time budget.** With the extracted core as load, lo_startup took 166 to 173 s at tt and ss_cold with a 10 ps step. The pulses are counted from level crossings of the ring outputs, which a 20 ps step resolves. At 20 ps it takes 125 to 127 s, every case still counts one pulse, and the planted kill-device fault still counts two at tt (`signoff sim ... lo_startup` on 2026-12-20).
 - **A wider time step saved no rx605 time.** To pay for the deep code's transient we ran rx605 at tt with `tran 100p` in place of `tran 50p` (scratch deck, 2026-12-21). The first transient took as long as with 50 ps and wrote 5 % fewer points, because the LO edges and the error control set the step, not the print step. The deck keeps 50 ps, and the time was found in the settling windows instead (settling notes).
+- **A blocker level that signoff did not see.** signoff refused rx_blocker, saying that the deck never used blocker_dbm, which `--at` sets. Its check reads an expression after an equals sign only up to the first space, and the EMF expression had a space after a comma. The expression is now written without spaces.
+- **Blocker search lost its state.** `dict append` and `dict lappend` take one key, so tools/blocker_tran.tcl wrote each run's output beside its chain instead of into it and stopped after the reference runs. It sets the nested keys with `dict set`, and a test runs a whole search on stand-in runs.
 - **Saves dropped by reset.** A `save` command placed before `reset` in a control section no longer applies after it, so a wrdata of those vectors fails with "no such vector" after the whole transient. Saves that a later analysis needs go after the last `reset`.
 
 - **Small start-up error read as a missing prefix.** With the headroom changes amp_startup and bb_startup settled within 1.35 mV of vcm at ss_cold, and signoff reported the row as not measured, because 1.35 against a 50 mV limit looks like a figure printed in volts. Both benches print mV, and their [[bench]] entries now list cm_error_mv in as_printed.
@@ -61,6 +63,8 @@ Each entry is a failure met while the first-cut circuits were designed at typica
 - **Markdown run as a command.** An image link `![...]` inside a Tcl string in double quotes was run as a command. Such strings are now in braces.
 - **S11 sweep missed 205 MHz.** A 2 MHz step from 100 MHz has no 205 MHz point. The sweep steps by 1 MHz.
 - **Output swing sweep too slow.** The DC sweep of amp_swing in 2 mV steps took 50 s of CPU at each corner. 10 mV steps give the same swing in 12 s.
+- **Blocker compression read 3 dB early.** The tanh limiter of the model put the 1 dB point of a 607.5 MHz blocker at -21.8 and -15.5 dBm at tt, where the whole receiver compresses at -18.9 and -12.3 dBm (`make blocker-tran` at c6c88b2). A tanh gives 0.76 of its swing where the linear gain would reach it, but bb_amp's class-AB output gives 0.91, so the tanh bends far too early. The limiter is now of Rapp's form, with its knee read from the same DC transfer, and the model lies 0.4 to 0.8 dB after the transistors at tt and ss_hot (model notes).
+- **Knee unreadable at 10 mV steps.** amp_swing swept the input in 10 mV steps, which leave three points on the knee of a transfer that saturates at 30 mV. It now sweeps 2 mV steps over 60 mV, which read the knee to about 0.5 % in the same 12 s.
 - **Sweep results lost.** `signoff sim` empties a bench's run folder, so a second corner's run deleted the first one's figures, and `make s11` and `make blocker` side by side deleted each other's parameters. Each corner and each target now has its own folder (`--out`).
 
 ## Control logic
