@@ -4,13 +4,13 @@ namespace eval blocker_tran {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable config blocker/easel_octet.toml
     variable corners {tt ss_hot}
-    variable codes {0 {H3 = 1} 1 {H3 = 5}}   ;# sel of benches/receiver.inc, name
-    variable start_dbm {0 -19 1 -13}         ;# first level of each search
+    variable codes {0 {H3 = 1} 1 {H3 = 5} 2 deep}   ;# sel of benches/receiver.inc, name
+    variable start_dbm {0 -19 1 -13 2 -11}   ;# first level of each search
     variable default_start_dbm -16
     variable reference_dbm -40
     variable step_db 2
     variable levels_limit 5                  ;# levels of one search, reference aside
-    variable parallel 2                      ;# simulations at a time
+    variable parallel 3                      ;# simulations at a time
     variable level_tolerance_db 0.1          ;# blocker read from the source against the level asked
     variable data model/blocker_transistors.txt
     variable runs_folder build/signoff/blocker_tran
