@@ -143,8 +143,9 @@ proc model_plots::s11 {} {
             }
             set folder [file join $data $corner]
             file mkdir $folder
-            set values [values [model::icarus $folder $parameters [codes $parameters] $calls]]
-            foreach index {0 1} name {h3_1 h3_5} {
+            set codes [list {*}[codes $parameters] [dict get $parameters CODE_DEEP]]
+            set values [values [model::icarus $folder $parameters $codes $calls]]
+            foreach index {0 1 2} name {h3_1 h3_5 deep} {
                 set s11 [lmap f $s11_frequencies {dict get $values s11_[format %.0f [expr {$f / 1e6}]]_$index}]
                 set gain [lmap f $gain_frequencies {dict get $values gain_[format %.0f [expr {$f / 1e6}]]_$index}]
                 write_lines [file join $data s11_${corner}_$name.dat] [lmap f $s11_frequencies v $s11 {format "%g %s" [expr {$f / 1e6}] $v}]
@@ -254,7 +255,7 @@ proc model_plots::blocker {} {
                     lappend points $level
                 }
                 lassign $points model_607 model_220
-                set code "H3 = [string index $name end]"
+                set code [expr {$name eq "deep" ? "deep" : "H3 = [string index $name end]"}]
                 if {[dict exists $measured $corner,$index]} {
                     set transistor [format %.1f [dict get $measured $corner,$index]]
                     set difference {}
@@ -265,8 +266,16 @@ proc model_plots::blocker {} {
                     set transistor "not run"
                     set difference ""
                 }
-                lappend rows [format "| %s | %s | %.3f | %.2f | %s | %s | %s | %s |" $corner $code \
-                    [dict get $parameters SWING_[string toupper $name]] [dict get $parameters KNEE_[string toupper $name]] \
+                # The deep load lies past the two measured loads, where the
+                # model extends the swing and the knee in a straight line.
+                if {$name eq "deep"} {
+                    set swing [format "extended (measured %.3f)" [dict get $parameters swing_deep_v]]
+                    set knee extended
+                } else {
+                    set swing [format %.3f [dict get $parameters SWING_[string toupper $name]]]
+                    set knee [format %.2f [dict get $parameters KNEE_[string toupper $name]]]
+                }
+                lappend rows [format "| %s | %s | %s | %s | %s | %s | %s | %s |" $corner $code $swing $knee \
                     [expr {$model_607 eq {} ? "beyond the sweep" : [format %.1f $model_607]}] $transistor $difference \
                     [expr {$model_220 eq {} ? "beyond the sweep" : [format %.1f $model_220]}]]
             }
@@ -286,8 +295,8 @@ proc model_plots::blocker {} {
         "|---|---|---|---|---|---|---|---|---|---|"
     foreach run $runs {
         lassign $run corner sel level read wanted_db drop output input rf peak lowest
-        lappend lines [format "| %s | H3 = %s | %.1f | %.2f | %.2f | %.3f | %.4f | %.4f | %.3f | %.3f |" \
-            $corner [expr {$sel == 0 ? 1 : $sel == 1 ? 5 : "sel $sel"}] $level $wanted_db $drop $output $input $rf $peak $lowest]
+        lappend lines [format "| %s | %s | %.1f | %.2f | %.2f | %.3f | %.4f | %.4f | %.3f | %.3f |" \
+            $corner [expr {$sel == 0 ? "H3 = 1" : $sel == 1 ? "H3 = 5" : $sel == 2 ? "deep" : "sel $sel"}] $level $wanted_db $drop $output $input $rf $peak $lowest]
     }
     lappend lines "" "The blocker amplitudes are at its IF on the differential output and input of amplifier 0 and at 607.5 MHz on the RF node. The peak output is the largest differential output of amplifier 0 over the window, and the lowest output node is the lower of its two outputs." ""
     if {[llength $failures]} {
@@ -303,14 +312,14 @@ proc model_plots::blocker {} {
     set curves {}
     foreach f $blockers dash {1 2} {
         set tag [megahertz $f]
-        foreach name {h3_1 h3_5} color {1 2} {
+        foreach name {h3_1 h3_5 deep} color {1 2 3} label {{H3 = 1} {H3 = 5} deep} {
             set path [file join $data blocker_tt_${name}_$tag.dat]
             if {[file exists $path]} {
-                lappend curves "'$path' using 1:2 with lines dt $dash lc $color title 'model, tt, H3 = [string index $name end], blocker at $tag MHz'"
+                lappend curves "'$path' using 1:2 with lines dt $dash lc $color title 'model, tt, $label, blocker at $tag MHz'"
             }
         }
     }
-    foreach sel {0 1} name {h3_1 h3_5} color {1 2} {
+    foreach sel {0 1 2} name {h3_1 h3_5 deep} color {1 2 3} label {{H3 = 1} {H3 = 5} deep} {
         set path [file join $data blocker_tt_${name}_transistors.dat]
         set points [lmap run $runs {
             lassign $run corner run_sel level read wanted_db drop
@@ -318,7 +327,7 @@ proc model_plots::blocker {} {
         }]
         if {[llength $points]} {
             write_lines $path $points
-            lappend curves "'$path' using 1:2 with points pt 7 lc $color title 'transistors, tt, H3 = [string index $name end], blocker at 607.5 MHz'"
+            lappend curves "'$path' using 1:2 with points pt 7 lc $color title 'transistors, tt, $label, blocker at 607.5 MHz'"
         }
     }
     if {[llength $curves]} {
