@@ -82,7 +82,7 @@ foreach case 0 1 2 3 4 5 6
     reset
   end
 
-  tran 20p 51n
+  tran 20p 31n
   wrdata lo_startup_case{$case}.dat v(vdd) v(lo0) v(lo1) v(lo2) v(lo3) v(lo4) v(lo5) v(lo6) v(lo7) v(xring.xreg4.held_b)
 end
 rusage totalcputime

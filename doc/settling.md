@@ -120,3 +120,7 @@ The two tones do not disturb each other's reading. The deep code was run at tt w
 | S11 at 205 MHz | -21.96 dB | -21.94 dB |
 
 With the 205 MHz tone alone, mode 3 lies 102 dB under mode 1, and the smallest single output reads 31.791 dB, 0.013 dB under mode 1.
+
+## Ring start-up
+
+lo_startup runs each of its seven starting states for a fixed time and counts the pulses over the last LO period. We counted the pulses over the period ending at 11, 16, 21, 26, 31, 41 and 51 ns in the 51 ns runs of `signoff sim signoff/easel_octet.toml lo_startup --corner C` at tt, ss_hot, ss_cold and ff_cold (2026-12-21, at 87a4663 and 17bb84a, with the three-pulse and even-register cases). Every state held at full supply shows one pulse from 11 ns on at all four corners, and the supply ramp from 16 ns on. The runs now stop at 31 ns, 15 ns after the last state settles, which takes about a quarter off the bench. At 31 ns the bench still counts two pulses with the planted fault lo_reg_kill_a_on_vdd (tt, on a patched copy), and one pulse in every case at ss_cold, in 74 s against 98 s at 51 ns.
