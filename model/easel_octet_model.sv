@@ -12,12 +12,12 @@ module easel_octet_model #(
   parameter real ON_FRACTION = 0.8931,  // effective on-time over T / N
 
   // Amplifier gain at 5 MHz under each code's own load
-  parameter real A_H3_1 = 26.894,
-  parameter real LAG_H3_1_DEG = 1.5749,
-  parameter real A_H3_5 = 25.095,
-  parameter real LAG_H3_5_DEG = 1.8993,
-  parameter real A_DEEP = 24.520,
-  parameter real LAG_DEEP_DEG = 1.5406,
+  parameter real A_H3_1 = 26.873,
+  parameter real LAG_H3_1_DEG = 1.6266,
+  parameter real A_H3_5 = 25.093,
+  parameter real LAG_H3_5_DEG = 1.9348,
+  parameter real A_DEEP = 24.523,
+  parameter real LAG_DEEP_DEG = 2.0337,
   parameter real A_CM = 0.0,            // common-mode gain, even harmonics
   parameter int CODE_H3_1 = 14342,
   parameter int CODE_H3_5 = 14709,
@@ -25,33 +25,33 @@ module easel_octet_model #(
 
   // Conductance of each code bit, per leg, siemens
   parameter real G_B0 = 16.000e-6,
-  parameter real G_B1 = 31.910e-6,
-  parameter real G_B2 = 64.004e-6,
-  parameter real G_B3 = 127.947e-6,
-  parameter real G_B4 = 256.066e-6,
+  parameter real G_B1 = 32.013e-6,
+  parameter real G_B2 = 64.025e-6,
+  parameter real G_B3 = 128.051e-6,
+  parameter real G_B4 = 256.102e-6,
   parameter real G_B5 = 16.000e-6,
-  parameter real G_B6 = 31.910e-6,
-  parameter real G_B7 = 64.004e-6,
-  parameter real G_B8 = 127.947e-6,
+  parameter real G_B6 = 32.013e-6,
+  parameter real G_B7 = 64.025e-6,
+  parameter real G_B8 = 128.051e-6,
   parameter real G_B9 = 16.000e-6,
-  parameter real G_B10 = 31.910e-6,
+  parameter real G_B10 = 32.013e-6,
   parameter real G_B11 = 16.000e-6,
-  parameter real G_B12 = 31.910e-6,
-  parameter real G_B13 = 64.004e-6,
-  parameter real G_B14 = 127.947e-6,
+  parameter real G_B12 = 32.013e-6,
+  parameter real G_B13 = 64.025e-6,
+  parameter real G_B14 = 128.051e-6,
 
   // Noise at 5 MHz
-  parameter real VN = 2.102e-9,         // amplifier differential input noise, V/rtHz
-  parameter real IN_NET_H3_1 = 1.855e-12, // network noise into each bi node, A/rtHz
-  parameter real IN_NET_H3_5 = 3.639e-12,
+  parameter real VN = 2.084e-9,         // amplifier differential input noise, V/rtHz
+  parameter real IN_NET_H3_1 = 1.856e-12, // network noise into each bi node, A/rtHz
+  parameter real IN_NET_H3_5 = 3.640e-12,
   parameter real TEMP_C = 27.0,
 
   // Amplifier output swing under each code's load, differential peak, and
   // the sharpness of its knee
-  parameter real SWING_H3_1 = 0.794,
-  parameter real SWING_H3_5 = 0.746,
-  parameter real KNEE_H3_1 = 3.604,
-  parameter real KNEE_H3_5 = 3.495,
+  parameter real SWING_H3_1 = 0.769,
+  parameter real SWING_H3_5 = 0.727,
+  parameter real KNEE_H3_1 = 3.778,
+  parameter real KNEE_H3_5 = 3.927,
 
   parameter int HARMONICS = 64          // alias sums run to this LO harmonic
 ) (
