@@ -63,7 +63,7 @@ The source at the tone is the reference. Of the other source terms the one at 59
 
 ## Parameters
 
-The tt values below are those of the model bench in the fresh-clone CI run at b37806f, and they are also the model's defaults. The output swing and knee come from the model bench at tt at 10d19c2 (`signoff sim signoff/easel_octet.toml model --corner tt`, 2026-12-21), where amp_swing is swept in 2 mV steps.
+The tt values below are those of the model bench at tt (`signoff sim signoff/easel_octet.toml model --corner tt`, 2026-12-21, on the circuit of a4850cd), and they are also the model's defaults. amp_swing is swept in 2 mV steps.
 
 | Parameter | tt | Block bench |
 |---|---|---|
@@ -72,15 +72,17 @@ The tt values below are those of the model bench in the fresh-clone CI run at b3
 | Effective on-time D | 0.893 | lo_phase and benches/mixer_switch.sp |
 | CB | 62.89 pF | benches/mixer_caps.sp, extracted core, 5 MHz |
 | Cac | 110.7 pF | benches/mixer_caps.sp, extracted core, 200 MHz |
-| A and lag, H3 = 1 load | 26.89, 1.57 deg | amp_gain |
-| A and lag, H3 = 5 load | 25.10, 1.90 deg | amp_gain |
-| A and lag, deep load | 24.52, 1.54 deg | amp_gain (2026-12-21, b30c70f) |
-| Bit conductances | 16.00 to 256.07 uS | csb_legs, tools/legs.tcl |
-| Amplifier input noise | 2.102 nV/rtHz | amp_noise |
-| Network noise per bi node, H3 = 1 and H3 = 5 | 1.855 and 3.639 pA/rtHz | benches/csb_noise.sp |
-| Output swing L, H3 = 1 and H3 = 5 load | 0.794 and 0.746 V | benches/amp_swing.sp |
-| Output knee p, H3 = 1 and H3 = 5 load | 3.60 and 3.49 | benches/amp_swing.sp |
-| Output swing, deep load (not a model parameter) | 0.731 V | benches/amp_swing.sp (model_parameters at tt, 2026-12-21) |
+| A and lag, H3 = 1 load | 26.87, 1.63 deg | amp_gain |
+| A and lag, H3 = 5 load | 25.09, 1.93 deg | amp_gain |
+| A and lag, deep load | 24.52, 2.03 deg | amp_gain |
+| Bit conductances | 16.00 to 256.10 uS | csb_legs, tools/legs.tcl |
+| Amplifier input noise | 2.084 nV/rtHz | amp_noise |
+| Network noise per bi node, H3 = 1 and H3 = 5 | 1.856 and 3.640 pA/rtHz | benches/csb_noise.sp |
+| Output swing L, H3 = 1 and H3 = 5 load | 0.769 and 0.727 V | benches/amp_swing.sp |
+| Output knee p, H3 = 1 and H3 = 5 load | 3.78 and 3.93 | benches/amp_swing.sp |
+| Output swing, deep load (not a model parameter) | 0.714 V | benches/amp_swing.sp |
+
+In the same run the model gives 32.65 dB against the transistors' 32.77 dB, S11 of -29.9 dB against -26.1 dB, nf_db 8.44 dB, and 605 MHz rejection of 8.65 dB (H3 = 5) and 10.53 dB (deep).
 
 The model bench builds a run deck for each block bench from its own deck, with the corner's header and cells in place of the relative includes, and runs them one after the other. Then it runs the rx205 deck with the window of rx605 (from 50 ns, where the gain has settled, settling notes) and reads the four outputs with tools/baseband.tcl. Last, it writes a testbench around the model with the measured parameters and runs it in Icarus. It prints every parameter, `gain_db` (model), `transistor_gain_db` (the output farthest from the model), `gain_error_db` (the magnitude of their difference), `gain_error_signed_db`, `s11_db`, `nf_polyphase_db` and `nf_db`, the breakdown of `nf_db` as `noise_*_pct` lines (below), the model's 605 MHz conversion of the H3 = 5 and deep codes below the H3 = 1 code (`rejection_h3_5_db`, `rejection_deep_db`), the swing under the deep load over the swing under the H3 = 5 load (`swing_deep_ratio`, own row amp_swing_deep), and the CPU time of every child.
 
