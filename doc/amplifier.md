@@ -185,7 +185,7 @@ The output stage runs out of voltage, not current, so the heavier load costs abo
 
 A similar sweep on 2026-12-21 (scratch deck from the amp_gain run deck at ss_cold, inputs and load return at vcm through ideal sources, 1.25 kOhm per side) reaches 90 % of the small-signal gain at ±0.448 V at b7f61ae and at ±0.472 V at c26cc7c, so the headroom changes cost no swing.
 
-The deep code is now the heaviest, 1008 uS of legs per output at tt (0.99 kOhm). benches/amp_swing.sp sweeps one amplifier under each code's load, and the model bench reads the swing as half the span of the differential DC transfer. Under the deep load the swing stays within 2.1 % of the swing under the H3 = 5 load at every corner, against the 10 % of the plan (own row amp_swing_deep, `swing_deep_ratio`). From `signoff sim model/easel_octet.toml model_parameters --corner C` on 2026-12-21 at b6eb059:
+The deep code is now the heaviest, 1008 uS of legs per output at tt (0.99 kOhm). benches/amp_swing.sp sweeps one amplifier under each code's load, and the model bench reads the swing as half the span of the differential DC transfer. Under the deep load the swing stays within 2.1 % of the swing under the H3 = 5 load at every corner, against the 10 % of the plan (own row amp_swing_deep, `swing_deep_ratio`). From `signoff sim model/easel_octet.toml model_parameters --corner C` on 2026-12-21 at b6eb059, before the noise and headroom changes. On the final amplifier the model bench at tt gives 0.727 V under the H3 = 5 load and 0.714 V under the deep load, a ratio of 0.982 (model notes).
 
 | Corner | H3 = 5 load | Deep load | Ratio |
 |---|---|---|---|
@@ -223,7 +223,7 @@ Removing the buffer moved the AC figures by little, as these runs of `signoff si
 
 ## Measured figures
 
-All figures are from the xschem netlist of bb_amp and bias (schematic, junction areas from the kit's symbols), run with `signoff sim signoff/easel_octet.toml BENCH --corner C --samples 0` for C in tt, ss_hot, ss_cold and ff_cold at commit c26cc7c (2026-12-21). The loads are the network conductances of spice/csb_codes.spice (H3 = 1: 208 uS, H3 = 5: 800 uS per output) with 0.5 pF per output. The last column is amp_gain at the crossing ff_hot_low_vdd (`signoff sim crossings/easel_octet.toml amp_gain --corner ff_hot_low_vdd --samples 0`, same commit).
+All figures are from the xschem netlist of bb_amp and bias (schematic, junction areas from the kit's symbols), run with `signoff sim signoff/easel_octet.toml BENCH --corner C --samples 0` for C in tt, ss_hot, ss_cold and ff_cold at commit c26cc7c (2026-12-21). The loads are the network conductances of spice/csb_codes.spice (H3 = 1: 208 uS, H3 = 5: 800 uS, deep: 1008 uS per output) with 0.5 pF per output. The deep rows were rerun at 2026-12-21 on the same circuit after the code tables were regenerated (same command, with ff_hot_low_vdd taken from the amp_gain run at ff_cold with the row amp_gain_hot_low_supply's own condition). The last column is amp_gain at the crossing ff_hot_low_vdd (`signoff sim crossings/easel_octet.toml amp_gain --corner ff_hot_low_vdd --samples 0`, same commit).
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot_low_vdd |
 |---|---|---|---|---|---|
@@ -233,9 +233,9 @@ All figures are from the xschem netlist of bb_amp and bias (schematic, junction 
 | amp_gain lag_h3_5_deg | 1.93 | 2.55 | 2.04 | 1.41 | 2.01 |
 | amp_gain load_ratio | 1.071 | 1.087 | 1.070 | 1.056 | 1.086 |
 | amp_gain pole_mhz | 255 | 186 | 244 | 363 | 243 |
-| amp_gain a_deep (V/V) | 24.5 | 24.2 | 29.9 | 26.0 |
-| amp_gain lag_deep_deg | 1.54 | 1.99 | 1.49 | 1.14 |
-| amp_gain pole_deep_mhz | 330 | 247 | 344 | 460 |
+| amp_gain a_deep (V/V) | 24.52 | 24.50 | 27.59 | 25.65 | 19.05 |
+| amp_gain lag_deep_deg | 2.03 | 2.69 | 2.15 | 1.48 | 2.10 |
+| amp_gain pole_deep_mhz | 232 | 169 | 220 | 334 | 223 |
 | amp_gain idd_ma | 2.56 | 2.42 | 2.12 | 2.72 | 2.69 |
 | amp_noise vn_nv (nV/rtHz) | 2.08 | 2.45 | 1.73 | 1.63 | |
 | amp_startup cm_error_mv | 11.5 | 5.8 | 1.3 | 16.2 | |
@@ -245,7 +245,7 @@ All figures are from the xschem netlist of bb_amp and bias (schematic, junction 
 
 Before the headroom changes (commit b7f61ae, same benches) A was 26.89 and 25.10 at tt, 27.31 and 25.09 at ss_hot, 30.36 and 28.41 at ss_cold, 27.67 and 26.20 at ff_cold, and 20.88 and 19.17 at ff_hot_low_vdd. amp_noise gave 2.10, 2.47, 1.75 and 1.64 nV/rtHz, the start-up error 9.7, 3.6, 3.0 and 14.6 mV, the smallest margins 73.2, 77.6, 71.6 and 66.4 degrees (differential) and 68.2, 67.9, 66.1 and 68.6 degrees (common mode), and the supply current 2.57 mA at tt. Before the noise changes (commit f133685) A was 26.87 and 25.09 at tt and 19.20 and 17.28 at ff_hot_low_vdd, amp_noise gave 2.95 nV/rtHz at ss_hot, and the supply current was 2.52 mA at tt.
 
-amp_startup prints one figure for each of its two cases (nodes released from vdd, supply ramped from 0), and the two agree to the printed digit at every corner. bb_startup's cases agree within 8 uV. pole_mhz is the frequency where the gain under the H3 = 5 load has fallen 3 dB below its 5 MHz value. The start-up error is the settled common-mode offset of the loop. pole_deep_mhz is the same under the deep load. The wider input pair, sinks and floating pair lowered the pole from 275 to 198 MHz at ss_hot and raised the lag there from 1.86 to 2.47 degrees under the H3 = 5 load. The drains of the 1200/1 sinks add to the folding node, and the pole there falls further to 186 MHz with 2.55 degrees of lag.
+amp_startup prints one figure for each of its two cases (nodes released from vdd, supply ramped from 0), and the two agree to the printed digit at every corner. bb_startup's cases agree within 8 uV. pole_mhz is the frequency where the gain under the H3 = 5 load has fallen 3 dB below its 5 MHz value. The start-up error is the settled common-mode offset of the loop. pole_deep_mhz is the same under the deep load, 169 MHz at ss_hot, where the lag under the deep load is 2.69 degrees against the 3 degrees of its row. The wider input pair, sinks and floating pair lowered the pole from 275 to 198 MHz at ss_hot and raised the lag there from 1.86 to 2.47 degrees under the H3 = 5 load. The drains of the 1200/1 sinks add to the folding node, and the pole there falls further to 186 MHz with 2.55 degrees of lag.
 
 ## At the crossings
 
@@ -268,4 +268,4 @@ The lowest A under the H3 = 5 load is 18.4 at ss, 1.62 V, 85 C, low passives, an
 
 - The supply current is 2.56 mA at tt and 2.72 mA at ff_cold (amp_gain idd_ma above). It is under the 3 mA limit and over the 2.5 mA target. The tail keeps 2 % more current than before the noise changes, from the drift of the wider mirror unit. rx205 at tt gives 21.65 mW for the whole circuit (`signoff sim signoff/easel_octet.toml rx205 --corner tt --samples 0` at c26cc7c), against 21.67 mW at b7f61ae and 21.3 mW before the noise changes.
 - The gain follows gm of the input pair times a poly resistor. The sign-off corners pair hot with high resistance and cold with low, which nearly cancels. At ff, 1.62 V, 85 C the output PMOS of 200/0.35 um needed so little gate drive that the top sources left saturation, and A fell to 14.8 and 13.1. With the bodies of the input pair at vdd and a 150/0.42 output PMOS, A there was 19.1 and 17.3 with low resistors and 24.8 and 21.8 with high ones (`signoff sim crossings/easel_octet.toml amp_gain --corner ff_hot_low_vdd`, 2026-12-20). With the wide input pair of the noise changes it was 20.9 and 19.2 with low resistors and 26.6 and 23.7 with high ones (the same command at ff_hot_low_vdd and ff_hot_low_vdd_high_rc, b7f61ae), and after the headroom changes it is 21.3 and 19.6, and 28.6 and 26.1 (c26cc7c). A there now falls to 0.78 of its tt value under the H3 = 5 load, against 0.69 before the noise changes. The low-resistor case stays below the 20 V/V floor under the H3 = 5 load and is the pending row amp_gain_hot_low_supply. A bias whose gm tracks a res_high_po would remove the spread and is not built.
-- The loop margins belong to amp_loop, which runs the four amplifiers in the network at the heaviest code. The smallest margins over both codes and every mode are given under Measured figures. The common-mode margin was 51.7 degrees at ss_cold with the error pair at 20 uA (a run of an earlier circuit, not kept), which is why it runs at 10 uA.
+- The loop margins belong to amp_loop, which runs the four amplifiers in the network at each of the three codes. The smallest margins over the codes and every mode are given under Measured figures. The common-mode margin was 51.7 degrees at ss_cold with the error pair at 20 uA (a run of an earlier circuit, not kept), which is why it runs at 10 uA.

@@ -31,7 +31,7 @@ Each entry is a failure met while the first-cut circuits were designed at typica
 - **Narrow poly strips are not binary.** At the 16 uS unit the 1-unit strip is 0.35 um wide, where the kit's effective width loses more to the edges than at 0.69 um and above. At L = 62.7 um a 0.70 um strip gave 2.14 times the conductance of a 0.35 um strip, not 2. Each strip is now trimmed to its weight (0.35, 0.655, 1.31, 2.62, 5.245 um at L = 61.3 um, within 0.3 % at tt), and the code tool adds up the conductances that csb_legs measures instead of unit multiples.
 - **Trimmed strips lose their weights at the corners.** The trimmed strips of the previous entry held their weights within 0.3 % at tt, but csb_legs gave 2.9 % at ss_hot and 3.2 % at ff_cold for the worst bit, because the kit's width bias moves with process and acts on each width differently. The codes are computed at tt, so the ratios they rely on shifted at the corners. Every bit is now 2^k unit strips of 0.35 um in parallel, which holds every weight within 0.1 % at all four corners, and the own row code_weights keeps it there.
 - **Deep code fills the leg-3 and leg-5 field.** The deep-rejection code asks for 15.1 units on legs 3 and 5 at H3 = 7, against the 15 that the four-bit field holds, so the code tool cannot go past H3 = 6.8 without trading Y_B,1. Asked for H3 = 8 it lands 10 % off in Y_B,1 with less rejection than at H3 = 7 (model at ss_hot, 9.97 against 10.08 dB). We kept H3 = 7 (code 14842, 4.9 % off in Y_B,1). The model leaves 0.08 dB over the plan's 10 dB at ss_hot, so a fall of a few per cent in A would take the row below it. A fifth bit on legs 3 and 5 would give about 0.4 to 1.5 dB more and is a pin change that was not made (code notes, Deep code).
-- **Gain pole under the deep load below the plan at ss_hot.** amp_gain puts the 3 dB point of A under the deep load at 247 MHz at ss_hot, against the plan's 250 MHz for the loaded amplifier's own poles (275 MHz under the H3 = 5 load). The lag at 5 MHz is 1.99 deg against the 3 deg row, and amp_loop gives 77.9 and 63.8 deg of differential and common-mode margin under the deep load there, so no row moves. Not fixed.
+- **Gain pole under the deep load below the plan at ss_hot.** amp_gain put the 3 dB point of A under the deep load at 247 MHz at ss_hot on the first amplifier, against the plan's 250 MHz for the loaded amplifier's own poles, and after the noise and headroom changes it is 169 MHz (186 MHz under the H3 = 5 load). The lag at 5 MHz is 2.69 deg against the 3 deg row, and the loop margins under the deep load are given in the amplifier notes, so no row moves. Not fixed: a higher pole needs a narrower pair or sink, which gives back the noise.
 - **A zero imaginary part passed the sign check.** Lacking a sign function in `let`, csb_ac took the sign of Im(Y_B,1) as `2*(x gt 0) - 1`, which reads -1, the passing value, when the leg-6 term is missing altogether. tools/eigen.tcl now reads 0 for it, which the complex_match_sign row refuses.
 - **Headroom table out of date, class-AB stage out of saturation.** The headroom table of the amplifier notes no longer matched the circuit. At f133685 the floating pair had 0.16 V across it at ss_cold against the table's 0.24 V, and the top source 0.08 V more, which fits a PMOS output gate 80 mV lower, as the 150/0.42 output PMOS gives. That operating point gave the floating pair 0.02 V of Vds over Vdsat at ss_cold and the PMOS servo sink 0.00 V, and at ff, 1.62 V, 85 C the top source -0.002 V, the CMFB tail -0.13 V and the folding sink 0.07 V. The wide floating pair and replicas, a PMOS mirror unit three times wider with 75 mV of degeneration, a 600 um sink, an lvt CMFB error pair and wider nbias mirrors give every stack at least 0.105 V at both (amplifier notes, b7f61ae). At the crossing with high passives the cascode stayed at -0.007 V and the top source at 0.085 V (next entry).
 - **Cascode out of saturation with high passives.** At b7f61ae the cascode kept -0.007 V over Vdsat and the top source 0.085 V at ff, 1.62 V, 85 C with high passives (ff_hot_low_vdd_high_rc), and the cascode 0.078 V at ss_hot. Its gate sat on 0.45 V of res_high_po drop under an lvt diode, so from low to high passives the folding node rose by 99 mV while the sink source rose by 59 mV. Under the output NMOS gate only 0.16 V was left above the degeneration and the two Vdsat, because the 600/2 sink had 0.16 V of Vdsat there, so no split could give both devices 0.1 V. The cascode gate is now a replica of the sink degeneration (RCB at 35 times RSINK) under a regular-Vt diode, the sinks are 1200/1, the cascodes 120/0.25, the output PMOS 126/0.42 and the output NMOS 48/0.25. Every device keeps at least 0.108 V at the four corners and the five crossings, A holds at tt and the noise falls to 2.45 nV/rtHz at ss_hot (amplifier notes, c26cc7c).
