@@ -288,6 +288,47 @@ that covers each case.
        current's temperature law.
      - own row amp_gain_hot_low_supply (unmet, out of reach), the crossing
        notes, the datasheet
+   * - R19
+     - amp_noise at ss_hot gave 2.95 nV/rtHz and the model's noise-figure
+       estimate 10.38 dB, over the 10 dB stretch row. Raising the pair
+       current to reach 2.5 nV/rtHz would cost about 7 mW, 28.6 mW at tt.
+     - serious
+     - The pair current stays. A per-device breakdown of .noise at ss_hot
+       gave the pair 56 % of the noise power, the sinks and their resistors
+       30 % and the top sources 11 %. The pair is three times wider at the
+       same current, the shunt resistors shorter to hold A, and the sinks
+       1200/1. amp_noise gives 2.45 nV/rtHz at ss_hot, nf_db is within 10 dB
+       at every corner, and rx205 draws 21.65 mW at tt (amplifier notes,
+       model notes).
+     - amp_noise at ss_hot, model nf_db at every corner, rx205 power at tt
+   * - R20
+     - tt, 605 MHz rejection against the H3 = 1 code. The tone sees
+       1/480 ohm + jwCB + Y_B,3 at each bi node, and Im Y_B,3 from leg 6
+       adds to CB's reactance, so a resistive third-harmonic termination
+       would lower the rejection.
+     - serious
+     - Re Y_B,3 is the lever. A third code, the deep mode (14842, H3 6.77
+       predicted, 26, 15, 0 and 7 units on legs 0, 3 and 5, 2 and 6), made
+       by the code tool at H3 = 7 and chosen with the model. rx605 converts
+       with all three codes and reads a 205 MHz tone in eigenmode 1 beside
+       the 605 MHz tone in eigenmode 3 of the deep transient. amp_loop and
+       amp_gain bench the deep load. The legs-3 and -5 field is full at
+       this code, so the deep rejection has 0.35 dB to spare at ss_hot
+       (10.35 dB, rx605 at ss_hot on 2026-12-21 after the codes were
+       regenerated). A fifth bit there would add about 0.4 dB and a pin,
+       and was not taken.
+     - own rows rejection_deep, s11_deep, gain_deep, amp_gain_deep,
+       amp_lag_deep and amp_swing_deep at every corner, pm_dm and pm_cm on
+       three codes, the logic bench on the deep mode
+   * - R21
+     - The plan's bench minutes add up to 101.7 min, and the deep mode adds
+       a third transient to rx605 at every corner.
+     - not a fault as measured
+     - The rx605 window starts at 40 ns, the model bench reads its
+       transistor gain from 50 ns, and lo_startup stops at 31 ns, each after
+       a settling check (settling notes). The circuit fault that moves the
+       model's gain is aimed at amp_gain, a short bench.
+     - the bench sum printed by CI
    * - R22
      - Ring start-up with an odd pulse spacing, such as lo0 and lo3 high,
        which the kill devices two and four stages ahead would not remove.
@@ -328,3 +369,30 @@ that covers each case.
        its weight at all four corners. csb_legs prints weight_error_pct and
        the own row code_weights holds it to 2 %.
      - csb_legs at every corner (own row code_weights), tests/legs.test
+   * - R26
+     - Crossing ff, 1.62 V, 85 C with high passives, after the noise
+       changes. The cascode gate sat on 0.45 V of res_high_po drop, which
+       grew by 116 mV with high passives and lifted the folding node past
+       the room under the output NMOS gate. The cascode kept -7 mV and the
+       top source 85 mV, and the cascode kept only 78 mV at ss_hot.
+     - serious
+     - The cascode bias resistor is a replica of the sink degeneration under
+       a regular-Vt diode, so the folding node tracks the sink. Sinks 1200/1,
+       cascodes 120/0.25 and a resized output pair give at least 108 mV in
+       every non-diode device at the four corners and the five crossings.
+     - the headroom table of the amplifier notes, amp_gain and amp_loop at
+       every corner
+   * - R27
+     - tt, a 607.5 MHz blocker beside the 205 MHz tone. The model's tanh
+       limiter put the 1 dB point at -21.8 dBm (H3 = 1) and -15.5 dBm
+       (H3 = 5), and the whole receiver compressed about 3 dB later. A tanh
+       gives 0.76 of its swing where the linear gain reaches it, bb_amp
+       0.91.
+     - minor
+     - The model's limiter is of Rapp's form, with its swing and knee read
+       from the DC transfer of bb_amp under each code's load at the corner.
+       A transistor blocker bench with a 1 dB search (make blocker-tran)
+       stands beside the model sweep (make blocker), and the blocker notes
+       give both.
+     - make blocker-tran and make blocker, outside CI; tests/blocker.test,
+       tests/model.test and tests/model_plots.test in CI
