@@ -8,7 +8,8 @@ vsupply vdd 0 {vdd}
 vdd1 vdd1 0 {vdd}
 vdd5 vdd5 0 {vdd}
 vddd vddd 0 {vdd}
-iref vdd ibias 20u
+.param ibias_ua = 20
+iref vdd ibias {ibias_ua*1e-6}
 xbias ibias ib0 ib1 ib2 ib3 vcm vdd 0 bias
 vspare3 ib3 vdd 0
 

@@ -82,6 +82,22 @@ Every figure in this table comes from {run}. The minimum and maximum are taken o
 
 The noise figure is an estimate. ngspice has no periodic noise analysis and its devices make no noise in a transient, so the noise of the amplifiers and the network is taken from .noise and carried through the harmonic LTI model.
 
+## Amplifier gain and the bias current
+
+The amplifier gain is A = gm R_FB (1 - loss), where gm is that of the input pair, which runs in moderate inversion at the bench current, and R_FB is a res_high_po shunt resistor. With the constant 20 uA into ibias that the characterization uses, A under the H3 = 1 load spans 19.9 to 37.1 over the five crossings of the specification's ranges, and 17.9 to 35.0 under the other loads (crossing notes). Most of that span follows the poly resistance, and less of it the temperature: A rises by 34 % from low to high passives at ff, 1.62 V, 85 C, and by 8 % from 85 C to -40 C at ss, 1.62 V, low passives.
+
+A bench current that tracks the poly resistance holds A inside 20 to 35. The table gives A at each crossing under three laws of the bias current, from SIGNOFF ERROR: there is no corner CROSSING; there are tt, ss_hot, ss_cold, ff_cold, ss_cold_low_rc, ss_hot_low_rc, ff_hot_low_vdd, ff_hot_low_vdd_high_rc, ff_cold_high_rc on the circuit of 80c201d (2026-12-21). The current inversely proportional to the poly resistance is 20 uA scaled by the kit's sheet-resistance factor of res_high_po at that corner (0.862 low, 1.138 high), as a fixed voltage across an on-chip res_high_po would give. The PTAT current is 20 uA at 27 C.
+
+| Crossing | Constant 20 uA, A (H3 = 1, H3 = 5, deep) | PTAT, A | Inverse of poly resistance, A |
+|---|---|---|---|
+| ss, 1.62 V, -40 C, low passives | 21.5, 20.1, 19.7 | 16.1, 15.0, 14.6 | 25.0, 23.5, 23.0 |
+| ss, 1.62 V, 85 C, low passives | 19.9, 18.4, 17.9 | 23.3, 21.6, 21.1 | 22.7, 21.1, 20.5 |
+| ff, 1.62 V, 85 C, low passives | 21.3, 19.6, 19.1 | 24.5, 22.6, 22.0 | 23.9, 22.1, 21.5 |
+| ff, 1.62 V, 85 C, high passives | 28.6, 26.1, 25.3 | 32.6, 29.8, 28.9 | 25.8, 23.5, 22.8 |
+| ff, 1.98 V, -40 C, high passives | 37.1, 35.0, 34.3 | 30.0, 28.1, 27.5 | 33.3, 31.3, 30.6 |
+
+A PTAT current over-corrects at the cold end, because the pair is not deep enough in weak inversion for gm to follow 1/VT. The amplifier current follows the bias current in proportion (2.56 mA a channel at tt with 20 uA), so a higher current also raises the total power.
+
 ## Network codes
 
 | Mode | Code (decimal) | H3 | Use |

@@ -9,3 +9,7 @@ The noise and headroom redesign of bb_amp (amplifier notes, sections Headroom an
 | ff, 1.98 V, -40 C, high passives | 37.07 | 34.96 | same, `--corner ff_cold_high_rc` |
 
 This is the design that is kept. The row improved from 17.3 to 19.58 but stays below 20, and the span over the crossings (18.4 to 37.1, a ratio of 2.0) is still wider than the 1.75 of the window, for the reason given in attempt 3.
+
+## What the bias current law does
+
+Runs of the same bench at the five crossings with other bench currents (`--at ibias_ua=I`, datasheet, section Amplifier gain and the bias current) show that most of the span follows the poly resistance rather than the temperature, because the pair runs in moderate inversion. With a current inversely proportional to the poly resistance, A stays between 20.5 and 33.3 at all five crossings, and with a PTAT current it spans 14.6 to 32.6. The specification fixes the bench current at a constant 20 uA, under which the row stays out of reach, and a current that tracks the poly on chip would make a resistor the bias reference (design review R18).
