@@ -284,8 +284,12 @@ that covers each case.
        against the 1.75 of the 20 to 35 window. amp_gain_hot_low_supply
        carries out_of_reach with its three attempts and this analysis
        (doc/attempts), and crossing_ff_cold_high_passives in the pending
-       list cites the same. The datasheet gives A against the bias
-       current's temperature law.
+       list cites the same. Runs of amp_gain at the crossings under other
+       bench-current laws showed that the poly resistance sets more of the
+       span than the temperature, because the pair runs in moderate
+       inversion: a current inversely proportional to the poly resistance
+       keeps A within 20.5 to 33.3, a PTAT current gives 14.6 to 32.6. The
+       datasheet gives A under the three laws.
      - own row amp_gain_hot_low_supply (unmet, out of reach), the crossing
        notes, the datasheet
    * - R19
