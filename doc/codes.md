@@ -25,21 +25,21 @@ The code tool adds up the measured bit conductances, never unit multiples, so wi
 
 ## Bit conductances at tt
 
-From `signoff sim signoff/easel_octet.toml csb_legs --corner tt` with the fourth leg-6 bit (2026-12-20). Bits 5 to 8 are per leg.
+From `signoff sim signoff/easel_octet.toml csb_legs --corner tt` with unit-strip bits (2026-12-21, 87a4663). Bits 5 to 8 are per leg.
 
 | Bit | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| uS | 16.00 | 31.91 | 64.00 | 127.95 | 256.07 | 16.00 | 31.91 | 64.00 | 127.95 | 16.00 | 31.91 | 16.00 | 31.91 | 64.00 | 127.95 |
+| uS | 16.00 | 32.01 | 64.03 | 128.05 | 256.10 | 16.00 | 32.01 | 64.03 | 128.05 | 16.00 | 32.01 | 16.00 | 32.01 | 64.03 | 128.05 |
 
 ## Codes
 
-From `make codes` with the drawn core and the amplifier of the ff, 85 C, 1.62 V headroom fix (A = 26.87, 25.09 and 24.52 under the three loads at tt, Rsw = 7.78 Ohm and RF node capacitance 2.02 pF from the extracted core, 2026-12-21, commit b30c70f). The target is Z_B,1 = 170.0 + j174.9 Ohm. Fields are given in units, in the order of the table above.
+From `make codes` with the drawn core, unit-strip bits and the amplifier after its noise and headroom changes (A = 26.87, 25.10 and 24.53 under the three loads at tt, Rsw = 7.78 Ohm and RF node capacitance 2.02 pF from the extracted core, 2026-12-21, at 17bb84a, written in 3d6f43d). The code words are those of the first pass at b30c70f. The target is Z_B,1 = 170.0 + j174.9 Ohm. Fields are given in units, in the order of the table above.
 
 | Code | Value | Leg 0 | Legs 3 and 5 | Leg 2 | Leg 6 | Off in Y_B,1 | Predicted H3 |
 |---|---|---|---|---|---|---|---|
 | H3 = 1 | 14342 | 6 | 0 | 0 | 7 | 2.4 % | 1.00 |
-| H3 = 5 | 14709 | 21 | 11 | 0 | 7 | 4.6 % | 5.17 |
-| deep, H3 = 7 | 14842 | 26 | 15 | 0 | 7 | 4.9 % | 6.76 |
+| H3 = 5 | 14709 | 21 | 11 | 0 | 7 | 4.5 % | 5.18 |
+| deep, H3 = 7 | 14842 | 26 | 15 | 0 | 7 | 4.8 % | 6.77 |
 
 The extracted RF node carries 2.02 pF against 0.77 pF on the schematic, so the complex-match term grows. With three leg-6 bits the H3 = 5 code would have needed eight units at the earlier gain, one more than the field held, and would have landed 9 % off in Y_B,1. Leg 6 therefore has a fourth bit (code14). Neither code of the table sets it at tt, and it leaves the complex match room for the wiring and pad capacitance of the next level.
 
