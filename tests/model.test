@@ -254,16 +254,24 @@ test main-usage {an unknown option fails} -body {
 # MODEL IN ICARUS
 
 # Circulant of the H3 = 1 code from the default bit conductances
+# Bit conductances that the tests give the model, so that they do not
+# follow its defaults
+set test_bits {16.000e-6 31.910e-6 64.004e-6 127.947e-6 256.066e-6 16.000e-6 31.910e-6 64.004e-6 127.947e-6
+               16.000e-6 31.910e-6 16.000e-6 31.910e-6 64.004e-6 127.947e-6}
+
 proc default_circulant {code} {
-    set bits {16.000e-6 31.910e-6 64.004e-6 127.947e-6 256.066e-6 16.000e-6 31.910e-6 64.004e-6 127.947e-6
-              16.000e-6 31.910e-6 16.000e-6 31.910e-6 64.004e-6 127.947e-6}
-    return [csb_code::circulant_of $code $bits]
+    return [csb_code::circulant_of $code $::test_bits]
 }
 
 # A flat 50 ohm source (no Cac, no RF node capacitance), a full on-time,
 # A = 25 without lag under both loads and Rsw = 10 ohm
 set flat [dict create CAC 1.0 CRF 1e-18 ON_FRACTION 1.0 RSW 10.0 CB 60e-12 \
     A_H3_1 25.0 A_H3_5 25.0 A_DEEP 25.0 LAG_H3_1_DEG 0.0 LAG_H3_5_DEG 0.0 LAG_DEEP_DEG 0.0]
+set bit 0
+foreach g $test_bits {
+    dict set flat G_B$bit $g
+    incr bit
+}
 
 proc icarus {parameters codes calls} {
     set directory [file join $::scratch icarus]
