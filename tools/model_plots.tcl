@@ -143,9 +143,8 @@ proc model_plots::s11 {} {
             }
             set folder [file join $data $corner]
             file mkdir $folder
-            set codes [list {*}[codes $parameters] [dict get $parameters CODE_DEEP]]
-            set values [values [model::icarus $folder $parameters $codes $calls]]
-            foreach index {0 1 2} name {h3_1 h3_5 deep} {
+            set values [values [model::icarus $folder $parameters [codes $parameters] $calls]]
+            foreach index {0 1} name {h3_1 h3_5} {
                 set s11 [lmap f $s11_frequencies {dict get $values s11_[format %.0f [expr {$f / 1e6}]]_$index}]
                 set gain [lmap f $gain_frequencies {dict get $values gain_[format %.0f [expr {$f / 1e6}]]_$index}]
                 write_lines [file join $data s11_${corner}_$name.dat] [lmap f $s11_frequencies v $s11 {format "%g %s" [expr {$f / 1e6}] $v}]
@@ -241,8 +240,9 @@ proc model_plots::blocker {} {
             }
             set folder [file join $data blocker_$corner]
             file mkdir $folder
-            set values [values [model::icarus $folder $parameters [codes $parameters] $calls]]
-            foreach index {0 1} name {h3_1 h3_5} {
+            set codes [list {*}[codes $parameters] [dict get $parameters CODE_DEEP]]
+            set values [values [model::icarus $folder $parameters $codes $calls]]
+            foreach index {0 1 2} name {h3_1 h3_5 deep} {
                 set points {}
                 foreach f $blockers {
                     set tag [megahertz $f]

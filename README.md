@@ -1,6 +1,6 @@
 # easel-octet
 
-easel-octet is an eight-phase passive mixer-first receiver front end for a 200 MHz industrial telemetry band, on SKY130 at 1.8 V. The antenna port drives eight nfet_01v8 switches directly. Each switch connects the RF node to its own 60 pF baseband capacitor for one eighth of the 5 ns LO period. Four fully differential class-AB amplifiers and a circulant-symmetric resistor network around them set the input match and the baseband gain. The termination that the mixer sees at LO harmonic k is the k-th DFT eigenvalue of the network's circulant, so one code matches the input at 200 MHz while a second code also lowers conversion at 600 MHz, in place of feed-forward harmonic recombination.
+easel-octet is an eight-phase passive mixer-first receiver front end for a 200 MHz industrial telemetry band, on SKY130 at 1.8 V. The antenna port drives eight nfet_01v8 switches directly. Each switch connects the RF node to its own 60 pF baseband capacitor for one eighth of the 5 ns LO period. Four fully differential class-AB amplifiers and a circulant-symmetric resistor network around them set the input match and the baseband gain. The termination that the mixer sees at LO harmonic k is the k-th DFT eigenvalue of the network's circulant, so one code matches the input at 200 MHz while a second code also lowers conversion at 600 MHz, and a third, deep code lowers it further, in place of feed-forward harmonic recombination.
 
 ```
  clk_in 800 MHz ──> clk_split ──clk_p/clk_n──> lo_ring ──lo0..lo7──> lo_predriver ──lob0..lob7──┐
@@ -20,43 +20,49 @@ easel-octet is an eight-phase passive mixer-first receiver front end for a 200 M
 
 ## Results
 
-The datasheet (doc/datasheet.md) gives the pins, the operating conditions, minimum, typical and maximum of every figure, the control interface and the plots. Every figure below comes from one run of `.ci/run` in a fresh clone at commit 8e4f1a4 (`make test`, which runs `signoff run` on signoff/easel_octet.toml and signoff/mixer_core.toml). mixer_core is simulated as its extracted layout (capacitance only, layout/extract.tcl) in every bench that holds it, and every other block as its schematic netlist with junction areas and estimated wire loads. "Worst" is the worst value over the corners tt, ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C), or over 30 mismatch samples at tt.
+The datasheet (doc/datasheet.md) gives the pins, the operating conditions, minimum, typical and maximum of every figure, the control interface, the gain under three laws of the bias current and the plots. Every figure below comes from the release run `signoff run -j 6 signoff/easel_octet.toml --release` at commit 36b5b96 (2026-12-21), whose last line is SIGNOFF OPEN easel_octet, open only through the row amp_gain_hot_low_supply, which carries out_of_reach. `signoff run signoff/mixer_core.toml --release` at the same commit ends in SIGNOFF PASS. mixer_core is simulated as its extracted layout (capacitance only, layout/extract.tcl) in every bench that holds it, and every other block as its schematic netlist with junction areas and estimated wire loads. "Worst" is the worst value over the corners tt, ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C), or over 30 mismatch samples at tt.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Sequence error, 205 MHz, H3 = 1 code | at most 5 deg | 0.99 deg | ff_cold | extracted core, rx205 |
-| S11 at 205 MHz, H3 = 1 code | at most -10 dB | -13.3 dB | ss_hot | extracted core, rx205 |
-| Conversion gain at 5 MHz | at least 20 dB | 32.0 dB | ff_cold | extracted core, rx205 |
-| 605 MHz conversion, H3 = 5 below H3 = 1 | at least 5 dB | 8.3 dB | ss_hot | extracted core, rx605 |
-| Total power | at most 28 mW | 21.3 mW | tt | extracted core, rx205 |
-| Model against transistors, conversion gain | at most 1 dB | 0.46 dB | ss_cold | model and extracted core, model |
-| Noise figure, estimate (stretch) | at most 10 dB | 10.4 dB, missed | ss_hot | model, model |
-| H3 ratio, H3 = 5 code | at least 4 | 5.28 | tt, sample 16 of 30 | schematic, csb_ac |
-| Differential loop phase margin | at least 55 deg | 66.7 deg | ff_cold | schematic, amp_loop |
-| Common-mode loop phase margin | at least 55 deg | 62.5 deg | ss_cold | schematic, amp_loop |
-| Amplifier input noise at 5 MHz | at most 4 nV/rtHz | 2.95 nV/rtHz | ss_hot | schematic, amp_noise |
+| Sequence error, 205 MHz, H3 = 1 code | at most 5 deg | 1.03 deg | ff_cold | extracted core, rx205 |
+| S11 at 205 MHz, H3 = 1 code | at most -10 dB | -13.6 dB | ss_hot | extracted core, rx205 |
+| Conversion gain at 5 MHz | at least 20 dB | 32.1 dB | ff_cold | extracted core, rx205 |
+| 605 MHz conversion, H3 = 5 below H3 = 1 | at least 5 dB | 8.40 dB | ss_hot | extracted core, rx605 |
+| Total power | at most 28 mW | 21.7 mW | tt | extracted core, rx205 |
+| Model against transistors, conversion gain | at most 1 dB | 0.40 dB | ss_cold | model and extracted core, model |
+| Noise figure, estimate (stretch) | at most 10 dB | 9.62 dB | ss_hot | model, model |
+| H3 ratio, H3 = 5 code | at least 4 | 5.33 | tt, sample 11 of 30 | schematic, csb_ac |
+| Differential loop phase margin, three codes | at least 55 deg | 67.0 deg | ff_cold | schematic, amp_loop |
+| Common-mode loop phase margin, three codes | at least 55 deg | 68.0 deg | ss_cold | schematic, amp_loop |
+| Amplifier input noise at 5 MHz | at most 4 nV/rtHz | 2.45 nV/rtHz | ss_hot | schematic, amp_noise |
 | Pulses in the ring after power-up | exactly 1 | 1 | every case and corner | extracted core as load, lo_startup |
 | Logic bench failures | 0 | 0 | Icarus | csb_ctrl and the model, logic |
 | Outputs unknown after reset | 0 | 0 | Icarus | csb_ctrl, logic |
-| csb_ctrl setup slack, slow and fast, 5 % derate | at least 0 ns | 8.80 ns | slow | routed csb_ctrl, flow |
-| csb_ctrl hold slack, slow and fast, 5 % derate | at least 0 ns | 0.0945 ns | fast | routed csb_ctrl, flow |
+| csb_ctrl setup slack, slow and fast, 5 % derate | at least 0 ns | 8.81 ns | slow | routed csb_ctrl, flow |
+| csb_ctrl hold slack, slow and fast, 5 % derate | at least 0 ns | 0.0999 ns | fast | routed csb_ctrl, flow |
 | Routing and antenna violations | 0 | 0 | | routed csb_ctrl, flow |
-| Baseband common mode after power-up | at most 50 mV | 12.1 mV | ff_cold | schematic, bb_startup (own row) |
-| Amplifier common mode after power-up | at most 50 mV | 12.1 mV | ff_cold | schematic, amp_startup (own row) |
+| 605 MHz conversion, deep below H3 = 1 | at least 10 dB | 10.35 dB | ss_hot | extracted core, rx605 (own row) |
+| S11 at 205 MHz, deep code | at most -10 dB | -13.1 dB | ss_hot | extracted core, rx605 (own row) |
+| Conversion gain, deep code | at least 20 dB | 31.5 dB | ff_cold | extracted core, rx605 (own row) |
+| Amplifier gain, H3 = 1, H3 = 5 and deep loads | 20 to 35 V/V | 24.5 to 30.2 V/V | ss_hot to ss_cold | schematic, amp_gain (own rows) |
+| Amplifier lag at 5 MHz, three loads | at most 3 deg | 2.69 deg | ss_hot, deep load | schematic, amp_gain (own rows) |
+| Gain ratio, H3 = 1 over H3 = 5 load | at most 1.25 | 1.087 | ss_hot | schematic, amp_gain (own row) |
+| Swing under the deep load over the H3 = 5 load | at least 0.9 | 0.982 | tt | schematic, model (own row) |
+| Code bits against their binary weights | at most 2 % | 0.094 % | ss_hot | schematic, csb_legs (own row) |
+| Transparent register cleared at start-up | at most 625 ps | 151 ps | ss_cold | extracted core as load, lo_startup (own row) |
+| Baseband and amplifier common mode after power-up | at most 50 mV | 16.2 mV | ff_cold | schematic, bb_startup and amp_startup (own rows) |
 | Clock skew | at most 20 ps | 9.1 ps | ss_cold | schematic, lo_phase (own row) |
 | Clock duty | 47 to 53 % | 49.3 % | ss_cold | schematic, lo_phase (own row) |
 | Switch gate overlap | at most 0 ps | -5.5 ps | ff_cold | extracted core, lo_phase (own row) |
 | Switch resistance | at most 15 ohm | 13.9 ohm | ss_hot | extracted core, mixer_ron (own row, also in mixer_core.toml) |
-| Amplifier gain, H3 = 1 load | 20 to 35 V/V | 26.9 to 32.5 V/V | tt to ss_cold | schematic, amp_gain (own row) |
-| Amplifier gain, H3 = 5 load | 20 to 35 V/V | 24.9 to 30.6 V/V | ss_hot to ss_cold | schematic, amp_gain (own row) |
-| Amplifier lag at 5 MHz | at most 3 deg | 1.86 deg | ss_hot | schematic, amp_gain (own row) |
-| Gain ratio, H3 = 1 over H3 = 5 load | at most 1.25 | 1.088 | ss_hot | schematic, amp_gain (own row) |
 | Sign of Im(Y_B,1), one leg-6 bit | -1 (inductive) | -1 | every corner | schematic, csb_ac (own row) |
-| Amplifier gain at ff, 1.62 V, 85 C, low passives | at least 20 V/V | 17.3 V/V | that crossing | schematic, amp_gain (own row, pending) |
+| Amplifier gain at ff, 1.62 V, 85 C, low passives | at least 20 V/V | 19.6 V/V, out of reach | that crossing | schematic, amp_gain (own row, pending) |
 
-At typical the same run gives 32.7 dB of conversion gain, S11 of -26.9 dB, 21.3 mW and a sequence error of 0.23 deg (rx205), and 8.7 dB of 605 MHz rejection (rx605). The model gives 32.6 dB against the transistors' 32.7 dB there. The model's gain error at the four corners is -0.12, -0.36, -0.46 and +0.18 dB (tt, ss_hot, ss_cold, ff_cold, model less transistors), and its noise-figure estimate at one output pair is 9.1, 10.4, 9.4 and 8.3 dB. The run took 1704 s on 8 cores, and its benches 5510 s (92 min): wall time for the decks, run four at a time, and CPU time for the command benches. The drawn core passes the kit's KLayout DRC deck and Magic's full rules, matches its schematic in LVS and measures 400 x 892 um, and `signoff run signoff/mixer_core.toml` ends in SIGNOFF PASS. Its extracted RF node carries 2.02 pF at tt, against 0.77 pF for the schematic devices alone (doc/layout.md).
+At typical the same run gives 32.7 dB of conversion gain, S11 of -26.3 dB, 21.7 mW and a sequence error of 0.23 deg (rx205), and 8.68 dB (H3 = 5) and 10.61 dB (deep) of 605 MHz rejection (rx605). The model's gain error at the four corners is -0.12, -0.33, -0.40 and +0.12 dB (tt, ss_hot, ss_cold, ff_cold, model less transistors), and its noise-figure estimate at one output pair is 8.44, 9.62, 8.80 and 7.69 dB. The benches of that run took 97.5 min by the sum that CI prints, with a blocker sweep of the model running beside it. The drawn core passes the kit's KLayout DRC deck and Magic's full rules, matches its schematic in LVS and measures 400 x 892 um. Its extracted RF node carries 2.02 pF at tt, against 0.77 pF for the schematic devices alone (doc/layout.md).
 
-Six planted faults are caught: three in circuits (tests/faults, aimed at h3_ratio, startup and the amplifier gain, the last of which moves the model's gain by 3.6 dB at tt, model notes), one in the layout (a switch drawn a finger short, caught by LVS) and two in the logic (a frame one bit short and a code register left out of reset). signoff/pending, which CI prints, holds the figures not yet met: the noise-figure estimate of the stretch row, the amplifier gain at two crossings of the specification's ranges, after three recorded attempts, and the 3 % code accuracy of the plan. Only the first is a row of the specification's limits file, and it is a stretch row. The amplifier gain at the hot, low-supply crossing is an own row, so `signoff run signoff/easel_octet.toml` ends in SIGNOFF OPEN, not SIGNOFF PASS.
+The transistor blocker bench (`make blocker-tran` at 4300867) puts the 1 dB point under a 607.5 MHz blocker at -18.8, -12.1 and -10.6 dBm at tt for the H3 = 1, H3 = 5 and deep codes, and the model lies within 0.6 dB of it at tt and ss_hot (doc/model_blocker.md).
+
+Six planted faults are caught: three in circuits (tests/faults, aimed at h3_ratio, startup and the amplifier gain, the last of which moves the model's gain, model notes), one in the layout (a switch drawn a finger short, caught by LVS) and two in the logic (a frame one bit short and a code register left out of reset). signoff/pending, which CI prints, holds what is not met: the amplifier-gain row at the hot, low-supply crossing with its four recorded attempts, the gain window at three more crossings outside the locked corners, for the same reason, and the 3 % code accuracy of the plan with its three attempts. Only the first is a row of a signoff configuration, and it carries out_of_reach, so `signoff run signoff/easel_octet.toml` ends in SIGNOFF OPEN, and so does its release run.
 
 ## Blocks
 
@@ -69,19 +75,19 @@ Six planted faults are caught: three in circuits (tests/faults, aimed at h3_rati
 | mixer_core | xschem/mixer_core.sch, layout/mixer_core.tcl | Cac, eight final drivers, eight 150/0.15 um switches, eight CB; drawn in Magic |
 | bb_amp | xschem/bb_amp.sch | lvt PMOS folded cascode, Monticelli class-AB output, resistive-sense CMFB |
 | bias | xschem/bias.sch | mirrors of the bench current, vcm divider |
-| csb_phase | xschem/csb_phase.sch | 19 switched res_high_po legs of one output phase, code fields of 5, 4, 2 and 4 bits on legs 0, 3 and 5, 2 and 6 |
+| csb_phase | xschem/csb_phase.sch | 19 switched res_high_po legs of one output phase, each bit made of parallel unit strips, code fields of 5, 4, 2 and 4 bits on legs 0, 3 and 5, 2 and 6 |
 | csb_network | spice/csb_network.spice | eight csb_phase as a circulant |
 | easel_octet | spice/easel_octet.spice | the whole front end |
-| csb_ctrl | rtl/csb_ctrl.sv, flow/ | SPI slave with the mode register that drives code0 to code14, through the stock OpenROAD flow on sky130hd |
+| csb_ctrl | rtl/csb_ctrl.sv, flow/ | SPI slave with the mode register (H3 = 1, H3 = 5 and deep codes) that drives code0 to code14, through the stock OpenROAD flow on sky130hd |
 | easel_octet_model | model/easel_octet_model.sv | real-number harmonic LTI model of the front end, run in Icarus Verilog |
 
 The code table in spice/csb_codes.spice is generated by tools/csb_code.tcl from the design equations of Reconfigurable Passive Mixer-First Receivers (Section 2.4.2), with the amplifier gain measured under each code's own load and the conductance of every code bit measured by csb_legs (`make codes`, doc/codes.md). `make crossings` runs the short benches once at the five crossings of the specification's ranges, outside CI, and writes doc/crossings.md. `make layout` draws the core with layout/mixer_core.tcl and extracts it with layout/extract.tcl into build/layout/, and doc/layout.md describes the floorplan (plot: `make layout-png`). doc/amplifier.md describes the amplifier and its headroom, doc/settling.md the window of the whole-receiver benches, doc/porting.md the changes from the 45-nm SOI receiver, doc/design_review.rst the review of the plan and doc/failures.md the failures met in design.
 
-The model (doc/model.md) takes Rsw, the RF node capacitance, the effective on-time of the switches, CB, Cac, A and its lag under each code's load, the bit conductances and the noise of the amplifier and the network from block benches at the corner it stands for. `make s11` and `make blocker` sweep it at every corner, outside CI, and write doc/model_s11.md and doc/model_blocker.md with their plots. The control logic (doc/logic.md) has its code table, rtl/csb_modes.svh, generated by tools/csb_code.tcl together with spice/csb_codes.spice, and doc/flow.md describes its OpenROAD run. `make plots` and `make datasheet` redraw the loop-gain plot and fill doc/datasheet.md from the values of a finished sign-off run.
+The model (doc/model.md) takes Rsw, the RF node capacitance, the effective on-time of the switches, CB, Cac, A and its lag under each code's load, the bit conductances and the noise of the amplifier and the network from block benches at the corner it stands for. `make s11` and `make blocker` sweep it at every corner, outside CI, and write doc/model_s11.md and doc/model_blocker.md with their plots. `make blocker-tran` runs the whole receiver with a 607.5 MHz blocker beside the 205 MHz tone at tt and ss_hot (blocker/easel_octet.toml, outside CI), finds the 1 dB point of each code, and `make blocker` sets it beside the model's. doc/attempts holds the records of the attempts at the amplifier-gain row that stays out of reach. The control logic (doc/logic.md) has its code table, rtl/csb_modes.svh, generated by tools/csb_code.tcl together with spice/csb_codes.spice, and doc/flow.md describes its OpenROAD run. `make plots` and `make datasheet` redraw the loop-gain plot and fill doc/datasheet.md from the values of a finished sign-off run.
 
 ## Set-up
 
-The flow needs ngspice, xschem, Magic, Tcl with tcllib, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, GNU time (/usr/bin/time), the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. gnuplot draws the plots of the make targets that CI does not run. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason.
+The flow needs ngspice, xschem, Magic, Tcl with tcllib, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, GNU time (/usr/bin/time), the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. gnuplot (Debian's gnuplot-nox) draws the plots of the make targets that CI does not run. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason.
 
 - `make` netlists every leaf from xschem and runs rx205 at typical, printing gain, S11, power and sequence error.
 - `make test` runs the project's own tests, draws and extracts the core, and then runs `signoff run` on each configuration in signoff/: easel_octet.toml (the whole receiver, with the extracted core in every bench) and mixer_core.toml (the drawn core, with DRC, LVS and its switch-resistance row).

@@ -185,14 +185,14 @@ The output stage runs out of voltage, not current, so the heavier load costs abo
 
 A similar sweep on 2026-12-21 (scratch deck from the amp_gain run deck at ss_cold, inputs and load return at vcm through ideal sources, 1.25 kOhm per side) reaches 90 % of the small-signal gain at ±0.448 V at b7f61ae and at ±0.472 V at c26cc7c, so the headroom changes cost no swing.
 
-The deep code is now the heaviest, 1008 uS of legs per output at tt (0.99 kOhm). benches/amp_swing.sp sweeps one amplifier under each code's load, and the model bench reads the swing as half the span of the differential DC transfer. Under the deep load the swing stays within 2.1 % of the swing under the H3 = 5 load at every corner, against the 10 % of the plan (own row amp_swing_deep, `swing_deep_ratio`). From `signoff sim model/easel_octet.toml model_parameters --corner C` on 2026-12-21 at b6eb059, before the noise and headroom changes. On the final amplifier the model bench at tt gives 0.727 V under the H3 = 5 load and 0.714 V under the deep load, a ratio of 0.982 (model notes).
+The deep code is now the heaviest, 1008 uS of legs per output at tt (0.99 kOhm). benches/amp_swing.sp sweeps one amplifier under each code's load, and the model bench reads the swing as half the span of the differential DC transfer. Under the deep load the swing stays within 1.8 % of the swing under the H3 = 5 load at every corner, against the 10 % of the plan (own row amp_swing_deep, `swing_deep_ratio`). From the model bench of the release run at 36b5b96 (`signoff run -j 6 signoff/easel_octet.toml --release`, 2026-12-21), after the noise and headroom changes:
 
 | Corner | H3 = 5 load | Deep load | Ratio |
 |---|---|---|---|
-| tt | 0.747 V | 0.731 V | 0.980 |
-| ss_hot | 0.677 V | 0.664 V | 0.980 |
-| ss_cold | 0.699 V | 0.687 V | 0.983 |
-| ff_cold | 0.775 V | 0.760 V | 0.979 |
+| tt | 0.727 V | 0.714 V | 0.982 |
+| ss_hot | 0.677 V | 0.666 V | 0.983 |
+| ss_cold | 0.658 V | 0.646 V | 0.983 |
+| ff_cold | 0.701 V | 0.689 V | 0.982 |
 
 ## Bench stand-ins
 

@@ -61,8 +61,8 @@ Every figure in this table comes from {run}. The minimum and maximum are taken o
 | Model against transistors | conversion gain at 205 MHz, magnitude of the difference | {min:model_agreement} | {typ:model_agreement} | {max:model_agreement} | dB | at most 1 | model and extracted core, model bench |
 | Noise figure (estimate) | from .noise through the harmonic LTI model | {min:nf} | {typ:nf} | {max:nf} | dB | at most 10 (stretch) | model, model bench |
 | H3 ratio | H3 = 5 code, 30 mismatch samples at tt | {min:h3_ratio} | {typ:h3_ratio} | {max:h3_ratio} | | at least 4 | schematic, csb_ac |
-| Differential loop phase margin | heaviest code, every eigenmode | {min:pm_dm} | | | deg | at least 55 | schematic, amp_loop |
-| Common-mode loop phase margin | heaviest code | {min:pm_cm} | | | deg | at least 55 | schematic, amp_loop |
+| Differential loop phase margin | every code, every eigenmode | {min:pm_dm} | | | deg | at least 55 | schematic, amp_loop |
+| Common-mode loop phase margin | every code, every eigenmode | {min:pm_cm} | | | deg | at least 55 | schematic, amp_loop |
 | Amplifier input noise | 5 MHz, differential, ss_hot only | | | {max:noise} | nV/rtHz | at most 4 | schematic, amp_noise |
 | Amplifier gain | 5 MHz, under the H3 = 1 load | {min:amp_gain_h3_1} | {typ:amp_gain_h3_1} | {max:amp_gain_h3_1} | V/V | 20 to 35 | schematic, amp_gain |
 | Amplifier gain | 5 MHz, under the H3 = 5 load | {min:amp_gain_h3_5} | {typ:amp_gain_h3_5} | {max:amp_gain_h3_5} | V/V | 20 to 35 | schematic, amp_gain |
@@ -136,7 +136,18 @@ Conversion gain against RF frequency for both codes, from the model:
 
 ![Conversion gain from the model](model_conversion.png)
 
-Gain compression of a 205 MHz tone against a blocker, from the model with the amplifier's measured output swing as its only nonlinearity (`make blocker`):
+Gain compression of a 205 MHz tone against a blocker, from the model, whose only nonlinearity is the amplifier output with its swing and knee measured at each corner (`make blocker`), with the whole receiver at tt as points (`make blocker-tran`). The 1 dB points at 607.5 MHz, in dBm available from the 50 Ohm source, are:
+
+| Corner | Code | Model | Transistors |
+|---|---|---|---|
+| tt | H3 = 1 | -18.8 | -18.8 |
+| tt | H3 = 5 | -11.8 | -12.1 |
+| tt | deep | -10.2 | -10.6 |
+| ss_hot | H3 = 1 | -18.9 | -19.2 |
+| ss_hot | H3 = 5 | -12.5 | -13.0 |
+| ss_hot | deep | -11.0 | -11.6 |
+
+The model figures come from `make blocker` and the transistor figures from `make blocker-tran` at 4300867, both on 2026-12-21 (blocker notes). The transistor runs keep the 10 mV wanted tone of rx205, about 0.2 V at the outputs, while the model takes the wanted tone as small, and ss_cold and ff_cold were not run on transistors. The model puts the 220 MHz blocker's 1 dB point between -23.0 and -20.0 dBm over the four corners, which no transistor run checks.
 
 ![Blocker compression from the model](model_blocker.png)
 
@@ -152,7 +163,6 @@ The drawn mixer core, 400 x 892 um (`make layout-png`):
 
 These figures are not met. Each stands in signoff/pending, which CI prints, with its reason.
 
-- The noise-figure estimate at one output pair is 10.38 dB at ss_hot, against the 10 dB of the specification's stretch row. With the four outputs combined into the tone's own mode (`nf_polyphase_db`, model notes) it is 6.2 dB there.
-- The amplifier gain under the H3 = 5 load is 17.3 at ff, 1.62 V, 85 C with low passives, against the 20 of the plan. The binding rows hold at that crossing (crossing notes).
-- The amplifier gain at ff, 1.98 V, -40 C with high passives is 37.6 and 35.5, above the 35 of the plan. The binding rows hold there too.
-- The H3 = 5 code lands 4.6 % off its design value of Y_B,1, against the 3 % of the plan. Its measured H3 ratio is above 5 in every mismatch sample.
+- The amplifier gain under the H3 = 5 load is 19.6 at ff, 1.62 V, 85 C with low passives, against the 20 of the plan, and 18.4 at ss, 1.62 V, 85 C with low passives. With the constant bench current the gain follows the poly resistance (section Amplifier gain and the bias current), and the row is recorded as out of reach with four attempts. The binding rows hold at both crossings.
+- The amplifier gain at ff, 1.98 V, -40 C with high passives is 37.1 under the H3 = 1 load, above the 35 of the plan. The binding rows hold there too.
+- The H3 = 5 and deep codes land 4.5 % and 4.8 % off their design value of Y_B,1, against the 3 % of the plan. S11 holds at every corner with every code.

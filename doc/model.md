@@ -88,16 +88,16 @@ The model bench builds a run deck for each block bench from its own deck, with t
 
 ## Results
 
-From `signoff sim signoff/easel_octet.toml model --corner C` at b7f61ae (2026-12-21), one run a corner, after the amplifier's noise changes. The transistor gain is the output of rx205 farthest from the model. The noise figures are estimates. CPU is the time of all the bench's children.
+From the model bench of the release run at 36b5b96 (`signoff run -j 6 signoff/easel_octet.toml --release`, 2026-12-21), after the amplifier's noise and headroom changes, with the deep code. The rejection columns are the model's 605 MHz conversion below the H3 = 1 code. The transistor gain is the output of rx205 farthest from the model. The noise figures are estimates. CPU is the time of all the bench's children.
 
-| Corner | Rsw, Ohm | D | A (H3 = 1) | Model gain, dB | Transistor gain, dB | Error, dB | Model S11, dB | Transistor S11, dB | nf_db | nf_polyphase_db | CPU, s |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 7.78 | 0.893 | 26.89 | 32.66 | 32.79 | -0.13 | -30.0 | -26.2 | 8.47 | 4.13 | 287 |
-| ss_hot | 13.85 | 0.809 | 27.31 | 32.64 | 32.99 | -0.35 | -16.1 | -13.2 | 9.64 | 5.47 | 242 |
-| ss_cold | 11.00 | 0.851 | 30.36 | 33.09 | 33.53 | -0.43 | -29.5 | -21.4 | 8.81 | 4.55 | 254 |
-| ff_cold | 4.46 | 0.936 | 27.67 | 32.14 | 32.02 | +0.12 | -13.3 | -15.8 | 7.72 | 3.17 | 362 |
+| Corner | Rsw, Ohm | D | A (H3 = 1) | Model gain, dB | Transistor gain, dB | Error, dB | Model S11, dB | Transistor S11, dB | nf_db | nf_polyphase_db | Rejection H3 = 5 and deep, dB | CPU, s |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 7.78 | 0.893 | 26.87 | 32.65 | 32.77 | -0.12 | -29.9 | -26.1 | 8.44 | 4.10 | 8.65, 10.53 | 280 |
+| ss_hot | 13.85 | 0.810 | 27.37 | 32.54 | 32.87 | -0.33 | -16.7 | -13.6 | 9.62 | 5.44 | 8.34, 10.21 | 227 |
+| ss_cold | 11.00 | 0.851 | 30.18 | 32.95 | 33.35 | -0.40 | -31.5 | -22.2 | 8.80 | 4.53 | 8.64, 10.54 | 256 |
+| ff_cold | 4.46 | 0.936 | 27.59 | 32.27 | 32.15 | +0.12 | -13.8 | -16.4 | 7.69 | 3.14 | 9.14, 11.06 | 334 |
 
-The model agrees with the transistors within 0.43 dB at every corner, against the specification's 1 dB. The noise-figure estimate at one output pair meets the 10 dB stretch row at every corner, with 9.64 dB at ss_hot, where the amplifier noise (2.47 nV/rtHz) and Rsw are highest. In the fresh-clone CI run at b37806f, before those changes, it read 9.11, 10.38, 9.36 and 8.27 dB at tt, ss_hot, ss_cold and ff_cold, and the model agreed within 0.46 dB. Most of the CPU time is rx205's own deck.
+The model agrees with the transistors within 0.40 dB at every corner, against the specification's 1 dB. The noise-figure estimate at one output pair meets the 10 dB stretch row at every corner, with 9.62 dB at ss_hot, where the amplifier noise (2.45 nV/rtHz) and Rsw are highest. In the fresh-clone CI run at b37806f, before those changes, it read 9.11, 10.38, 9.36 and 8.27 dB at tt, ss_hot, ss_cold and ff_cold, and the model agreed within 0.46 dB. Most of the CPU time is rx205's own deck.
 
 The model's S11 at 205 MHz lies within 4 dB of the transistors' at tt, ss_hot and ff_cold. Both are below -21 dB at ss_cold, within about 9 Ohm of 50 Ohm, where a few ohms of input impedance move S11 by several dB. The transistors' S11 at ss_cold moved from -26.2 to -21.4 dB with the amplifier changes, as A there fell from 32.5 to 30.4 and the lag rose. The model leaves out the input capacitance of the amplifiers, 2.4 pF per bi node at tt with the wider input pair (cgg of one input device in the amp_gain operating point at b7f61ae) against 63 pF of CB, and agrees in gain as before.
 
