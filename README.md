@@ -58,7 +58,7 @@ The datasheet (doc/datasheet.md) gives the pins, the operating conditions, minim
 | Sign of Im(Y_B,1), one leg-6 bit | -1 (inductive) | -1 | every corner | schematic, csb_ac (own row) |
 | Amplifier gain at ff, 1.62 V, 85 C, low passives | at least 20 V/V | 19.6 V/V, out of reach | that crossing | schematic, amp_gain (own row, pending) |
 
-At typical the same run gives 32.7 dB of conversion gain, S11 of -26.3 dB, 21.7 mW and a sequence error of 0.23 deg (rx205), and 8.68 dB (H3 = 5) and 10.61 dB (deep) of 605 MHz rejection (rx605). The model's gain error at the four corners is -0.12, -0.33, -0.40 and +0.12 dB (tt, ss_hot, ss_cold, ff_cold, model less transistors), and its noise-figure estimate at one output pair is 8.44, 9.62, 8.80 and 7.69 dB. The benches of that run took 97.5 min by the sum that CI prints, with a blocker sweep of the model running beside it. A fresh-clone `.ci/run` at 16fed29, whose circuits and benches are those of 36b5b96, passed (398 passed, 0 failed) with the same two verdicts in 1901 s, and its bench sum was 6158 s (102.6 min), over the 100 min of the plan, so the budget stands in signoff/pending. The drawn core passes the kit's KLayout DRC deck and Magic's full rules, matches its schematic in LVS and measures 400 x 892 um. Its extracted RF node carries 2.02 pF at tt, against 0.77 pF for the schematic devices alone (doc/layout.md).
+At typical the same run gives 32.7 dB of conversion gain, S11 of -26.3 dB, 21.7 mW and a sequence error of 0.23 deg (rx205), and 8.68 dB (H3 = 5) and 10.61 dB (deep) of 605 MHz rejection (rx605). The model's gain error at the four corners is -0.12, -0.33, -0.40 and +0.12 dB (tt, ss_hot, ss_cold, ff_cold, model less transistors), and its noise-figure estimate at one output pair is 8.44, 9.62, 8.80 and 7.69 dB. The benches of that run took 97.5 min by the sum that CI prints, with a blocker sweep of the model running beside it. A fresh-clone `.ci/run` at 16fed29, whose circuits and benches are those of 36b5b96, passed (398 passed, 0 failed) with the same two verdicts in 1901 s, and its bench sum was 6158 s (102.6 min), over the 100 min of the plan. A second fresh-clone run at e2e5bd2, with nothing else on the machine, passed the same way in 1419 s with a bench sum of 4339 s (72.3 min), so the sum moves by a third from run to run with the load on the machine. The drawn core passes the kit's KLayout DRC deck and Magic's full rules, matches its schematic in LVS and measures 400 x 892 um. Its extracted RF node carries 2.02 pF at tt, against 0.77 pF for the schematic devices alone (doc/layout.md).
 
 The transistor blocker bench (`make blocker-tran` at 4300867) puts the 1 dB point under a 607.5 MHz blocker at -18.8, -12.1 and -10.6 dBm at tt for the H3 = 1, H3 = 5 and deep codes, and the model lies within 0.6 dB of it at tt and ss_hot (doc/model_blocker.md).
 
