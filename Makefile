@@ -1,13 +1,13 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist layout layout-png rx205 test check signoff codes crossings s11 blocker blocker-tran plots datasheet clean
+.PHONY: all netlist layout $(addprefix layout-,$(DRAWN)) layout-png rx205 test check signoff codes crossings s11 blocker blocker-tran plots datasheet clean
 
 all: rx205
 
 netlist:
 	tclsh tools/netlist.tcl
 
-rx205: netlist
+rx205: netlist layout
 	signoff sim signoff/easel_octet.toml rx205 --corner tt
 
 # Own tests first, then the sign-off of every configuration
@@ -19,20 +19,26 @@ check:
 signoff: netlist layout
 	tclsh tools/signoff_all.tcl $(CONFIGS)
 
-layout: netlist
+# Drawn cells; each has layout/CELL.tcl and is extracted by layout/extract.tcl
+DRAWN := mixer_core bb_amp csb_phase
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(addprefix layout-,$(DRAWN))
+
+layout-%: netlist
 	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
-		layout/mixer_core.tcl build/layout/mixer_core.gds </dev/null >build/layout/magic.log 2>&1 \
-		|| (tail -20 build/layout/magic.log; exit 1)
-	test -s build/layout/mixer_core.gds
-	rm -f build/layout/mixer_core.spice
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
-		layout/extract.tcl </dev/null >build/layout/extract.log 2>&1 \
-		|| (tail -20 build/layout/extract.log; exit 1)
-	test -s build/layout/mixer_core.spice
+	rm -f build/layout/$*.gds build/layout/$*.spice
+	$(MAGIC) layout/$*.tcl build/layout/$*.gds </dev/null >build/layout/$*_draw.log 2>&1 \
+		|| (tail -20 build/layout/$*_draw.log; exit 1)
+	test -s build/layout/$*.gds || (tail -20 build/layout/$*_draw.log; exit 1)
+	$(MAGIC) layout/extract.tcl $* </dev/null >build/layout/$*_extract.log 2>&1 \
+		|| (tail -20 build/layout/$*_extract.log; exit 1)
+	test -s build/layout/$*.spice || (tail -20 build/layout/$*_extract.log; exit 1)
 
 layout-png: layout
-	$(PYTHON_EXE) layout/mixer_core_png.py build/layout/mixer_core.gds doc/mixer_core_layout.png
+	$(PYTHON_EXE) layout/layout_png.py build/layout/mixer_core.gds doc/mixer_core_layout.png
+	$(PYTHON_EXE) layout/layout_png.py build/layout/bb_amp.gds doc/bb_amp_layout.png
+	$(PYTHON_EXE) layout/layout_png.py build/layout/csb_phase.gds doc/csb_phase_layout.png
 
 codes: netlist
 	tclsh tools/csb_iterate.tcl

@@ -1,11 +1,19 @@
-# Capacitance-only extraction of mixer_core for simulation. Parallel fingers
-# are merged into one device with M, because finger-by-finger switches made
-# the whole-circuit transients 1.6 times slower for the same answer.
+# Capacitance-only extraction of one drawn cell for simulation, the cell named
+# by the last argument. Parallel fingers of one device are merged into one
+# element with M, because finger-by-finger switches made the whole-circuit
+# transients 1.6 times slower for the same answer. csb_phase keeps every unit
+# strip as its own resistor, so that each strip draws its own mismatch.
 
-set gds [file normalize build/layout/mixer_core.gds]
-set schematic [file normalize build/xschem/mixer_core.spice]
-set out [file normalize build/layout/mixer_core.spice]
-set flat [file normalize build/layout/mixer_core_flat.spice]
+set cell [lindex $argv end]
+set merge [dict create mixer_core aggressive bb_amp aggressive csb_phase none]
+if {![dict exists $merge $cell]} {
+    puts stderr "extract: no drawn cell '$cell'; drawn cells are [dict keys $merge]"
+    quit -noprompt
+}
+set gds [file normalize build/layout/$cell.gds]
+set schematic [file normalize build/xschem/$cell.spice]
+set out [file normalize build/layout/$cell.spice]
+set flat [file normalize build/layout/${cell}_flat.spice]
 
 # Magic writes the .ext files into the current folder, which must not be the
 # source tree.
@@ -14,11 +22,11 @@ cd [file dirname $out]
 crashbackups stop
 drc off
 gds read $gds
-load mixer_core
+load $cell
 select top cell
 expand
-flatten mixer_core_flat
-load mixer_core_flat
+flatten ${cell}_flat
+load ${cell}_flat
 select top cell
 
 # EXTRACTION
@@ -30,7 +38,7 @@ ext2spice lvs
 ext2spice hierarchy off
 ext2spice subcircuit top on
 ext2spice cthresh 0
-ext2spice merge aggressive
+ext2spice merge [dict get $merge $cell]
 ext2spice -o $flat
 
 # CANONICAL ORDER
@@ -68,10 +76,10 @@ proc canonical {lines} {
 
 # PORTS IN SCHEMATIC ORDER
 set handle [open $schematic r]
-set text [read $handle]
+set text [string map {"\n*+" " "} [read $handle]]
 close $handle
-if {![regexp -line {^\*\*\.subckt mixer_core (.*)$} $text -> ports]} {
-    puts stderr "extract: no mixer_core subcircuit in $schematic"
+if {![regexp -line "^\\*\\*\\.subckt $cell (.*)\$" $text -> ports]} {
+    puts stderr "extract: no $cell subcircuit in $schematic"
     quit -noprompt
 }
 
@@ -82,7 +90,7 @@ set body {}
 set in_subckt 0
 set header {}
 foreach line $lines {
-    if {[string match {.subckt mixer_core_flat *} $line]} {
+    if {[string match ".subckt ${cell}_flat *" $line]} {
         set in_subckt 1
         set header $line
         continue
@@ -106,8 +114,8 @@ if {[lsort $extracted] ne [lsort $ports]} {
 }
 
 set handle [open $out w]
-puts $handle "* mixer_core, extracted by Magic from build/layout/mixer_core.gds by layout/extract.tcl"
-puts $handle ".subckt mixer_core $ports"
+puts $handle "* $cell, extracted by Magic from build/layout/$cell.gds by layout/extract.tcl"
+puts $handle ".subckt $cell $ports"
 puts $handle [join [canonical $body] \n]
 puts $handle ".ends"
 close $handle

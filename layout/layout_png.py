@@ -1,4 +1,4 @@
-# Generates doc/mixer_core_layout.png from build/layout/mixer_core.gds
+# Draws a PNG of one drawn cell from its GDS: layout_png.py CELL.gds OUT.png
 import os
 import sys
 
