@@ -143,6 +143,13 @@ C {sky130_fd_pr/res_high_po.sym} 380 1680 0 0 {name=RFBN W=1.41 L=14.35 mult=1 m
 C {devices/lab_pin.sym} 380 1650 0 0 {name=l94 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 380 1710 0 0 {name=l95 sig_type=std_logic lab=gate_nn}
 C {devices/lab_pin.sym} 360 1680 0 1 {name=l96 sig_type=std_logic lab=vss}
+T {LEAD CAPACITORS  0.15 pF from each output to the opposite NMOS output gate. Across the shunt stage they inject a current that leads the folded signal, which cancels the lag of the folding node under the drawn load: 0.3 fF per um of drain width there raised the deep-load lag at ss_hot from 2.69 to 3.33 degrees, and with these it is 2.52. Top plate on the gate, bottom plate on the low-impedance output} 760 1590 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 760 1680 0 0 {name=CLEADP W=8.6 L=8.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 760 1650 0 0 {name=l300 sig_type=std_logic lab=gate_np}
+C {devices/lab_pin.sym} 760 1710 0 0 {name=l301 sig_type=std_logic lab=outn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 1680 0 0 {name=CLEADN W=8.6 L=8.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 1140 1650 0 0 {name=l302 sig_type=std_logic lab=gate_nn}
+C {devices/lab_pin.sym} 1140 1710 0 0 {name=l303 sig_type=std_logic lab=outp}
 T {CMFB SENSE  74 kOhm per side} 0 1850 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 0 1940 0 0 {name=RSENSEP W=0.69 L=160 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 0 1910 0 0 {name=l97 sig_type=std_logic lab=outp}
