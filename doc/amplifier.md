@@ -247,6 +247,25 @@ Before the headroom changes (commit b7f61ae, same benches) A was 26.89 and 25.10
 
 amp_startup prints one figure for each of its two cases (nodes released from vdd, supply ramped from 0), and the two agree to the printed digit at every corner. bb_startup's cases agree within 8 uV. pole_mhz is the frequency where the gain under the H3 = 5 load has fallen 3 dB below its 5 MHz value. The start-up error is the settled common-mode offset of the loop. pole_deep_mhz is the same under the deep load, 169 MHz at ss_hot, where the lag under the deep load is 2.69 degrees against the 3 degrees of its row. The wider input pair, sinks and floating pair lowered the pole from 275 to 198 MHz at ss_hot and raised the lag there from 1.86 to 2.47 degrees under the H3 = 5 load. The drains of the 1200/1 sinks add to the folding node, and the pole there falls further to 186 MHz with 2.55 degrees of lag.
 
+## Lead capacitors and the drawn load
+
+A drawn amplifier adds drain-to-source strip coupling to every wide device, which the drawn mixer core showed at about 0.3 fF per um of finger width. Before bb_amp was drawn, amp_gain ran at ss_hot on a scratch copy of the netlist with that coupling added as capacitors to ground: 0.3 fF per um on each folding node (the pair's 2400 um, the sink's 1200 um and the cascode's 120 um, 1.12 pF) and on each output (174 um, 52 fF). The lag under the deep load rose from 2.69 to 3.33 degrees, past the 3 degrees of its row. Almost all of it came from the folding nodes. The output share alone was 0.01 degrees.
+
+At the folding node the pair's current divides between the cascode source (about 310 ohm at ss_hot) and the node capacitance, and the pair's gate-drain overlap feeds the input forward across a node that swings 2.7 times the input. Raising the top-source current by half (with the floating pair scaled to keep its bias) lowered the node resistance to 206 ohm but added capacitance at both output gates, and the lag fell by only 0.08 degrees for 0.19 mA more per amplifier. A sink of 600/1 or a pair of 1600/0.5 won back 0.39 and 0.24 degrees at the cost of headroom, noise and gain.
+
+The circuit therefore carries two cross-coupled lead capacitors, CLEADP from outn to gate_np and CLEADN from outp to gate_nn (cap_mim_m3_1, 8.6 x 8.6 um). For the differential signal gate_np swings about 4.7 times the input against the opposite output, which swings about 25 times the input the other way, so each capacitor injects a current that leads the folded signal current by 90 degrees. For the common mode they act as a capacitor across the shunt resistor, which costs about 4 degrees of common-mode margin.
+
+| amp_gain at ss_hot | a_h3_1 | a_h3_5 | a_deep | lag_h3_1_deg | lag_h3_5_deg | lag_deep_deg | pole_mhz | pole_deep_mhz |
+|---|---|---|---|---|---|---|---|---|
+| schematic, no lead capacitors | 27.38 | 25.19 | 24.50 | 2.12 | 2.55 | 2.69 | 186 | 169 |
+| the same with the strip coupling | 27.37 | 25.18 | 24.50 | 2.75 | 3.19 | 3.33 | 144 | 133 |
+| lead capacitors | 27.38 | 25.20 | 24.51 | 1.10 | 1.69 | 1.88 | 332 | 313 |
+| lead capacitors with the strip coupling | 27.38 | 25.19 | 24.51 | 1.73 | 2.33 | 2.52 | 295 | 270 |
+
+The rows without lead capacitors are commit 05a3cdc, the others 66eee21, all from `signoff sim signoff/easel_octet.toml amp_gain --corner ss_hot` (the coupled rows on a scratch copy of build/xschem/bb_amp.spice with the four capacitors added). pole_mhz is the 3 dB frequency under the H3 = 5 load. The lead capacitors leave A within 0.05 %.
+
+amp_loop at the four corners (`signoff sim signoff/easel_octet.toml amp_loop`, 66eee21) gives a smallest pm_dm of 68.4 degrees (ff_cold) and a smallest pm_cm of 64.2 degrees (ss_cold), against 67.0 and 68.0 without the lead capacitors. With the strip coupling added as above they are 67.3 and 61.9 degrees, inside the 60 degrees that the drawn amplifier must keep under the deep load.
+
 ## At the crossings
 
 The amplifier benches ran once at each crossing after the headroom changes, as `signoff sim crossings/easel_octet.toml BENCH --corner C --samples 0` for amp_gain, amp_noise, amp_loop, csb_ac and bb_startup, at commit c26cc7c with the extracted mixer core. The figures in parentheses are the same benches at b7f61ae, before these changes. The crossing notes are older still and were not regenerated.
