@@ -54,10 +54,10 @@ s11: netlist
 blocker: netlist
 	tclsh tools/model_plots.tcl blocker
 
-# Blocker compression on the whole receiver at tt and ss_hot, run by hand and
+# Blocker compression on the whole receiver at every corner, run by hand and
 # never by CI; make blocker reads its 1 dB points
 blocker-tran: netlist
-	tclsh tools/blocker_tran.tcl tt ss_hot
+	tclsh tools/blocker_tran.tcl tt ss_hot ss_cold ff_cold
 
 # Datasheet figures from a finished sign-off run, named by RUN_NAME
 RUN ?= build/signoff/easel_octet

@@ -3,7 +3,7 @@
 namespace eval blocker_tran {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable config blocker/easel_octet.toml
-    variable corners {tt ss_hot}
+    variable corners {tt ss_hot ss_cold ff_cold}
     variable codes {0 {H3 = 1} 1 {H3 = 5} 2 deep}   ;# sel of benches/receiver.inc, name
     variable start_dbm {0 -19 1 -13 2 -11}   ;# first level of each search
     variable default_start_dbm -16
