@@ -8,9 +8,11 @@ circuit was drawn. A second reading of the plan added R1 to R3. R4 to R8 came
 from reading the first landed circuit, R9 is the review of the wider code
 fields by a reviewer who had only the specification and the plan, R10 to R12
 came from the crossings and the drawn core, R13 to R17 from building the
-model, the control logic and its flow, and R18 onwards from the review of the
+model, the control logic and its flow, R18 to R27 from the review of the
 release plan by a reviewer who had the specification, the plan and the
-measured figures, and from the release work. The last column names the run or test
+measured figures, and from the release work, and R28 to R32 from the review
+of the plan's work beyond the release (drawn amplifier and network phase, LO
+emission, LO tuning range). The last column names the run or test
 that covers each case.
 
 .. list-table::
@@ -400,3 +402,70 @@ that covers each case.
        give both.
      - make blocker-tran and make blocker, outside CI; tests/blocker.test,
        tests/model.test and tests/model_plots.test in CI
+   * - R28
+     - ss_hot, no RF tone. lo_phase reads a 68.8 ps gap between adjacent
+       gates (5.5 ps at ff_cold, 2.6 ps at ff, 1.98 V, -40 C, high
+       passives). A switch gives up or draws channel charge only while its
+       gate is above vcm + Vt, so the two charges of a phase change never
+       meet while gate_overlap holds, and the doublet line 2Q sin(pi f tau)
+       at 1.6 GHz reaches -47 dBm from -36.5 dBm only with tau at most
+       20 ps.
+     - serious
+     - The gap gets a band of 0 to 20 ps at every corner: gate_overlap (at
+       most 0 ps) stays, and a new own row holds it at least -20 ps. Equal
+       gate slopes stay a lever for the overlap-capacitance part, which
+       couples over the whole swing.
+     - not built yet: lo_phase with the new gap row and the lo_emission
+       bench belong to the LO emission work, which follows the drawn
+       baseband
+   * - R29
+     - ss_hot. A half-size dummy with both ends on the RF node is about
+       68 fF off and 137 fF on, so eight complement-driven dummies (seven
+       on at a time) add about 1 pF, past the 2.3 pF of the plan. A
+       complement edge one inverter late (about 20 ps) cancels 14 dB at
+       1.6 GHz but only 2 dB at 6.4 GHz.
+     - serious
+     - The RF node budget is 3.1 pF, with S11 of all three codes at ss_hot
+       shown on the model before the core is redrawn. Dummies are driven
+       from a split final stage, each dummy edge within 10 ps of its
+       switch's edge.
+     - not built yet: the rx205 and rx605 S11 rows on a redrawn core, the
+       RF node capacitance of the core notes and lo_emission, all in the
+       LO emission work
+   * - R30
+     - ss_hot, deep load. The lag at 5 MHz was 2.69 degrees against 3 with
+       the gain pole at 169 MHz. With 0.3 fF per um of drain width on the
+       folding nodes and outputs, as the drawn core showed, amp_gain gave
+       3.33 degrees.
+     - serious
+     - Cross-coupled lead capacitors (CLEADP, CLEADN, 8.6 x 8.6 um MIM)
+       from each output to the opposite NMOS output gate give 2.52 degrees
+       with that load, before drawing. The drawn amplifier is extracted into
+       every bench that holds it.
+     - amp_gain and amp_loop on the extracted amplifier at every corner
+       (rows amp_lag_h3_1, amp_lag_h3_5, amp_lag_deep, pm_dm, pm_cm)
+   * - R31
+     - The release's fresh-clone runs took 1419 and 1901 s with bench sums
+       of 72 and 103 min. Whole-circuit transients are about three quarters
+       of the sum, so at 1.3 times their cost they add 16 to 23 min, four
+       whole-receiver emission runs about 10 min more, and the tuning-edge
+       runs about 2 h, which nothing counted.
+     - serious
+     - The 100-minute bench sum and the 30-minute aim stay. Each
+       whole-circuit bench may take at most 1.3 times its schematic time.
+       lo_emission is a short bench on the LO path and the extracted core,
+       and the tuning-edge runs are a make target outside CI.
+     - the bench sum that .ci/run prints; the schematic and extracted
+       bench times in the layout notes
+   * - R32
+     - Each phase has five single-strip bits (code0, code9, code11 and
+       code5 on legs 3 and 5) and one centre strip, so at least four of
+       them sit off centre.
+     - minor
+     - Each bit's centroid lies within one strip pitch of the array centre,
+       with the single-strip bits nearest it or split into two half strips
+       in series mirrored about it. The layout script refuses an order that
+       breaks this.
+     - csb_legs code_weights on the extracted phase (signoff/csb_phase.toml
+       and the whole-circuit configuration), csb_ac over 30 samples with
+       every phase extracted
