@@ -298,7 +298,16 @@ proc res_term_bottom {group k net jog} {
     stub $net $xj $y1
 }
 
-# A resistor drawn as two equal strips in series, both ends at the top
+# A resistor drawn as one strip. Each strip carries its own head resistance
+# in the kit's model (about 345 ohm um over the width), so a resistor split
+# into strips in series simulates high although LVS merges it.
+proc res_strip {side w l top_net bottom_net} {
+    set group [res_group $side $w $l 1 2.0]
+    res_term $group 0 $top_net
+    res_term_bottom $group 0 $bottom_net 2.0
+}
+
+# A resistor too long for a row, as two equal strips in series
 proc res_pair_strips {side w l top_net end_net} {
     set group [res_group $side $w [expr {$l / 2.0}] 2]
     res_link $group 0 $group 1 b 1
@@ -337,8 +346,8 @@ load bb_amp
 new_row vss
 mos_pair nfet_01v8 10 1 60 {sink_p fold_p cm_in vss} {sink_n fold_n cm_in vss}
 dummies nfet_01v8 10 1
-res_pair_strips -1 5.73 3.2 sink_p vss
-res_pair_strips 1 5.73 3.2 sink_n vss
+res_strip -1 5.73 3.2 sink_p vss
+res_strip 1 5.73 3.2 sink_n vss
 
 new_row vss
 mos_pair nfet_01v8 10 1 60 {sink_n fold_n cm_in vss} {sink_p fold_p cm_in vss}
@@ -348,17 +357,10 @@ mos 1 nfet_01v8 8 1 2 {vss rep_gate_n nbias vss}
 mos -1 nfet_01v8 7.15 1 2 {vss ab_p_bias nbias vss}
 mos 1 nfet_01v8 8 1 1 {vss cm_tail nbias vss}
 
-# shunt feedback next to the axis, since its links cross it; then cascodes,
-# class-AB NMOS, output NMOS and lead capacitors
+# shunt feedback, cascodes, class-AB NMOS, output NMOS and lead capacitors
 new_row vss
-set fb_left [res_group -1 1.41 7.175 2]
-set fb_right [res_group 1 1.41 7.175 2]
-res_link $fb_left 0 $fb_right 1 b 1
-res_link $fb_left 1 $fb_right 0 b 2
-res_term $fb_left 0 gate_np
-res_term $fb_right 1 outp
-res_term $fb_left 1 outn
-res_term $fb_right 0 gate_nn
+res_strip -1 1.41 14.35 gate_np outp
+res_strip 1 1.41 14.35 gate_nn outn
 mos_pair nfet_01v8_lvt 10 0.25 12 {fold_p gate_np casc_bias vss} {fold_n gate_nn casc_bias vss}
 mos_pair nfet_01v8_lvt 10 0.5 8 {gate_np gate_pp ab_n_bias vss} {gate_nn gate_pn ab_n_bias vss}
 mos_pair nfet_01v8_lvt 12 0.25 4 {vss outp gate_np vss} {vss outn gate_nn vss}
@@ -398,8 +400,8 @@ mos_pair pfet_01v8_lvt [expr {232.0 / 24}] 0.5 24 {top_p gate_pp ibias vdd} {top
 mos_pair pfet_01v8_lvt 10 0.35 20 {gate_pp gate_np ab_p_bias gate_pp} {gate_pn gate_nn ab_p_bias gate_pn}
 mos_pair pfet_01v8_lvt 9 0.42 14 {vdd outp gate_pp vdd} {vdd outn gate_pn vdd}
 dummies pfet_01v8_lvt 9 0.42
-res_pair_strips -1 3.8 3.3 top_p vdd
-res_pair_strips 1 3.8 3.3 top_n vdd
+res_strip -1 3.8 3.3 top_p vdd
+res_strip 1 3.8 3.3 top_n vdd
 mos_pair pfet_01v8_lvt 12 0.5 2 {fol_s cm_sense_up ibias vdd} {fol_v vcm_up ibias vdd}
 mos_pair pfet_01v8_lvt 4 0.35 1 {cm_sense_up vss cm_sense cm_sense_up} {vcm_up vss vcm vcm_up}
 mos -1 pfet_01v8_lvt 9.25 0.5 2 {srv_n_s srv_n ibias vdd}
@@ -430,14 +432,14 @@ res_term $sense_right 7 cm_sense
 res_term $sense_left 6 cm_sense
 res_term $sense_right 6 outn
 res_pair_strips -1 0.69 40 ab_n_bias vdd
-res_pair_strips 1 0.69 17.7 cb_r vss
-res_pair_strips -1 0.92 9.69 ref_s vdd
-res_pair_strips 1 0.92 9.69 fol_s vdd
-res_pair_strips -1 0.92 9.69 fol_v vdd
-res_pair_strips 1 0.92 9.69 nref_s vdd
-res_pair_strips -1 0.92 9.69 cb_s vdd
-res_pair_strips 1 0.92 9.69 srv_n_s vdd
-res_pair_strips -1 0.92 9.69 srv_p_s vdd
+res_strip 1 0.69 17.7 cb_r vss
+res_strip -1 0.92 9.69 ref_s vdd
+res_strip 1 0.92 9.69 fol_s vdd
+res_strip -1 0.92 9.69 fol_v vdd
+res_strip 1 0.92 9.69 nref_s vdd
+res_strip -1 0.92 9.69 cb_s vdd
+res_strip 1 0.92 9.69 srv_n_s vdd
+res_strip -1 0.92 9.69 srv_p_s vdd
 mim -1 20 srv_n vss
 mim 1 20 ab_p_bias vss
 
