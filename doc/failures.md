@@ -21,6 +21,13 @@ Each entry is a failure met while the first-cut circuits were designed at typica
 - **CB and Cac columns left open.** The first layout placed the m4 tabs that join the MIM top plates from a row pitch of 32.8 um, read off a 2-row test array. The generator's row pitch is 31.6 um, so the tabs missed the plates and LVS found 35 separate top plates in place of 9 capacitors. The script now takes the array size as 33.06 nx - 1.2 by 31.6 ny um, which is what the generator draws.
 - **Via1 on the finger strips.** The generator's source and drain strips are 0.23 um of m1, narrower than a via1 landing, and Magic flagged via.5a at every finger. Each via1 now sits on a 0.3 um m1 pad that overlaps the strip by 0.05 um at both ends.
 
+## Amplifier layout
+
+- **Capacitor tabs too close to the bottom plate.** The first m4 tab that brings each MIM top plate to the channel dropped to m3 0.5 um beyond the bottom plate, against 1.34 um for unrelated m3 (capm.11, capm.2b). The via3 now sits 1.6 um beyond the plate.
+- **Drain and source stubs one strip apart.** With stubs at every end strip, the four-finger output NMOS and the 0.25 um dummies put a drain stub 0.54 um from a source stub, and both DRC decks flagged m3 spacing at every such device. Drain stubs now keep three strips from any source stub, and devices of two fingers or fewer take their drain stub past the last strip.
+- **Series strips raised the gain.** Resistors first drawn as two strips in series passed LVS, but each strip adds its own head resistance in the kit's model, and A rose from 27.4 to 30.1 at ss_hot with the lag under the deep load at 3.05 degrees. Every resistor short enough for its row is now one strip, and A and the lag match the schematic and the budget.
+- **RTAIL cannot be drawn.** res_high_po 7.64/0.31 has a body under the 0.35 um minimum length (P+ poly.1a) and its heads come 0.15 um apart on li (li.3). It is drawn at the schematic's size and left open for the amplifier design.
+
 ## Amplifier and network
 
 - **False operating point through vcm.** Bench loads and the 480 ohm mixer stand-ins returned to the bias block's vcm divider (4.8 kOhm Thevenin). In amp_gain the operating point came out with the outputs at vdd, and in one csb_ac mismatch sample ngspice settled with vcm and every baseband node near 0.13 V (h3_ratio 2.55). The loads then returned to an ideal buffered copy of vcm, and nothing on the chip draws DC current from vcm.

@@ -78,3 +78,82 @@ lo_phase at tt with the extracted core gives a gate gap of 25.2 ps (overlap_ps =
 ### Simulation time
 
 Magic's flat extraction carries every switch finger and every MIM unit as its own device (288 transistors and 319 capacitors in place of 24 and 9). lo_phase took 41.9 s of ngspice time at tt on it against 11.8 s on the schematic, and rx205 979 s against 608 s. layout/extract.tcl therefore extracts the same GDS with parallel devices merged (24 transistors, every capacitor and every wiring capacitance kept), and both configurations simulate that netlist through their `extracted` key. A 100 ns stretch of rx205 at tt then takes about 10 % longer than on the schematic. The pex check of `signoff run` accepts it as the project's own netlist.
+
+# Amplifier layout
+
+layout/bb_amp.tcl draws bb_amp in Magic from the kit's generators (pfet_01v8_lvt, nfet_01v8, nfet_01v8_lvt, res_high_po strips, cap_mim_m3_1) and adds its own wires and labels. `make layout-bb_amp` writes build/layout/bb_amp.gds and the merged, sorted extraction build/layout/bb_amp.spice. There is no router. Every source, drain and gate terminal rises on an m3 stub to an m2 track of its net in the channel above its row, and a net used in several channels joins on an m3 riser in one of the two side margins or in the 7 um gap at the axis.
+
+## Floorplan
+
+The cell has one vertical symmetry axis at x = 0. Each device of the positive half sits left of the axis and its twin at the mirrored place on the right, both wired in mirrored local frames. Eight rows run across the cell, from the bottom:
+
+- folding sinks MSINKP and MSINKN as a cross-coupled quad over two NMOS rows (each half 60 fingers of 10/1), with RSINKP and RSINKN beside the first row and the nbias mirrors beside the second;
+- RFBP and RFBN next to the axis, then the cascodes, the class-AB NMOS, the output NMOS, CLEADP and CLEADN, the CMFB error pair and the small NMOS of the servos;
+- the input pair as a cross-coupled quad over two PMOS rows, MINP left and MINN right in the first row and the reverse in the second, each quarter 120 fingers of 10/0.5;
+- MTAIL in two mirrored halves of 70 fingers directly above the pair, RTAIL and the PMOS bias mirrors;
+- top sources, class-AB PMOS, output PMOS, RTOPP and RTOPN, the CMFB followers and the PMOS of the servos;
+- RSENSEP and RSENSEN interleaved over 16 strips of 0.69/20 in two mirrored groups, the bias resistors and the two 20 x 20 um servo capacitors.
+
+Every row of pairs ends in a pair of shorted two-finger dummies on the row's rail (gate, source, drain and guard ring), which LVS drops. Each MOS keeps the generator's guard ring. NMOS rings and the rings of resistors in NMOS rows sit on the vss rail, PMOS n-well rings on the vdd rail. MABPP, MABPN, MSHS, MSHV, MFOLAB and MREPABP have their own n-wells, tied to their source through the first source stub where it crosses the top of the ring.
+
+Every resistor except RSENSE and RPULL is one strip. Each strip carries its own head resistance in the kit's model, so a resistor split into strips in series passes LVS but simulates high. A first cut with two-strip resistors raised A by 10 % at ss_hot. RSENSE (0.69/160) is eight 20 um strips in series and RPULL (0.69/40) two, where the extra heads add about 5 % and 3 %.
+
+Drain stubs sit at least three strips from any source stub. In the large devices, stubs rise every 16 strips (every 8 from 12 to 31 fingers), and the drain strap sits on the upper part of the strips, away from the source strap.
+
+## Sensitive nets
+
+| Net | Route | Extracted C (fF) |
+|---|---|---|
+| fold_p, fold_n | drain straps of the pair quarters (rows 4 and 5) and of the sink halves (rows 1 and 2), cascode source, joined on one axis riser each | 644, 653 (271 of it to tail, 111 to the input, 95 to the sink source) |
+| gate_np, gate_nn | cascode drain, class-AB NMOS source and output NMOS gate in row 3, RFB and CLEAD in the same row, class-AB PMOS drain in row 7 through a left or right margin riser | 134, 137 |
+| gate_pp, gate_pn | top source and class-AB PMOS in row 7, class-AB NMOS drain in row 3 | 188, 186 |
+| outp, outn | output devices in rows 3 and 7, RFB, CLEAD and RSENSE, on margin risers | 112, 112 |
+
+Most of the folding-node capacitance is the coupling between drain and source strips inside the pair, about 0.11 fF per um of pair width, which is below the 0.3 fF/um that the lag budget assumed (design review, R30).
+
+## Ports
+
+Every port is labelled on m3 on its riser in the top cell, and every other net is labelled on one of its m2 tracks, so benches can probe it.
+
+| Port | Layer | Place (um) |
+|---|---|---|
+| inn, inp | m3 | x = -1.8 and 1.8 at y = 114.1, on the axis risers |
+| outp, outn | m3 | x = -113.2 and 113.2 at y = 147.6 |
+| vdd | m3 | both outer edges (x = -124 and 124) |
+| vss | m3 | next to vdd on both edges |
+| vcm, ibias, cm_out, cm_in | m3 | right margin |
+
+## Results
+
+| Figure | Value |
+|---|---|
+| Outline | 249.0 x 238.6 um |
+| Area | 59,414 um2 (bb_amp.area_um2) |
+| Extracted devices | 83 (parallel fingers merged, shorted dummies included), 659 wiring capacitors, 5.7 pF in all |
+| LVS | match |
+| pex | passed |
+| DRC | one site open, RTAIL (below) |
+| Planted fault | tests/faults/bb_amp_feedback_strip_short.patch (RFBN drawn 12 um long) caught by LVS |
+
+All figures come from `signoff run signoff/bb_amp.toml` on the layout of commit 7c54d22, which ends SIGNOFF FAIL on drc and spec only.
+
+- RTAIL (res_high_po 7.64/0.31) cannot be drawn clean. Its body is 0.31 um long, under the 0.35 um minimum of P+ poly.1a, and the two head contacts come 0.15 um apart on li (li.3). Magic's generator refuses a length below 0.5 um, so the script calls the drawing procedure directly at the schematic's size. The circuit was not changed, and the resistor needs a drawable size (L of at least 0.35 um, or 0.5 um for the generator) from the amplifier design.
+- The amp_noise row is measured at ss_hot on the extracted amplifier and the schematic of bias (2.447 nV/rtHz against 4), but signoff judges it unmet because bias has no layout. bias is listed as a `[[cell]]` with `layout = ""`, which drc, lvs and pex only note. No key of an analog configuration lets an undrawn helper cell through a row.
+
+### Whole-circuit benches on the extracted amplifier
+
+`signoff sim signoff/easel_octet.toml BENCH --corner C` on the schematic (before the `[[cell]]` block of bb_amp) and on the extracted amplifier (with it), at commit 7c54d22:
+
+| Figure | ss_hot schematic | ss_hot extracted | tt schematic | tt extracted |
+|---|---|---|---|---|
+| a_h3_1 | 27.38 | 27.36 | 26.88 | 26.92 |
+| a_h3_5 | 25.20 | 25.18 | 25.10 | 25.15 |
+| a_deep | 24.51 | 24.50 | 24.53 | 24.59 |
+| lag_h3_1_deg | 1.10 | 1.63 | 0.84 | 1.28 |
+| lag_h3_5_deg | 1.69 | 2.31 | 1.25 | 1.75 |
+| lag_deep_deg | 1.88 | 2.52 | 1.38 | 1.90 |
+| pole_mhz | 331.6 | 260.9 | 417.8 | 331.0 |
+| pole_deep_mhz | 312.8 | 238.9 | 402.2 | 311.3 |
+| amp_gain wall time (s) | 4.1 | 20.8 | 5.3 | 20.5 |
+
+amp_noise at ss_hot gives 2.451 nV/rtHz on the schematic (2.7 s) and 2.447 nV/rtHz on the extracted amplifier (17.0 s). The lag under the deep load stays under 2.9 degrees at ss_hot, so no net was moved for it. The other corners, amp_loop, amp_swing, amp_startup and the whole-receiver benches were not run on the extracted amplifier.
