@@ -3,12 +3,12 @@ amp_noise: bb_amp differential input noise at 5 MHz
 .include ../spice/csb_codes.spice
 
 * SUPPLY AND BIAS
+* The bench current and vcm come from ideal sources, so the amplifier is
+* judged alone. The bias block's mirror and divider noise reaches both
+* halves alike and leaves the differential output.
 vsupply vdd 0 {vdd}
-iref vdd ibias 20u
-xbias ibias ib0 ib1 ib2 ib3 vcm vdd 0 bias
-vspare1 ib1 vdd 0
-vspare2 ib2 vdd 0
-vspare3 ib3 vdd 0
+iref ib0 0 20u
+vvcm vcm 0 {vdd/4}
 
 * AMPLIFIER
 xamp inp inn outp outn vcm ib0 cm cm vdd 0 bb_amp

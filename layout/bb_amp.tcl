@@ -386,7 +386,7 @@ dummies pfet_01v8_lvt 10 0.5
 new_row vdd
 mos_pair pfet_01v8_lvt [expr {1350.0 / 140}] 0.5 70 {tail_s tail ibias vdd} {tail_s tail ibias vdd}
 dummies pfet_01v8_lvt [expr {1350.0 / 140}] 0.5
-set tail_res [res_group -1 7.64 0.31 1 2.0]
+set tail_res [res_group -1 8.56 0.5 1 2.0]
 res_term $tail_res 0 tail_s
 res_term_bottom $tail_res 0 vdd 2.0
 mos 1 pfet_01v8_lvt 12 0.5 2 {ref_s ibias ibias vdd}
