@@ -39,14 +39,6 @@ C {devices/ipin.sym} -400 30 0 0 {name=p23 lab=code14}
 C {devices/iopin.sym} -400 50 0 0 {name=p21 lab=vdd}
 C {devices/iopin.sym} -400 80 0 0 {name=p22 lab=vss}
 
-C {devices/capa.sym} -200 -400 0 0 {name=C1
-m=1
-value=38f}
-C {devices/lab_pin.sym} -200 -430 0 0 {name=l1 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} -200 -370 0 0 {name=l2 sig_type=std_logic lab=vss}
-T {wire-load estimate,
-out rail along 19 legs} -180 -400 0 0 0.2 0.2 {}
-
 C {sky130_fd_pr/res_high_po.sym} 0 -400 0 0 {name=R0
 W=0.35
 L=61.3
