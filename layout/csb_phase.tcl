@@ -49,9 +49,9 @@ set columns [llength $order]
 set centre [expr {($columns - 1) / 2}]
 
 # DEVICES
-# Every unit strip is two half strips in series, so that every unit has the
-# same four heads; a split single-strip bit then weighs exactly one unit. One
-# split bit among whole strips would read 1.6 to 1.7 % light.
+# Every unit strip is drawn as two half strips in series, so that every unit
+# has the same four heads and a split single-strip bit weighs exactly one
+# unit. A split bit among whole strips would read 1.6 to 1.7 % light.
 set half_l 30.65
 set half_cell [device res_high_po_0p35 w 0.35 l $half_l nx 1 guard 0]
 set head_in [expr {$half_l / 2 - 0.055}]      ;# inner end of a head's m1
