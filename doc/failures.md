@@ -21,6 +21,11 @@ Each entry is a failure met while the first-cut circuits were designed at typica
 - **CB and Cac columns left open.** The first layout placed the m4 tabs that join the MIM top plates from a row pitch of 32.8 um, read off a 2-row test array. The generator's row pitch is 31.6 um, so the tabs missed the plates and LVS found 35 separate top plates in place of 9 capacitors. The script now takes the array size as 33.06 nx - 1.2 by 31.6 ny um, which is what the generator draws.
 - **Via1 on the finger strips.** The generator's source and drain strips are 0.23 um of m1, narrower than a via1 landing, and Magic flagged via.5a at every finger. Each via1 now sits on a 0.3 um m1 pad that overlaps the strip by 0.05 um at both ends.
 
+## Network phase layout
+
+- **Extraction swapped the resistor model.** Magic extracts a 0.35 um res_high_po strip as sky130_fd_pr__res_high_po_0p35, the kit's fixed-width model, which reads 68.8 kOhm at tt for 0.35 x 61.3 um where the scalable model of the schematic reads 60.5 kOhm (scratch ngspice run). Signoff's LVS takes both as one device, so only the simulations would have shown a unit 13.7 % heavier. layout/extract.tcl now writes such strips as the scalable model with their width. Which of the two kit models is nearer to silicon is not settled here.
+- **Split single-strip bits read light.** Design review R32 allows the five single-strip bits to be split into two half strips in series. Each half has its own heads, so a split bit reads 1.58 % more resistance than a whole strip at 27 C and 1.72 % at -40 C (scratch ngspice runs of the kit model). code_weights compares every bit with code0, so it would have spent most of its 2 % on this. Every unit strip is split instead, which keeps code_weights at 0.027 to 0.084 % over the four corners and makes the unit 1.4 % lighter than on the schematic (15.77 against 16.00 uS at tt, csb_legs).
+
 ## Amplifier and network
 
 - **False operating point through vcm.** Bench loads and the 480 ohm mixer stand-ins returned to the bias block's vcm divider (4.8 kOhm Thevenin). In amp_gain the operating point came out with the outputs at vdd, and in one csb_ac mismatch sample ngspice settled with vcm and every baseband node near 0.13 V (h3_ratio 2.55). The loads then returned to an ideal buffered copy of vcm, and nothing on the chip draws DC current from vcm.

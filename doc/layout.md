@@ -78,3 +78,84 @@ lo_phase at tt with the extracted core gives a gate gap of 25.2 ps (overlap_ps =
 ### Simulation time
 
 Magic's flat extraction carries every switch finger and every MIM unit as its own device (288 transistors and 319 capacitors in place of 24 and 9). lo_phase took 41.9 s of ngspice time at tt on it against 11.8 s on the schematic, and rx205 979 s against 608 s. layout/extract.tcl therefore extracts the same GDS with parallel devices merged (24 transistors, every capacitor and every wiring capacitance kept), and both configurations simulate that netlist through their `extracted` key. A 100 ns stretch of rx205 at tt then takes about 10 % longer than on the schematic. The pex check of `signoff run` accepts it as the project's own netlist.
+
+## Network phase
+
+layout/csb_phase.tcl draws csb_phase, one output phase of the circulant network, from Magic's res_high_po_0p35 and nfet_01v8 generators. `make layout-csb_phase` writes build/layout/csb_phase.gds and extracts it, and doc/csb_phase_layout.png is drawn from that GDS with layout/layout_png.py.
+
+![csb_phase layout](csb_phase_layout.png)
+
+### Strip array
+
+The 79 unit strips (0.35 x 61.3 um) sit in one row of 83 columns at a pitch of 0.83 um, with two dummy columns at each end. Every unit is drawn as two half strips of 30.65 um in series, one above and one below a routing gap at mid-height, so every unit has the same four heads. A split single-strip bit then weighs exactly one unit, which a split bit among whole strips would not (see the design failures note, Network phase layout).
+
+The order is computed by layout/csb_order.tcl and checked by tests/csb_order.test:
+
+- leg0_b0, the unit of the code table, fills the centre column;
+- the other four single-strip bits are mirrored beside it, leg3_b5 in both upper halves and leg5_b5 in both lower halves of the columns at one pitch, leg2_b9 and leg6_b11 likewise at two pitches;
+- every other bit has half its units left of the centre, spread evenly by their ideal places, and the mirror image on the right, so no bit of eight or more strips has two neighbouring columns.
+
+The halves of a split bit are joined by an m1 track in the gap. Its far end reaches the rest of its leg on m3: an upper-row bit goes down from its right-hand top head to its bit bus, and out comes down to the left-hand bottom head of a lower-row bit. The centre column joins its halves on m2, so that the tracks can pass under it. The script prints every bit's centroid and stops if one lies more than one pitch from the centre. All 19 lie at 0.000 pitch.
+
+The dummy columns are joined at mid-height like the units. Their top heads go to vss through a bar and an m1 strap at each side of the array, and their bottom heads run straight down to the vss rail.
+
+### Switches and lines
+
+The 19 switches stand in one row under the array, in schematic order, each 2.5 um wide per unit strip at L = 0.15 um with the schematic's fingers (5 um per finger from two strips up). Each keeps the generator's guard ring, tied on m1 to the vss rail above the row. The drain strips rise on m3 to their bit bus, one m2 bus per bit between the array and the rail, where the bottom heads of that bit's strips land on m1 droppers. The source strips go down on m2 to the in lines, and the gate pads join an m1 spine that runs down to the code line.
+
+The fifteen code lines are m2 lines, 0.5 um wide at 0.8 um pitch, straight across the whole cell width. All eight phases are this one cell, so each code line has the same wiring in every phase: 14 to 24 fF in the extracted netlist, besides the gates. out carries 28.5 fF of wiring (23.6 fF of it to vss), where the schematic carried a 38 fF estimate.
+
+| Port | Layer | Place |
+|---|---|---|
+| out | m1 | bus over the top heads |
+| in0, in2, in3, in5, in6 | m3 | lines under the switches, labelled at the left edge |
+| code0 to code14 | m2 | lines under the in lines, labelled at the left edge |
+| vss | m1 | rail between the bit buses and the switches |
+| vdd | m1 | rail along the bottom edge, tied to no device, as in the schematic |
+
+### Results
+
+The cell measures 70.46 x 116.55 um (8,212 um2, figure csb_phase.area_um2). `signoff run signoff/csb_phase.toml` at 734f391, on the layout of 91dafee, takes 19 s and ends in SIGNOFF PASS (the code_weights row takes 11 s):
+
+| Check | Result | Time |
+|---|---|---|
+| drc | no violation in the kit's KLayout deck or Magic's full rules | 8 s |
+| lvs | 38 devices and 23 ports match | 2 s |
+| pex | 637.6 fF of wiring, no resistors | 2 s |
+| faults | tests/faults/csb_phase_switch_finger_short.patch, code4's switch with 7 fingers (35 um), caught by LVS | 6 s |
+
+code_weights holds at every corner on the extracted phase (no mismatch samples):
+
+| Corner | weight_error_pct |
+|---|---|
+| tt | 0.036 |
+| ss_hot | 0.084 |
+| ss_cold | 0.037 |
+| ff_cold | 0.027 |
+
+The extracted netlist has 166 resistors (158 unit halves and 8 dummy halves), 42 transistors (one per finger, because csb_phase is extracted without merging) and 838 wiring capacitors. layout/extract.tcl writes each strip with the schematic's scalable res_high_po model.
+
+### On the whole circuit
+
+We ran csb_legs and csb_ac at tt through the whole-circuit configuration, first with csb_phase as schematic (no wire-load capacitor) and then with its `[[cell]]` entry for the extracted phase (`signoff sim signoff/easel_octet.toml BENCH --corner tt` on two cores, the schematic runs at a84fd10 and the extracted ones at 734f391). No other bench was run on the extracted phase.
+
+| Figure | Schematic | Extracted |
+|---|---|---|
+| unit conductance g_b0_us | 16.000 | 15.771 |
+| weight_error_pct | 0.040 | 0.036 |
+| yb1_re_ms | 2.8883 | 2.8570 |
+| yb1_im_ms | -2.7864 | -2.7384 |
+| yb3_re_ms | 15.528 | 15.314 |
+| yb3_im_ms | 2.4084 | 2.4402 |
+| h3_ratio | 5.3761 | 5.3602 |
+| h3_ratio over 30 samples | 5.3327 to 5.4104 | 5.3231 to 5.3871 |
+| h3_magnitude | 3.9154 | 3.9185 |
+| sign_yb1_im_ms | -0.41792 | -0.3878 |
+| sign_im_yb1 | -1 | -1 |
+| csb_legs wall time | 3.1 s | 7.9 s |
+| csb_ac wall time (31 runs) | 122 s | 319 s |
+| csb_ac CPU time | 220 s | 597 s |
+
+The unit is 1.4 % lighter than on the schematic because of the two extra heads of every split unit, and the codes were computed on the schematic's unit. Y_B,1 of the H3 = 5 code moves by 1.1 % in its real part and 1.7 % in its imaginary part, and Im(Y_B,1) of the sign-check code by 7 %, which the unit alone does not explain. We have not yet split that change between the unit and the wiring capacitance on the in and out pins. h3_ratio moves by 0.3 % and holds its row in every sample.
+
+One nominal csb_ac run takes 17.0 s of ngspice time on the extracted phase against 4.2 s on the schematic. In scratch runs of that deck, dropping the wiring capacitors saved 4.3 s and merging the switch fingers 3.4 s, and most of the rest is the 1,328 strip instances of the eight phases. The whole-circuit transients have not been run on the extracted phase, and their time against the 1.3 times allowed is not known yet.
