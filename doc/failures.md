@@ -26,7 +26,12 @@ Each entry is a failure met while the first-cut circuits were designed at typica
 - **Capacitor tabs too close to the bottom plate.** The first m4 tab that brings each MIM top plate to the channel dropped to m3 0.5 um beyond the bottom plate, against 1.34 um for unrelated m3 (capm.11, capm.2b). The via3 now sits 1.6 um beyond the plate.
 - **Drain and source stubs one strip apart.** With stubs at every end strip, the four-finger output NMOS and the 0.25 um dummies put a drain stub 0.54 um from a source stub, and both DRC decks flagged m3 spacing at every such device. Drain stubs now keep three strips from any source stub, and devices of two fingers or fewer take their drain stub past the last strip.
 - **Series strips raised the gain.** Resistors first drawn as two strips in series passed LVS, but each strip adds its own head resistance in the kit's model, and A rose from 27.4 to 30.1 at ss_hot with the lag under the deep load at 3.05 degrees. Every resistor short enough for its row is now one strip, and A and the lag match the schematic and the budget.
-- **RTAIL cannot be drawn.** res_high_po 7.64/0.31 has a body under the 0.35 um minimum length (P+ poly.1a) and its heads come 0.15 um apart on li (li.3). It is drawn at the schematic's size and left open for the amplifier design.
+- **RTAIL could not be drawn.** res_high_po 7.64/0.31 has a body under the 0.35 um minimum length (P+ poly.1a) and its heads come 0.15 um apart on li (li.3). It is now 8.56/0.5, which the kit's model puts at the same 68 ohm at tt (67.3 ohm for 8.65/0.5 and 68.0 ohm for 7.64/0.31 in a one-resistor operating point), so the tail current holds.
+
+## Network phase layout
+
+- **Extraction swapped the resistor model.** Magic extracts a 0.35 um res_high_po strip as sky130_fd_pr__res_high_po_0p35, the kit's fixed-width model, which reads 68.8 kOhm at tt for 0.35 x 61.3 um where the scalable model of the schematic reads 60.5 kOhm (scratch ngspice run). Signoff's LVS takes both as one device, so only the simulations would have shown a unit 13.7 % heavier. layout/extract.tcl now writes such strips as the scalable model with their width. Which of the two kit models is nearer to silicon is not settled here.
+- **Split single-strip bits read light.** Design review R32 allows the five single-strip bits to be split into two half strips in series. Each half has its own heads, so a split bit reads 1.58 % more resistance than a whole strip at 27 C and 1.72 % at -40 C (scratch ngspice runs of the kit model). code_weights compares every bit with code0, so it would have spent most of its 2 % on this. Every unit strip is split instead, which keeps code_weights at 0.027 to 0.084 % over the four corners and makes the unit 1.4 % lighter than on the schematic (15.77 against 16.00 uS at tt, csb_legs).
 
 ## Amplifier and network
 
