@@ -30,7 +30,7 @@ proc device {type args} {
 }
 
 # Resistor strips from the generator's drawing procedure. The generator's
-# check clamps each variant to one width, so the 0.92, 3.8 and 7.64 um
+# check clamps each variant to one width, so the 0.92, 3.8 and 9.04 um
 # strips of the schematic are drawn by calling the procedure directly.
 proc strips {w l nx viagb} {
     global generated
@@ -386,7 +386,7 @@ dummies pfet_01v8_lvt 10 0.5
 new_row vdd
 mos_pair pfet_01v8_lvt [expr {1350.0 / 140}] 0.5 70 {tail_s tail ibias vdd} {tail_s tail ibias vdd}
 dummies pfet_01v8_lvt [expr {1350.0 / 140}] 0.5
-set tail_res [res_group -1 8.56 0.5 1 2.0]
+set tail_res [res_group -1 9.04 0.6 1 2.0]
 res_term $tail_res 0 tail_s
 res_term_bottom $tail_res 0 vdd 2.0
 mos 1 pfet_01v8_lvt 12 0.5 2 {ref_s ibias ibias vdd}

@@ -30,7 +30,7 @@ C {devices/lab_pin.sym} 20 410 0 0 {name=l8 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -20 380 0 1 {name=l9 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 20 350 0 0 {name=l10 sig_type=std_logic lab=tail_s}
 C {devices/lab_pin.sym} 20 380 0 0 {name=l11 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} 380 380 0 0 {name=RTAIL W=8.56 L=0.5 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 380 380 0 0 {name=RTAIL W=9.04 L=0.6 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 380 350 0 0 {name=l12 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 380 410 0 0 {name=l13 sig_type=std_logic lab=tail_s}
 C {devices/lab_pin.sym} 360 380 0 1 {name=l14 sig_type=std_logic lab=vss}

@@ -26,7 +26,7 @@ Each entry is a failure met while the first-cut circuits were designed at typica
 - **Capacitor tabs too close to the bottom plate.** The first m4 tab that brings each MIM top plate to the channel dropped to m3 0.5 um beyond the bottom plate, against 1.34 um for unrelated m3 (capm.11, capm.2b). The via3 now sits 1.6 um beyond the plate.
 - **Drain and source stubs one strip apart.** With stubs at every end strip, the four-finger output NMOS and the 0.25 um dummies put a drain stub 0.54 um from a source stub, and both DRC decks flagged m3 spacing at every such device. Drain stubs now keep three strips from any source stub, and devices of two fingers or fewer take their drain stub past the last strip.
 - **Series strips raised the gain.** Resistors first drawn as two strips in series passed LVS, but each strip adds its own head resistance in the kit's model, and A rose from 27.4 to 30.1 at ss_hot with the lag under the deep load at 3.05 degrees. Every resistor short enough for its row is now one strip, and A and the lag match the schematic and the budget.
-- **RTAIL could not be drawn.** res_high_po 7.64/0.31 has a body under the 0.35 um minimum length (P+ poly.1a) and its heads come 0.15 um apart on li (li.3). It is now 8.56/0.5, which the kit's model puts at the same 68 ohm at tt (67.3 ohm for 8.65/0.5 and 68.0 ohm for 7.64/0.31 in a one-resistor operating point), so the tail current holds.
+- **RTAIL could not be drawn.** res_high_po 7.64/0.31 has a body under the 0.35 um minimum length (P+ poly.1a) and its heads come 0.15 um apart on li (li.3). At 0.5 um, the generator's shortest, Magic still finds a sliver of body under 0.35 um, so it is now 9.04/0.6, which the kit's model puts at the 68.0 ohm of 7.64/0.31 at tt (a one-resistor operating point at 27 C), so the tail current holds.
 
 ## Network phase layout
 
