@@ -236,6 +236,122 @@ test command-line-rx605 {rx605 prints the deep-code figures from three tables} -
     }
 } -result {6.02 12.04 26.02 -20.00}
 
+# OUTPUT FIGURES
+
+# Writes a table whose pairs each carry the 5 MHz tone with its second and
+# third harmonics, a 200 MHz ripple, an offset and a common mode. A pair is a
+# dict of amplitude, phase (deg), hd2 and hd3 (ratios to the tone), ripple
+# (V), offset (V) and cm (V); missing entries take the defaults below.
+proc write_pairs {name pairs} {
+    set pi [expr {acos(-1.0)}]
+    set defaults {amplitude 0.2 phase 10.0 hd2 0.0 hd3 0.0 ripple 0.0 offset 0.0 cm 0.45}
+    set path [file join $::scratch $name]
+    set handle [open $path w]
+    puts -nonewline $handle "time v(src) v(rf_in)"
+    for {set j 0} {$j < 4} {incr j} {
+        puts -nonewline $handle " v(bb_p$j) v(bb_n$j)"
+    }
+    puts $handle " p_supply"
+    set t [expr {$baseband::start - 10e-9}]
+    set end [expr {$baseband::start + $baseband::window + 12e-9}]
+    set step 0
+    while {$t <= $end} {
+        set wr [expr {2 * $pi * 205e6 * $t}]
+        set line [format "%.12e %.9e %.9e" $t [expr {10e-3 * cos($wr)}] [expr {5.5e-3 * cos($wr)}]]
+        foreach pair $pairs j {0 1 2 3} {
+            set pair [dict merge $defaults $pair]
+            dict with pair {
+                set w [expr {2 * $pi * 5e6 * $t + ($phase + 45.0 * $j) * $pi / 180.0}]
+                set v [expr {$amplitude * (cos($w) + $hd2 * cos(2 * $w + 0.7) + $hd3 * sin(3 * $w - 0.4)) \
+                             + $ripple * cos(2 * $pi * 200e6 * $t + 1.1) + $offset}]
+            }
+            append line [format " %.9e %.9e" [expr {$cm + $v / 2}] [expr {$cm - $v / 2}]]
+        }
+        append line " 0.02"
+        puts $handle $line
+        incr step
+        set t [expr {$t + (($step % 3) ? 17e-12 : 23e-12)}]
+    }
+    close $handle
+    return $path
+}
+
+proc same_pairs {pair} {
+    return [list $pair $pair $pair $pair]
+}
+
+proc rounded {figures {digits 2}} {
+    set result {}
+    dict for {name value} $figures {
+        lappend result $name [format %.${digits}f $value]
+    }
+    return $result
+}
+
+test outputs-known {ripple, offset, common mode and harmonics of one pair} -body {
+    set pair {hd2 0.01 hd3 0.001 ripple 0.02 offset 0.01 cm 0.45}
+    set table [baseband::read_table [write_pairs known.dat [same_pairs $pair]]]
+    rounded [baseband::pair_figures $table 2] 3
+} -result {lo_ripple_mv 20.000 offset_mv 10.000 cm_v 0.450 hd2_dbc -40.000 hd3_dbc -60.000}
+
+test outputs-negative-offset {a negative offset keeps its sign on the pair and its size in the worst} -body {
+    set table [baseband::read_table [write_pairs negative.dat [same_pairs {offset -0.0015}]]]
+    list [format %.3f [dict get [baseband::pair_figures $table 0] offset_mv]] \
+         [format %.3f [dict get [baseband::worst_outputs [baseband::output_figures $table]] offset_mv]]
+} -result {-1.500 1.500}
+
+test outputs-ripple-not-tone {a pair with no ripple reads none beside a large tone and offset} -body {
+    set table [baseband::read_table [write_pairs clean.dat [same_pairs {amplitude 0.3 offset 0.005}]]]
+    expr {[dict get [baseband::pair_figures $table 1] lo_ripple_mv] < 1e-3}
+} -result 1
+
+test outputs-silent {a pair without the baseband tone fails} -body {
+    set table [baseband::read_table [write_pairs silent_pair.dat [list {} {} {amplitude 0.0} {}]]]
+    baseband::output_figures $table
+} -returnCodes error -result {output 2 has no baseband tone}
+
+test outputs-worst-first {the worst pair comes first} -body {
+    set pairs [list \
+        {ripple 0.040 offset -0.003 cm 0.40 hd2 0.02 hd3 0.004} \
+        {ripple 0.030 offset 0.001 cm 0.44 hd2 0.01 hd3 0.002} \
+        {ripple 0.020 offset 0.002 cm 0.46 hd2 0.01 hd3 0.002} \
+        {ripple 0.010 offset 0.0005 cm 0.50 hd2 0.005 hd3 0.001}]
+    set table [baseband::read_table [write_pairs worst_first.dat $pairs]]
+    rounded [baseband::worst_outputs [baseband::output_figures $table]]
+} -result {lo_ripple_mv 40.00 offset_mv 3.00 cm_low_v 0.40 cm_high_v 0.50 hd2_dbc -33.98 hd3_dbc -47.96}
+
+test outputs-worst-last {the worst pair comes last} -body {
+    set pairs [list \
+        {ripple 0.010 offset 0.0005 cm 0.50 hd2 0.005 hd3 0.001} \
+        {ripple 0.020 offset 0.002 cm 0.46 hd2 0.01 hd3 0.002} \
+        {ripple 0.030 offset 0.001 cm 0.44 hd2 0.01 hd3 0.002} \
+        {ripple 0.040 offset -0.003 cm 0.40 hd2 0.02 hd3 0.004}]
+    set table [baseband::read_table [write_pairs worst_last.dat $pairs]]
+    rounded [baseband::worst_outputs [baseband::output_figures $table]]
+} -result {lo_ripple_mv 40.00 offset_mv 3.00 cm_low_v 0.40 cm_high_v 0.50 hd2_dbc -33.98 hd3_dbc -47.96}
+
+test command-line-rx205-outputs {rx205 prints the output figures of each pair and the worst} -body {
+    set pairs [list {ripple 0.017} {ripple 0.037 offset 0.0021 cm 0.511} {cm 0.404 hd3 0.000631} {hd2 0.001}]
+    set output [exec tclsh [file join [file dirname [info script]] .. tools baseband.tcl] rx205 [write_pairs rx205_outputs.dat $pairs]]
+    lmap name {lo_ripple_out0_mv lo_ripple_out1_mv lo_ripple_mv offset_out1_mv offset_mv cm_out2_v cm_low_v cm_high_v
+               hd2_out3_dbc hd3_out2_dbc hd2_dbc hd3_dbc} {
+        if {![regexp -line "^$name = (\\S+)$" $output -> value]} {
+            error "no $name"
+        }
+        format %.2f $value
+    }
+} -result {17.00 37.00 37.00 2.10 2.10 0.40 0.40 0.51 -60.00 -64.00 -60.00 -64.00}
+
+test outputs-missing-column {a table that lacks one output fails} -body {
+    exec tclsh [file join [file dirname [info script]] .. tools baseband.tcl] rx205 \
+        [file join [file dirname [info script]] cases baseband_no_bb_n3.dat]
+} -returnCodes error -match glob -result {*table has no column v(bb_n3)}
+
+test outputs-garbled {a table with a garbled output value fails} -body {
+    exec tclsh [file join [file dirname [info script]] .. tools baseband.tcl] rx205 \
+        [file join [file dirname [info script]] cases baseband_garbled.dat]
+} -returnCodes error -match glob -result {*line 3: '0.4x7' is not a number}
+
 # BROKEN INPUTS
 
 test missing-file {a missing table fails} -body {

@@ -4,6 +4,7 @@ namespace eval baseband {
     variable pi [expr {acos(-1.0)}]
     variable emf 10e-3         ;# source EMF amplitude, volts
     variable f_if 5e6          ;# baseband tone
+    variable f_lo 200e6
     variable window 200e-9     ;# one baseband period
     variable start 125e-9      ;# end of settling, gain and S11
     variable start_rx605 40e-9  ;# gain, rejection and S11 of the deep code, settled from 40 ns
@@ -144,6 +145,63 @@ proc baseband::rejection_db {table_h3_1 table_h3_5} {
     return [smallest [lmap a $reference b $tuned {expr {$a - $b}}]]
 }
 
+# OUTPUT FIGURES
+
+# Over the one IF period of the window, which holds 40 LO periods, the mean,
+# the IF tone, its harmonics and the LO ripple are orthogonal to each other.
+proc baseband::pair_figures {table j} {
+    variable f_if
+    variable f_lo
+    variable start
+    variable window
+    set times [column $table time]
+    set positive [column $table v(bb_p$j)]
+    set negative [column $table v(bb_n$j)]
+    set difference [lmap p $positive n $negative {expr {$p - $n}}]
+    set common [lmap p $positive n $negative {expr {0.5 * ($p + $n)}}]
+
+    set fundamental [magnitude [phasor $times $difference $f_if $start $window]]
+    if {$fundamental <= 0} {
+        error "output $j has no baseband tone"
+    }
+    set figures [dict create]
+    dict set figures lo_ripple_mv [expr {1e3 * [magnitude [phasor $times $difference $f_lo $start $window]]}]
+    dict set figures offset_mv [expr {1e3 * [mean $times $difference $start $window]}]
+    dict set figures cm_v [mean $times $common $start $window]
+    foreach order {2 3} {
+        set harmonic [magnitude [phasor $times $difference [expr {$order * $f_if}] $start $window]]
+        if {$harmonic <= 0} {
+            error "output $j has no power at all at harmonic $order"
+        }
+        dict set figures hd${order}_dbc [expr {20.0 * log10($harmonic / $fundamental)}]
+    }
+    return $figures
+}
+
+proc baseband::output_figures {table} {
+    set result {}
+    for {set j 0} {$j < 4} {incr j} {
+        lappend result [pair_figures $table $j]
+    }
+    return $result
+}
+
+# Worst of the four pairs: the largest ripple, offset magnitude and
+# distortion, and both ends of the common mode
+proc baseband::worst_outputs {pairs} {
+    foreach name {lo_ripple_mv offset_mv cm_v hd2_dbc hd3_dbc} {
+        set $name [lmap figures $pairs {dict get $figures $name}]
+    }
+    set worst [dict create]
+    dict set worst lo_ripple_mv [tcl::mathfunc::max {*}$lo_ripple_mv]
+    dict set worst offset_mv [tcl::mathfunc::max {*}[lmap value $offset_mv {expr {abs($value)}}]]
+    dict set worst cm_low_v [tcl::mathfunc::min {*}$cm_v]
+    dict set worst cm_high_v [tcl::mathfunc::max {*}$cm_v]
+    dict set worst hd2_dbc [tcl::mathfunc::max {*}$hd2_dbc]
+    dict set worst hd3_dbc [tcl::mathfunc::max {*}$hd3_dbc]
+    return $worst
+}
+
 # EIGENMODES
 
 # Odd eigenmode phasors {k M_k ..} of the four differential outputs at the
@@ -223,6 +281,20 @@ proc baseband::main {arguments} {
             puts [format "s11_db = %.4f" [s11_db $table 205e6]]
             puts [format "power_mw = %.4f" [power_mw $table]]
             puts [format "sequence_error_deg = %.4f" [sequence_error_deg $table]]
+
+            # Output figures, no rows
+            set pairs [output_figures $table]
+            foreach figures $pairs j {0 1 2 3} {
+                dict for {name value} $figures {
+                    set cut [string last _ $name]
+                    set stem [string range $name 0 [expr {$cut - 1}]]
+                    set unit [string range $name [expr {$cut + 1}] end]
+                    puts [format "%s_out%d_%s = %.4f" $stem $j $unit $value]
+                }
+            }
+            dict for {name value} [worst_outputs $pairs] {
+                puts [format "%s = %.4f" $name $value]
+            }
         }
         rx605 {
             variable start
