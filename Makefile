@@ -1,6 +1,6 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist layout $(addprefix layout-,$(DRAWN)) layout-png rx205 test check signoff codes crossings s11 blocker blocker-tran plots datasheet clean
+.PHONY: all netlist layout $(addprefix layout-,$(DRAWN)) layout-png rx205 test check signoff codes crossings s11 blocker blocker-tran outputs plots datasheet clean
 
 all: rx205
 
@@ -58,6 +58,11 @@ blocker: netlist
 # never by CI; make blocker reads its 1 dB points
 blocker-tran: netlist
 	tclsh tools/blocker_tran.tcl tt ss_hot
+
+# Output figures of rx205 at reltol = 1e-4 at every corner, run by hand and
+# never by CI, two runs at a time
+outputs: netlist layout-mixer_core
+	tclsh tools/outputs.tcl doc/outputs.md
 
 # Datasheet figures from a finished sign-off run, named by RUN_NAME
 RUN ?= build/signoff/easel_octet
