@@ -222,7 +222,8 @@ proc outputs::main {arguments} {
     set report [lindex $arguments 0]
 
     set commit [exec git describe --always --dirty --abbrev=7]
-    set queue $corners
+    # Cold corners first, as the slowest
+    set queue [lsort -command {apply {{a b} {expr {[string match *_cold $b] - [string match *_cold $a]}}}} $corners]
     set running 0
     set results [dict create]
     set failures {}
