@@ -20,7 +20,7 @@ Three codes are supported. The H3 = 1 code gives the match and the gain. The H3 
 
 | Pin | Direction | Level or range | Function |
 |---|---|---|---|
-| rf_in | input | 50 ohm source, AC-coupled on chip (Cac, 55 pF) | RF input, 100 to 300 MHz |
+| rf_in | input | 50 ohm source, AC-coupled on chip (Cac, 55 pF) | RF input, 203 to 208 MHz |
 | clk_in | input | 0 to vdd square wave, 800 MHz, 50 ps edges | LO reference, divided by four in the pulse ring |
 | ibias | input | 20 uA into the pin | bias reference for the amplifiers and vcm |
 | code0 to code14 | input | CMOS, 0 or vdd, static | network code, driven by csb_ctrl |
@@ -30,6 +30,8 @@ Three codes are supported. The H3 = 1 code gives the match and the gain. The H3 
 
 Output pair j carries bb_p[j] - bb_n[j]. For a tone above the LO, pair j leads pair 0 by j x 45 degrees.
 
+The LO is fixed at 200 MHz, a quarter of the 800 MHz clock, and no tuning range has been measured. At that LO the model sweep of `make s11` at commit 39be279 (Model: S11 and conversion) puts S11 at or below -10 dB from 199 to 211 MHz at tt and from 203 to 208 MHz at every corner with both codes. The RF band given for rf_in is that common band. The transistor benches take the wanted tone at 205 MHz only.
+
 ## Operating conditions
 
 | Condition | Minimum | Typical | Maximum | Unit |
@@ -38,6 +40,7 @@ Output pair j carries bb_p[j] - bb_n[j]. For a tone above the LO, pair j leads p
 | Temperature | -40 | 27 | 85 | C |
 | clk_in frequency | | 800 | | MHz |
 | LO frequency | | 200 | | MHz |
+| RF input frequency, S11 at most -10 dB | 203 | 205 | 208 | MHz |
 | Bias current into ibias | | 20 | | uA |
 | Baseband load per output | | 0.2 | | pF |
 | csb_ctrl clock | | 50 | | MHz |
@@ -86,15 +89,15 @@ The noise figure is an estimate. ngspice has no periodic noise analysis and its 
 
 The amplifier gain is A = gm R_FB (1 - loss), where gm is that of the input pair, which runs in moderate inversion at the bench current, and R_FB is a res_high_po shunt resistor. With the constant 20 uA into ibias that the characterization uses, A under the H3 = 1 load spans 19.9 to 37.1 over the five crossings of the specification's ranges, and 17.9 to 35.0 under the other loads (crossing notes). Most of that span follows the poly resistance, and less of it the temperature: A rises by 34 % from low to high passives at ff, 1.62 V, 85 C, and by 8 % from 85 C to -40 C at ss, 1.62 V, low passives.
 
-A bench current that tracks the poly resistance holds A inside 20 to 35. The table gives A at each crossing under three laws of the bias current, from SIGNOFF ERROR: there is no corner CROSSING; there are tt, ss_hot, ss_cold, ff_cold, ss_cold_low_rc, ss_hot_low_rc, ff_hot_low_vdd, ff_hot_low_vdd_high_rc, ff_cold_high_rc on the circuit of 80c201d (2026-12-21). The current inversely proportional to the poly resistance is 20 uA scaled by the kit's sheet-resistance factor of res_high_po at that corner (0.862 low, 1.138 high), as a fixed voltage across an on-chip res_high_po would give. The PTAT current is 20 uA at 27 C.
+A bench current that tracks the poly resistance holds A inside 20 to 35. The table gives A at each crossing under three laws of the bias current, from `signoff sim crossings/easel_octet.toml amp_gain --corner CROSSING --samples 0 --at ibias_ua=20,PTAT,POLY -j 1` at commit 66eee21, with PTAT and POLY the two currents of that crossing given in the table. The current inversely proportional to the poly resistance is 20 uA divided by the kit's sheet-resistance factor of res_high_po at that corner (0.862 low, 1.138 high), as a fixed voltage across an on-chip res_high_po would give. The PTAT current is 20 uA at 27 C.
 
-| Crossing | Constant 20 uA, A (H3 = 1, H3 = 5, deep) | PTAT, A | Inverse of poly resistance, A |
-|---|---|---|---|
-| ss, 1.62 V, -40 C, low passives | 21.5, 20.1, 19.7 | 16.1, 15.0, 14.6 | 25.0, 23.5, 23.0 |
-| ss, 1.62 V, 85 C, low passives | 19.9, 18.4, 17.9 | 23.3, 21.6, 21.1 | 22.7, 21.1, 20.5 |
-| ff, 1.62 V, 85 C, low passives | 21.3, 19.6, 19.1 | 24.5, 22.6, 22.0 | 23.9, 22.1, 21.5 |
-| ff, 1.62 V, 85 C, high passives | 28.6, 26.1, 25.3 | 32.6, 29.8, 28.9 | 25.8, 23.5, 22.8 |
-| ff, 1.98 V, -40 C, high passives | 37.1, 35.0, 34.3 | 30.0, 28.1, 27.5 | 33.3, 31.3, 30.6 |
+| Crossing | Constant 20 uA, A (H3 = 1, H3 = 5, deep) | PTAT current | PTAT, A | Inverse of poly resistance, current | Inverse of poly resistance, A |
+|---|---|---|---|---|---|
+| ss, 1.62 V, -40 C, low passives (ss_cold_low_rc) | 21.5, 20.1, 19.7 | 15.54 uA | 16.1, 15.0, 14.6 | 23.2 uA | 25.0, 23.5, 23.0 |
+| ss, 1.62 V, 85 C, low passives (ss_hot_low_rc) | 19.9, 18.4, 17.9 | 23.86 uA | 23.3, 21.6, 21.1 | 23.2 uA | 22.7, 21.1, 20.5 |
+| ff, 1.62 V, 85 C, low passives (ff_hot_low_vdd) | 21.3, 19.6, 19.1 | 23.86 uA | 24.5, 22.6, 22.0 | 23.2 uA | 23.9, 22.1, 21.5 |
+| ff, 1.62 V, 85 C, high passives (ff_hot_low_vdd_high_rc) | 28.6, 26.1, 25.3 | 23.86 uA | 32.6, 29.8, 28.9 | 17.57 uA | 25.8, 23.5, 22.8 |
+| ff, 1.98 V, -40 C, high passives (ff_cold_high_rc) | 37.1, 35.0, 34.3 | 15.54 uA | 30.0, 28.1, 27.6 | 17.57 uA | 33.3, 31.3, 30.7 |
 
 A PTAT current over-corrects at the cold end, because the pair is not deep enough in weak inversion for gm to follow 1/VT. The amplifier current follows the bias current in proportion (2.56 mA a channel at tt with 20 uA), so a higher current also raises the total power.
 
