@@ -127,7 +127,7 @@ proc outputs::report {results commit} {
 
     lappend lines "" "## Each pair" "" \
         "The offset keeps its sign, positive where bb_p\[j\] sits above bb_n\[j\]." ""
-    lappend lines [string map {"| Unit |" "| Pair | Unit |"} $header] [string map {"|---|---|" "|---|---|---|"} $rule]
+    lappend lines [string map {"| Unit |" "| Pair | Unit |"} $header] "|---$rule"
     foreach {stem label unit} $per_pair {
         for {set j 0} {$j < 4} {incr j} {
             set row "| $label | $j | $unit |"
@@ -162,6 +162,7 @@ proc outputs::start_next {} {
     set out [file join build outputs $corner]
     file delete -force $out
     file mkdir [file dirname $out]
+    file delete $out.seconds
     set pipe [open [list |signoff sim $config rx205 --corner $corner -j 1 --out $out 2>@1] r]
     fconfigure $pipe -blocking 0
     fileevent $pipe readable [list outputs::collect $pipe $corner $out]
@@ -174,7 +175,6 @@ proc outputs::start_next {} {
 proc outputs::collect {pipe corner out} {
     variable running
     variable started
-    variable results
     variable failures
     append ::outputs::text($pipe) [read $pipe]
     if {![eof $pipe]} {
@@ -190,16 +190,14 @@ proc outputs::collect {pipe corner out} {
     close $handle
 
     # The summary line is missing when ngspice voided the run
-    if {[catch {
-        if {$status || ![regexp -line "^rx205 $corner: " $text]} {
-            error "rx205 at $corner failed, see $out.log"
-        }
-        set figures [figures [file join $out spec rx205 $corner post.log]]
-    } message]} {
+    if {$status || ![regexp -line "^rx205 $corner: " $text]} {
+        set message "rx205 at $corner failed, see $out.log"
         lappend failures $message
         puts stderr $message
     } else {
-        dict set results $corner [dict create figures $figures seconds $seconds]
+        set handle [open $out.seconds w]
+        puts $handle [format %.1f $seconds]
+        close $handle
         puts [format "done rx205 at %s in %.0f s" $corner $seconds]
     }
     incr running -1
@@ -209,23 +207,74 @@ proc outputs::collect {pipe corner out} {
     }
 }
 
+# Figures and wall time of every corner from the run folders under folder,
+# with the commit that the runs were made on
+proc outputs::collect_runs {folder} {
+    variable corners
+    set path [file join $folder commit]
+    if {![file readable $path]} {
+        error "no record of the commit at $path"
+    }
+    set handle [open $path r]
+    set commit [string trim [read $handle]]
+    close $handle
+    if {![regexp {^[0-9a-f]{7,40}(-dirty)?$} $commit]} {
+        error "$path: '$commit' is not a commit"
+    }
+    set results [dict create]
+    foreach corner $corners {
+        set path [file join $folder $corner.seconds]
+        if {![file readable $path]} {
+            error "rx205 at $corner did not finish: no $path"
+        }
+        set handle [open $path r]
+        set seconds [string trim [read $handle]]
+        close $handle
+        if {![string is double -strict $seconds]} {
+            error "$path: '$seconds' is not a time"
+        }
+        set figures [figures [file join $folder $corner spec rx205 $corner post.log]]
+        dict set results $corner [dict create figures $figures seconds $seconds]
+    }
+    return [list $results $commit]
+}
+
+proc outputs::write_report {folder report} {
+    lassign [collect_runs $folder] results commit
+    set handle [open $report w]
+    puts -nonewline $handle [report $results $commit]
+    close $handle
+    puts "wrote $report"
+}
+
+# COMMAND LINE
+
+# With --report the notes are written again from the runs already in the
+# folder, and nothing is simulated
 proc outputs::main {arguments} {
     variable corners
     variable parallel
     variable queue
     variable running
-    variable results
     variable failures
+    set folder [file join build outputs]
+    if {[llength $arguments] == 2 && [lindex $arguments 0] eq "--report"} {
+        write_report $folder [lindex $arguments 1]
+        return
+    }
     if {[llength $arguments] != 1} {
-        error "usage: outputs.tcl REPORT"
+        error "usage: outputs.tcl ?--report? REPORT"
     }
     set report [lindex $arguments 0]
 
-    set commit [exec git describe --always --dirty --abbrev=7]
+    file mkdir $folder
+    set handle [open [file join $folder commit] w]
+    puts $handle [exec git describe --always --dirty --abbrev=7]
+    close $handle
+
     # Cold corners first, as the slowest
     set queue [lsort -command {apply {{a b} {expr {[string match *_cold $b] - [string match *_cold $a]}}}} $corners]
     set running 0
-    set results [dict create]
     set failures {}
     for {set i 0} {$i < $parallel} {incr i} {
         start_next
@@ -234,15 +283,7 @@ proc outputs::main {arguments} {
     if {[llength $failures]} {
         error "[llength $failures] runs failed, $report is left as it was"
     }
-
-    set ordered [dict create]
-    foreach corner $corners {
-        dict set ordered $corner [dict get $results $corner]
-    }
-    set handle [open $report w]
-    puts -nonewline $handle [report $ordered $commit]
-    close $handle
-    puts "wrote $report"
+    write_report $folder $report
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
