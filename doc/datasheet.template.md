@@ -85,6 +85,20 @@ Every figure in this table comes from {run}. The minimum and maximum are taken o
 
 The noise figure is an estimate. ngspice has no periodic noise analysis and its devices make no noise in a transient, so the noise of the amplifiers and the network is taken from .noise and carried through the harmonic LTI model.
 
+## Baseband outputs
+
+Beside the 5 MHz tone, each output pair carries ripple of the 200 MHz LO, an offset and the harmonics of the tone, around a common mode near vdd/4. The table gives them with the 205 MHz tone of 10 mV EMF and the H3 = 1 code (about 0.2 V differential at 5 MHz), from `make outputs` at commit 391eeca, which runs `signoff sim outputs/easel_octet.toml rx205 --corner CORNER` at each corner with `reltol=1e-4` (Output notes, which also give each pair). Each figure is read on bb_p[j] - bb_n[j], or on their mean for the common mode, over one IF period from 125 to 325 ns, which holds 40 LO periods. The ripple is the amplitude of the 200 MHz component, the offset is the mean, and HD2 and HD3 are the 10 and 15 MHz components against the 5 MHz tone. The worst of the four pairs is given. No limit applies to these figures.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | Unit |
+|---|---|---|---|---|---|
+| LO ripple at 200 MHz, largest pair | 42.46 | 58.60 | 47.04 | 44.82 | mV |
+| Offset, largest magnitude | 0.72 | 0.69 | 3.87 | 1.20 | mV |
+| Common mode, every pair | 0.462 | 0.411 | 0.404 | 0.511 | V |
+| HD2, worst pair | -72.4 | -69.3 | -28.9 | -61.0 | dBc |
+| HD3, worst pair | -62.2 | -60.8 | -29.6 | -61.9 | dBc |
+
+The tighter tolerance is needed because at the default reltol of 1e-3 the numerical residual of the transient reads as HD2 and HD3 near -45 dBc at ss_cold and ff_cold. At ss_cold the figures do not describe the tone. In that run every output swings from 0.04 to 0.91 V in a differential oscillation near 270 MHz, and its spectrum lies near -30 dBc in every bin from 10 to 45 MHz. `signoff sim signoff/easel_octet.toml rx205 --corner ss_cold` at 391eeca, at the default reltol, oscillates in the same way, so it is not a matter of the tolerance. The same reltol = 1e-4 run at 391eeca with the bb_amp schematic of 083b233, which lacks the cross-coupled lead capacitors, does not oscillate and gives 21.4 mV of ripple, 0.63 mV of offset, HD2 of -76.4 dBc and HD3 of -60.3 dBc. No row of the specification catches the oscillation, and it stays open until the amplifier is changed.
+
 ## Amplifier gain and the bias current
 
 The amplifier gain is A = gm R_FB (1 - loss), where gm is that of the input pair, which runs in moderate inversion at the bench current, and R_FB is a res_high_po shunt resistor. With the constant 20 uA into ibias that the characterization uses, A under the H3 = 1 load spans 19.9 to 37.1 over the five crossings of the specification's ranges, and 17.9 to 35.0 under the other loads (crossing notes). Most of that span follows the poly resistance, and less of it the temperature: A rises by 34 % from low to high passives at ff, 1.62 V, 85 C, and by 8 % from 85 C to -40 C at ss, 1.62 V, low passives.
