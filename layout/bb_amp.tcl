@@ -357,7 +357,7 @@ mos 1 nfet_01v8 8 1 2 {vss rep_gate_n nbias vss}
 mos -1 nfet_01v8 7.15 1 2 {vss ab_p_bias nbias vss}
 mos 1 nfet_01v8 8 1 1 {vss cm_tail nbias vss}
 
-# shunt feedback, cascodes, class-AB NMOS, output NMOS and lead capacitors
+# shunt feedback, cascodes, class-AB NMOS, output NMOS and lead network
 new_row vss
 res_strip -1 1.41 14.35 gate_np outp
 res_strip 1 1.41 14.35 gate_nn outn
@@ -365,8 +365,10 @@ mos_pair nfet_01v8_lvt 10 0.25 12 {fold_p gate_np casc_bias vss} {fold_n gate_nn
 mos_pair nfet_01v8_lvt 10 0.5 8 {gate_np gate_pp ab_n_bias vss} {gate_nn gate_pn ab_n_bias vss}
 mos_pair nfet_01v8_lvt 12 0.25 4 {vss outp gate_np vss} {vss outn gate_nn vss}
 dummies nfet_01v8_lvt 12 0.25
-mim -1 8.6 gate_np outn
-mim 1 8.6 gate_nn outp
+mim -1 8.6 gate_np lead_p
+mim 1 8.6 gate_nn lead_n
+res_pair_strips -1 0.69 40 lead_p outn
+res_pair_strips 1 0.69 40 lead_n outp
 mos_pair nfet_01v8_lvt 4 0.5 1 {cm_tail cm_out cm_sense_up vss} {cm_tail cm_mirror vcm_up vss}
 mos -1 nfet_01v8 3 0.5 1 {cb_r casc_bias casc_bias vss}
 mos 1 nfet_01v8_lvt 2.88 0.25 1 {vss srv_n rep_gate_n vss}

@@ -1,11 +1,18 @@
 # Capacitance-only extraction of one drawn cell for simulation, the cell named
 # by the last argument. Parallel fingers of one device are merged into one
 # element with M, because finger-by-finger switches made the whole-circuit
-# transients 1.6 times slower for the same answer. csb_phase keeps every unit
-# strip as its own resistor, so that each strip draws its own mismatch.
+# transients 1.6 times slower for the same answer. The network phase's unit
+# strips are halves in series, which never merge, so every strip keeps its
+# own mismatch draw.
+#
+# Coupling capacitors under 0.5 fF are left out of the baseband cells. They
+# are 60 to 70 % of the elements but 1.4 % of the amplifier's wiring
+# capacitance and 13 % of the phase's, and they cost the whole-circuit
+# transients more than a tenth of their time. The core keeps every one.
 
 set cell [lindex $argv end]
-set merge [dict create mixer_core aggressive bb_amp aggressive csb_phase none]
+set merge [dict create mixer_core aggressive bb_amp aggressive csb_phase aggressive]
+set threshold [dict create mixer_core 0 bb_amp 0.5 csb_phase 0.5]
 if {![dict exists $merge $cell]} {
     puts stderr "extract: no drawn cell '$cell'; drawn cells are [dict keys $merge]"
     quit -noprompt
@@ -37,7 +44,7 @@ extract all
 ext2spice lvs
 ext2spice hierarchy off
 ext2spice subcircuit top on
-ext2spice cthresh 0
+ext2spice cthresh [dict get $threshold $cell]
 ext2spice merge [dict get $merge $cell]
 ext2spice -o $flat
 

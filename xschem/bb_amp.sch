@@ -143,13 +143,21 @@ C {sky130_fd_pr/res_high_po.sym} 380 1680 0 0 {name=RFBN W=1.41 L=14.35 mult=1 m
 C {devices/lab_pin.sym} 380 1650 0 0 {name=l94 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 380 1710 0 0 {name=l95 sig_type=std_logic lab=gate_nn}
 C {devices/lab_pin.sym} 360 1680 0 1 {name=l96 sig_type=std_logic lab=vss}
-T {LEAD CAPACITORS  0.15 pF from each output to the opposite NMOS output gate. Across the shunt stage they inject a current that leads the folded signal, which cancels the lag of the folding node under the drawn load: 0.3 fF per um of drain width there raised the deep-load lag at ss_hot from 2.69 to 3.33 degrees, and with these it is 2.52. Top plate on the gate, bottom plate on the low-impedance output} 760 1590 0 0 0.3 0.3 {}
+T {LEAD NETWORK  0.17 pF in series with 20 kOhm from each output to the opposite NMOS output gate. Across the shunt stage the capacitor injects a current that leads the folded signal, which wins back the lag of the folding node under the drawn load (3.38 degrees under the deep load at ss_hot on the drawn amplifier without it). The resistor holds the cross-coupling below the capacitor's reactance above about 50 MHz, because the bare capacitors made the receiver oscillate near 270 MHz at ss_cold. Top plate on the gate} 760 1590 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 760 1680 0 0 {name=CLEADP W=8.6 L=8.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 760 1650 0 0 {name=l300 sig_type=std_logic lab=gate_np}
-C {devices/lab_pin.sym} 760 1710 0 0 {name=l301 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 760 1710 0 0 {name=l301 sig_type=std_logic lab=lead_p}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 1680 0 0 {name=CLEADN W=8.6 L=8.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1140 1650 0 0 {name=l302 sig_type=std_logic lab=gate_nn}
-C {devices/lab_pin.sym} 1140 1710 0 0 {name=l303 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 1140 1710 0 0 {name=l303 sig_type=std_logic lab=lead_n}
+C {sky130_fd_pr/res_high_po.sym} 760 1800 0 0 {name=RLEADP W=0.69 L=40 mult=1 model=res_high_po spiceprefix=X}
+C {devices/lab_pin.sym} 760 1770 0 0 {name=l304 sig_type=std_logic lab=lead_p}
+C {devices/lab_pin.sym} 760 1830 0 0 {name=l305 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 740 1800 0 1 {name=l306 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1140 1800 0 0 {name=RLEADN W=0.69 L=40 mult=1 model=res_high_po spiceprefix=X}
+C {devices/lab_pin.sym} 1140 1770 0 0 {name=l307 sig_type=std_logic lab=lead_n}
+C {devices/lab_pin.sym} 1140 1830 0 0 {name=l308 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 1120 1800 0 1 {name=l309 sig_type=std_logic lab=vss}
 T {CMFB SENSE  74 kOhm per side} 0 1850 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 0 1940 0 0 {name=RSENSEP W=0.69 L=160 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 0 1910 0 0 {name=l97 sig_type=std_logic lab=outp}
