@@ -2,8 +2,8 @@
 # by the last argument. Parallel fingers of one device are merged into one
 # element with M, because finger-by-finger switches made the whole-circuit
 # transients 1.6 times slower for the same answer. The network phase's unit
-# strips are halves in series, which never merge, so every strip keeps its
-# own mismatch draw.
+# strips are halves in series, and the strings of one bit are written as one
+# string with M (layout/strings.tcl), whose mismatch the kit scales by M.
 #
 # Coupling capacitors under 0.5 fF are left out of the baseband cells. They
 # are 60 to 70 % of the elements but 1.4 % of the amplifier's wiring
@@ -11,6 +11,7 @@
 # transients more than a tenth of their time. The core keeps every one.
 
 set cell [lindex $argv end]
+set here [file dirname [file normalize [info script]]]
 set merge [dict create mixer_core aggressive bb_amp aggressive csb_phase aggressive]
 set threshold [dict create mixer_core 0 bb_amp 0.5 csb_phase 0.5]
 if {![dict exists $merge $cell]} {
@@ -116,17 +117,21 @@ foreach line $lines {
 }
 
 # KIT RESISTOR MODEL
-# Magic names a res_high_po strip of a fixed kit width by that width's own
-# model (sky130_fd_pr__res_high_po_0p35), which at tt reads 13.7 % above the
-# scalable model that the schematics simulate at the same size (68.8 against
-# 60.5 kOhm for 0.35 x 61.3 um). Such strips are written as the scalable model
-# with their width, so that the extracted view differs from the schematic by
-# its wiring alone.
+# Magic names a res_high_po strip of a fixed kit width by that width's
+# wrapper (sky130_fd_pr__res_high_po_0p35), which the kit defines as the
+# scalable model at that width. The strips are written as the scalable model
+# with their width, as the schematics name them.
 set body [lmap line $body {
     regsub {sky130_fd_pr__res_high_po_(\d)p(\d+) } $line {sky130_fd_pr__res_high_po w=\1.\2 }
 }]
 
 set extracted [lrange [regexp -all -inline {\S+} $header] 2 end]
+
+# STRINGS OF HALF STRIPS
+if {$cell eq "csb_phase"} {
+    source [file join $here strings.tcl]
+    set body [strings::merge $body $ports]
+}
 if {[lsort $extracted] ne [lsort $ports]} {
     puts stderr "extract: layout ports '$extracted' differ from schematic ports '$ports'"
     quit -noprompt

@@ -30,7 +30,7 @@ Each entry is a failure met while the first-cut circuits were designed at typica
 
 ## Network phase layout
 
-- **Extraction swapped the resistor model.** Magic extracts a 0.35 um res_high_po strip as sky130_fd_pr__res_high_po_0p35, the kit's fixed-width model, which reads 68.8 kOhm at tt for 0.35 x 61.3 um where the scalable model of the schematic reads 60.5 kOhm (scratch ngspice run). Signoff's LVS takes both as one device, so only the simulations would have shown a unit 13.7 % heavier. layout/extract.tcl now writes such strips as the scalable model with their width. Which of the two kit models is nearer to silicon is not settled here.
+- **Extraction named another resistor model.** Magic extracts a 0.35 um res_high_po strip as sky130_fd_pr__res_high_po_0p35, the kit's fixed-width name, where the schematics use the scalable sky130_fd_pr__res_high_po. The kit defines the fixed-width name as the scalable model at that width, and a one-resistor operating point at tt gives 61.95 kOhm for 0.35 x 61.3 um under either name. layout/extract.tcl writes such strips under the scalable name with their width, so the extracted view names the same model as the schematic. A 13.7 % difference seen while the phase was drawn was not reproduced by that run.
 - **Split single-strip bits read light.** Design review R32 allows the five single-strip bits to be split into two half strips in series. Each half has its own heads, so a split bit reads 1.58 % more resistance than a whole strip at 27 C and 1.72 % at -40 C (scratch ngspice runs of the kit model). code_weights compares every bit with code0, so it would have spent most of its 2 % on this. Every unit strip is split instead, which keeps code_weights at 0.027 to 0.084 % over the four corners and makes the unit 1.4 % lighter than on the schematic (15.77 against 16.00 uS at tt, csb_legs).
 
 ## Amplifier and network
