@@ -355,7 +355,7 @@ dummies nfet_01v8 10 1
 mos -1 nfet_01v8 8 1 2 {vss nbias nbias vss}
 mos 1 nfet_01v8 8 1 2 {vss rep_gate_n nbias vss}
 mos -1 nfet_01v8 7.15 1 2 {vss ab_p_bias nbias vss}
-mos 1 nfet_01v8 8 1 1 {vss cm_tail nbias vss}
+mos 1 nfet_01v8 2.5 1 1 {vss cm_tail nbias vss}
 
 # shunt feedback, cascodes, class-AB NMOS, output NMOS and lead network
 new_row vss

@@ -167,7 +167,7 @@ C {sky130_fd_pr/res_high_po.sym} 380 1940 0 0 {name=RSENSEN W=0.69 L=160 mult=1 
 C {devices/lab_pin.sym} 380 1910 0 0 {name=l100 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 380 1970 0 0 {name=l101 sig_type=std_logic lab=cm_sense}
 C {devices/lab_pin.sym} 360 1940 0 1 {name=l102 sig_type=std_logic lab=vss}
-T {CMFB ERROR AMPLIFIER  PMOS followers lift sense and vcm by one Vsg so that an NMOS pair can compare them, and its output can reach the sink gate at about 1 V. Output high turns the sinks on. The pair is lvt so that its tail keeps 0.1 V of headroom at ff, 85 C, 1.62 V. It runs at 10 uA, so that with 20 pF of sink gates the common-mode loop crosses near 16 MHz} 0 2110 0 0 0.3 0.3 {}
+T {CMFB ERROR AMPLIFIER  PMOS followers lift sense and vcm by one Vsg so that an NMOS pair can compare them, and its output can reach the sink gate at about 1 V. Output high turns the sinks on. The pair is lvt so that its tail keeps 0.1 V of headroom at ff, 85 C, 1.62 V. It runs at 3 uA, so that with 20 pF of sink gates the common-mode loop crosses near 5 MHz. At 10 uA the lead network of the drawn amplifier left 49 degrees of common-mode margin at ss_cold} 0 2110 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2200 0 0 {name=MFOLS L=0.5 W=24 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 2230 0 0 {name=l103 sig_type=std_logic lab=cm_sense_up}
 C {devices/lab_pin.sym} -20 2200 0 1 {name=l104 sig_type=std_logic lab=ibias}
@@ -206,7 +206,7 @@ C {devices/lab_pin.sym} 400 2430 0 0 {name=l129 sig_type=std_logic lab=cm_mirror
 C {devices/lab_pin.sym} 360 2460 0 1 {name=l130 sig_type=std_logic lab=vcm_up}
 C {devices/lab_pin.sym} 400 2490 0 0 {name=l131 sig_type=std_logic lab=cm_tail}
 C {devices/lab_pin.sym} 400 2460 0 0 {name=l132 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 760 2460 0 0 {name=MERRT L=1 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 760 2460 0 0 {name=MERRT L=1 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 780 2430 0 0 {name=l133 sig_type=std_logic lab=cm_tail}
 C {devices/lab_pin.sym} 740 2460 0 1 {name=l134 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 780 2490 0 0 {name=l135 sig_type=std_logic lab=vss}
