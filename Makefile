@@ -40,28 +40,28 @@ layout-png: layout
 	$(PYTHON_EXE) layout/layout_png.py build/layout/bb_amp.gds doc/bb_amp_layout.png
 	$(PYTHON_EXE) layout/layout_png.py build/layout/csb_phase.gds doc/csb_phase_layout.png
 
-codes: netlist
+codes: netlist layout
 	tclsh tools/csb_iterate.tcl
 
 # Short benches at the crossings, run by hand and never by CI
-crossings: netlist
+crossings: netlist layout
 	tclsh tools/crossings.tcl
 
 # Model sweeps at every corner, run by hand and never by CI
-s11: netlist
+s11: netlist layout
 	tclsh tools/model_plots.tcl s11
 
-blocker: netlist
+blocker: netlist layout
 	tclsh tools/model_plots.tcl blocker
 
 # Blocker compression on the whole receiver at every corner, run by hand and
 # never by CI; make blocker reads its 1 dB points
-blocker-tran: netlist
+blocker-tran: netlist layout
 	tclsh tools/blocker_tran.tcl tt ss_hot ss_cold ff_cold
 
 # Output figures of rx205 at reltol = 1e-4 at every corner, run by hand and
 # never by CI, two runs at a time
-outputs: netlist layout-mixer_core
+outputs: netlist layout
 	tclsh tools/outputs.tcl doc/outputs.md
 
 # Datasheet figures from a finished sign-off run, named by RUN_NAME

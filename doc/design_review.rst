@@ -438,12 +438,17 @@ that covers each case.
        folding nodes and outputs, as the drawn core showed, amp_gain gave
        3.33 degrees.
      - serious
-     - Cross-coupled lead capacitors (CLEADP, CLEADN, 8.6 x 8.6 um MIM)
-       from each output to the opposite NMOS output gate give 2.52 degrees
-       with that load, before drawing. The drawn amplifier is extracted into
-       every bench that holds it.
+     - A cross-coupled lead network from each output to the opposite NMOS
+       output gate (CLEADP, CLEADN, 8.6 x 8.6 um MIM, each in series with
+       20 kOhm of res_high_po) wins the lag back. The bare capacitors gave
+       2.52 degrees with that load but made the whole receiver oscillate
+       near 270 MHz at ss_cold, which the series resistors stop, and the
+       CMFB error pair runs at 3 uA to keep the common-mode margin. The
+       drawn amplifier is extracted into every bench that holds it.
      - amp_gain and amp_loop on the extracted amplifier at every corner
-       (rows amp_lag_h3_1, amp_lag_h3_5, amp_lag_deep, pm_dm, pm_cm)
+       (rows amp_lag_h3_1, amp_lag_h3_5, amp_lag_deep, pm_dm, pm_cm), and
+       the own rows baseband_hd2 and baseband_hd3 of rx205, which an
+       oscillating baseband breaks
    * - R31
      - The release's fresh-clone runs took 1419 and 1901 s with bench sums
        of 72 and 103 min. Whole-circuit transients are about three quarters

@@ -22,7 +22,7 @@ Both servos carry a 0.8 pF MIM capacitor on their high-impedance node, which mak
 
 ## Common-mode feedback
 
-Two 74 kOhm res_high_po resistors sense the output common mode. Two PMOS followers lift the sense node and vcm by one Vsg, and an NMOS pair with a PMOS mirror load compares them. The error output cm_out rises when the outputs are low, and cm_in drives the sink gates. The top level joins cm_out to cm_in, and a loop bench can open the loop there. The error pair (lvt, so that its tail keeps its headroom at ff, 85 C, 1.62 V) runs at 10 uA and its output sees about 20 pF of sink gates, which is the dominant pole of the common-mode loop. The loop crosses near 16 MHz at tt, well below the poles of the followers and of the output stage.
+Two 74 kOhm res_high_po resistors sense the output common mode. Two PMOS followers lift the sense node and vcm by one Vsg, and an NMOS pair with a PMOS mirror load compares them. The error output cm_out rises when the outputs are low, and cm_in drives the sink gates. The top level joins cm_out to cm_in, and a loop bench can open the loop there. The error pair (lvt, so that its tail keeps its headroom at ff, 85 C, 1.62 V) runs at 3 uA and its output sees about 20 pF of sink gates, which is the dominant pole of the common-mode loop. The loop crosses near 5 MHz, well below the poles of the followers and of the output stage and of the lead network's common-mode effect (Lead network and the drawn load).
 
 When the outputs and the inputs start near vdd, the input pair is cut off and the sinks would pull both output gates down and hold the outputs high. The sense node is then far above vcm, cm_out falls to ground, and the sinks turn off entirely. The top sources pull both output gates up and the output NMOS pulls the outputs down. The outputs are back at vcm within 0.5 us, and the inputs follow through the 3 kOhm legs within about 1 us.
 
@@ -67,7 +67,7 @@ The schematic carries the reason for every size. The PMOS mirrors share one unit
 | MABNP, MABNN | nfet_01v8_lvt | 80/0.5 | 0.09 mA |
 | MOUTPP, MOUTPN | pfet_01v8_lvt | 126/0.42 | 0.38 mA |
 | MOUTNP, MOUTNN | nfet_01v8_lvt | 48/0.25 | 0.44 mA |
-| MERRS, MERRV | nfet_01v8_lvt | 4/0.5 | 5 uA |
+| MERRS, MERRV | nfet_01v8_lvt | 4/0.5 | 1.5 uA |
 | MCB | nfet_01v8 | 3/0.5 | 21 uA |
 | RCB | res_high_po | 0.69/17.7 | 8.9 kOhm |
 | RFBP, RFBN | res_high_po | 1.41/14.35 | 3.5 kOhm |
@@ -247,24 +247,27 @@ Before the headroom changes (commit b7f61ae, same benches) A was 26.89 and 25.10
 
 amp_startup prints one figure for each of its two cases (nodes released from vdd, supply ramped from 0), and the two agree to the printed digit at every corner. bb_startup's cases agree within 8 uV. pole_mhz is the frequency where the gain under the H3 = 5 load has fallen 3 dB below its 5 MHz value. The start-up error is the settled common-mode offset of the loop. pole_deep_mhz is the same under the deep load, 169 MHz at ss_hot, where the lag under the deep load is 2.69 degrees against the 3 degrees of its row. The wider input pair, sinks and floating pair lowered the pole from 275 to 198 MHz at ss_hot and raised the lag there from 1.86 to 2.47 degrees under the H3 = 5 load. The drains of the 1200/1 sinks add to the folding node, and the pole there falls further to 186 MHz with 2.55 degrees of lag.
 
-## Lead capacitors and the drawn load
+## Lead network and the drawn load
 
-A drawn amplifier adds drain-to-source strip coupling to every wide device, which the drawn mixer core showed at about 0.3 fF per um of finger width. Before bb_amp was drawn, amp_gain ran at ss_hot on a scratch copy of the netlist with that coupling added as capacitors to ground: 0.3 fF per um on each folding node (the pair's 2400 um, the sink's 1200 um and the cascode's 120 um, 1.12 pF) and on each output (174 um, 52 fF). The lag under the deep load rose from 2.69 to 3.33 degrees, past the 3 degrees of its row. Almost all of it came from the folding nodes. The output share alone was 0.01 degrees.
+A drawn amplifier adds drain-to-source strip coupling to every wide device. Before bb_amp was drawn, amp_gain ran at ss_hot on a scratch copy of the netlist with 0.3 fF per um of finger width added as capacitors to ground, the coupling that the drawn mixer core showed: 1.12 pF on each folding node (the pair's 2400 um, the sink's 1200 um and the cascode's 120 um) and 52 fF on each output (174 um). The lag under the deep load rose from 2.69 to 3.33 degrees, past the 3 degrees of its row. Almost all of it came from the folding nodes. The output share alone was 0.01 degrees. The drawn amplifier without any lead network confirms it: 3.38 degrees under the deep load at ss_hot (`signoff sim signoff/easel_octet.toml amp_gain --corner ss_hot` on a scratch copy of 863bde7 with the lead network taken out of the schematic and the layout), with 650 fF of extracted wiring on each folding node and about 0.3 degrees more from the output gates.
 
-At the folding node the pair's current divides between the cascode source (about 310 ohm at ss_hot) and the node capacitance, and the pair's gate-drain overlap feeds the input forward across a node that swings 2.7 times the input. Raising the top-source current by half (with the floating pair scaled to keep its bias) lowered the node resistance to 206 ohm but added capacitance at both output gates, and the lag fell by only 0.08 degrees for 0.19 mA more per amplifier. A sink of 600/1 or a pair of 1600/0.5 won back 0.39 and 0.24 degrees at the cost of headroom, noise and gain.
+At the folding node the pair's current divides between the cascode source (about 310 ohm at ss_hot) and the node capacitance, and the pair's gate-drain overlap feeds the input forward across a node that swings 2.7 times the input. Raising the top-source current by half (with the floating pair scaled to keep its bias) lowered the node resistance to 206 ohm but added capacitance at both output gates, and the lag fell by only 0.08 degrees for 0.19 mA more per amplifier. A sink of 600/1 or a pair of 1600/0.5 won back 0.39 and 0.24 degrees at the cost of headroom (the sink kept 82 mV over Vdsat at ss_cold), noise and gain. A capacitor across the cascode or across the floating pair made the lag worse or left it as it was.
 
-The circuit therefore carries two cross-coupled lead capacitors, CLEADP from outn to gate_np and CLEADN from outp to gate_nn (cap_mim_m3_1, 8.6 x 8.6 um). For the differential signal gate_np swings about 4.7 times the input against the opposite output, which swings about 25 times the input the other way, so each capacitor injects a current that leads the folded signal current by 90 degrees. For the common mode they act as a capacitor across the shunt resistor, which costs about 4 degrees of common-mode margin.
+The circuit therefore carries a cross-coupled lead network, CLEADP (cap_mim_m3_1, 8.6 x 8.6 um) in series with RLEADP (res_high_po 0.69/40, about 20 kOhm) from outn to gate_np, and the same from outp to gate_nn. For the differential signal gate_np swings about 4.7 times the input against the opposite output, which swings about 25 times the input the other way, so each branch injects a current that leads the folded signal current. At 5 MHz the capacitor's 190 kOhm dominates the branch.
+
+The first cut had the capacitors alone. They gave 2.52 degrees with the added coupling, but the whole receiver then oscillated near 270 MHz at ss_cold (`make outputs` at 391eeca, where every output swung from 0.04 to 0.91 V), because the cross-coupled capacitors close a positive loop around the two output stages at high frequency. With 20 kOhm in series the branch current is held below the capacitor's reactance above about 50 MHz, and rx205 at ss_cold settles with 24 mV of LO ripple and no oscillation (`signoff sim` of rx205 at ss_cold on a scratch configuration with the schematic amplifier, 863bde7 plus the resistors). The own rows baseband_hd2 and baseband_hd3 (at most -35 dBc in rx205) now fail on an oscillating baseband, which read about -29 dBc.
+
+For the common mode the network acts as a capacitor across the shunt resistor. On the drawn amplifier it left only 49.2 degrees of common-mode margin at ss_cold with the CMFB error pair at 10 uA. The error pair now runs at 3 uA (MERRT 2.5/1), so the common-mode loop crosses near 5 MHz, and the margin there is 62.7 degrees (`signoff sim signoff/easel_octet.toml amp_loop --corner ss_cold` on the drawn amplifier, d56e689).
 
 | amp_gain at ss_hot | a_h3_1 | a_h3_5 | a_deep | lag_h3_1_deg | lag_h3_5_deg | lag_deep_deg | pole_mhz | pole_deep_mhz |
 |---|---|---|---|---|---|---|---|---|
-| schematic, no lead capacitors | 27.38 | 25.19 | 24.50 | 2.12 | 2.55 | 2.69 | 186 | 169 |
+| schematic, no lead network (05a3cdc) | 27.38 | 25.19 | 24.50 | 2.12 | 2.55 | 2.69 | 186 | 169 |
 | the same with the strip coupling | 27.37 | 25.18 | 24.50 | 2.75 | 3.19 | 3.33 | 144 | 133 |
-| lead capacitors | 27.38 | 25.20 | 24.51 | 1.10 | 1.69 | 1.88 | 332 | 313 |
-| lead capacitors with the strip coupling | 27.38 | 25.19 | 24.51 | 1.73 | 2.33 | 2.52 | 295 | 270 |
+| drawn, no lead network | 27.30 | 25.13 | 24.44 | 2.70 | 3.21 | 3.38 | 146 | 133 |
+| drawn, bare lead capacitors (7c54d22) | 27.36 | 25.18 | 24.50 | 1.63 | 2.31 | 2.52 | 261 | 239 |
+| drawn, lead network and 3 uA error pair (d56e689) | 27.42 | 25.23 | 24.54 | 1.64 | 2.32 | 2.53 | 158 | 145 |
 
-The rows without lead capacitors are commit 05a3cdc, the others 66eee21, all from `signoff sim signoff/easel_octet.toml amp_gain --corner ss_hot` (the coupled rows on a scratch copy of build/xschem/bb_amp.spice with the four capacitors added). pole_mhz is the 3 dB frequency under the H3 = 5 load. The lead capacitors leave A within 0.05 %.
-
-amp_loop at the four corners (`signoff sim signoff/easel_octet.toml amp_loop`, 66eee21) gives a smallest pm_dm of 68.4 degrees (ff_cold) and a smallest pm_cm of 64.2 degrees (ss_cold), against 67.0 and 68.0 without the lead capacitors. With the strip coupling added as above they are 67.3 and 61.9 degrees, inside the 60 degrees that the drawn amplifier must keep under the deep load.
+All rows come from `signoff sim signoff/easel_octet.toml amp_gain --corner ss_hot`, the coupled row on a scratch copy of the schematic netlist with the capacitors added. pole_mhz is the 3 dB frequency under the H3 = 5 load. The lead network leaves A within 0.2 %.
 
 ## At the crossings
 
@@ -287,4 +290,4 @@ The lowest A under the H3 = 5 load is 18.4 at ss, 1.62 V, 85 C, low passives, an
 
 - The supply current is 2.56 mA at tt and 2.72 mA at ff_cold (amp_gain idd_ma above). It is under the 3 mA limit and over the 2.5 mA target. The tail keeps 2 % more current than before the noise changes, from the drift of the wider mirror unit. rx205 at tt gives 21.65 mW for the whole circuit (`signoff sim signoff/easel_octet.toml rx205 --corner tt --samples 0` at c26cc7c), against 21.67 mW at b7f61ae and 21.3 mW before the noise changes.
 - The gain follows gm of the input pair times a poly resistor. The sign-off corners pair hot with high resistance and cold with low, which nearly cancels. At ff, 1.62 V, 85 C the output PMOS of 200/0.35 um needed so little gate drive that the top sources left saturation, and A fell to 14.8 and 13.1. With the bodies of the input pair at vdd and a 150/0.42 output PMOS, A there was 19.1 and 17.3 with low resistors and 24.8 and 21.8 with high ones (`signoff sim crossings/easel_octet.toml amp_gain --corner ff_hot_low_vdd`, 2026-12-20). With the wide input pair of the noise changes it was 20.9 and 19.2 with low resistors and 26.6 and 23.7 with high ones (the same command at ff_hot_low_vdd and ff_hot_low_vdd_high_rc, b7f61ae), and after the headroom changes it is 21.3 and 19.6, and 28.6 and 26.1 (c26cc7c). A there now falls to 0.78 of its tt value under the H3 = 5 load, against 0.69 before the noise changes. The low-resistor case stays below the 20 V/V floor under the H3 = 5 load and is the pending row amp_gain_hot_low_supply. A bias whose gm tracks a res_high_po would remove the spread and is not built.
-- The loop margins belong to amp_loop, which runs the four amplifiers in the network at each of the three codes. The smallest margins over the codes and every mode are given under Measured figures. The common-mode margin was 51.7 degrees at ss_cold with the error pair at 20 uA (a run of an earlier circuit, not kept), which is why it runs at 10 uA.
+- The loop margins belong to amp_loop, which runs the four amplifiers in the network at each of the three codes. The smallest margins over the codes and every mode are given under Measured figures. The common-mode margin was 51.7 degrees at ss_cold with the error pair at 20 uA (a run of an earlier circuit, not kept), which is why it ran at 10 uA, and 49.2 degrees there with the lead network of the drawn amplifier at 10 uA, which is why it runs at 3 uA.

@@ -52,7 +52,9 @@ Each entry is a failure met while the first-cut circuits were designed at typica
 - **Deeper top-source degeneration cost headroom.** Top sources of 160/0.5 with 0.17 V of degeneration lowered the noise from 2.439 to 2.421 nV/rtHz and left the top source -0.015 V at ff, 1.62 V, 85 C. They went the other way, with a wider unit and 75 mV of degeneration (scratch runs on 2026-12-21).
 - **Wide mirror unit drifted the currents.** With the PMOS unit at W = 24 for every 20 uA the mirror ratios moved by several percent at the lower current density. At tt the tail rose from 1.17 to 1.21 mA and the output devices from 0.38 and 0.44 mA to 0.44 and 0.50 mA, 0.16 mA more supply current. MTAIL, MNREFP and the two servo mirrors are trimmed in width, which brings the output devices back to 0.38 and 0.45 mA and the supply current to 2.57 mA at tt against 2.52 mA before. The tail keeps 2 % more current, because trimming it back would cost about 1 % of noise.
 - **Replica load too long.** MREPTOP at L = 0.5 lifted its own Vsd - Vdsat to 0.19 V but pulled the drain of MREPABN down, which left it 0.04 V at ss_cold. MREPTOP is a diode and saturated by construction, so it stays at L = 0.35.
-- **Drawn load breaks the lag row.** With 0.3 fF per um of drain width added to the folding nodes and outputs, as the drawn mixer core showed, amp_gain gave 3.33 degrees of lag under the deep load at ss_hot against the 3 degrees of its row (2.69 on the schematic). The folding node carries it, through the cascode's 310 ohm and the pair's gate-drain overlap. More top-source current bought 0.08 degrees for 0.19 mA, and a narrower sink or pair cost headroom, noise and gain. Two cross-coupled lead capacitors from each output to the opposite NMOS output gate give 2.52 degrees with the same added load (amplifier notes, Lead capacitors and the drawn load).
+- **Drawn load breaks the lag row.** With 0.3 fF per um of drain width added to the folding nodes and outputs, as the drawn mixer core showed, amp_gain gave 3.33 degrees of lag under the deep load at ss_hot against the 3 degrees of its row (2.69 on the schematic). The folding node carries it, through the cascode's 310 ohm and the pair's gate-drain overlap. More top-source current bought 0.08 degrees for 0.19 mA, and a narrower sink or pair cost headroom, noise and gain. Two cross-coupled lead capacitors from each output to the opposite NMOS output gate gave 2.52 degrees with the same added load (next entry).
+- **Bare lead capacitors made the receiver oscillate.** With CLEADP and CLEADN alone, rx205 at ss_cold swung every output from 0.04 to 0.91 V near 270 MHz (`make outputs` at 391eeca), and the LO ripple doubled at the other corners. The cross-coupled capacitors close a positive loop around the two output stages, and amp_loop, which breaks the network's loops, does not see it. 20 kOhm in series with each capacitor holds the branch below its reactance above about 50 MHz, and the own rows baseband_hd2 and baseband_hd3 of rx205 now catch an oscillating baseband.
+- **Lead network cost the common-mode margin.** For the common mode the lead branches act as a capacitor across the shunt resistor, and the drawn amplifier kept 49.2 degrees at ss_cold against the row's 55. The CMFB error pair now runs at 3 uA in place of 10 uA, and the margin there is 62.7 degrees (amplifier notes, Lead network and the drawn load).
 
 ## Benches and tools
 
