@@ -313,7 +313,7 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
         "# Crossings" \
         "" \
         "Each short bench ran once at each crossing of $config, at commit $commit, as" \
-        "`signoff sim $config BENCH --corner CROSSING --samples 0 --out DIR`, with the extracted mixer core and every other block as its schematic netlist with estimated wire loads." \
+        "`signoff sim $config BENCH --corner CROSSING --samples 0 --out DIR`, with the drawn blocks (mixer core, amplifier and network phase) as their extracted netlists and every other block as its schematic netlist, the LO path with estimated wire loads." \
         "A figure that a bench prints more than once (one line per case, mode or edge) is given as lowest..highest." \
         ""]
 
