@@ -249,7 +249,7 @@ amp_startup prints one figure for each of its two cases (nodes released from vdd
 
 ## Lead network and the drawn load
 
-A drawn amplifier adds drain-to-source strip coupling to every wide device. Before bb_amp was drawn, amp_gain ran at ss_hot on a scratch copy of the netlist with 0.3 fF per um of finger width added as capacitors to ground, the coupling that the drawn mixer core showed: 1.12 pF on each folding node (the pair's 2400 um, the sink's 1200 um and the cascode's 120 um) and 52 fF on each output (174 um). The lag under the deep load rose from 2.69 to 3.33 degrees, past the 3 degrees of its row. Almost all of it came from the folding nodes. The output share alone was 0.01 degrees. The drawn amplifier without any lead network confirms it: 3.38 degrees under the deep load at ss_hot (`signoff sim signoff/easel_octet.toml amp_gain --corner ss_hot` on a scratch copy of 863bde7 with the lead network taken out of the schematic and the layout), with 650 fF of extracted wiring on each folding node and about 0.3 degrees more from the output gates.
+A drawn amplifier adds drain-to-source strip coupling to every wide device. Before bb_amp was drawn, amp_gain ran at ss_hot on a scratch copy of the netlist with 0.3 fF per um of finger width added as capacitors to ground, the coupling that the drawn mixer core showed: 1.12 pF on each folding node (the pair's 2400 um, the sink's 1200 um and the cascode's 120 um) and 52 fF on each output (174 um). The lag under the deep load rose from 2.69 to 3.33 degrees, past the 3 degrees of its row. Almost all of it came from the folding nodes. The output share alone was 0.01 degrees. The drawn amplifier without any lead network confirms it: 3.38 degrees under the deep load at ss_hot (`signoff sim signoff/easel_octet.toml amp_gain --corner ss_hot` on a scratch copy of 863bde7 with the lead network taken out of the schematic and the layout), with 262 fF of extracted wiring capacitance on each folding node beside the device junctions, and about 0.3 degrees more from the output gates.
 
 At the folding node the pair's current divides between the cascode source (about 310 ohm at ss_hot) and the node capacitance, and the pair's gate-drain overlap feeds the input forward across a node that swings 2.7 times the input. Raising the top-source current by half (with the floating pair scaled to keep its bias) lowered the node resistance to 206 ohm but added capacitance at both output gates, and the lag fell by only 0.08 degrees for 0.19 mA more per amplifier. A sink of 600/1 or a pair of 1600/0.5 won back 0.39 and 0.24 degrees at the cost of headroom (the sink kept 82 mV over Vdsat at ss_cold), noise and gain. A capacitor across the cascode or across the floating pair made the lag worse or left it as it was.
 

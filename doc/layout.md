@@ -88,7 +88,7 @@ layout/bb_amp.tcl draws bb_amp in Magic from the kit's generators (pfet_01v8_lvt
 The cell has one vertical symmetry axis at x = 0. Each device of the positive half sits left of the axis and its twin at the mirrored place on the right, both wired in mirrored local frames. Eight rows run across the cell, from the bottom:
 
 - folding sinks MSINKP and MSINKN as a cross-coupled quad over two NMOS rows (each half 60 fingers of 10/1), with RSINKP and RSINKN beside the first row and the nbias mirrors beside the second;
-- RFBP and RFBN next to the axis, then the cascodes, the class-AB NMOS, the output NMOS, CLEADP and CLEADN, the CMFB error pair and the small NMOS of the servos;
+- RFBP and RFBN next to the axis, then the cascodes, the class-AB NMOS, the output NMOS, the lead network (CLEADP and CLEADN, each beside its two 0.69/20 strips of RLEADP or RLEADN), the CMFB error pair and the small NMOS of the servos;
 - the input pair as a cross-coupled quad over two PMOS rows, MINP left and MINN right in the first row and the reverse in the second, each quarter 120 fingers of 10/0.5;
 - MTAIL in two mirrored halves of 70 fingers directly above the pair, RTAIL and the PMOS bias mirrors;
 - top sources, class-AB PMOS, output PMOS, RTOPP and RTOPN, the CMFB followers and the PMOS of the servos;
@@ -96,7 +96,7 @@ The cell has one vertical symmetry axis at x = 0. Each device of the positive ha
 
 Every row of pairs ends in a pair of shorted two-finger dummies on the row's rail (gate, source, drain and guard ring), which LVS drops. Each MOS keeps the generator's guard ring. NMOS rings and the rings of resistors in NMOS rows sit on the vss rail, PMOS n-well rings on the vdd rail. MABPP, MABPN, MSHS, MSHV, MFOLAB and MREPABP have their own n-wells, tied to their source through the first source stub where it crosses the top of the ring.
 
-Every resistor except RSENSE and RPULL is one strip. Each strip carries its own head resistance in the kit's model, so a resistor split into strips in series passes LVS but simulates high. A first cut with two-strip resistors raised A by 10 % at ss_hot. RSENSE (0.69/160) is eight 20 um strips in series and RPULL (0.69/40) two, where the extra heads add about 5 % and 3 %.
+Every resistor except RSENSE, RPULL and the lead resistors is one strip. Each strip carries its own head resistance in the kit's model, so a resistor split into strips in series passes LVS but simulates high. A first cut with two-strip resistors raised A by 10 % at ss_hot. RSENSE (0.69/160) is eight 20 um strips in series, and RPULL and each lead resistor (0.69/40) two, where the extra heads add about 5 % and 3 %. RTAIL is 9.04/0.6, the drawable size of the schematic's earlier 7.64/0.31 (design failures, RTAIL could not be drawn).
 
 Drain stubs sit at least three strips from any source stub. In the large devices, stubs rise every 16 strips (every 8 from 12 to 31 fingers), and the drain strap sits on the upper part of the strips, away from the source strap.
 
@@ -104,12 +104,12 @@ Drain stubs sit at least three strips from any source stub. In the large devices
 
 | Net | Route | Extracted C (fF) |
 |---|---|---|
-| fold_p, fold_n | drain straps of the pair quarters (rows 4 and 5) and of the sink halves (rows 1 and 2), cascode source, joined on one axis riser each | 644, 653 (271 of it to tail, 111 to the input, 95 to the sink source) |
-| gate_np, gate_nn | cascode drain, class-AB NMOS source and output NMOS gate in row 3, RFB and CLEAD in the same row, class-AB PMOS drain in row 7 through a left or right margin riser | 134, 137 |
-| gate_pp, gate_pn | top source and class-AB PMOS in row 7, class-AB NMOS drain in row 3 | 188, 186 |
-| outp, outn | output devices in rows 3 and 7, RFB, CLEAD and RSENSE, on margin risers | 112, 112 |
+| fold_p, fold_n | drain straps of the pair quarters (rows 4 and 5) and of the sink halves (rows 1 and 2), cascode source, joined on one axis riser each | 261, 269 (96 of it to the sink source, 87 to cm_in) |
+| gate_np, gate_nn | cascode drain, class-AB NMOS source and output NMOS gate in row 3, RFB and the lead capacitor in the same row, class-AB PMOS drain in row 7 through a left or right margin riser | 136, 138 |
+| gate_pp, gate_pn | top source and class-AB PMOS in row 7, class-AB NMOS drain in row 3 | 187, 185 |
+| outp, outn | output devices in rows 3 and 7, RFB, the lead resistors and RSENSE, on margin risers | 102, 101 |
 
-Most of the folding-node capacitance is the coupling between drain and source strips inside the pair, about 0.11 fF per um of pair width, which is below the 0.3 fF/um that the lag budget assumed (design review, R30).
+The capacitances are the wiring capacitors of build/layout/bb_amp.spice at d56e689, where couplings under 0.5 fF are left out. The device junctions come on top of them through each transistor's drain and source areas. The lag under the deep load on the drawn amplifier without the lead network was 3.38 degrees at ss_hot (amplifier notes, Lead network and the drawn load).
 
 ## Ports
 
@@ -125,46 +125,30 @@ Every port is labelled on m3 on its riser in the top cell, and every other net i
 
 ## Results
 
+![bb_amp layout](bb_amp_layout.png)
+
 | Figure | Value |
 |---|---|
-| Outline | 249.0 x 238.6 um |
-| Area | 59,414 um2 (bb_amp.area_um2) |
-| Extracted devices | 83 (parallel fingers merged, shorted dummies included), 659 wiring capacitors, 5.7 pF in all |
+| Outline | 249.0 x 246.3 um |
+| Area | 61,319 um2 (bb_amp.area_um2) |
+| Extracted netlist | 46 transistors (parallel fingers merged, shorted dummies included), 37 resistor strips, 4 MIM capacitors, 299 wiring capacitors, 3.14 pF in all |
+| DRC | clean in the kit's KLayout deck and Magic's full rules |
 | LVS | match |
 | pex | passed |
-| DRC | one site open, RTAIL (below) |
+| amp_noise at ss_hot | 2.46 nV/rtHz (limit 4) |
 | Planted fault | tests/faults/bb_amp_feedback_strip_short.patch (RFBN drawn 12 um long) caught by LVS |
 
-All figures come from `signoff run signoff/bb_amp.toml` on the layout of commit 7c54d22, which ends SIGNOFF FAIL on drc and spec only.
+The figures come from `signoff run signoff/bb_amp.toml` on the layout of d56e689, which ends in SIGNOFF PASS. The drc, lvs and pex checks take 32, 20 and 18 s. The noise row runs benches/amp_noise.sp with ideal bias sources, so the block is judged alone. The bias block's mirror and divider noise reaches both halves alike, and the whole-circuit configuration, where the same deck runs, gave 2.447 nV/rtHz with the bias block against 2.457 with the ideal sources.
 
-- RTAIL (res_high_po 7.64/0.31) cannot be drawn clean. Its body is 0.31 um long, under the 0.35 um minimum of P+ poly.1a, and the two head contacts come 0.15 um apart on li (li.3). Magic's generator refuses a length below 0.5 um, so the script calls the drawing procedure directly at the schematic's size. The circuit was not changed, and the resistor needs a drawable size (L of at least 0.35 um, or 0.5 um for the generator) from the amplifier design.
-- The amp_noise row is measured at ss_hot on the extracted amplifier and the schematic of bias (2.447 nV/rtHz against 4), but signoff judges it unmet because bias has no layout. bias is listed as a `[[cell]]` with `layout = ""`, which drc, lvs and pex only note. No key of an analog configuration lets an undrawn helper cell through a row.
+The whole-circuit figures of the extracted amplifier at every corner are in the README and the datasheet, from the sign-off run named there.
 
-### Whole-circuit benches on the extracted amplifier
-
-`signoff sim signoff/easel_octet.toml BENCH --corner C` on the schematic (before the `[[cell]]` block of bb_amp) and on the extracted amplifier (with it), at commit 7c54d22:
-
-| Figure | ss_hot schematic | ss_hot extracted | tt schematic | tt extracted |
-|---|---|---|---|---|
-| a_h3_1 | 27.38 | 27.36 | 26.88 | 26.92 |
-| a_h3_5 | 25.20 | 25.18 | 25.10 | 25.15 |
-| a_deep | 24.51 | 24.50 | 24.53 | 24.59 |
-| lag_h3_1_deg | 1.10 | 1.63 | 0.84 | 1.28 |
-| lag_h3_5_deg | 1.69 | 2.31 | 1.25 | 1.75 |
-| lag_deep_deg | 1.88 | 2.52 | 1.38 | 1.90 |
-| pole_mhz | 331.6 | 260.9 | 417.8 | 331.0 |
-| pole_deep_mhz | 312.8 | 238.9 | 402.2 | 311.3 |
-| amp_gain wall time (s) | 4.1 | 20.8 | 5.3 | 20.5 |
-
-amp_noise at ss_hot gives 2.451 nV/rtHz on the schematic (2.7 s) and 2.447 nV/rtHz on the extracted amplifier (17.0 s). The lag under the deep load stays under 2.9 degrees at ss_hot, so no net was moved for it. The other corners, amp_loop, amp_swing, amp_startup and the whole-receiver benches were not run on the extracted amplifier.
-
-## Network phase
+# Network phase layout
 
 layout/csb_phase.tcl draws csb_phase, one output phase of the circulant network, from Magic's res_high_po_0p35 and nfet_01v8 generators. `make layout-csb_phase` writes build/layout/csb_phase.gds and extracts it, and doc/csb_phase_layout.png is drawn from that GDS with layout/layout_png.py.
 
 ![csb_phase layout](csb_phase_layout.png)
 
-### Strip array
+## Strip array
 
 The 79 unit strips (0.35 x 61.3 um) sit in one row of 83 columns at a pitch of 0.83 um, with two dummy columns at each end. Every unit is drawn as two half strips of 30.65 um in series, one above and one below a routing gap at mid-height, so every unit has the same four heads. A split single-strip bit then weighs exactly one unit, which a split bit among whole strips would not (see the design failures note, Network phase layout).
 
@@ -178,7 +162,7 @@ The halves of a split bit are joined by an m1 track in the gap. Its far end reac
 
 The dummy columns are joined at mid-height like the units. Their top heads go to vss through a bar and an m1 strap at each side of the array, and their bottom heads run straight down to the vss rail.
 
-### Switches and lines
+## Switches and lines
 
 The 19 switches stand in one row under the array, in schematic order, each 2.5 um wide per unit strip at L = 0.15 um with the schematic's fingers (5 um per finger from two strips up). Each keeps the generator's guard ring, tied on m1 to the vss rail above the row. The drain strips rise on m3 to their bit bus, one m2 bus per bit between the array and the rail, where the bottom heads of that bit's strips land on m1 droppers. The source strips go down on m2 to the in lines, and the gate pads join an m1 spine that runs down to the code line.
 
@@ -192,18 +176,18 @@ The fifteen code lines are m2 lines, 0.5 um wide at 0.8 um pitch, straight acros
 | vss | m1 | rail between the bit buses and the switches |
 | vdd | m1 | rail along the bottom edge, tied to no device, as in the schematic |
 
-### Results
+## Results
 
-The cell measures 70.46 x 116.55 um (8,212 um2, figure csb_phase.area_um2). `signoff run signoff/csb_phase.toml` at 734f391, on the layout of 91dafee, takes 19 s and ends in SIGNOFF PASS (the code_weights row takes 11 s):
+The cell measures 70.46 x 116.55 um (8,212 um2, figure csb_phase.area_um2). `signoff run signoff/csb_phase.toml` on the layout of d56e689 ends in SIGNOFF PASS:
 
 | Check | Result | Time |
 |---|---|---|
-| drc | no violation in the kit's KLayout deck or Magic's full rules | 8 s |
-| lvs | 38 devices and 23 ports match | 2 s |
-| pex | 637.6 fF of wiring, no resistors | 2 s |
-| faults | tests/faults/csb_phase_switch_finger_short.patch, code4's switch with 7 fingers (35 um), caught by LVS | 6 s |
+| drc | no violation in the kit's KLayout deck or Magic's full rules | 10 s |
+| lvs | 38 devices and 23 ports match | 3 s |
+| pex | 552 fF of wiring | 3 s |
+| faults | tests/faults/csb_phase_switch_finger_short.patch, code4's switch with 7 fingers (35 um), caught by LVS | 7 s |
 
-code_weights holds at every corner on the extracted phase (no mismatch samples):
+code_weights holds at every corner on the extracted phase (no mismatch samples, run at 734f391 on the same array):
 
 | Corner | weight_error_pct |
 |---|---|
@@ -212,11 +196,11 @@ code_weights holds at every corner on the extracted phase (no mismatch samples):
 | ss_cold | 0.037 |
 | ff_cold | 0.027 |
 
-The extracted netlist has 166 resistors (158 unit halves and 8 dummy halves), 42 transistors (one per finger, because csb_phase is extracted without merging) and 838 wiring capacitors. layout/extract.tcl writes each strip with the schematic's scalable res_high_po model.
+layout/extract.tcl writes the phase with the switch fingers merged and couplings under 0.5 fF left out (13 % of its wiring capacitance). The 2^k strings of half strips of one bit run between the same two nets and carry the same midpoint voltage, so they are written as one string with M = 2^k (layout/strings.tcl, tests/strings.test). The netlist then holds 19 transistors, 40 strings of resistor halves and 232 wiring capacitors. The kit scales each resistor's mismatch by its M, so a merged string draws the mismatch of its 2^k strips in parallel. csb_ac at tt gives the same figures before and after the merge (h3_ratio 5.3492).
 
-### On the whole circuit
+## On the whole circuit
 
-We ran csb_legs and csb_ac at tt through the whole-circuit configuration, first with csb_phase as schematic (no wire-load capacitor) and then with its `[[cell]]` entry for the extracted phase (`signoff sim signoff/easel_octet.toml BENCH --corner tt` on two cores, the schematic runs at a84fd10 and the extracted ones at 734f391). No other bench was run on the extracted phase.
+We ran csb_legs and csb_ac at tt through the whole-circuit configuration, first with csb_phase as schematic (no wire-load capacitor) and then with its `[[cell]]` entry for the extracted phase (`signoff sim signoff/easel_octet.toml BENCH --corner tt` on two cores, the schematic runs at a84fd10 and the extracted ones at 734f391, before the string merge and the merged switch fingers, which leave these nominal figures unchanged).
 
 | Figure | Schematic | Extracted |
 |---|---|---|
@@ -237,4 +221,4 @@ We ran csb_legs and csb_ac at tt through the whole-circuit configuration, first 
 
 The unit is 1.4 % lighter than on the schematic because of the two extra heads of every split unit, and the codes were computed on the schematic's unit. Y_B,1 of the H3 = 5 code moves by 1.1 % in its real part and 1.7 % in its imaginary part, and Im(Y_B,1) of the sign-check code by 7 %, which the unit alone does not explain. We have not yet split that change between the unit and the wiring capacitance on the in and out pins. h3_ratio moves by 0.3 % and holds its row in every sample.
 
-One nominal csb_ac run takes 17.0 s of ngspice time on the extracted phase against 4.2 s on the schematic. In scratch runs of that deck, dropping the wiring capacitors saved 4.3 s and merging the switch fingers 3.4 s, and most of the rest is the 1,328 strip instances of the eight phases. The whole-circuit transients have not been run on the extracted phase, and their time against the 1.3 times allowed is not known yet.
+One nominal csb_ac run took 17.0 s of ngspice time on that first extraction against 4.2 s on the schematic. The simulation time of the extracted cells is given below, under Extracted cells in the whole circuit.
