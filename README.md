@@ -20,49 +20,52 @@ easel-octet is an eight-phase passive mixer-first receiver front end for a 200 M
 
 ## Results
 
-The datasheet (doc/datasheet.md) gives the pins, the operating conditions, minimum, typical and maximum of every figure, the control interface, the gain under three laws of the bias current and the plots. Every figure below comes from the release run `signoff run -j 6 signoff/easel_octet.toml --release` at commit 36b5b96 (2026-12-21), whose last line is SIGNOFF OPEN easel_octet, open only through the row amp_gain_hot_low_supply, which carries out_of_reach. `signoff run signoff/mixer_core.toml --release` at the same commit ends in SIGNOFF PASS. mixer_core is simulated as its extracted layout (capacitance only, layout/extract.tcl) in every bench that holds it, and every other block as its schematic netlist with junction areas and estimated wire loads. "Worst" is the worst value over the corners tt, ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C), or over 30 mismatch samples at tt.
+The datasheet (doc/datasheet.md) gives the pins, the operating conditions, minimum, typical and maximum of every figure, the control interface, the baseband outputs, the gain under three laws of the bias current and the plots. Every figure below comes from the sign-off run `signoff run -j 5 signoff/easel_octet.toml` at commit aabb369 (2026-12-21), whose circuits are those of d56e689. Its spec group ends OPEN only through the row amp_gain_hot_low_supply, which carries out_of_reach. `signoff run` of mixer_core.toml, bb_amp.toml and csb_phase.toml on the same circuits ends in SIGNOFF PASS for each. The three drawn blocks, mixer_core, bb_amp and csb_phase, are simulated as their extracted layouts (capacitance only, layout/extract.tcl) in every bench that holds them, and every other block as its schematic netlist with junction areas and estimated wire loads. "Worst" is the worst value over the corners tt, ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C), or over 30 mismatch samples at tt.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Sequence error, 205 MHz, H3 = 1 code | at most 5 deg | 1.03 deg | ff_cold | extracted core, rx205 |
-| S11 at 205 MHz, H3 = 1 code | at most -10 dB | -13.6 dB | ss_hot | extracted core, rx205 |
-| Conversion gain at 5 MHz | at least 20 dB | 32.1 dB | ff_cold | extracted core, rx205 |
-| 605 MHz conversion, H3 = 5 below H3 = 1 | at least 5 dB | 8.40 dB | ss_hot | extracted core, rx605 |
-| Total power | at most 28 mW | 21.7 mW | tt | extracted core, rx205 |
-| Model against transistors, conversion gain | at most 1 dB | 0.40 dB | ss_cold | model and extracted core, model |
-| Noise figure, estimate (stretch) | at most 10 dB | 9.62 dB | ss_hot | model, model |
-| H3 ratio, H3 = 5 code | at least 4 | 5.33 | tt, sample 11 of 30 | schematic, csb_ac |
-| Differential loop phase margin, three codes | at least 55 deg | 67.0 deg | ff_cold | schematic, amp_loop |
-| Common-mode loop phase margin, three codes | at least 55 deg | 68.0 deg | ss_cold | schematic, amp_loop |
-| Amplifier input noise at 5 MHz | at most 4 nV/rtHz | 2.45 nV/rtHz | ss_hot | schematic, amp_noise |
-| Pulses in the ring after power-up | exactly 1 | 1 | every case and corner | extracted core as load, lo_startup |
+| Sequence error, 205 MHz, H3 = 1 code | at most 5 deg | 1.27 deg | ff_cold | rx205 |
+| S11 at 205 MHz, H3 = 1 code | at most -10 dB | -13.2 dB | ss_hot | rx205 |
+| Conversion gain at 5 MHz | at least 20 dB | 32.4 dB | ff_cold | rx205 |
+| 605 MHz conversion, H3 = 5 below H3 = 1 | at least 5 dB | 8.33 dB | ss_hot | rx605 |
+| Total power | at most 28 mW | 21.6 mW | tt | rx205 |
+| Model against transistors, conversion gain | at most 1 dB | 0.35 dB | ss_cold | model |
+| Noise figure, estimate (stretch) | at most 10 dB | 9.63 dB | ss_hot | model |
+| H3 ratio, H3 = 5 code | at least 4 | 5.30 | tt, sample 24 of 30 | csb_ac, every phase and amplifier extracted |
+| Differential loop phase margin, three codes | at least 55 deg | 66.2 deg | ff_cold | amp_loop |
+| Common-mode loop phase margin, three codes | at least 55 deg | 61.3 deg | ff_cold | amp_loop |
+| Amplifier input noise at 5 MHz | at most 4 nV/rtHz | 2.46 nV/rtHz | ss_hot | amp_noise, also in bb_amp.toml |
+| Pulses in the ring after power-up | exactly 1 | 1 | every case and corner | lo_startup |
 | Logic bench failures | 0 | 0 | Icarus | csb_ctrl and the model, logic |
 | Outputs unknown after reset | 0 | 0 | Icarus | csb_ctrl, logic |
 | csb_ctrl setup slack, slow and fast, 5 % derate | at least 0 ns | 8.81 ns | slow | routed csb_ctrl, flow |
 | csb_ctrl hold slack, slow and fast, 5 % derate | at least 0 ns | 0.0999 ns | fast | routed csb_ctrl, flow |
 | Routing and antenna violations | 0 | 0 | | routed csb_ctrl, flow |
-| 605 MHz conversion, deep below H3 = 1 | at least 10 dB | 10.35 dB | ss_hot | extracted core, rx605 (own row) |
-| S11 at 205 MHz, deep code | at most -10 dB | -13.1 dB | ss_hot | extracted core, rx605 (own row) |
-| Conversion gain, deep code | at least 20 dB | 31.5 dB | ff_cold | extracted core, rx605 (own row) |
-| Amplifier gain, H3 = 1, H3 = 5 and deep loads | 20 to 35 V/V | 24.5 to 30.2 V/V | ss_hot to ss_cold | schematic, amp_gain (own rows) |
-| Amplifier lag at 5 MHz, three loads | at most 3 deg | 2.69 deg | ss_hot, deep load | schematic, amp_gain (own rows) |
-| Gain ratio, H3 = 1 over H3 = 5 load | at most 1.25 | 1.087 | ss_hot | schematic, amp_gain (own row) |
-| Swing under the deep load over the H3 = 5 load | at least 0.9 | 0.982 | tt | schematic, model (own row) |
-| Code bits against their binary weights | at most 2 % | 0.094 % | ss_hot | schematic, csb_legs (own row) |
-| Transparent register cleared at start-up | at most 625 ps | 151 ps | ss_cold | extracted core as load, lo_startup (own row) |
-| Baseband and amplifier common mode after power-up | at most 50 mV | 16.2 mV | ff_cold | schematic, bb_startup and amp_startup (own rows) |
-| Clock skew | at most 20 ps | 9.1 ps | ss_cold | schematic, lo_phase (own row) |
-| Clock duty | 47 to 53 % | 49.3 % | ss_cold | schematic, lo_phase (own row) |
-| Switch gate overlap | at most 0 ps | -5.5 ps | ff_cold | extracted core, lo_phase (own row) |
-| Switch resistance | at most 15 ohm | 13.9 ohm | ss_hot | extracted core, mixer_ron (own row, also in mixer_core.toml) |
-| Sign of Im(Y_B,1), one leg-6 bit | -1 (inductive) | -1 | every corner | schematic, csb_ac (own row) |
-| Amplifier gain at ff, 1.62 V, 85 C, low passives | at least 20 V/V | 19.6 V/V, out of reach | that crossing | schematic, amp_gain (own row, pending) |
+| 605 MHz conversion, deep below H3 = 1 | at least 10 dB | 10.28 dB | ss_hot | rx605 (own row) |
+| S11 at 205 MHz, deep code | at most -10 dB | -12.7 dB | ss_hot | rx605 (own row) |
+| Conversion gain, deep code | at least 20 dB | 31.6 dB | ff_cold | rx605 (own row) |
+| Output HD2 and HD3 at 5 MHz, worst pair | at most -35 dBc | -43.1 dBc | ff_cold | rx205 (own rows) |
+| Amplifier gain, H3 = 1, H3 = 5 and deep loads | 20 to 35 V/V | 24.5 to 30.2 V/V | ss_hot to ss_cold | amp_gain (own rows) |
+| Amplifier lag at 5 MHz, three loads | at most 3 deg | 2.53 deg | ss_hot, deep load | amp_gain (own rows) |
+| Gain ratio, H3 = 1 over H3 = 5 load | at most 1.25 | 1.087 | ss_hot | amp_gain (own row) |
+| Swing under the deep load over the H3 = 5 load | at least 0.9 | 0.982 | tt | model (own row) |
+| Code bits against their binary weights | at most 2 % | 0.084 % | ss_hot | csb_legs (own row, also in csb_phase.toml) |
+| Transparent register cleared at start-up | at most 625 ps | 151 ps | ss_cold | lo_startup (own row) |
+| Baseband and amplifier common mode after power-up | at most 50 mV | 22.8 mV | ff_cold | bb_startup and amp_startup (own rows) |
+| Clock skew | at most 20 ps | 9.1 ps | ss_cold | lo_phase (own row) |
+| Clock duty | 47 to 53 % | 49.3 % | ss_cold | lo_phase (own row) |
+| Switch gate overlap | at most 0 ps | -5.5 ps | ff_cold | lo_phase (own row) |
+| Switch resistance | at most 15 ohm | 13.9 ohm | ss_hot | mixer_ron (own row, also in mixer_core.toml) |
+| Sign of Im(Y_B,1), one leg-6 bit | -1 (inductive) | -1 | every corner | csb_ac (own row) |
+| Amplifier gain at ff, 1.62 V, 85 C, low passives | at least 20 V/V | 19.8 V/V, out of reach | that crossing | amp_gain (own row, pending) |
 
-At typical the same run gives 32.7 dB of conversion gain, S11 of -26.3 dB, 21.7 mW and a sequence error of 0.23 deg (rx205), and 8.68 dB (H3 = 5) and 10.61 dB (deep) of 605 MHz rejection (rx605). The model's gain error at the four corners is -0.12, -0.33, -0.40 and +0.12 dB (tt, ss_hot, ss_cold, ff_cold, model less transistors), and its noise-figure estimate at one output pair is 8.44, 9.62, 8.80 and 7.69 dB. The benches of that run took 97.5 min by the sum that CI prints, with a blocker sweep of the model running beside it. A fresh-clone `.ci/run` at 16fed29, whose circuits and benches are those of 36b5b96, passed (398 passed, 0 failed) with the same two verdicts in 1901 s, and its bench sum was 6158 s (102.6 min), over the 100 min of the plan. A second fresh-clone run at e2e5bd2, with nothing else on the machine, passed the same way in 1419 s with a bench sum of 4339 s (72.3 min), so the sum moves by a third from run to run with the load on the machine. The drawn core passes the kit's KLayout DRC deck and Magic's full rules, matches its schematic in LVS and measures 400 x 892 um. Its extracted RF node carries 2.02 pF at tt, against 0.77 pF for the schematic devices alone (doc/layout.md).
+At typical the same run gives 32.7 dB of conversion gain, S11 of -24.5 dB, 21.6 mW and a sequence error of 0.21 deg (rx205), and 8.63 dB (H3 = 5) and 10.56 dB (deep) of 605 MHz rejection (rx605). The model's gain error at the four corners is 0.09, 0.27, 0.35 and 0.03 dB in magnitude (tt, ss_hot, ss_cold, ff_cold), and its noise-figure estimate at one output pair is 8.45, 9.63, 8.79 and 7.70 dB. The drawn amplifier measures 249.0 x 246.3 um and the drawn network phase 70.5 x 116.6 um, and both pass the kit's KLayout DRC deck and Magic's full rules and match their schematics in LVS (doc/layout.md). The core measures 400 x 892 um, and its extracted RF node carries 2.02 pF at tt.
 
-The transistor blocker bench (`make blocker-tran` at 4300867) puts the 1 dB point under a 607.5 MHz blocker at -18.8, -12.1 and -10.6 dBm at tt for the H3 = 1, H3 = 5 and deep codes, and the model lies within 0.6 dB of it at tt and ss_hot (doc/model_blocker.md).
+The amplifier carries a cross-coupled lead network from each output to the opposite output gate, which wins back the lag that the drawn folding nodes add (3.38 deg under the deep load at ss_hot without it), and its CMFB error pair runs at 3 uA to keep the common-mode margin (doc/amplifier.md). The whole-receiver decks factor their matrix with KLU, and the extracted amplifier and phase are merged where the netlist allows, so rx205 at tt takes 524 s of ngspice time on the extracted cells against 446 s on their schematics with the default solver, run side by side at c5a8075 (doc/layout.md, Extracted cells in the whole circuit).
 
-Six planted faults are caught: three in circuits (tests/faults, aimed at h3_ratio, startup and the amplifier gain, the last of which moves the model's gain, model notes), one in the layout (a switch drawn a finger short, caught by LVS) and two in the logic (a frame one bit short and a code register left out of reset). signoff/pending, which CI prints, holds what is not met: the amplifier-gain row at the hot, low-supply crossing with its four recorded attempts, the gain window at three more crossings outside the locked corners, for the same reason, and the 3 % code accuracy of the plan with its three attempts. Only the first is a row of a signoff configuration, and it carries out_of_reach, so `signoff run signoff/easel_octet.toml` ends in SIGNOFF OPEN, and so does its release run.
+The transistor blocker bench (`make blocker-tran` at 4300867, on the schematic baseband of that commit) puts the 1 dB point under a 607.5 MHz blocker at -18.8, -12.1 and -10.6 dBm at tt for the H3 = 1, H3 = 5 and deep codes, and the model lies within 0.6 dB of it at tt and ss_hot (doc/model_blocker.md). It has not been run at ss_cold and ff_cold, nor on the drawn baseband, which stands in signoff/pending.
+
+Eight planted faults are caught: three in circuits (tests/faults, aimed at h3_ratio, startup and the amplifier gain, the last of which moves the model's gain, model notes), three in layouts (a mixer switch a finger short, an amplifier feedback strip drawn short and a network switch a finger short, each caught by LVS) and two in the logic (a frame one bit short and a code register left out of reset). signoff/pending, which CI prints, holds what is not met: the amplifier-gain row at the hot, low-supply crossing with its four recorded attempts, the gain window at three more crossings outside the locked corners, for the same reason, the 3 % code accuracy of the plan with its three attempts, and the blocker bench at the cold corners. Only the first is a row of a signoff configuration, and it carries out_of_reach, so `signoff run signoff/easel_octet.toml` ends in SIGNOFF OPEN.
 
 ## Blocks
 
