@@ -49,37 +49,39 @@ Process corners tt, ss and ff, with poly resistors and MIM capacitors at their l
 
 ## Electrical characteristics
 
-Every figure in this table comes from {run}. The minimum and maximum are taken over the four corners tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 85 C, high passives), ss_cold (ss, 1.62 V, -40 C, high passives) and ff_cold (ff, 1.98 V, -40 C, low passives), or over 30 mismatch samples at tt where the row says so. Typical is the tt value, or the mean of the samples, and is left blank where a row gives several values at tt (one for each loop, start-up case or clock phase). The phase margins give the smallest margin only, because a loop whose gain never reaches 0 dB counts as 180 degrees. Source names the netlist and the testbench. "Extracted core" means the drawn mixer_core with its extracted capacitance inside the whole transistor circuit, with every other block as its schematic with estimated wire loads.
+Every figure in this table comes from {run}. The minimum and maximum are taken over the four corners tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 85 C, high passives), ss_cold (ss, 1.62 V, -40 C, high passives) and ff_cold (ff, 1.98 V, -40 C, low passives), or over 30 mismatch samples at tt where the row says so. Typical is the tt value, or the mean of the samples, and is left blank where a row gives several values at tt (one for each loop, start-up case or clock phase). The phase margins give the smallest margin only, because a loop whose gain never reaches 0 dB counts as 180 degrees. Source names the netlist and the testbench. "Extracted" means that the drawn blocks (mixer_core, bb_amp and csb_phase) are simulated with their extracted capacitance inside the transistor circuit, with every other block as its schematic and the LO path with estimated wire loads.
 
 | Parameter | Conditions | Minimum | Typical | Maximum | Unit | Limit | Source |
 |---|---|---|---|---|---|---|---|
-| Conversion gain | 205 MHz tone, H3 = 1 code, 5 MHz output, from half the source EMF to the weakest of the four differential outputs | {min:gain} | {typ:gain} | {max:gain} | dB | at least 20 | extracted core, rx205 |
-| S11 | 205 MHz, H3 = 1 code | {min:s11} | {typ:s11} | {max:s11} | dB | at most -10 | extracted core, rx205 |
-| 605 MHz rejection | conversion of a 605 MHz tone, H3 = 5 code below H3 = 1 code | {min:h3_rejection} | {typ:h3_rejection} | {max:h3_rejection} | dB | at least 5 | extracted core, rx605 |
-| 605 MHz rejection, deep code | conversion of a 605 MHz tone, deep code below H3 = 1 code | {min:rejection_deep} | {typ:rejection_deep} | {max:rejection_deep} | dB | at least 10 | extracted core, rx605 |
-| Conversion gain, deep code | 205 MHz tone beside the 605 MHz tone, read in its own eigenmode | {min:gain_deep} | {typ:gain_deep} | {max:gain_deep} | dB | at least 20 | extracted core, rx605 |
-| S11, deep code | 205 MHz | {min:s11_deep} | {typ:s11_deep} | {max:s11_deep} | dB | at most -10 | extracted core, rx605 |
-| Phase sequence error | largest departure of the four output phase steps from 45 degrees | {min:function} | {typ:function} | {max:function} | deg | at most 5 | extracted core, rx205 |
-| Total power | whole circuit, tt only | | {typ:power} | | mW | at most 28 | extracted core, rx205 |
-| Model against transistors | conversion gain at 205 MHz, magnitude of the difference | {min:model_agreement} | {typ:model_agreement} | {max:model_agreement} | dB | at most 1 | model and extracted core, model bench |
+| Conversion gain | 205 MHz tone, H3 = 1 code, 5 MHz output, from half the source EMF to the weakest of the four differential outputs | {min:gain} | {typ:gain} | {max:gain} | dB | at least 20 | extracted, rx205 |
+| S11 | 205 MHz, H3 = 1 code | {min:s11} | {typ:s11} | {max:s11} | dB | at most -10 | extracted, rx205 |
+| 605 MHz rejection | conversion of a 605 MHz tone, H3 = 5 code below H3 = 1 code | {min:h3_rejection} | {typ:h3_rejection} | {max:h3_rejection} | dB | at least 5 | extracted, rx605 |
+| 605 MHz rejection, deep code | conversion of a 605 MHz tone, deep code below H3 = 1 code | {min:rejection_deep} | {typ:rejection_deep} | {max:rejection_deep} | dB | at least 10 | extracted, rx605 |
+| Conversion gain, deep code | 205 MHz tone beside the 605 MHz tone, read in its own eigenmode | {min:gain_deep} | {typ:gain_deep} | {max:gain_deep} | dB | at least 20 | extracted, rx605 |
+| S11, deep code | 205 MHz | {min:s11_deep} | {typ:s11_deep} | {max:s11_deep} | dB | at most -10 | extracted, rx605 |
+| Phase sequence error | largest departure of the four output phase steps from 45 degrees | {min:function} | {typ:function} | {max:function} | deg | at most 5 | extracted, rx205 |
+| Total power | whole circuit, tt only | | {typ:power} | | mW | at most 28 | extracted, rx205 |
+| Output HD2 | 5 MHz output, worst of the four pairs, default tolerance | {min:baseband_hd2} | {typ:baseband_hd2} | {max:baseband_hd2} | dBc | at most -35 | extracted, rx205 |
+| Output HD3 | 5 MHz output, worst of the four pairs, default tolerance | {min:baseband_hd3} | {typ:baseband_hd3} | {max:baseband_hd3} | dBc | at most -35 | extracted, rx205 |
+| Model against transistors | conversion gain at 205 MHz, magnitude of the difference | {min:model_agreement} | {typ:model_agreement} | {max:model_agreement} | dB | at most 1 | model and extracted, model bench |
 | Noise figure (estimate) | from .noise through the harmonic LTI model | {min:nf} | {typ:nf} | {max:nf} | dB | at most 10 (stretch) | model, model bench |
-| H3 ratio | H3 = 5 code, 30 mismatch samples at tt | {min:h3_ratio} | {typ:h3_ratio} | {max:h3_ratio} | | at least 4 | schematic, csb_ac |
-| Differential loop phase margin | every code, every eigenmode | {min:pm_dm} | | | deg | at least 55 | schematic, amp_loop |
-| Common-mode loop phase margin | every code, every eigenmode | {min:pm_cm} | | | deg | at least 55 | schematic, amp_loop |
-| Amplifier input noise | 5 MHz, differential, ss_hot only | | | {max:noise} | nV/rtHz | at most 4 | schematic, amp_noise |
-| Amplifier gain | 5 MHz, under the H3 = 1 load | {min:amp_gain_h3_1} | {typ:amp_gain_h3_1} | {max:amp_gain_h3_1} | V/V | 20 to 35 | schematic, amp_gain |
-| Amplifier gain | 5 MHz, under the H3 = 5 load | {min:amp_gain_h3_5} | {typ:amp_gain_h3_5} | {max:amp_gain_h3_5} | V/V | 20 to 35 | schematic, amp_gain |
-| Amplifier gain | 5 MHz, under the deep load | {min:amp_gain_deep} | {typ:amp_gain_deep} | {max:amp_gain_deep} | V/V | 20 to 35 | schematic, amp_gain |
-| Amplifier output swing | under the deep load over under the H3 = 5 load | {min:amp_swing_deep} | {typ:amp_swing_deep} | {max:amp_swing_deep} | | at least 0.9 | schematic, model bench |
-| Code bit weights | worst bit against its binary weight times bit 0 | {min:code_weights} | {typ:code_weights} | {max:code_weights} | % | at most 2 | schematic, csb_legs |
+| H3 ratio | H3 = 5 code, 30 mismatch samples at tt | {min:h3_ratio} | {typ:h3_ratio} | {max:h3_ratio} | | at least 4 | extracted, csb_ac |
+| Differential loop phase margin | every code, every eigenmode | {min:pm_dm} | | | deg | at least 55 | extracted, amp_loop |
+| Common-mode loop phase margin | every code, every eigenmode | {min:pm_cm} | | | deg | at least 55 | extracted, amp_loop |
+| Amplifier input noise | 5 MHz, differential, ss_hot only | | | {max:noise} | nV/rtHz | at most 4 | extracted amplifier, amp_noise |
+| Amplifier gain | 5 MHz, under the H3 = 1 load | {min:amp_gain_h3_1} | {typ:amp_gain_h3_1} | {max:amp_gain_h3_1} | V/V | 20 to 35 | extracted amplifier, amp_gain |
+| Amplifier gain | 5 MHz, under the H3 = 5 load | {min:amp_gain_h3_5} | {typ:amp_gain_h3_5} | {max:amp_gain_h3_5} | V/V | 20 to 35 | extracted amplifier, amp_gain |
+| Amplifier gain | 5 MHz, under the deep load | {min:amp_gain_deep} | {typ:amp_gain_deep} | {max:amp_gain_deep} | V/V | 20 to 35 | extracted amplifier, amp_gain |
+| Amplifier output swing | under the deep load over under the H3 = 5 load | {min:amp_swing_deep} | {typ:amp_swing_deep} | {max:amp_swing_deep} | | at least 0.9 | extracted amplifier, model bench |
+| Code bit weights | worst bit against its binary weight times bit 0 | {min:code_weights} | {typ:code_weights} | {max:code_weights} | % | at most 2 | extracted phase, csb_legs |
 | Switch resistance | gate at vdd, source at vcm | {min:switch_resistance} | {typ:switch_resistance} | {max:switch_resistance} | ohm | at most 15 | extracted core, mixer_ron |
 | Switch gate overlap | negative is a gap between adjacent phases | {min:gate_overlap} | {typ:gate_overlap} | {max:gate_overlap} | ps | at most 0 | extracted core, lo_phase |
 | Clock skew | clk_p against clk_n at the ring | {min:clock_skew} | {typ:clock_skew} | {max:clock_skew} | ps | at most 20 | schematic, lo_phase |
 | Clock duty | clk_p and clk_n | {min:clock_duty} | | {max:clock_duty} | % | 47 to 53 | schematic, lo_phase |
 | Pulses in the ring after power-up | every starting state and a supply ramp | {min:startup} | {typ:startup} | {max:startup} | | exactly 1 | extracted core as load, lo_startup |
 | State of a transparent register cleared | even register set beside a held odd one | {min:startup_even_cleared} | {typ:startup_even_cleared} | {max:startup_even_cleared} | ps | at most 625 | extracted core as load, lo_startup |
-| Baseband common-mode error after power-up | | {min:bb_startup} | | {max:bb_startup} | mV | at most 50 | schematic, bb_startup |
-| Amplifier common-mode error after power-up | one amplifier | {min:amp_startup} | | {max:amp_startup} | mV | at most 50 | schematic, amp_startup |
+| Baseband common-mode error after power-up | | {min:bb_startup} | | {max:bb_startup} | mV | at most 50 | extracted, bb_startup |
+| Amplifier common-mode error after power-up | one amplifier | {min:amp_startup} | | {max:amp_startup} | mV | at most 50 | extracted amplifier, amp_startup |
 | csb_ctrl setup slack | slow and fast Liberty corners, 5 % derate | {min:flow_setup} | | | ns | at least 0 | routed csb_ctrl, flow |
 | csb_ctrl hold slack | slow and fast Liberty corners, 5 % derate | {min:flow_hold} | | | ns | at least 0 | routed csb_ctrl, flow |
 
