@@ -222,3 +222,15 @@ We ran csb_legs and csb_ac at tt through the whole-circuit configuration, first 
 The unit is 1.4 % lighter than on the schematic because of the two extra heads of every split unit, and the codes were computed on the schematic's unit. Y_B,1 of the H3 = 5 code moves by 1.1 % in its real part and 1.7 % in its imaginary part, and Im(Y_B,1) of the sign-check code by 7 %, which the unit alone does not explain. We have not yet split that change between the unit and the wiring capacitance on the in and out pins. h3_ratio moves by 0.3 % and holds its row in every sample.
 
 One nominal csb_ac run took 17.0 s of ngspice time on that first extraction against 4.2 s on the schematic. The simulation time of the extracted cells is given below, under Extracted cells in the whole circuit.
+
+# Extracted cells in the whole circuit
+
+The whole-circuit configuration lists mixer_core, bb_amp and csb_phase with their layout keys, so every bench that holds them simulates the netlists that layout/extract.tcl writes. The wire-load estimate of the phase schematic is gone. The inter-phase estimates of csb_network stay until the network is placed, and so do those of the LO path.
+
+The first extraction of the amplifier and the phase made rx205 at tt take 1.8 times its time on the schematics: 543 s of ngspice time against 306 s, both with KLU, run side by side at c6005c8 with the phase's switch fingers merged but every half strip on its own. Three changes bring it within the 1.3 times of the plan, each checked in 25 ns stretches of rx205 at tt run side by side:
+
+- The whole-receiver decks (benches/receiver.inc) factor their matrix with KLU, which took a third of the factor time of the default solver on the extracted cells. No deck that includes it runs .noise, which KLU breaks.
+- Couplings under 0.5 fF are left out of the amplifier and the phase. They were 60 to 70 % of the wiring capacitors and 1.4 % and 13 % of the wiring capacitance, and the amplifier with them took 27 % longer than its schematic, without them 4 %.
+- The 2^k strings of half strips of each bit are written as one string with M (layout/strings.tcl), which took the phase from 1.9 times the schematic's time to 1.06.
+
+After them, rx205 at tt takes 524 s on the extracted cells with KLU against 446 s on their schematics with the default solver, as the benches ran before the cells were drawn (ratio 1.18, both run side by side at c5a8075, on a loaded machine). The extracted run gives 32.74 dB of gain and S11 of -24.5 dB against 32.64 dB and -25.6 dB on the schematics.
