@@ -2,32 +2,7 @@
 
 set out [lindex $argv end]
 if {![string match *.gds $out]} {set out build/layout/bb_amp.gds}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc tag {name layer x1 y1 x2 y2 {port 0}} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    if {$port} {port make}
-}
-
-proc place {cell x y} {
-    box values 0 0 0 0
-    getcell $cell 0 child 0 0 parent ${x}um ${y}um
-}
-
-# One cell for each set of generator parameters
-proc device {type args} {
-    global generated
-    set key [list $type {*}$args]
-    if {![info exists generated($key)]} {
-        set generated($key) [magic::gencell_makecell sky130::sky130_fd_pr__$type {*}$args]
-    }
-    return $generated($key)
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # Resistor strips from the generator's drawing procedure. The generator's
 # check clamps each variant to one width, so the 0.92, 3.8 and 9.04 um

@@ -2,27 +2,8 @@
 
 set out [lindex $argv end]
 if {![string match *.gds $out]} {set out build/layout/csb_phase.gds}
+source [file join [file dirname [info script]] draw.tcl]
 source [file join [file dirname [info script]] csb_order.tcl]
-
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc tag {name layer x1 y1 x2 y2 {port 0}} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    if {$port} {port make}
-}
-
-proc device {type args} {
-    return [magic::gencell_makecell sky130::sky130_fd_pr__$type {*}$args]
-}
-
-proc place {cell x y {orient 0}} {
-    box values 0 0 0 0
-    getcell $cell $orient child 0 0 parent ${x}um ${y}um
-}
 
 # via1 with its m1 and m2 pads, centred on x y
 proc via1_at {x y} {
