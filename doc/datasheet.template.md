@@ -20,7 +20,7 @@ Three codes are supported. The H3 = 1 code gives the match and the gain. The H3 
 
 | Pin | Direction | Level or range | Function |
 |---|---|---|---|
-| rf_in | input | 50 ohm source, AC-coupled on chip (Cac, 55 pF) | RF input, 203 to 208 MHz |
+| rf_in | input | 50 ohm source, AC-coupled on chip (Cac, 55 pF) | RF input, 202 to 209 MHz |
 | clk_in | input | 0 to vdd square wave, 800 MHz, 50 ps edges | LO reference, divided by four in the pulse ring |
 | ibias | input | 20 uA into the pin | bias reference for the amplifiers and vcm |
 | code0 to code14 | input | CMOS, 0 or vdd, static | network code, driven by csb_ctrl |
@@ -30,7 +30,7 @@ Three codes are supported. The H3 = 1 code gives the match and the gain. The H3 
 
 Output pair j carries bb_p[j] - bb_n[j]. For a tone above the LO, pair j leads pair 0 by j x 45 degrees.
 
-The LO is fixed at 200 MHz, a quarter of the 800 MHz clock, and no tuning range has been measured. At that LO the model sweep of `make s11` at commit 39be279 (Model: S11 and conversion) puts S11 at or below -10 dB from 199 to 211 MHz at tt and from 203 to 208 MHz at every corner with both codes. The RF band given for rf_in is that common band. The transistor benches take the wanted tone at 205 MHz only.
+The LO is fixed at 200 MHz, a quarter of the 800 MHz clock, and no tuning range has been measured. At that LO the model sweep of `make s11` at commit ef6d453, with the drawn amplifier and network phase (Model: S11 and conversion), puts S11 at or below -10 dB from 199 to 211 MHz at tt and from 202 to 209 MHz at every corner with both codes. The RF band given for rf_in is that common band. The transistor benches take the wanted tone at 205 MHz only.
 
 ## Operating conditions
 
@@ -40,7 +40,7 @@ The LO is fixed at 200 MHz, a quarter of the 800 MHz clock, and no tuning range 
 | Temperature | -40 | 27 | 85 | C |
 | clk_in frequency | | 800 | | MHz |
 | LO frequency | | 200 | | MHz |
-| RF input frequency, S11 at most -10 dB | 203 | 205 | 208 | MHz |
+| RF input frequency, S11 at most -10 dB | 202 | 205 | 209 | MHz |
 | Bias current into ibias | | 20 | | uA |
 | Baseband load per output | | 0.2 | | pF |
 | csb_ctrl clock | | 50 | | MHz |
