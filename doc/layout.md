@@ -1,6 +1,6 @@
 # Mixer core layout
 
-layout/mixer_core.tcl draws mixer_core in Magic. Every device comes from Magic's own sky130 generators (nfet_01v8, pfet_01v8 and cap_mim_m3_1 arrays), and the script adds only the wiring, the labels and the placement. `make layout` writes build/layout/mixer_core.gds, and `make layout-png` redraws doc/mixer_core_layout.png from it with layout/mixer_core_png.py.
+layout/mixer_core.tcl draws mixer_core in Magic, with the drawing helpers of layout/draw.tcl that the three layout scripts share. Every device comes from Magic's own sky130 generators (nfet_01v8, pfet_01v8 and cap_mim_m3_1 arrays), and the script adds only the wiring, the labels and the placement. `make layout` writes build/layout/mixer_core.gds, and `make layout-png` redraws doc/mixer_core_layout.png from it with layout/layout_png.py.
 
 ![mixer_core layout](mixer_core_layout.png)
 
