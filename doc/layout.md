@@ -234,3 +234,17 @@ The first extraction of the amplifier and the phase made rx205 at tt take 1.8 ti
 - The 2^k strings of half strips of each bit are written as one string with M (layout/strings.tcl), which took the phase from 1.9 times the schematic's time to 1.06.
 
 After them, rx205 at tt takes 524 s on the extracted cells with KLU against 446 s on their schematics with the default solver, as the benches ran before the cells were drawn (ratio 1.18, both run side by side at c5a8075, on a loaded machine). The extracted run gives 32.74 dB of gain and S11 of -24.5 dB against 32.64 dB and -25.6 dB on the schematics.
+
+The two full runs of the circuit of d56e689 give every bench's time, summed over its corners and samples. The extracted one is the sign-off run `signoff run -j 5 signoff/easel_octet.toml` at aabb369. The schematic one is `signoff run -j 3 --only spec` of the same configuration without the layout keys of bb_amp and csb_phase and without KLU, on a scratch copy of c5a8075. Both ran on a loaded machine, the extracted one under more load: lo_phase and lo_startup, whose circuits the drawing does not touch, took 1.39 and 1.34 times as long there.
+
+| Bench | Schematic (s) | Extracted (s) | Ratio | Ratio over the lo_startup ratio |
+|---|---|---|---|---|
+| rx205 | 1427 | 1993 | 1.40 | 1.04 |
+| rx605 | 2789 | 3713 | 1.33 | 0.99 |
+| model | 1044 | 1477 | 1.41 | 1.05 |
+| bb_startup | 113 | 274 | 2.42 | 1.81 |
+| amp_loop | 480 | 846 | 1.76 | 1.31 |
+| csb_ac, 31 runs | 290 | 503 | 1.73 | 1.29 |
+| lo_startup | 247 | 330 | 1.34 | 1 |
+
+bb_startup holds the amplifiers and the network alone, without the LO path and the core that set the time of the whole-receiver benches, so the drawn cells weigh more there. Run side by side at tt it took 37.1 s on the extracted cells with KLU against 20.9 s on the schematics (d56e689). It is not a whole-circuit bench, and the 1.3 times of the plan is not applied to it.
