@@ -247,4 +247,4 @@ The two full runs of the circuit of d56e689 give every bench's time, summed over
 | csb_ac, 31 runs | 290 | 503 | 1.73 | 1.29 |
 | lo_startup | 247 | 330 | 1.34 | 1 |
 
-bb_startup holds the amplifiers and the network alone, without the LO path and the core that set the time of the whole-receiver benches, so the drawn cells weigh more there. Run side by side at tt it took 37.1 s on the extracted cells with KLU against 20.9 s on the schematics (d56e689). It is not a whole-circuit bench, and the 1.3 times of the plan is not applied to it.
+bb_startup holds the amplifiers and the network alone, without the LO path and the core that set the time of the whole-receiver benches, so the drawn cells weigh more there. Run side by side at tt it took 37.1 s on the extracted cells, with KLU added to a scratch copy of its deck, against 20.9 s on the schematics (d56e689). It is not a whole-circuit bench, and the 1.3 times of the plan is not applied to it.
