@@ -104,7 +104,7 @@ proc outputs::report {results commit} {
         "" \
         "rx205 ran at each corner, at commit $commit, as `signoff sim $config rx205 --corner CORNER -j 1 --out DIR`." \
         "That configuration adds `reltol=1e-4` to every simulation, because the numerical residual of the transient at the default reltol of 1e-3 reads as HD2 and HD3 near -45 dBc at ss_cold and ff_cold." \
-        "The mixer core is its extracted layout, and every other block its schematic netlist with estimated wire loads." \
+        "The drawn blocks (mixer core, amplifier and network phase) are their extracted layouts, and every other block its schematic netlist, the LO path with estimated wire loads." \
         "No limit applies to these figures." \
         "" \
         "## Worst of the four pairs" \

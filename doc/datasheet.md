@@ -21,7 +21,7 @@ Three codes are supported. The H3 = 1 code gives the match and the gain. The H3 
 
 | Pin | Direction | Level or range | Function |
 |---|---|---|---|
-| rf_in | input | 50 ohm source, AC-coupled on chip (Cac, 55 pF) | RF input, 203 to 208 MHz |
+| rf_in | input | 50 ohm source, AC-coupled on chip (Cac, 55 pF) | RF input, 202 to 209 MHz |
 | clk_in | input | 0 to vdd square wave, 800 MHz, 50 ps edges | LO reference, divided by four in the pulse ring |
 | ibias | input | 20 uA into the pin | bias reference for the amplifiers and vcm |
 | code0 to code14 | input | CMOS, 0 or vdd, static | network code, driven by csb_ctrl |
@@ -31,7 +31,7 @@ Three codes are supported. The H3 = 1 code gives the match and the gain. The H3 
 
 Output pair j carries bb_p[j] - bb_n[j]. For a tone above the LO, pair j leads pair 0 by j x 45 degrees.
 
-The LO is fixed at 200 MHz, a quarter of the 800 MHz clock, and no tuning range has been measured. At that LO the model sweep of `make s11` at commit 39be279 (Model: S11 and conversion) puts S11 at or below -10 dB from 199 to 211 MHz at tt and from 203 to 208 MHz at every corner with both codes. The RF band given for rf_in is that common band. The transistor benches take the wanted tone at 205 MHz only.
+The LO is fixed at 200 MHz, a quarter of the 800 MHz clock, and no tuning range has been measured. At that LO the model sweep of `make s11` at commit ef6d453, with the drawn amplifier and network phase (Model: S11 and conversion), puts S11 at or below -10 dB from 199 to 211 MHz at tt and from 202 to 209 MHz at every corner with both codes. The RF band given for rf_in is that common band. The transistor benches take the wanted tone at 205 MHz only.
 
 ## Operating conditions
 
@@ -41,7 +41,7 @@ The LO is fixed at 200 MHz, a quarter of the 800 MHz clock, and no tuning range 
 | Temperature | -40 | 27 | 85 | C |
 | clk_in frequency | | 800 | | MHz |
 | LO frequency | | 200 | | MHz |
-| RF input frequency, S11 at most -10 dB | 203 | 205 | 208 | MHz |
+| RF input frequency, S11 at most -10 dB | 202 | 205 | 209 | MHz |
 | Bias current into ibias | | 20 | | uA |
 | Baseband load per output | | 0.2 | | pF |
 | csb_ctrl clock | | 50 | | MHz |
@@ -90,17 +90,17 @@ The noise figure is an estimate. ngspice has no periodic noise analysis and its 
 
 ## Baseband outputs
 
-Beside the 5 MHz tone, each output pair carries ripple of the 200 MHz LO, an offset and the harmonics of the tone, around a common mode near vdd/4. The table gives them with the 205 MHz tone of 10 mV EMF and the H3 = 1 code (about 0.2 V differential at 5 MHz), from `make outputs` at commit 391eeca, which runs `signoff sim outputs/easel_octet.toml rx205 --corner CORNER` at each corner with `reltol=1e-4` (Output notes, which also give each pair). Each figure is read on bb_p[j] - bb_n[j], or on their mean for the common mode, over one IF period from 125 to 325 ns, which holds 40 LO periods. The ripple is the amplitude of the 200 MHz component, the offset is the mean, and HD2 and HD3 are the 10 and 15 MHz components against the 5 MHz tone. The worst of the four pairs is given. No limit applies to these figures.
+Beside the 5 MHz tone, each output pair carries ripple of the 200 MHz LO, an offset and the harmonics of the tone, around a common mode near vdd/4. The table gives them with the 205 MHz tone of 10 mV EMF and the H3 = 1 code (about 0.2 V differential at 5 MHz), from `make outputs` at commit 13f73a2, on the circuits of d56e689 with every drawn block extracted, which runs `signoff sim outputs/easel_octet.toml rx205 --corner CORNER` at each corner with `reltol=1e-4` (Output notes, which also give each pair). Each figure is read on bb_p[j] - bb_n[j], or on their mean for the common mode, over one IF period from 125 to 325 ns, which holds 40 LO periods. The ripple is the amplitude of the 200 MHz component, the offset is the mean, and HD2 and HD3 are the 10 and 15 MHz components against the 5 MHz tone. The worst of the four pairs is given. No limit applies to these figures.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Unit |
 |---|---|---|---|---|---|
-| LO ripple at 200 MHz, largest pair | 42.46 | 58.60 | 47.04 | 44.82 | mV |
-| Offset, largest magnitude | 0.72 | 0.69 | 3.87 | 1.20 | mV |
-| Common mode, every pair | 0.462 | 0.411 | 0.404 | 0.511 | V |
-| HD2, worst pair | -72.4 | -69.3 | -28.9 | -61.0 | dBc |
-| HD3, worst pair | -62.2 | -60.8 | -29.6 | -61.9 | dBc |
+| LO ripple at 200 MHz, largest pair | 24.65 | 13.22 | 18.73 | 40.38 | mV |
+| Offset, largest magnitude | 0.73 | 0.67 | 0.64 | 1.11 | mV |
+| Common mode, every pair | 0.468 | 0.417 | 0.408 | 0.518 | V |
+| HD2, worst pair | -64.9 | -67.9 | -71.8 | -61.9 | dBc |
+| HD3, worst pair | -63.7 | -61.2 | -60.3 | -61.0 | dBc |
 
-The tighter tolerance is needed because at the default reltol of 1e-3 the numerical residual of the transient reads as HD2 and HD3 near -45 dBc at ss_cold and ff_cold. At ss_cold the figures do not describe the tone. In that run every output swings from 0.04 to 0.91 V in a differential oscillation near 270 MHz, and its spectrum lies near -30 dBc in every bin from 10 to 45 MHz. `signoff sim signoff/easel_octet.toml rx205 --corner ss_cold` at 391eeca, at the default reltol, oscillates in the same way, so it is not a matter of the tolerance. The same reltol = 1e-4 run at 391eeca with the bb_amp schematic of 083b233, which lacks the cross-coupled lead capacitors, does not oscillate and gives 21.4 mV of ripple, 0.63 mV of offset, HD2 of -76.4 dBc and HD3 of -60.3 dBc. No row of the specification catches the oscillation, and it stays open until the amplifier is changed.
+The tighter tolerance is needed because at the default reltol of 1e-3 the numerical residual of the transient reads as HD2 and HD3 near -45 dBc at ss_cold and ff_cold, which is what the rows baseband_hd2 and baseband_hd3 of the table above see. An earlier run of the same target at 391eeca, with bare lead capacitors in the amplifier, found the receiver oscillating near 270 MHz at ss_cold. The lead capacitors now have 20 kOhm in series (amplifier notes, Lead network and the drawn load), and the rows at -35 dBc fail on such an oscillation.
 
 ## Amplifier gain and the bias current
 

@@ -89,17 +89,17 @@ The noise figure is an estimate. ngspice has no periodic noise analysis and its 
 
 ## Baseband outputs
 
-Beside the 5 MHz tone, each output pair carries ripple of the 200 MHz LO, an offset and the harmonics of the tone, around a common mode near vdd/4. The table gives them with the 205 MHz tone of 10 mV EMF and the H3 = 1 code (about 0.2 V differential at 5 MHz), from `make outputs` at commit 391eeca, which runs `signoff sim outputs/easel_octet.toml rx205 --corner CORNER` at each corner with `reltol=1e-4` (Output notes, which also give each pair). Each figure is read on bb_p[j] - bb_n[j], or on their mean for the common mode, over one IF period from 125 to 325 ns, which holds 40 LO periods. The ripple is the amplitude of the 200 MHz component, the offset is the mean, and HD2 and HD3 are the 10 and 15 MHz components against the 5 MHz tone. The worst of the four pairs is given. No limit applies to these figures.
+Beside the 5 MHz tone, each output pair carries ripple of the 200 MHz LO, an offset and the harmonics of the tone, around a common mode near vdd/4. The table gives them with the 205 MHz tone of 10 mV EMF and the H3 = 1 code (about 0.2 V differential at 5 MHz), from `make outputs` at commit 13f73a2, on the circuits of d56e689 with every drawn block extracted, which runs `signoff sim outputs/easel_octet.toml rx205 --corner CORNER` at each corner with `reltol=1e-4` (Output notes, which also give each pair). Each figure is read on bb_p[j] - bb_n[j], or on their mean for the common mode, over one IF period from 125 to 325 ns, which holds 40 LO periods. The ripple is the amplitude of the 200 MHz component, the offset is the mean, and HD2 and HD3 are the 10 and 15 MHz components against the 5 MHz tone. The worst of the four pairs is given. No limit applies to these figures.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Unit |
 |---|---|---|---|---|---|
-| LO ripple at 200 MHz, largest pair | 42.46 | 58.60 | 47.04 | 44.82 | mV |
-| Offset, largest magnitude | 0.72 | 0.69 | 3.87 | 1.20 | mV |
-| Common mode, every pair | 0.462 | 0.411 | 0.404 | 0.511 | V |
-| HD2, worst pair | -72.4 | -69.3 | -28.9 | -61.0 | dBc |
-| HD3, worst pair | -62.2 | -60.8 | -29.6 | -61.9 | dBc |
+| LO ripple at 200 MHz, largest pair | 24.65 | 13.22 | 18.73 | 40.38 | mV |
+| Offset, largest magnitude | 0.73 | 0.67 | 0.64 | 1.11 | mV |
+| Common mode, every pair | 0.468 | 0.417 | 0.408 | 0.518 | V |
+| HD2, worst pair | -64.9 | -67.9 | -71.8 | -61.9 | dBc |
+| HD3, worst pair | -63.7 | -61.2 | -60.3 | -61.0 | dBc |
 
-The tighter tolerance is needed because at the default reltol of 1e-3 the numerical residual of the transient reads as HD2 and HD3 near -45 dBc at ss_cold and ff_cold. At ss_cold the figures do not describe the tone. In that run every output swings from 0.04 to 0.91 V in a differential oscillation near 270 MHz, and its spectrum lies near -30 dBc in every bin from 10 to 45 MHz. `signoff sim signoff/easel_octet.toml rx205 --corner ss_cold` at 391eeca, at the default reltol, oscillates in the same way, so it is not a matter of the tolerance. The same reltol = 1e-4 run at 391eeca with the bb_amp schematic of 083b233, which lacks the cross-coupled lead capacitors, does not oscillate and gives 21.4 mV of ripple, 0.63 mV of offset, HD2 of -76.4 dBc and HD3 of -60.3 dBc. No row of the specification catches the oscillation, and it stays open until the amplifier is changed.
+The tighter tolerance is needed because at the default reltol of 1e-3 the numerical residual of the transient reads as HD2 and HD3 near -45 dBc at ss_cold and ff_cold, which is what the rows baseband_hd2 and baseband_hd3 of the table above see. An earlier run of the same target at 391eeca, with bare lead capacitors in the amplifier, found the receiver oscillating near 270 MHz at ss_cold. The lead capacitors now have 20 kOhm in series (amplifier notes, Lead network and the drawn load), and the rows at -35 dBc fail on such an oscillation.
 
 ## Amplifier gain and the bias current
 

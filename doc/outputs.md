@@ -6,21 +6,21 @@ The baseband outputs of the whole receiver carry the 5 MHz tone of a 205 MHz inp
 Each figure is read from bb_p[j] - bb_n[j], or from their mean for the common mode, over one IF period from 125 to 325 ns, which holds 40 LO periods, so the mean, the tone, its harmonics and the ripple are orthogonal.
 The ripple is the amplitude of the 200 MHz component, and HD2 and HD3 are the 10 and 15 MHz components against the 5 MHz one.
 
-rx205 ran at each corner, at commit 391eeca, as `signoff sim outputs/easel_octet.toml rx205 --corner CORNER -j 1 --out DIR`.
+rx205 ran at each corner, at commit 13f73a2, as `signoff sim outputs/easel_octet.toml rx205 --corner CORNER -j 1 --out DIR`.
 That configuration adds `reltol=1e-4` to every simulation, because the numerical residual of the transient at the default reltol of 1e-3 reads as HD2 and HD3 near -45 dBc at ss_cold and ff_cold.
-The mixer core is its extracted layout, and every other block its schematic netlist with estimated wire loads.
+The drawn blocks (mixer core, amplifier and network phase) are their extracted layouts, and every other block its schematic netlist, the LO path with estimated wire loads.
 No limit applies to these figures.
 
 ## Worst of the four pairs
 
 | Figure | Unit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| LO ripple at 200 MHz, largest | mV | 42.46 | 58.60 | 47.04 | 44.82 |
-| Offset, largest magnitude | mV | 0.72 | 0.69 | 3.87 | 1.20 |
-| Common mode, lowest | V | 0.462 | 0.411 | 0.404 | 0.511 |
-| Common mode, highest | V | 0.462 | 0.411 | 0.404 | 0.511 |
-| HD2 at 10 MHz, worst | dBc | -72.4 | -69.3 | -28.9 | -61.0 |
-| HD3 at 15 MHz, worst | dBc | -62.2 | -60.8 | -29.6 | -61.9 |
+| LO ripple at 200 MHz, largest | mV | 24.65 | 13.22 | 18.73 | 40.38 |
+| Offset, largest magnitude | mV | 0.73 | 0.67 | 0.64 | 1.11 |
+| Common mode, lowest | V | 0.468 | 0.417 | 0.408 | 0.518 |
+| Common mode, highest | V | 0.468 | 0.417 | 0.408 | 0.518 |
+| HD2 at 10 MHz, worst | dBc | -64.9 | -67.9 | -71.8 | -61.9 |
+| HD3 at 15 MHz, worst | dBc | -63.7 | -61.2 | -60.3 | -61.0 |
 
 ## Each pair
 
@@ -28,26 +28,26 @@ The offset keeps its sign, positive where bb_p[j] sits above bb_n[j].
 
 | Figure | Pair | Unit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| LO ripple | 0 | mV | 42.45 | 58.30 | 47.04 | 44.81 |
-| LO ripple | 1 | mV | 41.78 | 58.55 | 46.18 | 44.11 |
-| LO ripple | 2 | mV | 42.46 | 58.36 | 45.49 | 44.82 |
-| LO ripple | 3 | mV | 41.81 | 58.60 | 39.93 | 44.16 |
-| Offset | 0 | mV | 0.72 | 0.69 | -3.53 | 1.20 |
-| Offset | 1 | mV | 0.44 | 0.41 | -1.89 | 0.20 |
-| Offset | 2 | mV | -0.46 | -0.39 | -0.99 | -0.34 |
-| Offset | 3 | mV | 0.34 | 0.15 | 3.87 | 0.62 |
-| Common mode | 0 | V | 0.462 | 0.411 | 0.404 | 0.511 |
-| Common mode | 1 | V | 0.462 | 0.411 | 0.404 | 0.511 |
-| Common mode | 2 | V | 0.462 | 0.411 | 0.404 | 0.511 |
-| Common mode | 3 | V | 0.462 | 0.411 | 0.404 | 0.511 |
-| HD2 | 0 | dBc | -78.3 | -75.6 | -28.9 | -73.6 |
-| HD2 | 1 | dBc | -72.4 | -69.3 | -33.0 | -61.0 |
-| HD2 | 2 | dBc | -82.5 | -72.2 | -44.4 | -67.9 |
-| HD2 | 3 | dBc | -73.0 | -75.2 | -30.3 | -62.3 |
-| HD3 | 0 | dBc | -64.5 | -61.4 | -29.8 | -65.2 |
-| HD3 | 1 | dBc | -63.3 | -60.8 | -31.9 | -61.9 |
-| HD3 | 2 | dBc | -62.2 | -63.8 | -43.6 | -70.9 |
-| HD3 | 3 | dBc | -63.4 | -64.2 | -29.6 | -62.7 |
+| LO ripple | 0 | mV | 24.65 | 13.15 | 18.63 | 40.36 |
+| LO ripple | 1 | mV | 24.26 | 13.21 | 18.72 | 39.74 |
+| LO ripple | 2 | mV | 24.65 | 13.16 | 18.65 | 40.38 |
+| LO ripple | 3 | mV | 24.27 | 13.22 | 18.73 | 39.79 |
+| Offset | 0 | mV | 0.73 | 0.67 | 0.52 | 1.11 |
+| Offset | 1 | mV | 0.44 | 0.41 | 0.64 | 0.28 |
+| Offset | 2 | mV | -0.40 | -0.32 | -0.37 | -0.47 |
+| Offset | 3 | mV | 0.30 | 0.15 | 0.30 | 0.73 |
+| Common mode | 0 | V | 0.468 | 0.417 | 0.408 | 0.518 |
+| Common mode | 1 | V | 0.468 | 0.417 | 0.408 | 0.518 |
+| Common mode | 2 | V | 0.468 | 0.417 | 0.408 | 0.518 |
+| Common mode | 3 | V | 0.468 | 0.417 | 0.408 | 0.518 |
+| HD2 | 0 | dBc | -67.8 | -77.8 | -73.9 | -72.5 |
+| HD2 | 1 | dBc | -77.7 | -78.4 | -71.8 | -75.7 |
+| HD2 | 2 | dBc | -64.9 | -67.9 | -78.8 | -66.3 |
+| HD2 | 3 | dBc | -71.4 | -73.2 | -72.0 | -61.9 |
+| HD3 | 0 | dBc | -64.3 | -67.9 | -60.3 | -62.3 |
+| HD3 | 1 | dBc | -65.4 | -74.6 | -60.5 | -61.0 |
+| HD3 | 2 | dBc | -64.2 | -61.2 | -63.3 | -67.8 |
+| HD3 | 3 | dBc | -63.7 | -62.7 | -63.1 | -61.9 |
 
 ## Run times
 
@@ -55,7 +55,7 @@ Wall time of each run, two running at a time on one thread each.
 
 | Corner | Run time, s |
 |---|---|
-| tt | 870 |
-| ss_hot | 745 |
-| ss_cold | 577 |
-| ff_cold | 850 |
+| tt | 930 |
+| ss_hot | 731 |
+| ss_cold | 824 |
+| ff_cold | 1155 |
