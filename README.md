@@ -63,6 +63,8 @@ At typical the same run gives 32.7 dB of conversion gain, S11 of -24.5 dB, 21.6 
 
 The amplifier carries a cross-coupled lead network from each output to the opposite output gate, which wins back the lag that the drawn folding nodes add (3.38 deg under the deep load at ss_hot without it), and its CMFB error pair runs at 3 uA to keep the common-mode margin (doc/amplifier.md). The whole-receiver decks factor their matrix with KLU, and the extracted amplifier and phase are merged where the netlist allows, so rx205 at tt takes 524 s of ngspice time on the extracted cells against 446 s on their schematics with the default solver, run side by side at c5a8075 (doc/layout.md, Extracted cells in the whole circuit).
 
+A fresh-clone `.ci/run` at 54e71aa, with an empty HOME and nothing else on the machine, passed (449 passed, 0 failed) in 2628 s, with SIGNOFF PASS for mixer_core, bb_amp and csb_phase and SIGNOFF OPEN for easel_octet. Its bench sum was 7400 s (123 min), over the 100 min of the plan, and that miss stands in signoff/pending with its attempts.
+
 The transistor blocker bench (`make blocker-tran` at 4300867, on the schematic baseband of that commit) puts the 1 dB point under a 607.5 MHz blocker at -18.8, -12.1 and -10.6 dBm at tt for the H3 = 1, H3 = 5 and deep codes, and the model lies within 0.6 dB of it at tt and ss_hot (doc/model_blocker.md). It has not been run at ss_cold and ff_cold, nor on the drawn baseband, which stands in signoff/pending.
 
 Eight planted faults are caught: three in circuits (tests/faults, aimed at h3_ratio, startup and the amplifier gain, the last of which moves the model's gain, model notes), three in layouts (a mixer switch a finger short, an amplifier feedback strip drawn short and a network switch a finger short, each caught by LVS) and two in the logic (a frame one bit short and a code register left out of reset). signoff/pending, which CI prints, holds what is not met: the amplifier-gain row at the hot, low-supply crossing with its four recorded attempts, the gain window at three more crossings outside the locked corners, for the same reason, the 3 % code accuracy of the plan with its three attempts, and the blocker bench at the cold corners. Only the first is a row of a signoff configuration, and it carries out_of_reach, so `signoff run signoff/easel_octet.toml` ends in SIGNOFF OPEN.
