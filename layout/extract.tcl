@@ -127,14 +127,15 @@ set body [lmap line $body {
 
 set extracted [lrange [regexp -all -inline {\S+} $header] 2 end]
 
+if {[lsort $extracted] ne [lsort $ports]} {
+    puts stderr "extract: layout ports '$extracted' differ from schematic ports '$ports'"
+    quit -noprompt
+}
+
 # STRINGS OF HALF STRIPS
 if {$cell eq "csb_phase"} {
     source [file join $here strings.tcl]
     set body [strings::merge $body $ports]
-}
-if {[lsort $extracted] ne [lsort $ports]} {
-    puts stderr "extract: layout ports '$extracted' differ from schematic ports '$ports'"
-    quit -noprompt
 }
 
 set handle [open $out w]

@@ -92,7 +92,7 @@ proc strings::merge {lines ports} {
                 break
             }
             set end [lindex $nodes [expr {[lindex $nodes 0] eq $node ? 1 : 0}]]
-            lappend halves [list $name $end [lindex $nodes 2] [lrange $rest 0 end]]
+            lappend halves [list $name $end [lindex $nodes 2] $rest]
         }
         if {[llength $halves] != 2} {
             continue

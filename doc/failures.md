@@ -28,6 +28,8 @@ Each entry is a failure met while the first-cut circuits were designed at typica
 - **Series strips raised the gain.** Resistors first drawn as two strips in series passed LVS, but each strip adds its own head resistance in the kit's model, and A rose from 27.4 to 30.1 at ss_hot with the lag under the deep load at 3.05 degrees. Every resistor short enough for its row is now one strip, and A and the lag match the schematic and the budget.
 - **RTAIL could not be drawn.** res_high_po 7.64/0.31 has a body under the 0.35 um minimum length (P+ poly.1a) and its heads come 0.15 um apart on li (li.3). At 0.5 um, the generator's shortest, Magic still finds a sliver of body under 0.35 um, so it is now 9.04/0.6, which the kit's model puts at the 68.0 ohm of 7.64/0.31 at tt (a one-resistor operating point at 27 C), so the tail current holds.
 
+- **Extracted cells slowed the whole receiver.** With the amplifier and the phase extracted, every coupling kept and every half strip its own resistor, rx205 at tt took 1.8 times its schematic time (543 against 306 s with KLU, side by side at c6005c8), past the 1.3 times of the plan. Switch fingers are merged, couplings under 0.5 fF left out of the two cells, the strings of one bit written as one string with M, and the whole-receiver decks factor with KLU, which brought it to 1.18 (layout notes, Extracted cells in the whole circuit). The AC benches amp_loop and csb_ac still take about 1.3 times as long, and the fresh-clone CI run at 54e71aa summed 123 min of bench time against 100, which stays on the pending list.
+
 ## Network phase layout
 
 - **Extraction named another resistor model.** Magic extracts a 0.35 um res_high_po strip as sky130_fd_pr__res_high_po_0p35, the kit's fixed-width name, where the schematics use the scalable sky130_fd_pr__res_high_po. The kit defines the fixed-width name as the scalable model at that width, and a one-resistor operating point at tt gives 61.95 kOhm for 0.35 x 61.3 um under either name. layout/extract.tcl writes such strips under the scalable name with their width, so the extracted view names the same model as the schematic. A 13.7 % difference seen while the phase was drawn was not reproduced by that run.

@@ -131,7 +131,7 @@ Every port is labelled on m3 on its riser in the top cell, and every other net i
 |---|---|
 | Outline | 249.0 x 246.3 um |
 | Area | 61,319 um2 (bb_amp.area_um2) |
-| Extracted netlist | 46 transistors (parallel fingers merged, shorted dummies included), 37 resistor strips, 4 MIM capacitors, 299 wiring capacitors, 3.14 pF in all |
+| Extracted netlist | 46 transistors (parallel fingers merged, shorted dummies included), 37 resistor strips, 4 MIM capacitors, 299 wiring capacitors of 0.5 fF and more, 3.14 pF in all, against the 5.72 pF of Magic's full extraction (bb_amp.wiring_fF of the fresh-clone CI run at 54e71aa) |
 | DRC | clean in the kit's KLayout deck and Magic's full rules |
 | LVS | match |
 | pex | passed |
