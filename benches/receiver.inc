@@ -1,6 +1,6 @@
-* Whole receiver with its bench sources and loads. The deck sets f_rf and sel
-* (0 for the H3 = 1 code, 1 for the H3 = 5 code, 2 for the deep code), and
-* may add a second tone of EMF emf_second at f_second.
+* Whole receiver with its bench sources and loads. The deck sets f_lo, f_rf
+* and sel (0 for the H3 = 1 code, 1 for the H3 = 5 code, 2 for the deep code),
+* and may add a second tone of EMF emf_second at f_second.
 
 * KLU factors the extracted baseband's matrix in a third of the time of the
 * default solver. No deck that includes this file runs .noise.
@@ -22,13 +22,13 @@ vsupply vdd 0 {vdd}
 iref vdd ibias 20u
 
 * RF SOURCE, 50 OHM, 10 MV EMF, SECOND TONE IN SERIES
-.param emf_second = 0 f_second = 205e6
+.param emf_second = 0 f_second = {f_lo + 5e6}
 vrf src src_second sin(0 10m {f_rf})
 vsecond src_second 0 sin(0 {emf_second} {f_second})
 rrf src rf_in 50
 
-* 800 MHZ CLOCK, 50 PS EDGES, 50 OHM
-vclk clk_src 0 pulse(0 {vdd} 0 50p 50p 575p 1.25n)
+* CLOCK AT FOUR TIMES THE LO, 50 PS EDGES, 50 OHM
+vclk clk_src 0 pulse(0 {vdd} 0 50p 50p {0.125/f_lo - 50p} {0.25/f_lo})
 rclk clk_src clk_in 50
 
 * CODE PINS

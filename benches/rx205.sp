@@ -1,6 +1,7 @@
 rx205: whole receiver, 205 MHz tone, H3 = 1 code
 
-.param f_rf = 205e6
+.param f_lo = 200e6
+.param f_rf = {f_lo + 5e6}
 .param sel = 0
 .include receiver.inc
 

@@ -1,6 +1,7 @@
 rx605: whole receiver, 605 MHz tone, H3 = 1 code, H3 = 5 code, then the deep code with a 205 MHz tone beside it
 
-.param f_rf = 605e6
+.param f_lo = 200e6
+.param f_rf = {3*f_lo + 5e6}
 .param sel = 0
 .include receiver.inc
 

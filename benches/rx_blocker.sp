@@ -1,6 +1,7 @@
 rx_blocker: whole receiver, 205 MHz tone beside a 607.5 MHz blocker
 
-.param f_rf = 205e6
+.param f_lo = 200e6
+.param f_rf = {f_lo + 5e6}
 .param sel = 0
 .param blocker_dbm = -40
 .include receiver.inc
