@@ -1,6 +1,6 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist layout $(addprefix layout-,$(DRAWN)) layout-png rx205 test check signoff codes crossings s11 blocker blocker-tran outputs plots datasheet clean
+.PHONY: all netlist layout $(addprefix layout-,$(DRAWN)) layout-png rx205 test check signoff codes crossings s11 blocker blocker-tran outputs emission-receiver plots datasheet clean
 
 all: rx205
 
@@ -63,6 +63,11 @@ blocker-tran: netlist layout
 # never by CI, two runs at a time
 outputs: netlist layout
 	tclsh tools/outputs.tcl doc/outputs.md
+
+# LO lines of the whole receiver at tt beside lo_emission's, run by hand and
+# never by CI
+emission-receiver: netlist layout
+	tclsh tools/emission_receiver.tcl doc/emission.md
 
 # Datasheet figures from a finished sign-off run, named by RUN_NAME
 RUN ?= build/signoff/easel_octet
