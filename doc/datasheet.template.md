@@ -78,6 +78,8 @@ Every figure in this table comes from {run}. The minimum and maximum are taken o
 | Switch gate overlap | negative is a gap between adjacent phases | {min:gate_overlap} | {typ:gate_overlap} | {max:gate_overlap} | ps | at most 0 | extracted core, lo_phase |
 | Clock skew | clk_p against clk_n at the ring | {min:clock_skew} | {typ:clock_skew} | {max:clock_skew} | ps | at most 20 | schematic, lo_phase |
 | Clock duty | clk_p and clk_n | {min:clock_duty} | | {max:clock_duty} | % | 47 to 53 | schematic, lo_phase |
+| LO emission below 1 GHz | largest line at rf_in into the 50 ohm source, no RF tone | {min:emission_below_1ghz} | {typ:emission_below_1ghz} | {max:emission_below_1ghz} | dBm | at most -57 | extracted core, lo_emission |
+| LO emission from 1 to 6.4 GHz | largest line at rf_in into the 50 ohm source, no RF tone | {min:emission_above_1ghz} | {typ:emission_above_1ghz} | {max:emission_above_1ghz} | dBm | at most -47, goal -57 | extracted core, lo_emission |
 | Pulses in the ring after power-up | every starting state and a supply ramp | {min:startup} | {typ:startup} | {max:startup} | | exactly 1 | extracted core as load, lo_startup |
 | State of a transparent register cleared | even register set beside a held odd one | {min:startup_even_cleared} | {typ:startup_even_cleared} | {max:startup_even_cleared} | ps | at most 625 | extracted core as load, lo_startup |
 | Baseband common-mode error after power-up | | {min:bb_startup} | | {max:bb_startup} | mV | at most 50 | extracted, bb_startup |
