@@ -124,3 +124,16 @@ With the 205 MHz tone alone, mode 3 lies 102 dB under mode 1, and the smallest s
 ## Ring start-up
 
 lo_startup runs each of its seven starting states for a fixed time and counts the pulses over the last LO period. We counted the pulses over the period ending at 11, 16, 21, 26, 31, 41 and 51 ns in the 51 ns runs of `signoff sim signoff/easel_octet.toml lo_startup --corner C` at tt, ss_hot, ss_cold and ff_cold (2026-12-21, at 87a4663 and 17bb84a, with the three-pulse and even-register cases). Every state held at full supply shows one pulse from 11 ns on at all four corners, and the supply ramp from 16 ns on. The runs now stop at 31 ns, 15 ns after the last state settles, which takes about a quarter off the bench. At 31 ns the bench still counts two pulses with the planted fault lo_reg_kill_a_on_vdd (tt, on a patched copy), and one pulse in every case at ss_cold, in 74 s against 98 s at 51 ns.
+
+## LO emission window
+
+lo_emission starts the RF node and every bi node at vdd/4, lets the ring start and reads rf_in over eight LO periods from 20 ns. We ran a scratch copy of the deck of 184d820 with the transient taken to 100 ns at tt and ss_hot (`signoff sim` of a scratch configuration holding that copy), and measured the lines with tools/emission.tcl over four windows of eight periods each:
+
+| Window (ns) | Below 1 GHz, tt | From 1 to 6.4 GHz, tt | Below 1 GHz, ss_hot | From 1 to 6.4 GHz, ss_hot |
+|---|---|---|---|---|
+| 20 to 60 | -74.81 | -39.54 | -76.62 | -36.79 |
+| 30 to 70 | -74.61 | -39.54 | -76.83 | -36.79 |
+| 40 to 80 | -74.51 | -39.54 | -76.94 | -36.79 |
+| 60 to 100 | -74.43 | -39.54 | -77.04 | -36.79 |
+
+The figures are in dBm. The lines above 1 GHz do not move from 20 ns on, and the largest line below 1 GHz (800 MHz) moves by less than 0.5 dB, about 17 dB under its limit. The window therefore starts at 20 ns, and the bench takes about 60 s of ngspice time at tt against 122 s for the 100 ns copy.
