@@ -201,7 +201,7 @@ The AC benches stand in for the mixer and the network with passive parts that ca
 - In amp_loop and csb_ac the eight 480 ohm mixer resistors meet at a node standing for the RF node, which returns to ground through a Cac of the kit's cap_mim_m3_1 (55 units). Every bi node carries a CB of 33 units, as in the core. The differential modes see 480 ohm, and the common mode 480 ohm plus eight times the reactance of Cac.
 - In amp_gain and amp_noise the two loads of an amplifier meet at a node returned through a CB alone.
 - No controlled source sits between vcm and a stand-in.
-- lo_emission, which measures the LO lines at rf_in, keeps the mixer core and replaces the amplifiers and the network. Each bi node returns to a source at vdd/4 through two res_high_po strips in parallel, 369 ohm at tt, which is 1/Re(Y_B,1) of the H3 = 1 code (2.709 - j2.911 mS at 5 MHz, from csb_ac's circuit with that code in mode 1). CB holds bi at 1.6 GHz, so the lines hardly depend on this value. The source puts bi 7 mV below the 0.4574 V that the amplifiers set at tt, and Cac still blocks every DC path through the core.
+- lo_emission, which measures the LO lines at rf_in, keeps the mixer core and replaces the amplifiers and the network. Each bi node returns to a source at vdd/4 through two res_high_po strips in parallel, 369 ohm at tt, which is 1/Re(Y_B,1) of the H3 = 1 code. Y_B,1 is 2.709 - j2.911 mS at 5 MHz and tt, from a scratch copy of benches/csb_ac.sp with that code in mode 1, run through `signoff sim` on the circuits of b07c030. CB holds bi at 1.6 GHz, so the lines hardly depend on this value. The source puts bi 7 mV below the 0.4574 V that the amplifiers set at tt, and Cac still blocks every DC path through the core.
 
 The operating points agree with the whole receiver. The rx205 levels are means over 400 to 600 ns of a run at tt with the RF node started at the baseband level and every bi node saved for this comparison (2026-12-20). The bench levels are the operating points of amp_loop (H3 = 1 code) and csb_ac at tt, equal to 0.1 mV. The last column is amp_loop at commit 3983c90, when the stand-ins returned to an ideal buffered copy of vcm.
 
