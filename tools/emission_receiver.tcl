@@ -130,6 +130,7 @@ proc emission_receiver::report {results commit} {
         lappend lines "The short bench and the whole receiver agree within [format %.0f $agreement_db] dB at $listed GHz."
     }
 
+    lappend lines "Each difference is the short bench's figure less the whole receiver's."
     lappend lines "" "| Figure | Short bench | Whole receiver | Difference | Unit |" "|---|---|---|---|---|"
     foreach {name label} {emission_low_dbm {Largest line below 1 GHz} emission_high_dbm {Largest line from 1 to 6.4 GHz}} {
         set a [dict get $short $name]

@@ -187,4 +187,4 @@ These figures are not met. Each stands in signoff/pending, which CI prints, with
 - The amplifier gain under the H3 = 5 load is 19.6 at ff, 1.62 V, 85 C with low passives, against the 20 of the plan, and 18.4 at ss, 1.62 V, 85 C with low passives. With the constant bench current the gain follows the poly resistance (section Amplifier gain and the bias current), and the row is recorded as out of reach with four attempts. The binding rows hold at both crossings.
 - The amplifier gain at ff, 1.98 V, -40 C with high passives is 37.1 under the H3 = 1 load, above the 35 of the plan. The binding rows hold there too.
 - The H3 = 5 and deep codes land 4.5 % and 4.8 % off their design value of Y_B,1, against the 3 % of the plan. S11 holds at every corner with every code.
-- With no RF tone the LO puts lines at multiples of 1.6 GHz on rf_in of up to -36.8 dBm (ss_hot) into the 50 ohm source, against -47 dBm from 1 to 6.4 GHz, from `signoff sim signoff/easel_octet.toml lo_emission --corner C` at 184d820 (emission notes). The lines below 1 GHz meet their -57 dBm at every corner. The LO drivers are being changed.
+- With no RF tone the LO puts lines at multiples of 1.6 GHz on rf_in of up to -36.8 dBm (ss_hot) into the 50 ohm source, against -47 dBm from 1 to 6.4 GHz, from `signoff sim signoff/easel_octet.toml lo_emission --corner C` at 184d820. The lines below 1 GHz meet their -57 dBm at every corner. The whole receiver at tt reads the 1.6 and 3.2 GHz lines within 0.13 dB of this short bench (LO emission notes). The LO drivers are being changed.
