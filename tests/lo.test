@@ -135,7 +135,7 @@ test pulses-dead-supply {a supply at 0 V fails} -body {
 
 test phase-known {balanced clocks, 625 ps pulses, 20 ps gaps between gates} -body {
     figures [lo::phase [table::read [write_phase balanced.dat]]]
-} -result {skew_ps 0.0 duty_pct 50.0 duty_pct 50.0 pulse_ps 625.0 pulse_ps 625.0 period_ns 5.0 overlap_ps -20.0}
+} -result {skew_ps 0.0 duty_pct 50.0 duty_pct 50.0 pulse_ps 625.0 pulse_ps 625.0 period_ns 5.0 overlap_ps -20.0 least_overlap_ps -20.0}
 
 test phase-duty {clk_p high for 600 ps of 1250 ps is 48 %, clk_n then 52 %} -body {
     figures [lrange [lo::phase [table::read [write_phase duty.dat 600]]] 0 5]
@@ -155,18 +155,28 @@ test skew-worst-falling {a 12 ps skew at the falling edge of clk_p outweighs 5 p
 
 test overlap-worst-first {an overlap of the first pair outweighs the gaps} -body {
     set table [table::read [write_phase overlap_a.dat 625 0 0 {15 -20 -30 -20 -20 -20 -20 -40}]]
-    figures [lrange [lo::phase $table] end-1 end]
-} -result {overlap_ps 15.0}
+    figures [lrange [lo::phase $table] end-3 end]
+} -result {overlap_ps 15.0 least_overlap_ps -40.0}
 
 test overlap-worst-wrap {an overlap from gate 7 onto gate 0 is found} -body {
     set table [table::read [write_phase overlap_b.dat 625 0 0 {-40 -20 -30 -20 -20 -20 -20 15}]]
-    figures [lrange [lo::phase $table] end-1 end]
-} -result {overlap_ps 15.0}
+    figures [lrange [lo::phase $table] end-3 end]
+} -result {overlap_ps 15.0 least_overlap_ps -40.0}
 
 test overlap-gap-sign {the largest of eight gaps is the least negative} -body {
     set table [table::read [write_phase gaps.dat 625 0 0 {-40 -35 -30 -25 -50 -45 -60 -55}]]
-    figures [lrange [lo::phase $table] end-1 end]
-} -result {overlap_ps -25.0}
+    figures [lrange [lo::phase $table] end-3 end]
+} -result {overlap_ps -25.0 least_overlap_ps -60.0}
+
+test gap-widest-first {a 70 ps gap after gate 0 outweighs narrower ones} -body {
+    set table [table::read [write_phase gap_a.dat 625 0 0 {-70 -10 -12 -8 -10 -10 -10 -5}]]
+    figures [lrange [lo::phase $table] end-3 end]
+} -result {overlap_ps -5.0 least_overlap_ps -70.0}
+
+test gap-widest-wrap {a 70 ps gap from gate 7 onto gate 0 is found} -body {
+    set table [table::read [write_phase gap_b.dat 625 0 0 {-5 -10 -12 -8 -10 -10 -10 -70}]]
+    figures [lrange [lo::phase $table] end-3 end]
+} -result {overlap_ps -5.0 least_overlap_ps -70.0}
 
 # BROKEN INPUTS
 

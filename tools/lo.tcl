@@ -73,8 +73,9 @@ proc lo::edge {table node level direction from} {
         $level $direction $from]
 }
 
-# skew_ps, two duty_pct, two pulse_ps, period_ns and overlap_ps as a list of
-# name value pairs, in the order printed
+# skew_ps, two duty_pct, two pulse_ps, period_ns, overlap_ps (the largest of
+# the eight phase changes) and least_overlap_ps (the smallest, so the widest
+# gap) as a list of name value pairs, in the order printed
 proc lo::phase {table} {
     variable after
     variable search
@@ -112,6 +113,7 @@ proc lo::phase {table} {
         lappend falls $from
     }
     set worst {}
+    set least {}
     for {set j 0} {$j < 8} {incr j} {
         set next [expr {($j + 1) % 8}]
         set fall [lindex $falls $j]
@@ -120,8 +122,12 @@ proc lo::phase {table} {
         if {$worst eq {} || $overlap > $worst} {
             set worst $overlap
         }
+        if {$least eq {} || $overlap < $least} {
+            set least $overlap
+        }
     }
     lappend result overlap_ps [expr {$worst * 1e12}]
+    lappend result least_overlap_ps [expr {$least * 1e12}]
     return $result
 }
 

@@ -5,13 +5,15 @@ V {}
 S {}
 E {}
 T {PRE-DRIVERS} 60 -700 0 0 0.3 0.3 {}
-T {Three inverters per phase with a fanout near 4 into the final driver of mixer_core.
-lo_j high drives lob_j low. Slices 1 to 7 repeat slice 0.} 60 -670 0 0 0.2 0.2 {}
+T {Three inverters per phase into the final driver of mixer_core. lo_j high drives lob_j low.
+Slices 1 to 7 repeat slice 0. The P/N ratios are skewed on purpose: with the register's,
+they hold the gap between adjacent switch gates within 0 to 20 ps at every corner
+(slow rise of stage 1 and fast fall of stage 3 delay the falling gate).} 60 -670 0 0 0.2 0.2 {}
 T {wire-load estimate, lob line
 to the LO entry of the core} 500 -500 0 0 0.15 0.15 {}
-T {0.84/0.42} 130 -620 0 0 0.15 0.15 {}
-T {2.2/1} 230 -620 0 0 0.15 0.15 {}
-T {9/4} 330 -620 0 0 0.15 0.15 {}
+T {0.5/0.6} 130 -620 0 0 0.15 0.15 {}
+T {1.51/1} 230 -620 0 0 0.15 0.15 {}
+T {10.77/5.87} 330 -620 0 0 0.15 0.15 {}
 C {devices/ipin.sym} -500 -640 0 0 {name=p1 lab=lo0}
 C {devices/ipin.sym} -500 -620 0 0 {name=p2 lab=lo1}
 C {devices/ipin.sym} -500 -600 0 0 {name=p3 lab=lo2}
@@ -30,7 +32,7 @@ C {devices/opin.sym} -500 -360 0 0 {name=p15 lab=lob6}
 C {devices/opin.sym} -500 -340 0 0 {name=p16 lab=lob7}
 C {devices/iopin.sym} -500 -320 0 0 {name=p17 lab=vdd}
 C {devices/iopin.sym} -500 -300 0 0 {name=p18 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -560 0 0 {name=M01 W=0.84 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 100 -560 0 0 {name=M01 W=0.5 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -38,7 +40,7 @@ C {devices/lab_pin.sym} 120 -590 0 1 {name=l0_1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 80 -560 0 0 {name=l0_2 sig_type=std_logic lab=lo0}
 C {devices/lab_pin.sym} 120 -560 0 1 {name=l0_3 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 120 -530 0 1 {name=l0_4 sig_type=std_logic lab=drive0_1}
-C {sky130_fd_pr/nfet_01v8.sym} 100 -440 0 0 {name=M02 W=0.42 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 100 -440 0 0 {name=M02 W=0.6 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -46,7 +48,7 @@ C {devices/lab_pin.sym} 120 -470 0 1 {name=l0_5 sig_type=std_logic lab=drive0_1}
 C {devices/lab_pin.sym} 80 -440 0 0 {name=l0_6 sig_type=std_logic lab=lo0}
 C {devices/lab_pin.sym} 120 -440 0 1 {name=l0_7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 120 -410 0 1 {name=l0_8 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -560 0 0 {name=M03 W=2.2 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 200 -560 0 0 {name=M03 W=1.51 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -62,7 +64,7 @@ C {devices/lab_pin.sym} 220 -470 0 1 {name=l0_13 sig_type=std_logic lab=drive0_2
 C {devices/lab_pin.sym} 180 -440 0 0 {name=l0_14 sig_type=std_logic lab=drive0_1}
 C {devices/lab_pin.sym} 220 -440 0 1 {name=l0_15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 -410 0 1 {name=l0_16 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -560 0 0 {name=M05 W=9 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 300 -560 0 0 {name=M05 W=10.77 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -70,7 +72,7 @@ C {devices/lab_pin.sym} 320 -590 0 1 {name=l0_17 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 280 -560 0 0 {name=l0_18 sig_type=std_logic lab=drive0_2}
 C {devices/lab_pin.sym} 320 -560 0 1 {name=l0_19 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 320 -530 0 1 {name=l0_20 sig_type=std_logic lab=lob0}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -440 0 0 {name=M06 W=4 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 300 -440 0 0 {name=M06 W=5.87 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -78,7 +80,7 @@ C {devices/lab_pin.sym} 320 -470 0 1 {name=l0_21 sig_type=std_logic lab=lob0}
 C {devices/lab_pin.sym} 280 -440 0 0 {name=l0_22 sig_type=std_logic lab=drive0_2}
 C {devices/lab_pin.sym} 320 -440 0 1 {name=l0_23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 -410 0 1 {name=l0_24 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -560 0 0 {name=M11 W=0.84 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 600 -560 0 0 {name=M11 W=0.5 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -86,7 +88,7 @@ C {devices/lab_pin.sym} 620 -590 0 1 {name=l1_1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 580 -560 0 0 {name=l1_2 sig_type=std_logic lab=lo1}
 C {devices/lab_pin.sym} 620 -560 0 1 {name=l1_3 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 620 -530 0 1 {name=l1_4 sig_type=std_logic lab=drive1_1}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -440 0 0 {name=M12 W=0.42 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 600 -440 0 0 {name=M12 W=0.6 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -94,7 +96,7 @@ C {devices/lab_pin.sym} 620 -470 0 1 {name=l1_5 sig_type=std_logic lab=drive1_1}
 C {devices/lab_pin.sym} 580 -440 0 0 {name=l1_6 sig_type=std_logic lab=lo1}
 C {devices/lab_pin.sym} 620 -440 0 1 {name=l1_7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 -410 0 1 {name=l1_8 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -560 0 0 {name=M13 W=2.2 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 700 -560 0 0 {name=M13 W=1.51 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -110,7 +112,7 @@ C {devices/lab_pin.sym} 720 -470 0 1 {name=l1_13 sig_type=std_logic lab=drive1_2
 C {devices/lab_pin.sym} 680 -440 0 0 {name=l1_14 sig_type=std_logic lab=drive1_1}
 C {devices/lab_pin.sym} 720 -440 0 1 {name=l1_15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 720 -410 0 1 {name=l1_16 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -560 0 0 {name=M15 W=9 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 800 -560 0 0 {name=M15 W=10.77 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -118,7 +120,7 @@ C {devices/lab_pin.sym} 820 -590 0 1 {name=l1_17 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 780 -560 0 0 {name=l1_18 sig_type=std_logic lab=drive1_2}
 C {devices/lab_pin.sym} 820 -560 0 1 {name=l1_19 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 820 -530 0 1 {name=l1_20 sig_type=std_logic lab=lob1}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -440 0 0 {name=M16 W=4 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 800 -440 0 0 {name=M16 W=5.87 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -126,7 +128,7 @@ C {devices/lab_pin.sym} 820 -470 0 1 {name=l1_21 sig_type=std_logic lab=lob1}
 C {devices/lab_pin.sym} 780 -440 0 0 {name=l1_22 sig_type=std_logic lab=drive1_2}
 C {devices/lab_pin.sym} 820 -440 0 1 {name=l1_23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 -410 0 1 {name=l1_24 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -560 0 0 {name=M21 W=0.84 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -560 0 0 {name=M21 W=0.5 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -134,7 +136,7 @@ C {devices/lab_pin.sym} 1120 -590 0 1 {name=l2_1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1080 -560 0 0 {name=l2_2 sig_type=std_logic lab=lo2}
 C {devices/lab_pin.sym} 1120 -560 0 1 {name=l2_3 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1120 -530 0 1 {name=l2_4 sig_type=std_logic lab=drive2_1}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -440 0 0 {name=M22 W=0.42 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -440 0 0 {name=M22 W=0.6 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -142,7 +144,7 @@ C {devices/lab_pin.sym} 1120 -470 0 1 {name=l2_5 sig_type=std_logic lab=drive2_1
 C {devices/lab_pin.sym} 1080 -440 0 0 {name=l2_6 sig_type=std_logic lab=lo2}
 C {devices/lab_pin.sym} 1120 -440 0 1 {name=l2_7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1120 -410 0 1 {name=l2_8 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -560 0 0 {name=M23 W=2.2 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -560 0 0 {name=M23 W=1.51 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -158,7 +160,7 @@ C {devices/lab_pin.sym} 1220 -470 0 1 {name=l2_13 sig_type=std_logic lab=drive2_
 C {devices/lab_pin.sym} 1180 -440 0 0 {name=l2_14 sig_type=std_logic lab=drive2_1}
 C {devices/lab_pin.sym} 1220 -440 0 1 {name=l2_15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 -410 0 1 {name=l2_16 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -560 0 0 {name=M25 W=9 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -560 0 0 {name=M25 W=10.77 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -166,7 +168,7 @@ C {devices/lab_pin.sym} 1320 -590 0 1 {name=l2_17 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1280 -560 0 0 {name=l2_18 sig_type=std_logic lab=drive2_2}
 C {devices/lab_pin.sym} 1320 -560 0 1 {name=l2_19 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1320 -530 0 1 {name=l2_20 sig_type=std_logic lab=lob2}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -440 0 0 {name=M26 W=4 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -440 0 0 {name=M26 W=5.87 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -174,7 +176,7 @@ C {devices/lab_pin.sym} 1320 -470 0 1 {name=l2_21 sig_type=std_logic lab=lob2}
 C {devices/lab_pin.sym} 1280 -440 0 0 {name=l2_22 sig_type=std_logic lab=drive2_2}
 C {devices/lab_pin.sym} 1320 -440 0 1 {name=l2_23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1320 -410 0 1 {name=l2_24 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -560 0 0 {name=M31 W=0.84 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -560 0 0 {name=M31 W=0.5 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -182,7 +184,7 @@ C {devices/lab_pin.sym} 1620 -590 0 1 {name=l3_1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1580 -560 0 0 {name=l3_2 sig_type=std_logic lab=lo3}
 C {devices/lab_pin.sym} 1620 -560 0 1 {name=l3_3 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1620 -530 0 1 {name=l3_4 sig_type=std_logic lab=drive3_1}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -440 0 0 {name=M32 W=0.42 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -440 0 0 {name=M32 W=0.6 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -190,7 +192,7 @@ C {devices/lab_pin.sym} 1620 -470 0 1 {name=l3_5 sig_type=std_logic lab=drive3_1
 C {devices/lab_pin.sym} 1580 -440 0 0 {name=l3_6 sig_type=std_logic lab=lo3}
 C {devices/lab_pin.sym} 1620 -440 0 1 {name=l3_7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 -410 0 1 {name=l3_8 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 -560 0 0 {name=M33 W=2.2 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -560 0 0 {name=M33 W=1.51 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -206,7 +208,7 @@ C {devices/lab_pin.sym} 1720 -470 0 1 {name=l3_13 sig_type=std_logic lab=drive3_
 C {devices/lab_pin.sym} 1680 -440 0 0 {name=l3_14 sig_type=std_logic lab=drive3_1}
 C {devices/lab_pin.sym} 1720 -440 0 1 {name=l3_15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1720 -410 0 1 {name=l3_16 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -560 0 0 {name=M35 W=9 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -560 0 0 {name=M35 W=10.77 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -214,7 +216,7 @@ C {devices/lab_pin.sym} 1820 -590 0 1 {name=l3_17 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1780 -560 0 0 {name=l3_18 sig_type=std_logic lab=drive3_2}
 C {devices/lab_pin.sym} 1820 -560 0 1 {name=l3_19 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1820 -530 0 1 {name=l3_20 sig_type=std_logic lab=lob3}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 -440 0 0 {name=M36 W=4 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -440 0 0 {name=M36 W=5.87 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -222,7 +224,7 @@ C {devices/lab_pin.sym} 1820 -470 0 1 {name=l3_21 sig_type=std_logic lab=lob3}
 C {devices/lab_pin.sym} 1780 -440 0 0 {name=l3_22 sig_type=std_logic lab=drive3_2}
 C {devices/lab_pin.sym} 1820 -440 0 1 {name=l3_23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1820 -410 0 1 {name=l3_24 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 -560 0 0 {name=M41 W=0.84 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -560 0 0 {name=M41 W=0.5 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -230,7 +232,7 @@ C {devices/lab_pin.sym} 2120 -590 0 1 {name=l4_1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2080 -560 0 0 {name=l4_2 sig_type=std_logic lab=lo4}
 C {devices/lab_pin.sym} 2120 -560 0 1 {name=l4_3 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2120 -530 0 1 {name=l4_4 sig_type=std_logic lab=drive4_1}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 -440 0 0 {name=M42 W=0.42 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2100 -440 0 0 {name=M42 W=0.6 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -238,7 +240,7 @@ C {devices/lab_pin.sym} 2120 -470 0 1 {name=l4_5 sig_type=std_logic lab=drive4_1
 C {devices/lab_pin.sym} 2080 -440 0 0 {name=l4_6 sig_type=std_logic lab=lo4}
 C {devices/lab_pin.sym} 2120 -440 0 1 {name=l4_7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2120 -410 0 1 {name=l4_8 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 -560 0 0 {name=M43 W=2.2 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -560 0 0 {name=M43 W=1.51 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -254,7 +256,7 @@ C {devices/lab_pin.sym} 2220 -470 0 1 {name=l4_13 sig_type=std_logic lab=drive4_
 C {devices/lab_pin.sym} 2180 -440 0 0 {name=l4_14 sig_type=std_logic lab=drive4_1}
 C {devices/lab_pin.sym} 2220 -440 0 1 {name=l4_15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2220 -410 0 1 {name=l4_16 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 -560 0 0 {name=M45 W=9 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2300 -560 0 0 {name=M45 W=10.77 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -262,7 +264,7 @@ C {devices/lab_pin.sym} 2320 -590 0 1 {name=l4_17 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2280 -560 0 0 {name=l4_18 sig_type=std_logic lab=drive4_2}
 C {devices/lab_pin.sym} 2320 -560 0 1 {name=l4_19 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2320 -530 0 1 {name=l4_20 sig_type=std_logic lab=lob4}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 -440 0 0 {name=M46 W=4 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2300 -440 0 0 {name=M46 W=5.87 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -270,7 +272,7 @@ C {devices/lab_pin.sym} 2320 -470 0 1 {name=l4_21 sig_type=std_logic lab=lob4}
 C {devices/lab_pin.sym} 2280 -440 0 0 {name=l4_22 sig_type=std_logic lab=drive4_2}
 C {devices/lab_pin.sym} 2320 -440 0 1 {name=l4_23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2320 -410 0 1 {name=l4_24 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 -560 0 0 {name=M51 W=0.84 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2600 -560 0 0 {name=M51 W=0.5 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -278,7 +280,7 @@ C {devices/lab_pin.sym} 2620 -590 0 1 {name=l5_1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2580 -560 0 0 {name=l5_2 sig_type=std_logic lab=lo5}
 C {devices/lab_pin.sym} 2620 -560 0 1 {name=l5_3 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2620 -530 0 1 {name=l5_4 sig_type=std_logic lab=drive5_1}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 -440 0 0 {name=M52 W=0.42 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2600 -440 0 0 {name=M52 W=0.6 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -286,7 +288,7 @@ C {devices/lab_pin.sym} 2620 -470 0 1 {name=l5_5 sig_type=std_logic lab=drive5_1
 C {devices/lab_pin.sym} 2580 -440 0 0 {name=l5_6 sig_type=std_logic lab=lo5}
 C {devices/lab_pin.sym} 2620 -440 0 1 {name=l5_7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2620 -410 0 1 {name=l5_8 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 -560 0 0 {name=M53 W=2.2 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2700 -560 0 0 {name=M53 W=1.51 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -302,7 +304,7 @@ C {devices/lab_pin.sym} 2720 -470 0 1 {name=l5_13 sig_type=std_logic lab=drive5_
 C {devices/lab_pin.sym} 2680 -440 0 0 {name=l5_14 sig_type=std_logic lab=drive5_1}
 C {devices/lab_pin.sym} 2720 -440 0 1 {name=l5_15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2720 -410 0 1 {name=l5_16 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 -560 0 0 {name=M55 W=9 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2800 -560 0 0 {name=M55 W=10.77 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -310,7 +312,7 @@ C {devices/lab_pin.sym} 2820 -590 0 1 {name=l5_17 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2780 -560 0 0 {name=l5_18 sig_type=std_logic lab=drive5_2}
 C {devices/lab_pin.sym} 2820 -560 0 1 {name=l5_19 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2820 -530 0 1 {name=l5_20 sig_type=std_logic lab=lob5}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 -440 0 0 {name=M56 W=4 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -440 0 0 {name=M56 W=5.87 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -318,7 +320,7 @@ C {devices/lab_pin.sym} 2820 -470 0 1 {name=l5_21 sig_type=std_logic lab=lob5}
 C {devices/lab_pin.sym} 2780 -440 0 0 {name=l5_22 sig_type=std_logic lab=drive5_2}
 C {devices/lab_pin.sym} 2820 -440 0 1 {name=l5_23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2820 -410 0 1 {name=l5_24 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 3100 -560 0 0 {name=M61 W=0.84 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 3100 -560 0 0 {name=M61 W=0.5 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -326,7 +328,7 @@ C {devices/lab_pin.sym} 3120 -590 0 1 {name=l6_1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3080 -560 0 0 {name=l6_2 sig_type=std_logic lab=lo6}
 C {devices/lab_pin.sym} 3120 -560 0 1 {name=l6_3 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3120 -530 0 1 {name=l6_4 sig_type=std_logic lab=drive6_1}
-C {sky130_fd_pr/nfet_01v8.sym} 3100 -440 0 0 {name=M62 W=0.42 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 3100 -440 0 0 {name=M62 W=0.6 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -334,7 +336,7 @@ C {devices/lab_pin.sym} 3120 -470 0 1 {name=l6_5 sig_type=std_logic lab=drive6_1
 C {devices/lab_pin.sym} 3080 -440 0 0 {name=l6_6 sig_type=std_logic lab=lo6}
 C {devices/lab_pin.sym} 3120 -440 0 1 {name=l6_7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3120 -410 0 1 {name=l6_8 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 -560 0 0 {name=M63 W=2.2 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 3200 -560 0 0 {name=M63 W=1.51 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -350,7 +352,7 @@ C {devices/lab_pin.sym} 3220 -470 0 1 {name=l6_13 sig_type=std_logic lab=drive6_
 C {devices/lab_pin.sym} 3180 -440 0 0 {name=l6_14 sig_type=std_logic lab=drive6_1}
 C {devices/lab_pin.sym} 3220 -440 0 1 {name=l6_15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3220 -410 0 1 {name=l6_16 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 3300 -560 0 0 {name=M65 W=9 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 3300 -560 0 0 {name=M65 W=10.77 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -358,7 +360,7 @@ C {devices/lab_pin.sym} 3320 -590 0 1 {name=l6_17 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3280 -560 0 0 {name=l6_18 sig_type=std_logic lab=drive6_2}
 C {devices/lab_pin.sym} 3320 -560 0 1 {name=l6_19 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3320 -530 0 1 {name=l6_20 sig_type=std_logic lab=lob6}
-C {sky130_fd_pr/nfet_01v8.sym} 3300 -440 0 0 {name=M66 W=4 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 3300 -440 0 0 {name=M66 W=5.87 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -366,7 +368,7 @@ C {devices/lab_pin.sym} 3320 -470 0 1 {name=l6_21 sig_type=std_logic lab=lob6}
 C {devices/lab_pin.sym} 3280 -440 0 0 {name=l6_22 sig_type=std_logic lab=drive6_2}
 C {devices/lab_pin.sym} 3320 -440 0 1 {name=l6_23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3320 -410 0 1 {name=l6_24 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 -560 0 0 {name=M71 W=0.84 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 3600 -560 0 0 {name=M71 W=0.5 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -374,7 +376,7 @@ C {devices/lab_pin.sym} 3620 -590 0 1 {name=l7_1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3580 -560 0 0 {name=l7_2 sig_type=std_logic lab=lo7}
 C {devices/lab_pin.sym} 3620 -560 0 1 {name=l7_3 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3620 -530 0 1 {name=l7_4 sig_type=std_logic lab=drive7_1}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 -440 0 0 {name=M72 W=0.42 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 3600 -440 0 0 {name=M72 W=0.6 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -382,7 +384,7 @@ C {devices/lab_pin.sym} 3620 -470 0 1 {name=l7_5 sig_type=std_logic lab=drive7_1
 C {devices/lab_pin.sym} 3580 -440 0 0 {name=l7_6 sig_type=std_logic lab=lo7}
 C {devices/lab_pin.sym} 3620 -440 0 1 {name=l7_7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3620 -410 0 1 {name=l7_8 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 3700 -560 0 0 {name=M73 W=2.2 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 3700 -560 0 0 {name=M73 W=1.51 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -398,7 +400,7 @@ C {devices/lab_pin.sym} 3720 -470 0 1 {name=l7_13 sig_type=std_logic lab=drive7_
 C {devices/lab_pin.sym} 3680 -440 0 0 {name=l7_14 sig_type=std_logic lab=drive7_1}
 C {devices/lab_pin.sym} 3720 -440 0 1 {name=l7_15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3720 -410 0 1 {name=l7_16 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 3800 -560 0 0 {name=M75 W=9 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 3800 -560 0 0 {name=M75 W=10.77 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -406,7 +408,7 @@ C {devices/lab_pin.sym} 3820 -590 0 1 {name=l7_17 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3780 -560 0 0 {name=l7_18 sig_type=std_logic lab=drive7_2}
 C {devices/lab_pin.sym} 3820 -560 0 1 {name=l7_19 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3820 -530 0 1 {name=l7_20 sig_type=std_logic lab=lob7}
-C {sky130_fd_pr/nfet_01v8.sym} 3800 -440 0 0 {name=M76 W=4 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 3800 -440 0 0 {name=M76 W=5.87 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

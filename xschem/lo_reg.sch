@@ -24,15 +24,16 @@ T {0.5/0.15, only charges held_b} 390 -350 0 0 0.15 0.15 {}
 T {0.5/0.15} 510 -350 0 0 0.15 0.15 {}
 T {small load on held_b} 650 -350 0 0 0.15 0.15 {}
 T {minimum} 650 -230 0 0 0.15 0.15 {}
-T {2.5/0.15, fast qb rise
-ends the pulse early} 850 -350 0 0 0.15 0.15 {}
+T {3.75/0.15, fast qb rise ends the
+pulse early, sets the gate gap} 850 -350 0 0 0.15 0.15 {}
 T {2.5/0.15} 970 -350 0 0 0.15 0.15 {}
-T {1.5/0.15 series pair} 850 -230 0 0 0.15 0.15 {}
-T {1.5/0.15} 850 -170 0 0 0.15 0.15 {}
-T {2.5/0.15, rise within
+T {2.4/0.15 series pair, sets
+the gate gap with M11} 850 -230 0 0 0.15 0.15 {}
+T {2.4/0.15} 850 -170 0 0 0.15 0.15 {}
+T {1.83/0.15, rise within
 250 ps at ss_cold} 1150 -350 0 0 0.15 0.15 {}
-T {2/0.15, fast fall keeps
-adjacent phases apart} 1150 -230 0 0 0.15 0.15 {}
+T {1.42/0.15, sized with M15
+for the gate gap} 1150 -230 0 0 0.15 0.15 {}
 C {devices/ipin.sym} -100 -460 0 0 {name=p1 lab=d}
 C {devices/opin.sym} -60 -440 0 0 {name=p2 lab=q}
 C {devices/opin.sym} -60 -420 0 0 {name=p3 lab=qb}
@@ -220,7 +221,7 @@ C {devices/lab_pin.sym} 580 -220 0 0 {name=l34 sig_type=std_logic lab=held_b}
 C {devices/lab_pin.sym} 620 -220 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 -190 0 1 {name=l36 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -340 0 0 {name=M11
-W=2.5
+W=3.75
 L=0.15
 nf=1
 mult=1
@@ -256,7 +257,7 @@ C {devices/lab_pin.sym} 900 -340 0 0 {name=l42 sig_type=std_logic lab=held}
 C {devices/lab_pin.sym} 940 -340 0 1 {name=l43 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 940 -310 0 1 {name=l44 sig_type=std_logic lab=qb}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -220 0 0 {name=M13
-W=1.5
+W=2.4
 L=0.15
 nf=1
 mult=1
@@ -274,7 +275,7 @@ C {devices/lab_pin.sym} 780 -220 0 0 {name=l46 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 820 -220 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 -190 0 1 {name=l48 sig_type=std_logic lab=gate_n}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -160 0 0 {name=M14
-W=1.5
+W=2.4
 L=0.15
 nf=1
 mult=1
@@ -291,7 +292,7 @@ C {devices/lab_pin.sym} 780 -160 0 0 {name=l49 sig_type=std_logic lab=held}
 C {devices/lab_pin.sym} 820 -160 0 1 {name=l50 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 -130 0 1 {name=l51 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -340 0 0 {name=M15
-W=2.5
+W=1.83
 L=0.15
 nf=1
 mult=1
@@ -309,7 +310,7 @@ C {devices/lab_pin.sym} 1080 -340 0 0 {name=l53 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 1120 -340 0 1 {name=l54 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1120 -310 0 1 {name=l55 sig_type=std_logic lab=q}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -220 0 0 {name=M16
-W=2
+W=1.42
 L=0.15
 nf=1
 mult=1
