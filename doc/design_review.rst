@@ -415,9 +415,13 @@ that covers each case.
        most 0 ps) stays, and a new own row holds it at least -20 ps. Equal
        gate slopes stay a lever for the overlap-capacitance part, which
        couples over the whole swing.
-     - not built yet: lo_phase with the new gap row and the lo_emission
-       bench belong to the LO emission work, which follows the drawn
-       baseband
+     - gate_gap (lo_phase.least_overlap_ps at least -20 ps) beside
+       gate_overlap at every corner, and emission_below_1ghz and
+       emission_above_1ghz on lo_emission at every corner. The register
+       and predriver sizes hold the gap at 2.1 to 15.5 ps. The line above
+       1 GHz stays at -43.1 dBm at ff_cold and is recorded out of reach
+       (doc/attempts), because the charge doublet keeps the edges' own
+       span above the threshold
    * - R29
      - ss_hot. A half-size dummy with both ends on the RF node is about
        68 fF off and 137 fF on, so eight complement-driven dummies (seven
@@ -429,9 +433,11 @@ that covers each case.
        shown on the model before the core is redrawn. Dummies are driven
        from a split final stage, each dummy edge within 10 ps of its
        switch's edge.
-     - not built yet: the rx205 and rx605 S11 rows on a redrawn core, the
-       RF node capacitance of the core notes and lo_emission, all in the
-       LO emission work
+     - lo_emission at every corner, where dummies were tried with an
+       ideal complementary drive and did not lower the lines (half-size
+       dummies raised them by 8 dB, emission attempt 3 in doc/attempts).
+       They were not built, so the RF node keeps its 2.02 pF and the S11
+       rows of rx205 and rx605 are unchanged
    * - R30
      - ss_hot, deep load. The lag at 5 MHz was 2.69 degrees against 3 with
        the gain pole at 169 MHz. With 0.3 fF per um of drain width on the

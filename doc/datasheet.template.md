@@ -76,6 +76,7 @@ Every figure in this table comes from {run}. The minimum and maximum are taken o
 | Code bit weights | worst bit against its binary weight times bit 0 | {min:code_weights} | {typ:code_weights} | {max:code_weights} | % | at most 2 | extracted phase, csb_legs |
 | Switch resistance | gate at vdd, source at vcm | {min:switch_resistance} | {typ:switch_resistance} | {max:switch_resistance} | ohm | at most 15 | extracted core, mixer_ron |
 | Switch gate overlap | negative is a gap between adjacent phases | {min:gate_overlap} | {typ:gate_overlap} | {max:gate_overlap} | ps | at most 0 | extracted core, lo_phase |
+| Switch gate gap | smallest overlap of the eight phase changes, so the widest gap | {min:gate_gap} | {typ:gate_gap} | {max:gate_gap} | ps | at least -20 | extracted core, lo_phase |
 | Clock skew | clk_p against clk_n at the ring | {min:clock_skew} | {typ:clock_skew} | {max:clock_skew} | ps | at most 20 | schematic, lo_phase |
 | Clock duty | clk_p and clk_n | {min:clock_duty} | | {max:clock_duty} | % | 47 to 53 | schematic, lo_phase |
 | LO emission below 1 GHz | largest line at rf_in into the 50 ohm source, no RF tone | {min:emission_below_1ghz} | {typ:emission_below_1ghz} | {max:emission_below_1ghz} | dBm | at most -57 | extracted core, lo_emission |
@@ -187,4 +188,4 @@ These figures are not met. Each stands in signoff/pending, which CI prints, with
 - The amplifier gain under the H3 = 5 load is 19.6 at ff, 1.62 V, 85 C with low passives, against the 20 of the plan, and 18.4 at ss, 1.62 V, 85 C with low passives. With the constant bench current the gain follows the poly resistance (section Amplifier gain and the bias current), and the row is recorded as out of reach with four attempts. The binding rows hold at both crossings.
 - The amplifier gain at ff, 1.98 V, -40 C with high passives is 37.1 under the H3 = 1 load, above the 35 of the plan. The binding rows hold there too.
 - The H3 = 5 and deep codes land 4.5 % and 4.8 % off their design value of Y_B,1, against the 3 % of the plan. S11 holds at every corner with every code.
-- With no RF tone the LO puts lines at multiples of 1.6 GHz on rf_in of up to -36.8 dBm (ss_hot) into the 50 ohm source, against -47 dBm from 1 to 6.4 GHz, from `signoff sim signoff/easel_octet.toml lo_emission --corner C` at 184d820. The lines below 1 GHz meet their -57 dBm at every corner. The whole receiver at tt reads the 1.6 and 3.2 GHz lines within 0.13 dB of this short bench (LO emission notes). The LO drivers are being changed.
+- With no RF tone the LO puts lines at multiples of 1.6 GHz on rf_in into the 50 ohm source of -45.2 dBm at tt, -47.2 dBm at ss_hot, -46.5 dBm at ss_cold and -43.1 dBm at ff_cold, against -47 dBm from 1 to 6.4 GHz (`signoff sim signoff/easel_octet.toml lo_emission --corner C` on the circuit of 9a56e8b). The gap between adjacent switch gates is held within 0 to 20 ps at every corner, which lowered these lines by 1.3 to 10.4 dB. Faster edges and dummy switches on the RF node did not lower them further, and the row is recorded as out of reach with three attempts. The lines below 1 GHz meet their -57 dBm at every corner.

@@ -12,6 +12,10 @@ Each entry is a failure met while the first-cut circuits were designed at typica
 - **Linearize hid earlier vectors.** In lo_phase, vectors made before `linearize` vanished because it switches the current plot. vdd is now linearized with the outputs.
 - **Baseband level pulled down at start-up, S11 still moving.** rx205 and rx605 measured from 400 ns, yet S11 still moved by 0.35 dB per 100 ns there (-28.50 dB from a window at 75 ns, -26.94 dB at 400 ns, tt). The operating point has every switch off and leaves the RF node at 0.14 V, so Cac drew about 45 mV from the baseband capacitors at the first LO pulses, and the bi nodes recovered with a time constant near 330 ns, still 10 mV short at 600 ns. The decks now start the RF node at the operating level of bi0, the bi nodes stay within 0.3 mV, and the window starts at 200 ns.
 
+- **Gate gap 68.8 ps at ss_hot, LO lines at -36.8 dBm.** With no RF tone each phase change put a glitch on rf_in, and the lines at multiples of 1.6 GHz reached -39.5 dBm at tt and -36.8 dBm at ss_hot (lo_emission). The gap between adjacent gates, the difference of two 450 to 700 ps paths, was 25 to 69 ps at tt, ss_hot and ss_cold but 5.5 ps at ff_cold, and any single size moved it at every corner in nearly the same proportion. Register and predriver sizes chosen together from ten sensitivities hold it at 2.1 to 15.5 ps at every corner, and the lines fell to -45.2 to -47.2 dBm (-43.1 dBm at ff_cold). The rest is recorded as out of reach (emission attempts in doc/attempts).
+- **Widening the drivers alone did not lower the lines.** Doubling the final inverters and predriver stages 2 and 3 sharpened the gate rise from 71 to 43 ps at tt, but with the gap still at 23 to 69 ps it left the lines at -39.1 dBm at tt and -34.4 dBm at ss_hot (scratch runs, not built). The gap has to be in its band before edge speed counts.
+- **Half-size dummy switches raised the lines.** Dummies of 75/0.15 um on the RF node, driven by an ideal complement of each gate, gave -37.2 dBm at tt against -45.3 dBm without them. The switch's charge goes mostly to CB, not to the 50 ohm side, so the dummies over-compensated. Dummies were not built.
+
 ## Mixer core layout
 
 - **Finger-by-finger extraction slowed every whole-circuit run.** Magic's flat extraction gives each switch finger its own device (288 transistors where the schematic has 24), and rx205 at tt took 979 s on it against 608 s on the schematic. layout/extract.tcl extracts the same layout with parallel devices merged, which brings a 100 ns run back to within about 10 % of the schematic's time, and both configurations simulate that netlist.
