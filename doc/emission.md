@@ -7,7 +7,7 @@ The short bench lo_emission holds the LO path and the extracted core, with a res
 The whole receiver runs the deck benches/receiver_emission.sp, which is rx205's circuit with the tone set to zero, and reads its lines from 40 to 80 ns.
 Both save rf_in at a 5 ps step over eight LO periods, and tools/emission.tcl gives each line at a multiple of 200 MHz in dBm into 50 ohm.
 
-Both ran at tt, at commit 2a67f63, as `signoff sim signoff/easel_octet.toml lo_emission --corner tt` and `signoff sim emission/easel_octet.toml receiver_emission --corner tt`.
+Both ran at tt, at commit c153e71, as `signoff sim signoff/easel_octet.toml lo_emission --corner tt` and `signoff sim emission/easel_octet.toml receiver_emission --corner tt`.
 The drawn blocks are their extracted layouts, and every other block its schematic netlist.
 
 The short bench and the whole receiver agree within 1 dB at 1.6 and 3.2 GHz.
@@ -15,40 +15,40 @@ Each difference is the short bench's figure less the whole receiver's.
 
 | Figure | Short bench | Whole receiver | Difference | Unit |
 |---|---|---|---|---|
-| Largest line below 1 GHz | -74.81 | -73.61 | -1.20 | dBm |
-| Largest line from 1 to 6.4 GHz | -39.54 | -39.41 | -0.13 | dBm |
-| Line at 0.2 GHz | -93.78 | -90.39 | -3.39 | dBm |
-| Line at 0.4 GHz | -85.37 | -80.55 | -4.82 | dBm |
-| Line at 0.6 GHz | -83.38 | -84.02 | +0.64 | dBm |
-| Line at 0.8 GHz | -74.81 | -73.61 | -1.20 | dBm |
-| Line at 1.0 GHz | -82.51 | -85.81 | +3.30 | dBm |
-| Line at 1.2 GHz | -82.36 | -80.69 | -1.67 | dBm |
-| Line at 1.4 GHz | -82.37 | -83.21 | +0.84 | dBm |
-| Line at 1.6 GHz | -40.49 | -40.36 | -0.13 | dBm |
-| Line at 1.8 GHz | -84.56 | -84.56 | +0.00 | dBm |
-| Line at 2.0 GHz | -85.17 | -84.53 | -0.64 | dBm |
-| Line at 2.2 GHz | -84.95 | -85.23 | +0.28 | dBm |
-| Line at 2.4 GHz | -67.94 | -67.84 | -0.10 | dBm |
-| Line at 2.6 GHz | -83.23 | -84.27 | +1.04 | dBm |
-| Line at 2.8 GHz | -82.32 | -81.48 | -0.84 | dBm |
-| Line at 3.0 GHz | -81.60 | -81.93 | +0.33 | dBm |
-| Line at 3.2 GHz | -39.54 | -39.41 | -0.13 | dBm |
-| Line at 3.4 GHz | -84.10 | -84.20 | +0.10 | dBm |
-| Line at 3.6 GHz | -85.55 | -85.14 | -0.41 | dBm |
-| Line at 3.8 GHz | -85.90 | -86.24 | +0.34 | dBm |
-| Line at 4.0 GHz | -64.06 | -63.91 | -0.15 | dBm |
-| Line at 4.2 GHz | -84.07 | -84.57 | +0.50 | dBm |
-| Line at 4.4 GHz | -83.01 | -82.50 | -0.51 | dBm |
-| Line at 4.6 GHz | -82.07 | -82.27 | +0.20 | dBm |
-| Line at 4.8 GHz | -40.79 | -40.67 | -0.12 | dBm |
-| Line at 5.0 GHz | -85.27 | -85.43 | +0.16 | dBm |
-| Line at 5.2 GHz | -87.57 | -87.27 | -0.30 | dBm |
-| Line at 5.4 GHz | -88.28 | -88.74 | +0.46 | dBm |
-| Line at 5.6 GHz | -63.35 | -63.23 | -0.12 | dBm |
-| Line at 5.8 GHz | -86.08 | -86.45 | +0.37 | dBm |
-| Line at 6.0 GHz | -84.97 | -84.66 | -0.31 | dBm |
-| Line at 6.2 GHz | -83.85 | -84.04 | +0.19 | dBm |
-| Line at 6.4 GHz | -43.56 | -43.48 | -0.08 | dBm |
+| Largest line below 1 GHz | -80.14 | -76.50 | -3.64 | dBm |
+| Largest line from 1 to 6.4 GHz | -45.24 | -45.06 | -0.18 | dBm |
+| Line at 0.2 GHz | -87.95 | -89.92 | +1.97 | dBm |
+| Line at 0.4 GHz | -81.49 | -76.50 | -4.99 | dBm |
+| Line at 0.6 GHz | -80.14 | -81.01 | +0.87 | dBm |
+| Line at 0.8 GHz | -81.17 | -78.64 | -2.53 | dBm |
+| Line at 1.0 GHz | -80.41 | -84.19 | +3.78 | dBm |
+| Line at 1.2 GHz | -80.85 | -79.00 | -1.85 | dBm |
+| Line at 1.4 GHz | -81.35 | -81.98 | +0.63 | dBm |
+| Line at 1.6 GHz | -46.82 | -46.64 | -0.18 | dBm |
+| Line at 1.8 GHz | -83.27 | -83.17 | -0.10 | dBm |
+| Line at 2.0 GHz | -83.19 | -82.10 | -1.09 | dBm |
+| Line at 2.2 GHz | -82.79 | -83.13 | +0.34 | dBm |
+| Line at 2.4 GHz | -75.04 | -74.93 | -0.11 | dBm |
+| Line at 2.6 GHz | -81.51 | -82.74 | +1.23 | dBm |
+| Line at 2.8 GHz | -80.95 | -79.94 | -1.01 | dBm |
+| Line at 3.0 GHz | -80.56 | -80.74 | +0.18 | dBm |
+| Line at 3.2 GHz | -45.24 | -45.06 | -0.18 | dBm |
+| Line at 3.4 GHz | -82.53 | -82.56 | +0.03 | dBm |
+| Line at 3.6 GHz | -83.14 | -82.56 | -0.58 | dBm |
+| Line at 3.8 GHz | -83.37 | -83.78 | +0.41 | dBm |
+| Line at 4.0 GHz | -70.49 | -70.32 | -0.17 | dBm |
+| Line at 4.2 GHz | -82.12 | -82.70 | +0.58 | dBm |
+| Line at 4.4 GHz | -81.42 | -80.74 | -0.68 | dBm |
+| Line at 4.6 GHz | -80.84 | -80.92 | +0.08 | dBm |
+| Line at 4.8 GHz | -45.92 | -45.75 | -0.17 | dBm |
+| Line at 5.0 GHz | -83.67 | -83.76 | +0.09 | dBm |
+| Line at 5.2 GHz | -84.70 | -84.33 | -0.37 | dBm |
+| Line at 5.4 GHz | -85.19 | -85.65 | +0.46 | dBm |
+| Line at 5.6 GHz | -69.28 | -69.10 | -0.18 | dBm |
+| Line at 5.8 GHz | -83.80 | -84.17 | +0.37 | dBm |
+| Line at 6.0 GHz | -83.08 | -82.58 | -0.50 | dBm |
+| Line at 6.2 GHz | -82.43 | -82.52 | +0.09 | dBm |
+| Line at 6.4 GHz | -48.45 | -48.29 | -0.16 | dBm |
 
 ## Run times
 
@@ -56,5 +56,5 @@ Run time that ngspice reported (wall time in this build, an upper bound of its C
 
 | Run | Run time, s |
 |---|---|
-| lo_emission | 43 |
-| receiver_emission | 224 |
+| lo_emission | 59 |
+| receiver_emission | 304 |
