@@ -3,10 +3,12 @@ amp_loop: eigenmode loop gains of the four amplifiers with the circulant network
 .include ../spice/csb_network.spice
 .include ../spice/csb_codes.spice
 
-* k is the eigenmode, dm selects the differential probes (1) or the
-* common-mode probes (0), vm and im select voltage or current injection, sel
-* the code (0 for H3 = 1, 1 for H3 = 5, 2 for the deep code)
-.param k = 1 dm = 1 vm = 1 im = 0 sel = 1
+* KLU takes half the time of the default solver on the operating point,
+* which every ac analysis solves again. This deck runs no .noise.
+.options klu
+
+* sel is the code (0 for H3 = 1, 1 for H3 = 5, 2 for the deep code)
+.param sel = 1
 .param code = {sel == 2 ? code_deep : (sel == 1 ? code_h3_5 : code_h3_1)}
 
 * SUPPLY AND BIAS
@@ -20,33 +22,36 @@ xamp1 bi1 bi5 r5 r1 vcm ib1 cmo1 cmi1 vdd 0 bb_amp
 xamp2 bi2 bi6 r6 r2 vcm ib2 cmo2 cmi2 vdd 0 bb_amp
 xamp3 bi3 bi7 r7 r3 vcm ib3 cmo3 cmi3 vdd 0 bb_amp
 
-* DIFFERENTIAL PROBES, OUTPUT p DRIVEN AT PHASE k*p*45
-vp0 bo0 r0 dc 0 ac {dm*vm} {k*0*45}
-vp1 bo1 r1 dc 0 ac {dm*vm} {k*1*45}
-vp2 bo2 r2 dc 0 ac {dm*vm} {k*2*45}
-vp3 bo3 r3 dc 0 ac {dm*vm} {k*3*45}
-vp4 bo4 r4 dc 0 ac {dm*vm} {k*4*45}
-vp5 bo5 r5 dc 0 ac {dm*vm} {k*5*45}
-vp6 bo6 r6 dc 0 ac {dm*vm} {k*6*45}
-vp7 bo7 r7 dc 0 ac {dm*vm} {k*7*45}
-ip0 0 bo0 dc 0 ac {dm*im} {k*0*45}
-ip1 0 bo1 dc 0 ac {dm*im} {k*1*45}
-ip2 0 bo2 dc 0 ac {dm*im} {k*2*45}
-ip3 0 bo3 dc 0 ac {dm*im} {k*3*45}
-ip4 0 bo4 dc 0 ac {dm*im} {k*4*45}
-ip5 0 bo5 dc 0 ac {dm*im} {k*5*45}
-ip6 0 bo6 dc 0 ac {dm*im} {k*6*45}
-ip7 0 bo7 dc 0 ac {dm*im} {k*7*45}
+* DIFFERENTIAL PROBES
+* Every probe starts at zero. The control section sets the magnitude and the
+* phase of each one with alter, which leaves the circuit loaded, so that only
+* a change of code costs a reset.
+vp0 bo0 r0 dc 0 ac 0
+vp1 bo1 r1 dc 0 ac 0
+vp2 bo2 r2 dc 0 ac 0
+vp3 bo3 r3 dc 0 ac 0
+vp4 bo4 r4 dc 0 ac 0
+vp5 bo5 r5 dc 0 ac 0
+vp6 bo6 r6 dc 0 ac 0
+vp7 bo7 r7 dc 0 ac 0
+ip0 0 bo0 dc 0 ac 0
+ip1 0 bo1 dc 0 ac 0
+ip2 0 bo2 dc 0 ac 0
+ip3 0 bo3 dc 0 ac 0
+ip4 0 bo4 dc 0 ac 0
+ip5 0 bo5 dc 0 ac 0
+ip6 0 bo6 dc 0 ac 0
+ip7 0 bo7 dc 0 ac 0
 
-* COMMON-MODE PROBES, AMPLIFIER j DRIVEN AT PHASE k*j*45
-vq0 cmi0 cmo0 dc 0 ac {(1-dm)*vm} {k*0*45}
-vq1 cmi1 cmo1 dc 0 ac {(1-dm)*vm} {k*1*45}
-vq2 cmi2 cmo2 dc 0 ac {(1-dm)*vm} {k*2*45}
-vq3 cmi3 cmo3 dc 0 ac {(1-dm)*vm} {k*3*45}
-iq0 0 cmi0 dc 0 ac {(1-dm)*im} {k*0*45}
-iq1 0 cmi1 dc 0 ac {(1-dm)*im} {k*1*45}
-iq2 0 cmi2 dc 0 ac {(1-dm)*im} {k*2*45}
-iq3 0 cmi3 dc 0 ac {(1-dm)*im} {k*3*45}
+* COMMON-MODE PROBES
+vq0 cmi0 cmo0 dc 0 ac 0
+vq1 cmi1 cmo1 dc 0 ac 0
+vq2 cmi2 cmo2 dc 0 ac 0
+vq3 cmi3 cmo3 dc 0 ac 0
+iq0 0 cmi0 dc 0 ac 0
+iq1 0 cmi1 dc 0 ac 0
+iq2 0 cmi2 dc 0 ac 0
+iq3 0 cmi3 dc 0 ac 0
 
 * NETWORK
 xnet bo0 bo1 bo2 bo3 bo4 bo5 bo6 bo7 bi0 bi1 bi2 bi3 bi4 bi5 bi6 bi7
@@ -92,6 +97,7 @@ set wr_vecnames
 option numdgt=9
 foreach sel 0 1 2
   alterparam sel = $sel
+  reset
   if $sel = 0
     set code = h3_1
   end
@@ -101,36 +107,50 @@ foreach sel 0 1 2
   if $sel = 2
     set code = deep
   end
+
+  * Differential loops, output p driven at phase k*p*45, series injection
+  * then shunt injection
   foreach k 1 3 5 7
-    alterparam dm = 1
-    alterparam k = $k
-    alterparam vm = 1
-    alterparam im = 0
-    reset
+    foreach p 0 1 2 3 4 5 6 7
+      let phase = $k*$p*45
+      alter vp$p acphase = $&phase
+      alter ip$p acphase = $&phase
+      alter vp$p acmag = 1
+      alter ip$p acmag = 0
+    end
     ac dec 40 10k 20g
     let ret = v(r0)
     let fwd = v(bo0)
     wrdata loop_dm_k{$k}_{$code}_v.dat ret fwd
-    alterparam vm = 0
-    alterparam im = 1
-    reset
+    foreach p 0 1 2 3 4 5 6 7
+      alter vp$p acmag = 0
+      alter ip$p acmag = 1
+    end
     ac dec 40 10k 20g
     let probe = i(vp0)
     wrdata loop_dm_k{$k}_{$code}_i.dat probe
   end
+  foreach p 0 1 2 3 4 5 6 7
+    alter ip$p acmag = 0
+  end
+
+  * Common-mode loops, amplifier j driven at phase k*j*45
   foreach k 0 2 4 6
-    alterparam dm = 0
-    alterparam k = $k
-    alterparam vm = 1
-    alterparam im = 0
-    reset
+    foreach j 0 1 2 3
+      let phase = $k*$j*45
+      alter vq$j acphase = $&phase
+      alter iq$j acphase = $&phase
+      alter vq$j acmag = 1
+      alter iq$j acmag = 0
+    end
     ac dec 40 10k 20g
     let ret = v(cmo0)
     let fwd = v(cmi0)
     wrdata loop_cm_k{$k}_{$code}_v.dat ret fwd
-    alterparam vm = 0
-    alterparam im = 1
-    reset
+    foreach j 0 1 2 3
+      alter vq$j acmag = 0
+      alter iq$j acmag = 1
+    end
     ac dec 40 10k 20g
     let probe = i(vq0)
     wrdata loop_cm_k{$k}_{$code}_i.dat probe
