@@ -3,10 +3,14 @@ csb_ac: eigen-admittances of the circulant network with its amplifiers at 5 MHz
 .include ../spice/csb_network.spice
 .include ../spice/csb_codes.spice
 
-* k is the eigenmode. sel = 1 runs the H3 = 5 code, sel = 0 the sign check,
-* which keeps the leg-0 bits of the H3 = 1 code and sets code11 alone. Leg 6
-* adds -jA g6 to Y_B,1 in this circuit, so sign_im_yb1 must read -1.
-.param k = 1 sel = 1
+* KLU takes half the time of the default solver on the operating point.
+* This deck runs no .noise.
+.options klu
+
+* sel = 1 runs the H3 = 5 code, sel = 0 the sign check, which keeps the
+* leg-0 bits of the H3 = 1 code and sets code11 alone. Leg 6 adds -jA g6 to
+* Y_B,1 in this circuit, so sign_im_yb1 must read -1.
+.param sel = 1
 .param code_sign = {code_h3_1 - 32*floor(code_h3_1/32) + 2048}
 .param code = {sel*code_h3_5 + (1-sel)*code_sign}
 
@@ -30,18 +34,19 @@ xnet bo0 bo1 bo2 bo3 bo4 bo5 bo6 bo7 bx0 bx1 bx2 bx3 bx4 bx5 bx6 bx7
 
 * MIXER STAND-IN AND EIGENMODE DRIVE
 * Each baseband node sees N(Rs + Rsw) and CB. The drive sits in series with
-* the 480 ohm at phase k*p*45, and vsense_p returns the current that enters
-* the network and the amplifier input at bi_p.
+* the 480 ohm at phase k*p*45 for eigenmode k, set by the control section,
+* and vsense_p returns the current that enters the network and the amplifier
+* input at bi_p.
 * The eight branches meet at the RF node, which returns through Cac alone, so
 * the stand-in carries no DC current, as on the chip.
-vdrive0 src0 rf dc 0 ac 1 {k*0*45}
-vdrive1 src1 rf dc 0 ac 1 {k*1*45}
-vdrive2 src2 rf dc 0 ac 1 {k*2*45}
-vdrive3 src3 rf dc 0 ac 1 {k*3*45}
-vdrive4 src4 rf dc 0 ac 1 {k*4*45}
-vdrive5 src5 rf dc 0 ac 1 {k*5*45}
-vdrive6 src6 rf dc 0 ac 1 {k*6*45}
-vdrive7 src7 rf dc 0 ac 1 {k*7*45}
+vdrive0 src0 rf dc 0 ac 1 0
+vdrive1 src1 rf dc 0 ac 1 0
+vdrive2 src2 rf dc 0 ac 1 0
+vdrive3 src3 rf dc 0 ac 1 0
+vdrive4 src4 rf dc 0 ac 1 0
+vdrive5 src5 rf dc 0 ac 1 0
+vdrive6 src6 rf dc 0 ac 1 0
+vdrive7 src7 rf dc 0 ac 1 0
 rmix0 src0 bi0 480
 rmix1 src1 bi1 480
 rmix2 src2 bi2 480
@@ -90,23 +95,27 @@ option numdgt=12
 * H3 = 5 code in modes 1 and 3, then the sign check in mode 1. tools/eigen.tcl
 * takes the DFT projection of the sensed currents over that of the node
 * voltages, so a mismatch sample that leaks into other modes is not counted.
+* The mode is set with alter and the circuit is reloaded only for the change
+* of code.
 foreach run 1 2 3
-  if $run = 3
-    alterparam sel = 0
-    set name = sign_k1
-  else
-    alterparam sel = 1
-  end
-  if $run = 2
-    alterparam k = 3
-    set name = h3_5_k3
-  else
-    alterparam k = 1
-  end
   if $run = 1
+    set k = 1
     set name = h3_5_k1
   end
-  reset
+  if $run = 2
+    set k = 3
+    set name = h3_5_k3
+  end
+  if $run = 3
+    set k = 1
+    set name = sign_k1
+    alterparam sel = 0
+    reset
+  end
+  foreach p 0 1 2 3 4 5 6 7
+    let phase = $k*$p*45
+    alter vdrive$p acphase = $&phase
+  end
   ac lin 1 5meg 5meg
   wrdata csb_ac_{$name}.dat i(vsense0) i(vsense1) i(vsense2) i(vsense3) i(vsense4) i(vsense5) i(vsense6) i(vsense7) v(bx0) v(bx1) v(bx2) v(bx3) v(bx4) v(bx5) v(bx6) v(bx7)
 end
