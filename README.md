@@ -67,7 +67,7 @@ A fresh-clone `.ci/run` at 54e71aa, with an empty HOME and nothing else on the m
 
 The transistor blocker bench (`make blocker-tran` at 4300867, on the schematic baseband of that commit) puts the 1 dB point under a 607.5 MHz blocker at -18.8, -12.1 and -10.6 dBm at tt for the H3 = 1, H3 = 5 and deep codes, and the model lies within 0.6 dB of it at tt and ss_hot (doc/model_blocker.md). It has not been run at ss_cold and ff_cold, nor on the drawn baseband, which stands in signoff/pending.
 
-Eight planted faults are caught: three in circuits (tests/faults, aimed at h3_ratio, startup and the amplifier gain, the last of which moves the model's gain, model notes), three in layouts (a mixer switch a finger short, an amplifier feedback strip drawn short and a network switch a finger short, each caught by LVS) and two in the logic (a frame one bit short and a code register left out of reset). signoff/pending, which CI prints, holds what is not met: the amplifier-gain row at the hot, low-supply crossing with its four recorded attempts, the gain window at three more crossings outside the locked corners, for the same reason, the 3 % code accuracy of the plan with its three attempts, the blocker bench at the cold corners, and the bench sum over its 100 min. Only the first is a row of a signoff configuration, and it carries out_of_reach, so `signoff run signoff/easel_octet.toml` ends in SIGNOFF OPEN.
+Eight planted faults are caught: three in circuits (tests/faults, aimed at the corner row of h3_ratio, startup and the amplifier gain, the last of which moves the model's gain, model notes), three in layouts (a mixer switch a finger short, an amplifier feedback strip drawn short and a network switch a finger short, each caught by LVS) and two in the logic (a frame one bit short and a code register left out of reset). signoff/pending, which CI prints, holds what is not met: the amplifier-gain row at the hot, low-supply crossing with its four recorded attempts, the gain window at three more crossings outside the locked corners, for the same reason, the 3 % code accuracy of the plan with its three attempts, the blocker bench at the cold corners, and the bench sum over its 100 min. Only the first is a row of a signoff configuration, and it carries out_of_reach, so `signoff run signoff/easel_octet.toml` ends in SIGNOFF OPEN.
 
 ## Blocks
 
