@@ -3,6 +3,10 @@ bb_startup: power-up of the baseband, amplifiers and network released from vdd
 .include ../spice/csb_network.spice
 .include ../spice/csb_codes.spice
 
+* KLU factors the extracted amplifiers and phases faster than the default
+* solver. This deck runs no .noise.
+.options klu
+
 * icv is the starting level of every baseband node, ramp the supply rise time
 .param sel = 0 icv = 1.8 ramp = 1n
 .param code = {sel*code_h3_5 + (1-sel)*code_h3_1}
