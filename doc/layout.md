@@ -248,3 +248,73 @@ The two full runs of the circuit of d56e689 give every bench's time, summed over
 | lo_startup | 247 | 330 | 1.34 | 1 |
 
 bb_startup holds the amplifiers and the network alone, without the LO path and the core that set the time of the whole-receiver benches, so the drawn cells weigh more there. Run side by side at tt it took 37.1 s on the extracted cells, with KLU added to a scratch copy of its deck, against 20.9 s on the schematics (d56e689). It is not a whole-circuit bench, and the 1.3 times of the plan is not applied to it.
+
+## Bench time
+
+The fresh-clone CI run at 54e71aa summed 7400 s of bench time against the 100 min of the plan. We measured every bench at tt on the circuit of b07c030 (`signoff sim signoff/easel_octet.toml BENCH --corner tt`, 2026-12-21, with other simulations on the machine, so each time bounds the CPU time from above).
+
+| Bench at tt, b07c030 | Time (s) |
+|---|---|
+| rx605 | 817 |
+| rx205 | 364 |
+| model (CPU time of its children, 251 s of it in rx205) | 310 |
+| amp_loop | 135 |
+| lo_startup | 44 |
+| bb_startup | 40 |
+| csb_ac, one run | 7 to 12 |
+| lo_phase | 11 |
+| amp_gain, amp_startup, csb_legs, mixer_ron, amp_noise | 12 together |
+
+The three transients of rx605, the transient of rx205 and the one in the model bench are about four fifths of the sum. ngspice's `rusage all` on the first 20 ns of rx205 at tt puts 74 % of the transient's time in the device load, with 880 time points, 143 of them rejected (a mean accepted step of 27 ps), and 4.4 Newton iterations per point. The 50 ps step limit of the decks is not what sets the step: with 100 ps the same stretch took 860 points. These benches already start their windows where their figures have settled (settling notes), and each window is one period of the 5 MHz IF, so we found no change to them that holds every figure.
+
+The AC benches lose their time elsewhere. Every ac analysis solves the operating point again, and on the four amplifiers plain Newton iteration never converges from ngspice's first guess, so each operating point takes 500 to 610 iterations of dynamic gmin stepping. From the exact solution the single amplifier of amp_noise converges in 6, but ngspice cannot carry one operating point into the next analysis. A reset, which the decks called before every analysis to apply changed parameters, parses the whole netlist again, 1.1 s each time. amp_loop ran 48 of both, csb_ac three.
+
+### Changes
+
+- amp_loop and csb_ac set the magnitude and the phase of their probe and drive sources with `alter`, which needs no reset, so the netlist is parsed again only for a change of code (3 times in amp_loop, once in csb_ac). amp_loop's loop data of every mode and code are the same as before to within 3e-9 of their values.
+- amp_loop, csb_ac and bb_startup factor with KLU, which took half the time of the default solver on amp_loop's operating point. None of them runs .noise.
+- The network fault (csb_index3_as_index2) is aimed at a new own row, h3_ratio_corners, which holds h3_ratio to the same limit of 4 at the four corners without mismatch. csb_ac runs at those corners anyway for complex_match_sign, so the row adds no run, and the fault's rerun takes four runs in place of the 30 samples of h3_ratio. On a patched copy of the tree at e2f5f17 the row reads 2.016, 2.015, 2.032 and 2.022 (tt, ss_hot, ss_cold, ff_cold), so it catches the fault at every corner, and unpatched it reads 5.350, 5.416, 5.482 and 5.348 (`signoff sim --samples 0 signoff/easel_octet.toml csb_ac --corner tt,ss_hot,ss_cold,ff_cold`).
+
+Each pair below ran side by side, the old deck from a copy of b07c030 and the new one at the commit named, with one run per core (`signoff sim -j 1 signoff/easel_octet.toml BENCH --corner C`, 2026-12-21). The csb_ac pair is the nominal tt deck run four times in turn, and the bb_startup pair at ff_cold ran one after the other.
+
+| Bench | Commit | Corner | Before (s) | After (s) | Ratio |
+|---|---|---|---|---|---|
+| amp_loop | 3b2f6c8 | tt | 162.6 | 95.6 | 0.59 |
+| amp_loop | 3b2f6c8 | ff_cold | 217.7 | 157.6 | 0.72 |
+| csb_ac, mean of four | e57b7bc | tt | 6.74 | 4.97 | 0.74 |
+| bb_startup | 3adf7af | tt | 50.7 | 45.7 | 0.90 |
+| bb_startup, in turn | 3adf7af | ff_cold | 66.1 | 50.4 | 0.76 |
+
+No figure moved. amp_loop prints the same 72 figures at tt and at ff_cold before and after (pm_dm_deg 68.551 and 66.204, pm_cm_deg 62.365 and 61.314). csb_ac prints the same figures in all 31 runs at tt (h3_ratio 5.29843 at worst, sample 24) and at the four corners (sign_im_yb1 -1 at each). bb_startup gives cm_error_mv 18.237 at tt and 22.847 at ff_cold before and after.
+
+### Tried and not taken
+
+rx205 could start its window at 50 ns, as the model bench does for its gain. We ran rx205 at ss_hot once with the outputs saved from 0 (scratch copy of the deck at e57b7bc) and read every window start from that run. Gain and S11 move by less than 0.07 dB and power by less than 0.001 mW, but the outputs are still settling. The offset falls from 1.56 mV at 50 ns to 0.77 mV at 125 ns, and the drift reads as distortion.
+
+| Window start (ns) | gain_db | s11_db | sequence_error_deg | hd2_dbc | hd3_dbc |
+|---|---|---|---|---|---|
+| 50 | 32.761 | -13.302 | 0.322 | -41.86 | -43.29 |
+| 75 | 32.792 | -13.247 | 0.205 | -55.62 | -54.19 |
+| 100 | 32.807 | -13.236 | 0.165 | -63.75 | -60.12 |
+| 125 | 32.808 | -13.234 | 0.149 | -70.67 | -62.72 |
+
+At ff_cold the numerical residual already puts HD2 and HD3 near -43 dBc against the -35 dBc limit, so a tenth of that margin is 0.8 dB, while at ss_hot a start at 100 ns moves HD2 by 6.9 dB. rx205 keeps its start at 125 ns.
+
+- KLU in the DC transfer that the model bench runs (amp_swing, 29 s of the model bench at tt) and in lo_phase. Both took within 10 % of their time with the default solver. amp_swing spends its time in dynamic gmin stepping at every one of its 61 sweep points, and `noopiter` saved 13 % of it, which we did not take.
+- Nodesets on the four output gates of the amplifier, the nodes that plain Newton iteration needs. In amp_noise the exact values bring the operating point down to 51 iterations, but values 0.1 V off still take 450, so no fixed nodeset serves every corner.
+
+### Estimate
+
+Each bench's time in the fresh-clone run at 54e71aa, scaled by the ratio of its new time to its old time at tt and ff_cold above:
+
+| Bench | 54e71aa (s) | Ratio | Estimate (s) |
+|---|---|---|---|
+| rx605 | 2722 | 1 | 2722 |
+| model | 1210 | 1 | 1210 |
+| rx205 | 1141 | 1 | 1141 |
+| amp_loop | 692 | 0.66 | 454 |
+| csb_ac and the fault's rerun, 64 runs, now 38 | 615 | 38/64 x 0.74 | 270 |
+| every other bench (bb_startup about 200 s of it, by its share at aabb369, at 0.82) | 1020 | | 984 |
+| Sum | 7400 | | 6781 (113 min) |
+
+With lo_emission, which adds about 8 min, the sum would be about 121 min against the 100 min of the plan. The whole-receiver transients alone come to about 80 min of it. This is an estimate from runs on a shared machine, and the bench sum stays in signoff/pending until a CI run prints it.

@@ -96,7 +96,7 @@ With the deep code in place, rx605 was run at tt and ff_cold with every transien
 - At ff_cold the figures scatter by ±0.05 dB from 40 ns on without a trend, and S11 is within 0.05 dB of its late value.
 - Before 40 ns the H3 = 1 transient is not settled in mode 3. Its eigenmode-3 gain reads 27.588 dB from 25 ns against 27.530 dB from 50 ns at tt, although its smallest single output has settled, so the deep code's rejection is 0.06 dB high there.
 
-Each rx605 transient therefore starts its window at 40 ns (`tran 50p 242n 38n`, `start_rx605` in tools/baseband.tcl), which saves 10 ns of each of the three transients. The model bench reads gain alone from its rx205 run, which the table of the window section shows settled from 50 ns, so it now runs that deck with `tran 50p 252n 48n` and a window from 50 ns in place of rx205's own 123 ns. This saves 75 ns of the model bench's transient at every corner. rx205 itself keeps its window at 125 ns, which its S11 at ff_cold needs. At ss_cold, the corner of the largest model error, the model bench gave 33.657 dB for the output farthest from the model with the window at 50 ns, and rx205 33.687 dB for the same output with its window at 125 ns, so the error of the model_agreement row reads 0.413 dB against 0.443 dB (`signoff sim signoff/easel_octet.toml model --corner ss_cold` and `... rx205 --corner ss_cold`, 2026-12-21, at c9de291). At tt the two windows agree to 0.007 dB (32.736 against 32.743 dB). With the window at 50 ns the model bench gave model errors of -0.11, -0.34, -0.41 and +0.17 dB at tt, ss_hot, ss_cold and ff_cold (2026-12-21, at 7484801 and c9de291), against -0.12, -0.36, -0.46 and +0.18 dB in the fresh-clone run at 8e4f1a4 with the window at 125 ns.
+Each rx605 transient therefore starts its window at 40 ns (`tran 50p 242n 38n`, `start_rx605` in tools/baseband.tcl), which saves 10 ns of each of the three transients. The model bench reads gain alone from its rx205 run, which the table of the window section shows settled from 50 ns, so it now runs that deck with `tran 50p 252n 48n` and a window from 50 ns in place of rx205's own 123 ns. This saves 75 ns of the model bench's transient at every corner. rx205 itself keeps its window at 125 ns, which its S11 at ff_cold needs. Its output distortion needs it too: at ss_hot HD2 reads -63.7 dBc from 100 ns against -70.7 dBc from 125 ns, as the offset of the outputs is still settling (layout notes, Bench time). At ss_cold, the corner of the largest model error, the model bench gave 33.657 dB for the output farthest from the model with the window at 50 ns, and rx205 33.687 dB for the same output with its window at 125 ns, so the error of the model_agreement row reads 0.413 dB against 0.443 dB (`signoff sim signoff/easel_octet.toml model --corner ss_cold` and `... rx205 --corner ss_cold`, 2026-12-21, at c9de291). At tt the two windows agree to 0.007 dB (32.736 against 32.743 dB). With the window at 50 ns the model bench gave model errors of -0.11, -0.34, -0.41 and +0.17 dB at tt, ss_hot, ss_cold and ff_cold (2026-12-21, at 7484801 and c9de291), against -0.12, -0.36, -0.46 and +0.18 dB in the fresh-clone run at 8e4f1a4 with the window at 125 ns.
 
 At tt the deck of the earlier window (two transients from 48 ns, commit f133685) and the present one (three transients from 38 ns) ran side by side on 2026-12-21 (`signoff sim` of the bench and of a scratch copy of the earlier deck, `--corner tt`):
 
