@@ -66,6 +66,7 @@ Every figure in this table comes from {run}. The minimum and maximum are taken o
 | Model against transistors | conversion gain at 205 MHz, magnitude of the difference | {min:model_agreement} | {typ:model_agreement} | {max:model_agreement} | dB | at most 1 | model and extracted, model bench |
 | Noise figure (estimate) | from .noise through the harmonic LTI model | {min:nf} | {typ:nf} | {max:nf} | dB | at most 10 (stretch) | model, model bench |
 | H3 ratio | H3 = 5 code, 30 mismatch samples at tt | {min:h3_ratio} | {typ:h3_ratio} | {max:h3_ratio} | | at least 4 | extracted, csb_ac |
+| H3 ratio over corners | H3 = 5 code, every corner, no mismatch | {min:h3_ratio_corners} | {typ:h3_ratio_corners} | {max:h3_ratio_corners} | | at least 4 | extracted, csb_ac |
 | Differential loop phase margin | every code, every eigenmode | {min:pm_dm} | | | deg | at least 55 | extracted, amp_loop |
 | Common-mode loop phase margin | every code, every eigenmode | {min:pm_cm} | | | deg | at least 55 | extracted, amp_loop |
 | Amplifier input noise | 5 MHz, differential, ss_hot only | | | {max:noise} | nV/rtHz | at most 4 | extracted amplifier, amp_noise |
