@@ -1,6 +1,6 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist layout $(addprefix layout-,$(DRAWN)) layout-png rx205 test check signoff codes crossings s11 blocker blocker-tran outputs plots datasheet clean
+.PHONY: all netlist layout $(addprefix layout-,$(DRAWN)) layout-png rx205 test check signoff codes crossings s11 lo blocker blocker-tran outputs lo-range plots datasheet clean
 
 all: rx205
 
@@ -47,12 +47,16 @@ codes: netlist layout
 crossings: netlist layout
 	tclsh tools/crossings.tcl
 
-# Model sweeps at every corner, run by hand and never by CI
+# Model sweeps at every corner, run by hand and never by CI; lo sweeps the
+# LO with the tones 5 MHz above it and its third harmonic
 s11: netlist layout
 	tclsh tools/model_plots.tcl s11
 
 blocker: netlist layout
 	tclsh tools/model_plots.tcl blocker
+
+lo: netlist layout
+	tclsh tools/model_plots.tcl lo
 
 # Blocker compression on the whole receiver at every corner, run by hand and
 # never by CI; make blocker reads its 1 dB points
@@ -63,6 +67,13 @@ blocker-tran: netlist layout
 # never by CI, two runs at a time
 outputs: netlist layout
 	tclsh tools/outputs.tcl doc/outputs.md
+
+# Whole receiver and LO path at both clk_in edges (MHz) at every corner, run
+# by hand and never by CI, two runs at a time; make lo plots the points
+LO_RANGE ?= 720 880
+
+lo-range: netlist layout
+	tclsh tools/lo_range.tcl run $(LO_RANGE)
 
 # Datasheet figures from a finished sign-off run, named by RUN_NAME
 RUN ?= build/signoff/easel_octet

@@ -4,7 +4,7 @@ namespace eval baseband {
     variable pi [expr {acos(-1.0)}]
     variable emf 10e-3         ;# source EMF amplitude, volts
     variable f_if 5e6          ;# baseband tone
-    variable f_lo 200e6
+    variable f_lo 200e6        ;# SIGNOFF_F_LO in its place when a run sets f_lo
     variable window 200e-9     ;# one baseband period
     variable start 125e-9      ;# end of settling, gain and S11
     variable start_rx605 40e-9  ;# gain, rejection and S11 of the deep code, settled from 40 ns
@@ -254,9 +254,27 @@ proc baseband::mode_rejection_db {table_h3_1 table_deep} {
 
 # COMMAND LINE
 
+# LO of the run. A run at another LO sets the deck's f_lo through signoff,
+# which passes it on as SIGNOFF_F_LO, and the wanted tone follows it at
+# f_lo + 5 MHz.
+proc baseband::lo_from_environment {} {
+    variable f_lo
+    if {![info exists ::env(SIGNOFF_F_LO)]} {
+        return $f_lo
+    }
+    set value [string trim $::env(SIGNOFF_F_LO)]
+    if {![string is double -strict $value] || $value < 50e6 || $value > 1e9} {
+        error "SIGNOFF_F_LO '$::env(SIGNOFF_F_LO)' is not an LO frequency in Hz"
+    }
+    set f_lo [expr {double($value)}]
+    return $f_lo
+}
+
 # Tables from ngspice wrdata (wr_singlescale, wr_vecnames), by default from
 # $SIGNOFF_DIR: rx205.dat, or rx605_h3_1.dat, rx605_h3_5.dat and rx605_deep.dat
 proc baseband::main {arguments} {
+    variable f_if
+    set wanted [expr {[lo_from_environment] + $f_if}]
     set bench [lindex $arguments 0]
     set files [lrange $arguments 1 end]
     if {![llength $files] && [info exists ::env(SIGNOFF_DIR)]} {
@@ -278,7 +296,7 @@ proc baseband::main {arguments} {
                 puts [format "gain_out%d_db = %.4f" $j $gain]
             }
             puts [format "gain_db = %.4f" [smallest $gains]]
-            puts [format "s11_db = %.4f" [s11_db $table 205e6]]
+            puts [format "s11_db = %.4f" [s11_db $table $wanted]]
             puts [format "power_mw = %.4f" [power_mw $table]]
             puts [format "sequence_error_deg = %.4f" [sequence_error_deg $table]]
 
@@ -319,7 +337,7 @@ proc baseband::main {arguments} {
             puts [format "gain605_deep_mode3_db = %.4f" [mode_gain_db $deep 3 1]]
             puts [format "rejection_deep_db = %.4f" [mode_rejection_db $reference $deep]]
             puts [format "gain_deep_db = %.4f" [mode_gain_db $deep 1 3]]
-            puts [format "s11_deep_db = %.4f" [s11_db $deep 205e6]]
+            puts [format "s11_deep_db = %.4f" [s11_db $deep $wanted]]
         }
         default {
             error "usage: baseband.tcl rx205|rx605 ?FILE ...?"

@@ -127,10 +127,28 @@ proc lo::phase {table} {
 
 # COMMAND LINE
 
+# A run at another LO (SIGNOFF_F_LO, set through signoff) counts pulses over
+# its own LO period and starts the phase measures after as many clock cycles
+# as at 200 MHz, because the ring settles in cycles, not in time.
+proc lo::lo_from_environment {} {
+    variable turn
+    variable after
+    if {![info exists ::env(SIGNOFF_F_LO)]} {
+        return
+    }
+    set f_lo [string trim $::env(SIGNOFF_F_LO)]
+    if {![string is double -strict $f_lo] || $f_lo < 50e6 || $f_lo > 1e9} {
+        error "SIGNOFF_F_LO '$::env(SIGNOFF_F_LO)' is not an LO frequency in Hz"
+    }
+    set after [expr {$after * 200e6 / $f_lo}]
+    set turn [expr {1.0 / $f_lo}]
+}
+
 # Tables from ngspice wrdata (wr_singlescale, wr_vecnames), by default from
 # $SIGNOFF_DIR: lo_startup_case0.dat to lo_startup_case6.dat, where case 5
 # also gives the cleared time of the even register, or lo_phase.dat
 proc lo::main {arguments} {
+    lo_from_environment
     set command [lindex $arguments 0]
     set files [lrange $arguments 1 end]
     set even {}

@@ -10,6 +10,9 @@ namespace eval model_plots {
     variable blockers {607.5e6 220e6}
     variable transistors model/blocker_transistors.txt
     variable wanted 205e6
+    variable lo_frequencies {}
+    variable lo_data model/lo_range_transistors.txt
+    for {set f 150} {$f <= 260} {incr f 5} {lappend lo_frequencies [expr {$f * 1e6}]}
     for {set f 100} {$f <= 300} {incr f} {lappend s11_frequencies ${f}e6}
     for {set f 50} {$f <= 1050} {incr f 5} {lappend gain_frequencies ${f}e6}
     for {set p -40} {$p <= 0} {incr p} {lappend blocker_levels $p}
@@ -17,6 +20,7 @@ namespace eval model_plots {
 
 source [file join [file dirname [info script]] model.tcl]
 source [file join [file dirname [info script]] blocker_tran.tcl]
+source [file join [file dirname [info script]] lo_range.tcl]
 
 # PARAMETERS AT A CORNER
 
@@ -206,6 +210,236 @@ proc model_plots::s11 {} {
     }
 }
 
+# LO TUNING
+
+# The gate edges lose a fixed time of each pulse, so the effective on-time
+# over T / N falls in proportion to the LO from its value at 200 MHz.
+proc model_plots::on_fraction_at {on_fraction f_lo} {
+    return [expr {1.0 - (1.0 - $on_fraction) * $f_lo / 200e6}]
+}
+
+# Model figures named as the transistor figures of rx205 and rx605, as
+# {figure code_index function frequency_in_lo_multiples}
+proc model_plots::lo_figures {} {
+    return {
+        rx205.s11_db            0 s11  1
+        rx605.s11_deep_db       2 s11  1
+        rx205.gain_db           0 gain 1
+        rx605.gain_deep_db      2 gain 1
+        rx605.rejection_db      1 gain 3
+        rx605.rejection_deep_db 2 gain 3
+    }
+}
+
+# Testbench with one instance of the model for each LO and code
+proc model_plots::lo_testbench {parameters codes lo_list} {
+    set lines [list "module lo_bench;"]
+    foreach f_lo $lo_list i [lsearch -all $lo_list *] {
+        set overrides {}
+        dict for {name value} $parameters {
+            if {[string toupper $name] eq $name && $name ni {F_LO ON_FRACTION}} {
+                lappend overrides [format ".%s(%s)" $name $value]
+            }
+        }
+        lappend overrides ".F_LO($f_lo)" ".ON_FRACTION([on_fraction_at [dict get $parameters ON_FRACTION] $f_lo])"
+        foreach code $codes c {0 1 2} {
+            lappend lines "  logic \[14:0\] code${i}_$c = 15'd$code;"
+            lappend lines "  easel_octet_model #([join $overrides {, }]) model${i}_$c (.code(code${i}_$c));"
+        }
+    }
+    lappend lines "  initial begin" "    #1;"
+    foreach f_lo $lo_list i [lsearch -all $lo_list *] {
+        set wanted [expr {$f_lo + 5e6}]
+        set third [expr {3.0 * $f_lo + 5e6}]
+        foreach c {0 1 2} {
+            lappend lines "    \$display(\"s11_${i}_$c = %.9e\", model${i}_$c.s11_db($wanted));"
+            lappend lines "    \$display(\"gain_${i}_$c = %.9e\", model${i}_$c.gain_db($wanted));"
+            lappend lines "    \$display(\"third_${i}_$c = %.9e\", model${i}_$c.gain_db($third));"
+        }
+    }
+    lappend lines "    \$finish;" "  end" "endmodule"
+    return [join $lines \n]
+}
+
+# Figures at each LO from the Icarus values, as a list of dicts keyed by
+# the transistor figure names
+proc model_plots::lo_results {values lo_list} {
+    set result {}
+    foreach f_lo $lo_list i [lsearch -all $lo_list *] {
+        set figures [dict create]
+        foreach {figure c function multiple} [lo_figures] {
+            if {$function eq "s11"} {
+                dict set figures $figure [dict get $values s11_${i}_$c]
+            } elseif {$multiple == 1} {
+                dict set figures $figure [dict get $values gain_${i}_$c]
+            } else {
+                dict set figures $figure [expr {[dict get $values third_${i}_0] - [dict get $values third_${i}_$c]}]
+            }
+        }
+        lappend result $figures
+    }
+    return $result
+}
+
+# Whether every row on the model's figures holds at one LO
+proc model_plots::lo_holds {rows figures} {
+    foreach row $rows {
+        set figure [dict get $row bench].[dict get $row figure]
+        if {![dict exists $figures $figure]} {
+            continue
+        }
+        lassign [lo_range::judge $row [list [dict get $figures $figure]]] worst pass
+        if {!$pass} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# LO span around centre where holds is set, as {low high}, or {}
+proc model_plots::span_holding {lo_list holds centre} {
+    return [band_below $lo_list [lmap hold $holds {expr {$hold ? 0 : 1}}] 0.5 $centre]
+}
+
+proc model_plots::lo {} {
+    variable root
+    variable corners
+    variable lo_frequencies
+    variable lo_data
+    set data [file join $root build model_plots]
+    file mkdir $data
+    set text [join [list [lo_range::read_text [file join $root signoff easel_octet.limits.toml]] \
+                         [lo_range::read_text [file join $root signoff easel_octet.toml]]] \n]
+    set rows [lo_range::rows $text {rx205 rx605}]
+    set lo_mhz [lmap f $lo_frequencies {expr {$f / 1e6}}]
+    set rows_text {}
+    set failures {}
+    set every [lrepeat [llength $lo_frequencies] 1]
+    foreach corner $corners {
+        if {[catch {
+            set parameters [parameters lo $corner]
+            set folder [file join $data lo_$corner]
+            file mkdir $folder
+            set bench [file join $folder lo_bench.sv]
+            set handle [open $bench w]
+            puts $handle [lo_testbench $parameters [list [dict get $parameters CODE_H3_1] \
+                [dict get $parameters CODE_H3_5] [dict get $parameters CODE_DEEP]] $lo_frequencies]
+            close $handle
+            set binary [file join $folder lo_bench.vvp]
+            model::run iverilog $folder [list iverilog -g2012 -o $binary [file join $root model easel_octet_model.sv] $bench]
+            set results [lo_results [values [model::run vvp $folder [list vvp -n $binary]]] $lo_frequencies]
+            set holds [lmap figures $results {lo_holds $rows $figures}]
+            set every [lmap a $every b $holds {expr {$a && $b}}]
+            write_lines [file join $data lo_$corner.dat] [lmap f $lo_mhz figures $results {
+                join [list $f {*}[lmap {figure c function multiple} [lo_figures] {dict get $figures $figure}]] " "
+            }]
+            set span [span_holding $lo_mhz $holds 200]
+            set worst {}
+            foreach {figure c function multiple} [lo_figures] {
+                set values [lmap figures $results f $lo_mhz {
+                    expr {$span ne {} && $f >= [lindex $span 0] && $f <= [lindex $span 1] ? [dict get $figures $figure] : [continue]}
+                }]
+                lappend worst [expr {[llength $values] ? [format %.1f [tcl::mathfunc::[expr {[string match *s11* $figure] ? "max" : "min"}] {*}$values]] : "-"}]
+            }
+            lappend rows_text [format "| %s | %s | %s |" $corner \
+                [expr {$span eq {} ? "none" : [format "%s to %s" [lo_range::mhz [lindex $span 0]] [lo_range::mhz [lindex $span 1]]]}] \
+                [join $worst " | "]]
+        } message]} {
+            lappend failures "$corner: [lindex [split $message \n] 0]"
+            puts stderr $message
+            set every [lrepeat [llength $lo_frequencies] 0]
+        }
+    }
+    set span [span_holding $lo_mhz $every 200]
+
+    set lines [header lo "Model: LO tuning"]
+    lappend lines "The LO is swept from [lo_range::mhz [lindex $lo_mhz 0]] to [lo_range::mhz [lindex $lo_mhz end]] MHz in 5 MHz steps with the wanted tone at f_lo + 5 MHz and the 605 MHz tone at 3 f_lo + 5 MHz, as in rx205 and rx605 at that LO. The effective on-time of the switches, measured at 200 MHz, is scaled on the assumption that the gate edges lose a fixed time of each pulse. Every other parameter comes from the block benches at 5 MHz and does not depend on the LO. An LO holds where S11 of the H3 = 1 and deep codes, the gain of both and both 605 MHz rejections meet the limits of their rows on the transistors." ""
+    lappend lines "| Corner | LO range, MHz | Worst S11, H3 = 1, dB | Worst S11, deep, dB | Least gain, H3 = 1, dB | Least gain, deep, dB | Least rejection, H3 = 5, dB | Least rejection, deep, dB |" \
+        "|---|---|---|---|---|---|---|---|" {*}$rows_text ""
+    if {$span eq {}} {
+        lappend lines "No LO around 200 MHz holds at every corner." ""
+    } else {
+        lappend lines [format "At every corner the model holds from %s to %s MHz of LO, which is %s to %s MHz of clk_in. The worst figures are taken over each corner's own range." \
+            [lo_range::mhz [lindex $span 0]] [lo_range::mhz [lindex $span 1]] \
+            [lo_range::mhz [expr {4 * [lindex $span 0]}]] [lo_range::mhz [expr {4 * [lindex $span 1]}]]] ""
+    }
+    if {[llength $failures]} {
+        lappend lines "## Failures" ""
+        foreach failure $failures {
+            lappend lines "- $failure"
+        }
+        lappend lines ""
+    }
+    lappend lines {![LO tuning](model_lo.png)}
+    write_lines [file join $root doc model_lo.md] $lines
+    lo_plot $data [file join $root $lo_data]
+    if {[llength $failures]} {
+        error "[llength $failures] corner(s) failed"
+    }
+}
+
+# S11 and gain of the H3 = 1 code against the LO, one colour a corner, with
+# the transistor points at the edges where make lo-range has made them
+proc model_plots::lo_plot {data transistors} {
+    variable root
+    variable corners
+    set styles {tt 1 ss_hot 2 ss_cold 3 ff_cold 4}
+    set points {}
+    if {[file readable $transistors]} {
+        set handle [open $transistors r]
+        foreach line [split [read $handle] \n] {
+            if {[string match #* $line] || [string trim $line] eq {}} {
+                continue
+            }
+            if {[llength $line] != 9 || [lindex $line 0] ni $corners} {
+                close $handle
+                error "$transistors: unreadable line '$line'"
+            }
+            foreach value [lrange $line 1 end] {
+                if {![string is double -strict $value]} {
+                    close $handle
+                    error "$transistors: '$value' is not a number"
+                }
+            }
+            dict lappend points [lindex $line 0] $line
+        }
+        close $handle
+    }
+    set s11 {}
+    set gain {}
+    foreach corner $corners {
+        set path [file join $data lo_$corner.dat]
+        if {![file exists $path]} {
+            continue
+        }
+        set colour [dict get $styles $corner]
+        lappend s11 "'$path' using 1:2 with lines lc $colour title '$corner'"
+        lappend gain "'$path' using 1:4 with lines lc $colour notitle"
+        if {[dict exists $points $corner]} {
+            set marks [file join $data lo_${corner}_transistors.dat]
+            write_lines $marks [lmap line [dict get $points $corner] {lrange $line 2 end}]
+            lappend s11 "'$marks' using 1:2 with points pt 7 lc $colour notitle"
+            lappend gain "'$marks' using 1:4 with points pt 7 lc $colour notitle"
+        }
+    }
+    if {![llength $s11]} {
+        return
+    }
+    gnuplot [join [list \
+        "set terminal pngcairo size 640,560 noenhanced" \
+        "set output '[file join $root doc model_lo.png]'" \
+        "set multiplot layout 2,1" \
+        "set grid" \
+        "set xrange \[150:260\]" \
+        "set ylabel 'S11, H3 = 1 (dB)'" \
+        "set key bottom right" \
+        "plot [join $s11 {, }]" \
+        "set xlabel 'LO frequency (MHz), clk_in at four times'" \
+        "set ylabel 'Gain, H3 = 1 (dB)'" \
+        "plot [join $gain {, }]" \
+        "unset multiplot"] \n]\n
+}
+
 # BLOCKER COMPRESSION
 
 proc model_plots::megahertz {f} {
@@ -343,8 +577,8 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
         puts stderr "model_plots: no extracted mixer core in build/layout; run make layout first"
         exit 1
     }
-    if {[llength $argv] != 1 || [lindex $argv 0] ni {s11 blocker}} {
-        puts stderr "usage: model_plots.tcl s11|blocker"
+    if {[llength $argv] != 1 || [lindex $argv 0] ni {s11 blocker lo}} {
+        puts stderr "usage: model_plots.tcl s11|blocker|lo"
         exit 1
     }
     if {[catch {model_plots::[lindex $argv 0]} message]} {
