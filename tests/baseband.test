@@ -10,7 +10,7 @@ file mkdir $scratch
 
 # Writes a table sampled on an uneven grid. outputs holds {amplitude phase_deg}
 # for each differential output; the RF node is (EMF/2)(1 + gamma).
-proc write_table {name outputs {gamma {0.1 0.0}} {power 0.02}} {
+proc write_table {name outputs {gamma {0.1 0.0}} {power 0.02} {f_rf 205e6}} {
     set pi [expr {acos(-1.0)}]
     set path [file join $::scratch $name]
     set handle [open $path w]
@@ -24,7 +24,7 @@ proc write_table {name outputs {gamma {0.1 0.0}} {power 0.02}} {
     set end [expr {$baseband::start + $baseband::window + 12e-9}]
     set step 0
     while {$t <= $end} {
-        set wr [expr {2 * $pi * 205e6 * $t}]
+        set wr [expr {2 * $pi * $f_rf * $t}]
         set source [expr {10e-3 * cos($wr)}]
         set node [expr {5e-3 * ((1 + $gr) * cos($wr) - $gi * sin($wr))}]
         set line [format "%.12e %.9e %.9e" $t $source $node]
@@ -351,6 +351,44 @@ test outputs-garbled {a table with a garbled output value fails} -body {
     exec tclsh [file join [file dirname [info script]] .. tools baseband.tcl] rx205 \
         [file join [file dirname [info script]] cases baseband_garbled.dat]
 } -returnCodes error -match glob -result {*line 3: '0.4x7' is not a number}
+
+# LO OF THE RUN
+
+proc run_rx205 {path f_lo} {
+    set saved [array get ::env SIGNOFF_F_LO]
+    set ::env(SIGNOFF_F_LO) $f_lo
+    set status [catch {exec tclsh [file join [file dirname [info script]] .. tools baseband.tcl] rx205 $path} output]
+    unset ::env(SIGNOFF_F_LO)
+    array set ::env $saved
+    return -code [expr {$status ? "error" : "ok"}] $output
+}
+
+proc printed {output name} {
+    if {![regexp -line "^$name = (\\S+)$" $output -> value]} {
+        error "no $name"
+    }
+    return [format %.2f $value]
+}
+
+test lo-env-s11 {S11 is read 5 MHz above the LO that the run sets} -body {
+    set low [write_table lo180.dat [balanced 0.1] {0.1 0.0} 0.02 185e6]
+    set high [write_table lo220.dat [balanced 0.1] {0.0 0.01} 0.02 225e6]
+    list [printed [run_rx205 $low 180e6] s11_db] [printed [run_rx205 $high 2.2e8] s11_db]
+} -result {-20.00 -40.00}
+
+test lo-env-wrong {a tone 5 MHz above another LO is not read as a match} -body {
+    run_rx205 [write_table lo180wrong.dat [balanced 0.1] {0.1 0.0} 0.02 185e6] 2.2e8
+} -returnCodes error -match glob -result {*the source carries * V, not the EMF of 0.01 V, at 2.25e+08 Hz*}
+
+test lo-default {without SIGNOFF_F_LO the tone is read at 205 MHz} -body {
+    set path [write_table lo200.dat [balanced 0.1] {0.1 0.0} 0.02 185e6]
+    catch {exec tclsh [file join [file dirname [info script]] .. tools baseband.tcl] rx205 $path} output
+    string match {*not the EMF of 0.01 V, at 2.05e+08 Hz*} $output
+} -result 1
+
+test lo-env-garbled {an LO that is not a frequency fails} -body {
+    run_rx205 [write_table lo_garbled.dat [balanced 0.1]] 2x8
+} -returnCodes error -match glob -result {*SIGNOFF_F_LO '2x8' is not an LO frequency in Hz*}
 
 # BROKEN INPUTS
 

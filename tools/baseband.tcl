@@ -122,8 +122,12 @@ proc baseband::s11_db {table frequency} {
     set ai [expr {$ai / 2.0}]
     set reflected [list [expr {$vr - $ar}] [expr {$vi - $ai}]]
     set incident_magnitude [magnitude [list $ar $ai]]
-    if {$incident_magnitude <= 0} {
-        error "the source carries no tone at $frequency Hz"
+    variable emf
+    # A tone read at the wrong frequency leaves only leakage in both phasors,
+    # whose ratio can look like a match, so the source must carry the full EMF
+    if {abs($incident_magnitude - $emf / 2.0) > 0.05 * $emf / 2.0} {
+        error [format "the source carries %.3g V, not the EMF of %.3g V, at %.6g Hz" \
+            [expr {2.0 * $incident_magnitude}] $emf $frequency]
     }
     return [expr {20.0 * log10([magnitude $reflected] / $incident_magnitude)}]
 }
