@@ -48,7 +48,7 @@ proc write_table {name t0 t1 columns} {
 # Ring outputs over the last turn. starts holds the rising edges of one pulse
 # in units of 625 ps; a pulse stays high for 625 ps and every output takes it
 # in turn. stuck lists outputs held at the supply.
-proc write_ring {name starts {stuck {}} {supply 1.8}} {
+proc write_ring {name starts {stuck {}} {supply 1.8} {slot 625e-12}} {
     set columns [dict create v(vdd) "return $supply"]
     for {set j 0} {$j < 8} {incr j} {
         if {$j in $stuck} {
@@ -57,9 +57,9 @@ proc write_ring {name starts {stuck {}} {supply 1.8}} {
         }
         set body {set v 0.0}
         foreach start $starts {
-            set rise [expr {(($start + $j) % 8) * 625e-12 + 7e-12}]
-            set fall [expr {$rise + 625e-12}]
-            append body "\nset v \[expr {max(\$v, \[train \$t $rise $fall 5e-9 [expr {$supply / 2}] $supply\])}\]"
+            set rise [expr {(($start + $j) % 8) * $slot + 7e-12}]
+            set fall [expr {$rise + $slot}]
+            append body "\nset v \[expr {max(\$v, \[train \$t $rise $fall [expr {8 * $slot}] [expr {$supply / 2}] $supply\])}\]"
         }
         append body "\nreturn \$v"
         dict set columns v(lo$j) $body
@@ -197,6 +197,30 @@ test command-line-missing {the command fails when a starting state has no table}
 test command-line-prints {the command prints one pulses line per table} -body {
     exec tclsh $tool startup [write_ring first.dat {0}] [write_ring second.dat {0 4}]
 } -result "pulses = 1.0000\npulses = 2.0000"
+
+# LO OF THE RUN
+
+proc with_lo {f_lo script} {
+    set ::env(SIGNOFF_F_LO) $f_lo
+    set status [catch {uplevel 1 $script} result]
+    unset ::env(SIGNOFF_F_LO)
+    return -code [expr {$status ? "error" : "ok"}] $result
+}
+
+test lo-env-turn {a 180 MHz ring counts one pulse over its own LO period} -body {
+    set path [write_ring slow.dat {0} {} 1.8 [expr {1.0 / (8 * 180e6)}]]
+    list [with_lo 180e6 {exec tclsh $tool startup $path}] [exec tclsh $tool startup $path]
+} -result {{pulses = 1.0000} {pulses = 0.8750}}
+
+test lo-env-windows {the turn and the start of the phase measures follow the LO} -body {
+    with_lo 1.8e8 {
+        exec tclsh << "source $tool; lo::lo_from_environment; puts \[format {%.3f %.3f} \[expr {\$lo::turn * 1e9}\] \[expr {\$lo::after * 1e9}\]\]"
+    }
+} -result {5.556 23.333}
+
+test lo-env-garbled {an LO that is not a frequency fails} -body {
+    with_lo 18O {exec tclsh $tool startup [write_ring garbled_lo.dat {0}]}
+} -returnCodes error -match glob -result {*SIGNOFF_F_LO '18O' is not an LO frequency in Hz*}
 
 # EVEN REGISTER CLEARED
 
