@@ -203,9 +203,10 @@ proc lo_range::judge {row values} {
     if {![llength $values]} {
         error "row [dict get $row name]: no value of [dict get $row figure]"
     }
+    variable number
     set worst {}
     foreach value $values {
-        if {![string is double -strict $value]} {
+        if {![regexp $number $value]} {
             error "row [dict get $row name]: '$value' is not a number"
         }
         if {$worst eq {} || [margin $row $value] < [margin $row $worst]} {
