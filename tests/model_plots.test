@@ -47,4 +47,54 @@ test parameters-failure {a corner whose benches fail is an error, never a zero} 
     model_plots::parameters test tt
 } -returnCodes error -match glob -result {parameter benches failed at tt:*}
 
+# LO TUNING
+
+test on-fraction-scaled {edges that lose 10 % of a pulse at 200 MHz lose 11 % at 220 MHz and 9 % at 180 MHz} -body {
+    list [format %.3f [model_plots::on_fraction_at 0.9 220e6]] [format %.3f [model_plots::on_fraction_at 0.9 180e6]] \
+         [format %.3f [model_plots::on_fraction_at 0.9 200e6]]
+} -result {0.890 0.910 0.900}
+
+test lo-results-known {figures at each LO from the Icarus values, rejections from the third-harmonic tones} -body {
+    set values [dict create s11_0_0 -20 s11_0_2 -15 gain_0_0 32 gain_0_2 31 third_0_0 27 third_0_1 19 third_0_2 16.5 \
+        s11_0_1 -19 gain_0_1 31.5]
+    set figures [lindex [model_plots::lo_results $values {180e6}] 0]
+    lmap name {rx205.s11_db rx605.s11_deep_db rx205.gain_db rx605.gain_deep_db rx605.rejection_db rx605.rejection_deep_db} {
+        dict get $figures $name
+    }
+} -result {-20 -15 32 31 8 10.5}
+
+test lo-results-missing {a value that Icarus did not print fails} -body {
+    model_plots::lo_results [dict create s11_0_0 -20] {180e6}
+} -returnCodes error -match glob -result {*not known in dictionary}
+
+proc lo_rows {} {
+    return [list \
+        [dict create name s11 bench rx205 figure s11_db min {} max -10 corners {}] \
+        [dict create name h3_rejection bench rx605 figure rejection_db min 5 max {} corners {}] \
+        [dict create name rejection_deep bench rx605 figure rejection_deep_db min 10 max {} corners {}]]
+}
+
+test lo-holds-known {an LO holds only where every row does} -body {
+    set good [dict create rx205.s11_db -12 rx605.rejection_db 8 rx605.rejection_deep_db 10.1]
+    list [model_plots::lo_holds [lo_rows] $good] \
+         [model_plots::lo_holds [lo_rows] [dict replace $good rx205.s11_db -9.9]] \
+         [model_plots::lo_holds [lo_rows] [dict replace $good rx605.rejection_deep_db 9.9]]
+} -result {1 0 0}
+
+test lo-span-known {the span around 200 MHz where every corner holds} -body {
+    list [model_plots::span_holding {170 180 190 200 210 220 230} {0 1 1 1 1 1 0} 200] \
+         [model_plots::span_holding {170 180 190 200 210 220 230} {1 1 0 1 1 1 1} 200] \
+         [model_plots::span_holding {190 200 210} {1 0 1} 200]
+} -result {{180 220} {200 230} {}}
+
+test lo-plot-garbled {a garbled line of transistor points fails} -body {
+    set path [file join [file dirname [file normalize [info script]]] .. build tests lo_points_garbled.txt]
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts $handle "# corner clk_in_mhz f_lo_mhz s11_db s11_deep_db gain_db gain_deep_db rejection_db rejection_deep_db"
+    puts $handle "tt 720 180 -24.1 -20.3 32.7 31.9 8.6 1O.5"
+    close $handle
+    model_plots::lo_plot [file dirname $path] $path
+} -returnCodes error -match glob -result {*'1O.5' is not a number}
+
 cleanupTests
