@@ -242,6 +242,13 @@ proc lo_range::run_folder {bench corner clock_mhz} {
     return [file join $root $runs_folder $bench.$corner.clk$clock_mhz]
 }
 
+# Path as written in the note, from the project's root
+proc lo_range::shown {path} {
+    variable root
+    set prefix [file normalize $root]/
+    return [expr {[string first $prefix $path] == 0 ? [string range $path [string length $prefix] end] : $path}]
+}
+
 proc lo_range::command {bench corner clock_mhz} {
     variable config
     return [list signoff sim $config [bench_name $bench] --corner $corner \
@@ -255,16 +262,16 @@ proc lo_range::finished_log {bench corner clock_mhz} {
     set name [bench_name $bench]
     foreach file {commit seconds} {
         if {![file readable $folder.$file]} {
-            error "$bench at $corner, clk_in $clock_mhz MHz did not finish: no $folder.$file"
+            error "$bench at $corner, clk_in $clock_mhz MHz did not finish: no [shown $folder].$file"
         }
     }
     set output [read_text $folder.log]
     if {![regexp -line "^$name \[^:\]*: \\w+=" $output]} {
-        error "$bench at $corner, clk_in $clock_mhz MHz printed no figures, see $folder.log"
+        error "$bench at $corner, clk_in $clock_mhz MHz printed no figures, see [shown $folder].log"
     }
     set logs [glob -nocomplain [file join $folder spec $name * post.log]]
     if {[llength $logs] != 1} {
-        error "$bench at $corner, clk_in $clock_mhz MHz left [llength $logs] post logs in $folder"
+        error "$bench at $corner, clk_in $clock_mhz MHz left [llength $logs] post logs in [shown $folder]"
     }
     return [lindex $logs 0]
 }
@@ -457,7 +464,7 @@ proc lo_range::report_text {results clocks rows} {
         "" \
         "    signoff sim $config BENCH --corner CORNER --at f_lo=F_LO --samples 0 -j 1 --out DIR" \
         "" \
-        "where f_lo is a quarter of clk_in. signoff puts the f_lo line after the deck's own, so the clock, the 205 MHz tone (f_lo + 5 MHz), the 605 MHz tone (3 f_lo + 5 MHz) and the second tone of the deep run follow it, and S11 is read at f_lo + 5 MHz. $config and the LO-path decks beside it are generated copies of benches/lo_phase.sp and benches/lo_startup.sp with the 800 MHz clock replaced by one at 4 f_lo and the run stretched to give the lowest LO as many clock cycles. The drawn blocks (mixer core, amplifier and network phase) are their extracted layouts and every other block its schematic netlist." \
+        "where f_lo is a quarter of clk_in. signoff puts the f_lo line after the deck's own, so the clock, the 205 MHz tone (f_lo + 5 MHz), the 605 MHz tone (3 f_lo + 5 MHz) and the second tone of the deep run follow it, and S11 is read at f_lo + 5 MHz. The configuration $config, which includes the sign-off configuration, and the LO-path decks beside it are generated. The decks are copies of benches/lo_phase.sp and benches/lo_startup.sp with the 800 MHz clock replaced by one at 4 f_lo, and their runs are stretched so that the lowest LO gets as many clock cycles as 200 MHz does. The drawn blocks (mixer core, amplifier and network phase) are their extracted layouts and every other block its schematic netlist." \
         ""]
     if {$holds} {
         lappend lines "## Range" "" \
@@ -479,7 +486,7 @@ proc lo_range::report_text {results clocks rows} {
 
     foreach clock_mhz [lsort -real $clocks] {
         lappend lines "## clk_in [mhz $clock_mhz] MHz (LO [mhz [expr {$clock_mhz / 4.0}]] MHz)" "" \
-            "The worst value of each row over what its run printed. A row judged at fewer corners shows a dash at the others." ""
+            "Each entry is the worst value of the row over what its run printed. A row that the configuration judges at fewer corners shows a dash at the others." ""
         set header "| Row | Figure | Limit |"
         set rule "|---|---|---|"
         foreach corner $corners {
@@ -491,7 +498,9 @@ proc lo_range::report_text {results clocks rows} {
             set text "| [dict get $row name] | [dict get $row bench].[dict get $row figure] | [limit_text $row] |"
             foreach corner $corners {
                 set entry [dict get $results $clock_mhz $corner [dict get $row bench]]
-                if {[dict exists $entry error]} {
+                if {![applies $row $corner]} {
+                    append text " - |"
+                } elseif {[dict exists $entry error]} {
                     append text " no run |"
                 } elseif {[dict exists $entry verdicts [dict get $row name]]} {
                     lassign [dict get $entry verdicts [dict get $row name]] worst pass
@@ -558,22 +567,6 @@ proc lo_range::report_text {results clocks rows} {
         }
     }
 
-    set errors {}
-    foreach clock_mhz $clocks {
-        foreach corner $corners {
-            dict for {bench entry} [dict get $results $clock_mhz $corner] {
-                if {[dict exists $entry error]} {
-                    lappend errors [dict get $entry error]
-                }
-            }
-        }
-    }
-    if {[llength $errors]} {
-        lappend lines "" "## Runs that failed" ""
-        foreach error $errors {
-            lappend lines "- $error"
-        }
-    }
     return [list [join $lines \n]\n $holds]
 }
 

@@ -119,7 +119,9 @@ tests/faults/bb_amp_feedback_half_length.patch draws the amplifier's shunt feedb
 
 ## Sweeps
 
-`make s11` and `make blocker` run the parameter benches alone at each corner through model/easel_octet.toml and sweep the model. Their tables and plots are in doc/model_s11.md and doc/model_blocker.md.
+`make s11`, `make lo` and `make blocker` run the parameter benches alone at each corner through model/easel_octet.toml and sweep the model. Their tables and plots are in doc/model_s11.md, doc/model_lo.md and doc/model_blocker.md.
+
+For the LO sweep, F_LO is set on every instance and the effective on-time is scaled from its value at 200 MHz as 1 - (1 - ON_FRACTION) f_lo / 200 MHz, because the gate edges lose a fixed time of each pulse. Every other parameter is measured at 5 MHz or on the core alone and does not depend on the LO.
 
 - With the H3 = 1 code, S11 stays below -10 dB from 199 to 211 MHz at tt and is -13.1 dB at 205 MHz at ff_cold, the worst corner. At 205 MHz the H3 = 5 code lies within 0.4 dB of it, except at ss_cold, where both are below -36 dB.
 - At tt the model converts a 605 MHz tone 8.65 dB less with the H3 = 5 code than with the H3 = 1 code. The last full run of rx605 gave 8.7 dB.
