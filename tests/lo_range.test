@@ -260,4 +260,8 @@ test command-line-garbled {an edge that is not a number fails} -body {
     exec tclsh [file join $here .. tools lo_range.tcl] run 72O 880
 } -returnCodes error -match glob -result {*usage: lo_range.tcl*}
 
+test command-line-option {an unknown option fails} -body {
+    exec tclsh [file join $here .. tools lo_range.tcl] -j 0 report 720 880
+} -returnCodes error -match glob -result {*usage: lo_range.tcl*}
+
 cleanupTests

@@ -613,17 +613,27 @@ proc lo_range::write_report {clocks} {
 # COMMAND LINE
 
 # run LOW HIGH simulates every bench at both clk_in edges (MHz) and writes
-# the note; with --keep, runs already finished are not repeated. report LOW
-# HIGH writes the note again from the runs in the folder.
+# the note; with --keep, runs already finished are not repeated, and -j sets
+# the runs at a time. report LOW HIGH writes the note again from the runs in
+# the folder.
 proc lo_range::main {arguments} {
-    set keep [expr {[lindex $arguments 0] eq "--keep"}]
-    if {$keep} {
-        set arguments [lrange $arguments 1 end]
+    variable parallel
+    set keep 0
+    while {[string match -* [lindex $arguments 0]]} {
+        set arguments [lassign $arguments option]
+        if {$option eq "--keep"} {
+            set keep 1
+        } elseif {$option eq "-j" && [string is integer -strict [lindex $arguments 0]] && [lindex $arguments 0] > 0} {
+            set arguments [lassign $arguments parallel]
+        } else {
+            set arguments {}
+            break
+        }
     }
     lassign $arguments action low high
     if {[llength $arguments] != 3 || $action ni {run report}
         || ![string is double -strict $low] || ![string is double -strict $high] || $low >= $high} {
-        error "usage: lo_range.tcl ?--keep? run|report LOW_MHZ HIGH_MHZ"
+        error "usage: lo_range.tcl ?--keep? ?-j RUNS? run|report LOW_MHZ HIGH_MHZ"
     }
     set clocks [list $low $high]
     set failures {}
