@@ -234,6 +234,14 @@ test data-lines {one line of transistor points a corner and edge} -body {
 
 set lo_range::root $saved_root
 
+test commits-one {runs at one commit name it alone} -body {
+    lo_range::commit_text abc1234
+} -result {at commit abc1234}
+
+test commits-unknown {commits that cannot be compared are never called the same} -body {
+    lo_range::commit_text {0000001 0000002}
+} -result {at commits 0000001 and 0000002, whose circuits, benches or configuration differ,}
+
 # GENERATED DECKS
 
 test deck-clock {the copy takes its clock from f_lo and stretches the run for 180 MHz} -body {
