@@ -20,8 +20,8 @@ Three codes are supported. The H3 = 1 code gives the match and the gain. The H3 
 
 | Pin | Direction | Level or range | Function |
 |---|---|---|---|
-| rf_in | input | 50 ohm source, AC-coupled on chip (Cac, 55 pF) | RF input, 202 to 209 MHz |
-| clk_in | input | 0 to vdd square wave, 800 MHz, 50 ps edges | LO reference, divided by four in the pulse ring |
+| rf_in | input | 50 ohm source, AC-coupled on chip (Cac, 55 pF) | RF input, 185 to 225 MHz over the clk_in range, the LO plus 5 MHz |
+| clk_in | input | 0 to vdd square wave, 720 to 880 MHz, 50 ps edges | LO reference, divided by four in the pulse ring |
 | ibias | input | 20 uA into the pin | bias reference for the amplifiers and vcm |
 | code0 to code14 | input | CMOS, 0 or vdd, static | network code, driven by csb_ctrl |
 | bb_p0 to bb_p3, bb_n0 to bb_n3 | output | common mode vdd/4, up to 0.2 pF each | differential baseband outputs, 45 degrees apart |
@@ -30,7 +30,9 @@ Three codes are supported. The H3 = 1 code gives the match and the gain. The H3 
 
 Output pair j carries bb_p[j] - bb_n[j]. For a tone above the LO, pair j leads pair 0 by j x 45 degrees.
 
-The LO is fixed at 200 MHz, a quarter of the 800 MHz clock, and no tuning range has been measured. At that LO the model sweep of `make s11` at commit ef6d453, with the drawn amplifier and network phase (Model: S11 and conversion), puts S11 at or below -10 dB from 199 to 211 MHz at tt and from 202 to 209 MHz at every corner with both codes. The RF band given for rf_in is that common band. The transistor benches take the wanted tone at 205 MHz only.
+The receiver tunes with its clock, and the LO is a quarter of clk_in. The clk_in range is that of `make lo-range` at commit 994bc68, with rx605 at ss_hot repeated at 54e4cfd on the same circuits (LO tuning range), which runs rx205, rx605, lo_phase and lo_startup at clk_in of 720 and 880 MHz at every corner with the tones 5 MHz above the LO and its third harmonic. Every row of those benches holds there, so gain, S11 of the H3 = 1 and deep codes, both 605 MHz rejections and the clock's own rows hold from 180 to 220 MHz of LO. The rf_in range is that LO range plus the 5 MHz IF. The model holds over its whole sweep from 150 to 260 MHz of LO at every corner (`make lo` at commit b6926ab, Model: LO tuning). At the edges its S11 is 3 to 10 dB lower than that of the transistors at tt, ss_hot and ss_cold and 3 dB higher at ff_cold, and at ss_hot it rises by 0.6 dB from 180 to 220 MHz of LO where the transistors rise by 1.0 dB, so the wider range is not claimed. No transistor run was made outside 720 to 880 MHz of clk_in.
+
+At one LO setting the band is narrower. At 200 MHz the model sweep of `make s11` at commit ef6d453 (Model: S11 and conversion) puts S11 at or below -10 dB from 199 to 211 MHz at tt and from 202 to 209 MHz at every corner with both codes.
 
 ## Operating conditions
 
@@ -38,14 +40,14 @@ The LO is fixed at 200 MHz, a quarter of the 800 MHz clock, and no tuning range 
 |---|---|---|---|---|
 | Supply vdd | 1.62 | 1.8 | 1.98 | V |
 | Temperature | -40 | 27 | 85 | C |
-| clk_in frequency | | 800 | | MHz |
-| LO frequency | | 200 | | MHz |
-| RF input frequency, S11 at most -10 dB | 202 | 205 | 209 | MHz |
+| clk_in frequency | 720 | 800 | 880 | MHz |
+| LO frequency | 180 | 200 | 220 | MHz |
+| RF input frequency, LO plus 5 MHz | 185 | 205 | 225 | MHz |
 | Bias current into ibias | | 20 | | uA |
 | Baseband load per output | | 0.2 | | pF |
 | csb_ctrl clock | | 50 | | MHz |
 
-Process corners tt, ss and ff, with poly resistors and MIM capacitors at their low and high corners, are covered as listed under Characterization. Nothing is trimmed.
+The clk_in, LO and RF limits come from `make lo-range` at commits 994bc68 and 54e4cfd. Process corners tt, ss and ff, with poly resistors and MIM capacitors at their low and high corners, are covered as listed under Characterization. Nothing is trimmed.
 
 ## Electrical characteristics
 
@@ -154,6 +156,10 @@ S11 from 100 to 300 MHz for both codes, from the model with block parameters at 
 Conversion gain against RF frequency for both codes, from the model:
 
 ![Conversion gain from the model](model_conversion.png)
+
+S11 and gain of the H3 = 1 code against the LO, with the wanted tone 5 MHz above it, from the model at each corner (`make lo` at commit b6926ab), with the transistor runs of `make lo-range` at commits 994bc68 and 54e4cfd as points at the two edges:
+
+![LO tuning from the model and the transistors](model_lo.png)
 
 Gain compression of a 205 MHz tone against a blocker, from the model, whose only nonlinearity is the amplifier output with its swing and knee measured at each corner (`make blocker`), with the whole receiver at tt as points (`make blocker-tran`). The 1 dB points at 607.5 MHz, in dBm available from the 50 Ohm source, are:
 
