@@ -12,35 +12,17 @@ namespace eval emission_receiver {
         short    signoff/easel_octet.toml lo_emission
         receiver emission/easel_octet.toml receiver_emission
     }
-    variable number {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
 }
 
 source [file join [file dirname [info script]] emission.tcl]
+source [file join [file dirname [info script]] postlog.tcl]
 source [file join [file dirname [info script]] runtime.tcl]
 
 # RESULTS OF A RUN
 
-# Every line of the post log as a dict of name and value, each "name = number"
+# Every line of the post log as a dict, which must hold every line figure
 proc emission_receiver::read_post {path} {
-    variable number
-    if {![file readable $path]} {
-        error "no post log at $path"
-    }
-    set handle [open $path r]
-    set lines [split [string trim [read $handle]] \n]
-    close $handle
-    set figures [dict create]
-    set count 0
-    foreach line $lines {
-        incr count
-        if {![regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value] || ![regexp $number $value]} {
-            error "$path line $count: unreadable figure '$line'"
-        }
-        if {[dict exists $figures $name]} {
-            error "$path line $count: $name is printed twice"
-        }
-        dict set figures $name $value
-    }
+    set figures [postlog::read $path]
     foreach name [names] {
         if {![dict exists $figures $name]} {
             error "$path has no $name"

@@ -4,7 +4,6 @@ namespace eval outputs {
     variable config outputs/easel_octet.toml
     variable corners {tt ss_hot ss_cold ff_cold}
     variable parallel 2
-    variable number {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
 
     # Worst of the four pairs: name, label, unit
     variable worst {
@@ -24,29 +23,11 @@ namespace eval outputs {
     }
 }
 
-# Every figure that rx205's post printed, as a dict. Each line must read
-# "name = number", and a name may appear once.
+source [file join [file dirname [info script]] postlog.tcl]
+
+# Every figure that rx205's post printed, as a dict
 proc outputs::read_log {path} {
-    variable number
-    if {![file readable $path]} {
-        error "no log at $path"
-    }
-    set handle [open $path r]
-    set lines [split [string trim [read $handle]] \n]
-    close $handle
-    set figures [dict create]
-    set count 0
-    foreach line $lines {
-        incr count
-        if {![regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value] || ![regexp $number $value]} {
-            error "$path line $count: unreadable figure '$line'"
-        }
-        if {[dict exists $figures $name]} {
-            error "$path line $count: $name is printed twice"
-        }
-        dict set figures $name $value
-    }
-    return $figures
+    return [postlog::read $path]
 }
 
 proc outputs::names {} {

@@ -1,0 +1,28 @@
+namespace eval postlog {
+    variable number {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
+}
+
+# Every line of a post log as a dict of name and value. Each line must read
+# "name = number", and a name may appear once.
+proc postlog::read {path} {
+    variable number
+    if {![file readable $path]} {
+        error "no post log at $path"
+    }
+    set handle [open $path r]
+    set lines [split [string trim [::read $handle]] \n]
+    close $handle
+    set figures [dict create]
+    set count 0
+    foreach line $lines {
+        incr count
+        if {![regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value] || ![regexp $number $value]} {
+            error "$path line $count: unreadable figure '$line'"
+        }
+        if {[dict exists $figures $name]} {
+            error "$path line $count: $name is printed twice"
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}
