@@ -56,16 +56,7 @@ proc emission_receiver::check_source {path} {
 # Figures and run time of both runs under folder, with their commit
 proc emission_receiver::collect {folder} {
     variable runs
-    set path [file join $folder commit]
-    if {![file readable $path]} {
-        error "no record of the commit at $path"
-    }
-    set handle [open $path r]
-    set commit [string trim [read $handle]]
-    close $handle
-    if {![regexp {^[0-9a-f]{7,40}(-dirty)?$} $commit]} {
-        error "$path: '$commit' is not a commit"
-    }
+    set commit [postlog::read_commit [file join $folder commit]]
     set results [dict create]
     foreach {run config bench} $runs {
         set here [file join $folder $run spec $bench tt]

@@ -99,6 +99,19 @@ proc model_plots::band_below {xs ys level centre} {
 
 # OUTPUT
 
+# Lines of a note's failure section, none when nothing failed
+proc model_plots::failure_section {failures} {
+    if {![llength $failures]} {
+        return {}
+    }
+    set lines [list "## Failures" ""]
+    foreach failure $failures {
+        lappend lines "- $failure"
+    }
+    lappend lines ""
+    return $lines
+}
+
 proc model_plots::write_lines {path lines} {
     set handle [open $path w]
     puts $handle [join $lines \n]
@@ -172,13 +185,7 @@ proc model_plots::s11 {} {
     lappend lines "| Corner | Code | S11 at 205 MHz, dB | S11 below -10 dB, MHz | Gain at 205 MHz, dB | Gain at 605 MHz, dB |" \
         "|---|---|---|---|---|---|" {*}$rows ""
     lappend lines "S11 is swept from 100 to 300 MHz in 1 MHz steps, and the band below -10 dB is read on that grid. The gain is from half the source EMF to one differential output pair, with the tone converted by its nearest LO harmonic." ""
-    if {[llength $failures]} {
-        lappend lines "## Failures" ""
-        foreach failure $failures {
-            lappend lines "- $failure"
-        }
-        lappend lines ""
-    }
+    lappend lines {*}[failure_section $failures]
     lappend lines {![S11](model_s11.png)} "" {![Conversion](model_conversion.png)}
     write_lines [file join $root doc model_s11.md] $lines
 
@@ -363,13 +370,7 @@ proc model_plots::lo {} {
             [lo_range::mhz [lindex $span 0]] [lo_range::mhz [lindex $span 1]] \
             [lo_range::mhz [expr {4 * [lindex $span 0]}]] [lo_range::mhz [expr {4 * [lindex $span 1]}]]] ""
     }
-    if {[llength $failures]} {
-        lappend lines "## Failures" ""
-        foreach failure $failures {
-            lappend lines "- $failure"
-        }
-        lappend lines ""
-    }
+    lappend lines {*}[failure_section $failures]
     lappend lines {![LO tuning](model_lo.png)}
     write_lines [file join $root doc model_lo.md] $lines
     lo_plot $data [file join $root $lo_data]
@@ -533,13 +534,7 @@ proc model_plots::blocker {} {
             $corner [expr {$sel == 0 ? "H3 = 1" : $sel == 1 ? "H3 = 5" : $sel == 2 ? "deep" : "sel $sel"}] $level $wanted_db $drop $output $input $rf $peak $lowest]
     }
     lappend lines "" "The blocker amplitudes are at its IF on the differential output and input of amplifier 0 and at 607.5 MHz on the RF node. The peak output is the largest differential output of amplifier 0 over the window, and the lowest output node is the lower of its two outputs." ""
-    if {[llength $failures]} {
-        lappend lines "## Failures" ""
-        foreach failure $failures {
-            lappend lines "- $failure"
-        }
-        lappend lines ""
-    }
+    lappend lines {*}[failure_section $failures]
     lappend lines {![Blocker compression](model_blocker.png)}
     write_lines [file join $root doc model_blocker.md] $lines
 

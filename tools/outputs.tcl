@@ -192,16 +192,7 @@ proc outputs::collect {pipe corner out} {
 # with the commit that the runs were made on
 proc outputs::collect_runs {folder} {
     variable corners
-    set path [file join $folder commit]
-    if {![file readable $path]} {
-        error "no record of the commit at $path"
-    }
-    set handle [open $path r]
-    set commit [string trim [read $handle]]
-    close $handle
-    if {![regexp {^[0-9a-f]{7,40}(-dirty)?$} $commit]} {
-        error "$path: '$commit' is not a commit"
-    }
+    set commit [postlog::read_commit [file join $folder commit]]
     set results [dict create]
     foreach corner $corners {
         set path [file join $folder $corner.seconds]

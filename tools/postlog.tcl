@@ -26,3 +26,17 @@ proc postlog::read {path} {
     }
     return $figures
 }
+
+# The commit recorded in a run folder's commit file
+proc postlog::read_commit {path} {
+    if {![file readable $path]} {
+        error "no record of the commit at $path"
+    }
+    set handle [open $path r]
+    set commit [string trim [::read $handle]]
+    close $handle
+    if {![regexp {^[0-9a-f]{7,40}(-dirty)?$} $commit]} {
+        error "$path: '$commit' is not a commit"
+    }
+    return $commit
+}
