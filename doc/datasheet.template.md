@@ -107,6 +107,20 @@ Beside the 5 MHz tone, each output pair carries ripple of the 200 MHz LO, an off
 
 The tighter tolerance is needed because at the default reltol of 1e-3 the numerical residual of the transient reads as HD2 and HD3 near -45 dBc at ss_cold and ff_cold, which is what the rows baseband_hd2 and baseband_hd3 of the table above see. An earlier run of the same target at 391eeca, with bare lead capacitors in the amplifier, found the receiver oscillating near 270 MHz at ss_cold. The lead capacitors now have 20 kOhm in series (amplifier notes, Lead network and the drawn load), and the rows at -35 dBc fail on such an oscillation.
 
+## LO emission
+
+With no RF tone, each of the eight phase changes of an LO period puts a glitch on rf_in, so the receiver emits lines at multiples of 1.6 GHz into the antenna, and weaker ones at the other multiples of the 200 MHz LO from the small differences between phases. The table gives the lines into the 50 ohm source with the H3 = 1 code from lo_emission (the LO path and the extracted core, with a res_high_po stand-in for the baseband at each bi node) in the sign-off run `signoff run -j 5 signoff/easel_octet.toml` at commit 5f523be. The largest line below 1 GHz is always the 800 MHz line. The whole receiver at tt gives the 1.6 and 3.2 GHz lines within 0.18 dB of this bench (`make emission-receiver` at c153e71, LO emission notes).
+
+| Line | tt | ss_hot | ss_cold | ff_cold | Limit | Unit |
+|---|---|---|---|---|---|---|
+| 0.8 GHz | -81.2 | -72.3 | -71.3 | -64.0 | at most -57 | dBm |
+| 1.6 GHz | -46.8 | -48.2 | -47.1 | -44.5 | at most -47, goal -57 | dBm |
+| 3.2 GHz | -45.2 | -47.2 | -46.5 | -43.4 | at most -47, goal -57 | dBm |
+| 4.8 GHz | -45.9 | -50.4 | -49.1 | -43.1 | at most -47, goal -57 | dBm |
+| 6.4 GHz | -48.5 | -55.4 | -52.8 | -43.9 | at most -47, goal -57 | dBm |
+
+The gap between adjacent switch gates is held within 0 to 20 ps at every corner (gate_gap), which lowered the lines above 1 GHz by 1.3 to 10.4 dB. They remain above -47 dBm except at ss_hot, and the row is recorded as out of reach (Open items).
+
 ## Amplifier gain and the bias current
 
 The amplifier gain is A = gm R_FB (1 - loss), where gm is that of the input pair, which runs in moderate inversion at the bench current, and R_FB is a res_high_po shunt resistor. With the constant 20 uA into ibias that the characterization uses, A under the H3 = 1 load spans 19.9 to 37.1 over the five crossings of the specification's ranges, and 17.9 to 35.0 under the other loads (crossing notes). Most of that span follows the poly resistance, and less of it the temperature: A rises by 34 % from low to high passives at ff, 1.62 V, 85 C, and by 8 % from 85 C to -40 C at ss, 1.62 V, low passives.
