@@ -20,17 +20,17 @@ easel-octet is an eight-phase passive mixer-first receiver front end for a 200 M
 
 ## Results
 
-The datasheet (doc/datasheet.md) gives the pins, the operating conditions, minimum, typical and maximum of every figure, the control interface, the baseband outputs, the gain under three laws of the bias current and the plots. Every figure below comes from the sign-off run `signoff run -j 5 signoff/easel_octet.toml` at commit aabb369 (2026-12-21), whose circuits are those of d56e689. Its spec group ends OPEN only through the row amp_gain_hot_low_supply, which carries out_of_reach. `signoff run` of mixer_core.toml, bb_amp.toml and csb_phase.toml on the same circuits ends in SIGNOFF PASS for each. The three drawn blocks, mixer_core, bb_amp and csb_phase, are simulated as their extracted layouts (capacitance only, layout/extract.tcl) in every bench that holds them, and every other block as its schematic netlist with junction areas and estimated wire loads. "Worst" is the worst value over the corners tt, ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C), or over 30 mismatch samples at tt.
+The datasheet (doc/datasheet.md) gives the pins, the operating conditions, minimum, typical and maximum of every figure, the control interface, the baseband outputs, the gain under three laws of the bias current and the plots. Every figure below comes from the sign-off run `signoff run -j 5 signoff/easel_octet.toml` at commit 5f523be (2026-12-21), whose circuits are those of 9a56e8b. Its spec group ends OPEN only through the rows amp_gain_hot_low_supply and emission_above_1ghz, which carry out_of_reach, and its five planted faults are caught. The drawn blocks did not change since `signoff run` of mixer_core.toml, bb_amp.toml and csb_phase.toml ended in SIGNOFF PASS for each at aabb369. The three drawn blocks, mixer_core, bb_amp and csb_phase, are simulated as their extracted layouts (capacitance only, layout/extract.tcl) in every bench that holds them, and every other block as its schematic netlist with junction areas and estimated wire loads. "Worst" is the worst value over the corners tt, ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C), or over 30 mismatch samples at tt.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Sequence error, 205 MHz, H3 = 1 code | at most 5 deg | 1.27 deg | ff_cold | rx205 |
-| S11 at 205 MHz, H3 = 1 code | at most -10 dB | -13.2 dB | ss_hot | rx205 |
-| Conversion gain at 5 MHz | at least 20 dB | 32.4 dB | ff_cold | rx205 |
-| 605 MHz conversion, H3 = 5 below H3 = 1 | at least 5 dB | 8.33 dB | ss_hot | rx605 |
-| Total power | at most 28 mW | 21.6 mW | tt | rx205 |
-| Model against transistors, conversion gain | at most 1 dB | 0.35 dB | ss_cold | model |
-| Noise figure, estimate (stretch) | at most 10 dB | 9.63 dB | ss_hot | model |
+| Sequence error, 205 MHz, H3 = 1 code | at most 5 deg | 0.56 deg | ss_cold | rx205 |
+| S11 at 205 MHz, H3 = 1 code | at most -10 dB | -15.4 dB | ss_hot | rx205 |
+| Conversion gain at 5 MHz | at least 20 dB | 32.2 dB | ff_cold | rx205 |
+| 605 MHz conversion, H3 = 5 below H3 = 1 | at least 5 dB | 8.19 dB | ss_hot | rx605 |
+| Total power | at most 28 mW | 21.7 mW | tt | rx205 |
+| Model against transistors, conversion gain | at most 1 dB | 0.22 dB | ss_cold | model |
+| Noise figure, estimate (stretch) | at most 10 dB | 9.10 dB | ss_hot | model |
 | H3 ratio, H3 = 5 code | at least 4 | 5.30 | tt, sample 24 of 30 | csb_ac, every phase and amplifier extracted |
 | Differential loop phase margin, three codes | at least 55 deg | 66.2 deg | ff_cold | amp_loop |
 | Common-mode loop phase margin, three codes | at least 55 deg | 61.3 deg | ff_cold | amp_loop |
@@ -41,10 +41,10 @@ The datasheet (doc/datasheet.md) gives the pins, the operating conditions, minim
 | csb_ctrl setup slack, slow and fast, 5 % derate | at least 0 ns | 8.81 ns | slow | routed csb_ctrl, flow |
 | csb_ctrl hold slack, slow and fast, 5 % derate | at least 0 ns | 0.0999 ns | fast | routed csb_ctrl, flow |
 | Routing and antenna violations | 0 | 0 | | routed csb_ctrl, flow |
-| 605 MHz conversion, deep below H3 = 1 | at least 10 dB | 10.28 dB | ss_hot | rx605 (own row) |
-| S11 at 205 MHz, deep code | at most -10 dB | -12.7 dB | ss_hot | rx605 (own row) |
+| 605 MHz conversion, deep below H3 = 1 | at least 10 dB | 10.12 dB | ss_hot | rx605 (own row) |
+| S11 at 205 MHz, deep code | at most -10 dB | -14.5 dB | ss_hot | rx605 (own row) |
 | Conversion gain, deep code | at least 20 dB | 31.6 dB | ff_cold | rx605 (own row) |
-| Output HD2 and HD3 at 5 MHz, worst pair | at most -35 dBc | -43.1 dBc | ff_cold | rx205 (own rows) |
+| Output HD2 and HD3 at 5 MHz, worst pair | at most -35 dBc | -47.4 dBc | ff_cold | rx205 (own rows) |
 | Amplifier gain, H3 = 1, H3 = 5 and deep loads | 20 to 35 V/V | 24.5 to 30.2 V/V | ss_hot to ss_cold | amp_gain (own rows) |
 | Amplifier lag at 5 MHz, three loads | at most 3 deg | 2.53 deg | ss_hot, deep load | amp_gain (own rows) |
 | Gain ratio, H3 = 1 over H3 = 5 load | at most 1.25 | 1.087 | ss_hot | amp_gain (own row) |
@@ -52,14 +52,20 @@ The datasheet (doc/datasheet.md) gives the pins, the operating conditions, minim
 | Code bits against their binary weights | at most 2 % | 0.084 % | ss_hot | csb_legs (own row, also in csb_phase.toml) |
 | Transparent register cleared at start-up | at most 625 ps | 151 ps | ss_cold | lo_startup (own row) |
 | Baseband and amplifier common mode after power-up | at most 50 mV | 22.8 mV | ff_cold | bb_startup and amp_startup (own rows) |
-| Clock skew | at most 20 ps | 9.1 ps | ss_cold | lo_phase (own row) |
-| Clock duty | 47 to 53 % | 49.3 % | ss_cold | lo_phase (own row) |
-| Switch gate overlap | at most 0 ps | -5.5 ps | ff_cold | lo_phase (own row) |
+| Clock skew | at most 20 ps | 12.9 ps | ss_cold | lo_phase (own row) |
+| Clock duty | 47 to 53 % | 49.0 % | ss_cold | lo_phase (own row) |
+| Switch gate overlap | at most 0 ps | -2.1 ps | tt | lo_phase (own row) |
+| Switch gate gap, as the least overlap | at least -20 ps | -15.5 ps | ss_hot | lo_phase (own row) |
+| H3 ratio at every corner, no mismatch | at least 4 | 5.35 | ff_cold | csb_ac (own row) |
+| LO lines at rf_in below 1 GHz | at most -57 dBm | -64.0 dBm | ff_cold, 800 MHz | lo_emission (own row) |
+| LO lines at rf_in from 1 to 6.4 GHz | at most -47 dBm | -43.1 dBm, out of reach | ff_cold, 4.8 GHz | lo_emission (own row, pending) |
 | Switch resistance | at most 15 ohm | 13.9 ohm | ss_hot | mixer_ron (own row, also in mixer_core.toml) |
 | Sign of Im(Y_B,1), one leg-6 bit | -1 (inductive) | -1 | every corner | csb_ac (own row) |
 | Amplifier gain at ff, 1.62 V, 85 C, low passives | at least 20 V/V | 19.8 V/V, out of reach | that crossing | amp_gain (own row, pending) |
 
-At typical the same run gives 32.7 dB of conversion gain, S11 of -24.5 dB, 21.6 mW and a sequence error of 0.21 deg (rx205), and 8.63 dB (H3 = 5) and 10.56 dB (deep) of 605 MHz rejection (rx605). The model's gain error at the four corners is 0.09, 0.27, 0.35 and 0.03 dB in magnitude (tt, ss_hot, ss_cold, ff_cold), and its noise-figure estimate at one output pair is 8.45, 9.63, 8.79 and 7.70 dB. The drawn amplifier measures 249.0 x 246.3 um and the drawn network phase 70.5 x 116.6 um, and both pass the kit's KLayout DRC deck and Magic's full rules and match their schematics in LVS (doc/layout.md). The core measures 400 x 892 um, and its extracted RF node carries 2.02 pF at tt.
+At typical the same run gives 32.9 dB of conversion gain, S11 of -27.1 dB, 21.7 mW and a sequence error of 0.16 deg (rx205), and 8.54 dB (H3 = 5) and 10.47 dB (deep) of 605 MHz rejection (rx605). The model's gain error at the four corners is 0.03, 0.14, 0.22 and 0.17 dB in magnitude (tt, ss_hot, ss_cold, ff_cold), and its noise-figure estimate at one output pair is 8.26, 9.10, 8.54 and 7.66 dB. The LO lines at rf_in from 1 to 6.4 GHz are -45.2, -47.2, -46.5 and -43.1 dBm at the four corners (lo_emission). The drawn amplifier measures 249.0 x 246.3 um and the drawn network phase 70.5 x 116.6 um, and both pass the kit's KLayout DRC deck and Magic's full rules and match their schematics in LVS (doc/layout.md). The core measures 400 x 892 um, and its extracted RF node carries 2.02 pF at tt.
+
+With no RF tone each phase change of the LO puts a glitch on rf_in. The register and predriver sizes hold the gap between adjacent switch gates within 0 to 20 ps at every corner (2.1 to 15.5 ps, row gate_gap), which lowered the LO lines above 1 GHz by 1.3 to 10.4 dB, but they stay above -47 dBm except at ss_hot. Faster gate edges and dummy switches on the RF node did not lower them further, and the row is recorded as out of reach with three attempts (doc/attempts, doc/emission.md for the whole receiver against the short bench).
 
 The amplifier carries a cross-coupled lead network from each output to the opposite output gate, which wins back the lag that the drawn folding nodes add (3.38 deg under the deep load at ss_hot without it), and its CMFB error pair runs at 3 uA to keep the common-mode margin (doc/amplifier.md). The whole-receiver decks factor their matrix with KLU, and the extracted amplifier and phase are merged where the netlist allows, so rx205 at tt takes 524 s of ngspice time on the extracted cells against 446 s on their schematics with the default solver, run side by side at c5a8075 (doc/layout.md, Extracted cells in the whole circuit).
 
@@ -67,9 +73,9 @@ A fresh-clone `.ci/run` at 54e71aa, with an empty HOME and nothing else on the m
 
 The transistor blocker bench (`make blocker-tran` at 4300867, on the schematic baseband of that commit) puts the 1 dB point under a 607.5 MHz blocker at -18.8, -12.1 and -10.6 dBm at tt for the H3 = 1, H3 = 5 and deep codes, and the model lies within 0.6 dB of it at tt and ss_hot (doc/model_blocker.md). It has not been run at ss_cold and ff_cold, nor on the drawn baseband, which stands in signoff/pending.
 
-The receiver tunes with its clock from 720 to 880 MHz of clk_in (LO 180 to 220 MHz, rf_in 185 to 225 MHz). `make lo-range` at 994bc68, with its two rx605 runs at ss_hot repeated at 54e4cfd on the same circuits, holds every row of rx205, rx605, lo_phase and lo_startup at both edges at every corner (doc/lo_range.md). The closest figures to their limits are the deep rejection at ss_hot, 10.26 dB at 720 MHz against 10 dB, and the deep code's S11 at ss_hot, -12.39 dB at 880 MHz. The model holds from 150 to 260 MHz of LO at every corner (`make lo` at b6926ab, doc/model_lo.md), but its S11 differs from the transistors' by up to 10 dB, and no transistor run was made outside 720 to 880 MHz.
+The receiver tunes with its clock from 720 to 880 MHz of clk_in (LO 180 to 220 MHz, rf_in 185 to 225 MHz). `make lo-range` at e30457f holds every row of rx205, rx605, lo_phase and lo_startup at both edges at every corner (doc/lo_range.md). The closest figures to their limits are the deep rejection at ss_hot, 10.13 dB at 880 MHz against 10 dB, the gate gap at ss_hot, -18.6 ps at 880 MHz against -20 ps, and the deep code's S11 at ss_hot, -14.1 dB at 880 MHz. The model holds from 150 to 260 MHz of LO at every corner (`make lo` at 2cafed5, doc/model_lo.md), but its S11 differs from the transistors' by up to 12.6 dB, and no transistor run was made outside 720 to 880 MHz.
 
-Eight planted faults are caught: three in circuits (tests/faults, aimed at the corner row of h3_ratio, startup and the amplifier gain, the last of which moves the model's gain, model notes), three in layouts (a mixer switch a finger short, an amplifier feedback strip drawn short and a network switch a finger short, each caught by LVS) and two in the logic (a frame one bit short and a code register left out of reset). signoff/pending, which CI prints, holds what is not met: the amplifier-gain row at the hot, low-supply crossing with its four recorded attempts, the gain window at three more crossings outside the locked corners, for the same reason, the 3 % code accuracy of the plan with its three attempts, the blocker bench at the cold corners, the bench sum over its 100 min, and the LO lines from 1 to 6.4 GHz at rf_in (row emission_above_1ghz, -36.8 dBm at ss_hot against -47 dBm, while the LO drivers are being changed). The first and the last are rows of a signoff configuration, and the first carries out_of_reach, so `signoff run signoff/easel_octet.toml` ends in SIGNOFF OPEN.
+Eight planted faults are caught: three in circuits (tests/faults, aimed at the corner row of h3_ratio, startup and the amplifier gain, the last of which moves the model's gain, model notes), three in layouts (a mixer switch a finger short, an amplifier feedback strip drawn short and a network switch a finger short, each caught by LVS) and two in the logic (a frame one bit short and a code register left out of reset). signoff/pending, which CI prints, holds what is not met: the amplifier-gain row at the hot, low-supply crossing with its four recorded attempts, the gain window at three more crossings outside the locked corners, for the same reason, the 3 % code accuracy of the plan with its three attempts, the blocker bench at the cold corners, the bench sum over its 100 min, and the LO lines from 1 to 6.4 GHz at rf_in with their three attempts. The first and the last are rows of a signoff configuration and both carry out_of_reach, so `signoff run signoff/easel_octet.toml` ends in SIGNOFF OPEN.
 
 ## Blocks
 
