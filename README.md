@@ -69,7 +69,7 @@ With no RF tone each phase change of the LO puts a glitch on rf_in. The register
 
 The amplifier carries a cross-coupled lead network from each output to the opposite output gate, which wins back the lag that the drawn folding nodes add (3.38 deg under the deep load at ss_hot without it), and its CMFB error pair runs at 3 uA to keep the common-mode margin (doc/amplifier.md). The whole-receiver decks factor their matrix with KLU, and the extracted amplifier and phase are merged where the netlist allows, so rx205 at tt takes 524 s of ngspice time on the extracted cells against 446 s on their schematics with the default solver, run side by side at c5a8075 (doc/layout.md, Extracted cells in the whole circuit).
 
-A fresh-clone `.ci/run` at 54e71aa, with an empty HOME and nothing else on the machine, passed (449 passed, 0 failed) in 2628 s, with SIGNOFF PASS for mixer_core, bb_amp and csb_phase and SIGNOFF OPEN for easel_octet. Its bench sum was 7400 s (123 min), over the 100 min of the plan, and that miss stands in signoff/pending with its attempts.
+A fresh-clone `.ci/run` at 81a9e85, with an empty HOME and nothing else on the machine, passed (532 passed, 0 failed) in 3075 s, with SIGNOFF PASS for mixer_core, bb_amp and csb_phase and SIGNOFF OPEN for easel_octet, only through its two out_of_reach rows. Its bench sum was 8809 s (147 min), over the 100 min of the plan and above the 123 min of the run at 54e71aa, mainly because the whole-receiver transients at ff_cold now take about twice as long as at the other corners. That miss stands in signoff/pending with its attempts.
 
 The transistor blocker bench (`make blocker-tran` at 4300867, on the schematic baseband of that commit) puts the 1 dB point under a 607.5 MHz blocker at -18.8, -12.1 and -10.6 dBm at tt for the H3 = 1, H3 = 5 and deep codes, and the model lies within 0.6 dB of it at tt and ss_hot (doc/model_blocker.md). It has not been run at ss_cold and ff_cold, nor on the drawn baseband, which stands in signoff/pending.
 
