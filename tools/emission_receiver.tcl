@@ -196,10 +196,7 @@ proc emission_receiver::main {arguments} {
     }
     set report [lindex $arguments 0]
 
-    file mkdir $folder
-    set handle [open [file join $folder commit] w]
-    puts $handle [exec git describe --always --dirty --abbrev=7]
-    close $handle
+    postlog::write_commit $folder
 
     set running 0
     set failures {}

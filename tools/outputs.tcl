@@ -239,10 +239,7 @@ proc outputs::main {arguments} {
     }
     set report [lindex $arguments 0]
 
-    file mkdir $folder
-    set handle [open [file join $folder commit] w]
-    puts $handle [exec git describe --always --dirty --abbrev=7]
-    close $handle
+    postlog::write_commit $folder
 
     # Cold corners first, as the slowest
     set queue [lsort -command {apply {{a b} {expr {[string match *_cold $b] - [string match *_cold $a]}}}} $corners]

@@ -40,3 +40,11 @@ proc postlog::read_commit {path} {
     }
     return $commit
 }
+
+# Record the commit that a make-by-hand target's runs are made on
+proc postlog::write_commit {folder} {
+    file mkdir $folder
+    set handle [open [file join $folder commit] w]
+    puts $handle [exec git describe --always --dirty --abbrev=7]
+    close $handle
+}
