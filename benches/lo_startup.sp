@@ -1,12 +1,13 @@
 lo_startup: pulses left in the ring from each starting state
 .include ../spice/lo_ring.spice
 
-.param s1=0 s3=0 s5=0 s7=0 e4=0 vstart={vdd}
+.param s1=0 s3=0 s5=0 s7=0 e4=0 ramp=0 tclk=1n
+.param vstart={(1-ramp)*vdd}
 
 * SUPPLY AND CLOCK
 Vdd vdd 0 PWL(0 {vstart} 10n {vdd})
 Vss vss 0 0
-Vclk clk_src 0 PULSE(0 {vdd} 1n 50p 50p 575p 1.25n)
+Vclk clk_src 0 PULSE(0 {vdd} {tclk} 50p 50p 575p 1.25n)
 Rclk clk_src clk_in 50
 
 * LO PATH
@@ -28,10 +29,12 @@ Rb6 bi6 cm 480
 Rb7 bi7 cm 480
 
 * STARTING STATE
-* The clock is held low until 1 ns, so only the odd registers hold a state.
-* Each one is set at full supply through its output and its dynamic node,
-* because an operating point left to itself can settle half-way. e4 sets
-* even register 4 as well, which is transparent then and must lose it.
+* Only the odd registers hold a state while clk_in is low. Each one is set
+* at full supply through its output and its dynamic node, because an
+* operating point left to itself can settle half-way. e4 sets even register
+* 4 as well, which is transparent then and must lose it. The clock starts at
+* tclk: 1 ns lets the state settle first, 0.2 ns is a clock already running
+* when the state appears.
 .ic v(lo0)=0 v(lo2)=0 v(lo4)={e4*vstart} v(lo6)=0
 .ic v(xring.xreg4.held_b)={(1-e4)*vstart}
 .ic v(lo1)={s1*vstart} v(lo3)={s3*vstart} v(lo5)={s5*vstart} v(lo7)={s7*vstart}
@@ -47,9 +50,11 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 
-* cases: all low, two pulses two apart, two four apart, all high, three
-* pulses, an even and an odd register set together, supply ramp
-foreach case 0 1 2 3 4 5 6
+* cases 0 to 6, clock held until 1 ns: all low, two pulses two apart, two
+* four apart, all high, three pulses, an even and an odd register set
+* together, supply ramp. Cases 7 to 11, clock running from 0.2 ns: {1, 3},
+* {1, 5}, {1, 3, 5}, {1, 3, 7} and {3, 5}.
+foreach case 0 1 2 3 4 5 6 7 8 9 10 11
   if $case = 1
     alterparam s1=1
     alterparam s3=1
@@ -78,7 +83,34 @@ foreach case 0 1 2 3 4 5 6
   if $case = 6
     alterparam s1=0
     alterparam e4=0
-    alterparam vstart=0
+    alterparam ramp=1
+    reset
+  end
+  if $case = 7
+    alterparam ramp=0
+    alterparam tclk=0.2n
+    alterparam s1=1
+    alterparam s3=1
+    reset
+  end
+  if $case = 8
+    alterparam s3=0
+    alterparam s5=1
+    reset
+  end
+  if $case = 9
+    alterparam s3=1
+    reset
+  end
+  if $case = 10
+    alterparam s5=0
+    alterparam s7=1
+    reset
+  end
+  if $case = 11
+    alterparam s1=0
+    alterparam s7=0
+    alterparam s5=1
     reset
   end
 

@@ -46,9 +46,9 @@ proc write_table {name t0 t1 columns} {
 }
 
 # Ring outputs over the last turn. starts holds the rising edges of one pulse
-# in units of 625 ps; a pulse stays high for 625 ps and every output takes it
-# in turn. stuck lists outputs held at the supply.
-proc write_ring {name starts {stuck {}} {supply 1.8} {slot 625e-12}} {
+# in units of 625 ps; a pulse stays high for width slots (one unless given)
+# and every output takes it in turn. stuck lists outputs held at the supply.
+proc write_ring {name starts {stuck {}} {supply 1.8} {slot 625e-12} {width 1.0}} {
     set columns [dict create v(vdd) "return $supply"]
     for {set j 0} {$j < 8} {incr j} {
         if {$j in $stuck} {
@@ -58,7 +58,7 @@ proc write_ring {name starts {stuck {}} {supply 1.8} {slot 625e-12}} {
         set body {set v 0.0}
         foreach start $starts {
             set rise [expr {(($start + $j) % 8) * $slot + 7e-12}]
-            set fall [expr {$rise + $slot}]
+            set fall [expr {$rise + $width * $slot}]
             append body "\nset v \[expr {max(\$v, \[train \$t $rise $fall [expr {8 * $slot}] [expr {$supply / 2}] $supply\])}\]"
         }
         append body "\nreturn \$v"
@@ -110,6 +110,16 @@ test pulses-two {two pulses, two or four stages apart, count 2} -body {
     list [format %.3f [lo::pulses [table::read [write_ring two_a.dat {0 2}]]]] \
          [format %.3f [lo::pulses [table::read [write_ring two_b.dat {1 5}]]]]
 } -result {2.000 2.000}
+
+test pulses-two-cut {two pulses cut to 60 and 40 percent of a slot count 2, one cut pulse does not count 1} -body {
+    list [format %.3f [lo::pulses [table::read [write_ring cut_a.dat {1 3} {} 1.8 625e-12 0.6]]]] \
+         [format %.3f [lo::pulses [table::read [write_ring cut_b.dat {1 5} {} 1.8 625e-12 0.4]]]] \
+         [format %.3f [lo::pulses [table::read [write_ring cut_one.dat {1} {} 1.8 625e-12 0.4]]]]
+} -result {2.000 2.000 0.400}
+
+test pulses-three-cut {three pulses cut to half a slot count 3} -body {
+    format %.3f [lo::pulses [table::read [write_ring cut_three.dat {1 3 5} {} 1.8 625e-12 0.5]]]
+} -result 3.000
 
 test pulses-none {a ring with every output low counts 0} -body {
     format %.3f [lo::pulses [table::read [write_ring none.dat {}]]]

@@ -21,7 +21,9 @@ source [file join $here wave.tcl]
 
 # Pulses in the ring over its last turn. One clean pulse rises once on every
 # output and fills an eighth of each. A stuck output breaks that agreement,
-# and the high fraction summed over the outputs is returned instead.
+# and the high fraction summed over the outputs is returned instead. Several
+# pulses cut short by the kill of a register keep the agreement of the rises
+# but not of the fraction, and their count is returned.
 proc lo::pulses {table} {
     variable turn
     set times [table::column $table time]
@@ -32,18 +34,22 @@ proc lo::pulses {table} {
         error "the supply is at $supply V at the end of the run"
     }
     set half [expr {$supply / 2.0}]
-    set rises 0
+    set counts {}
     set area 0.0
     for {set j 0} {$j < 8} {incr j} {
         set values [table::column $table v(lo$j)]
-        incr rises [wave::count $times $values $half rise $t0 $t1]
+        lappend counts [wave::count $times $values $half rise $t0 $t1]
         set area [expr {$area + [wave::mean $times $values $t0 $t1] / $supply}]
     }
-    set pulses [expr {$rises / 8.0}]
-    if {abs($area - $pulses) > 0.3} {
-        return $area
+    set pulses [expr {[tcl::mathop::+ {*}$counts] / 8.0}]
+    if {abs($area - $pulses) <= 0.3} {
+        return $pulses
     }
-    return $pulses
+    set n [lindex $counts 0]
+    if {$n >= 2 && [llength [lsearch -all -exact $counts $n]] == 8} {
+        return [expr {double($n)}]
+    }
+    return $area
 }
 
 # EVEN REGISTER CLEARED
@@ -151,7 +157,7 @@ proc lo::lo_from_environment {} {
 }
 
 # Tables from ngspice wrdata (wr_singlescale, wr_vecnames), by default from
-# $SIGNOFF_DIR: lo_startup_case0.dat to lo_startup_case6.dat, where case 5
+# $SIGNOFF_DIR: lo_startup_case0.dat to lo_startup_case11.dat, where case 5
 # also gives the cleared time of the even register, or lo_phase.dat
 proc lo::main {arguments} {
     lo_from_environment
@@ -161,7 +167,7 @@ proc lo::main {arguments} {
     if {![llength $files] && [info exists ::env(SIGNOFF_DIR)]} {
         switch -- $command {
             startup {
-                foreach case {0 1 2 3 4 5 6} {
+                foreach case {0 1 2 3 4 5 6 7 8 9 10 11} {
                     lappend files [file join $::env(SIGNOFF_DIR) lo_startup_case$case.dat]
                 }
                 set even [lindex $files 5]
