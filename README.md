@@ -82,7 +82,7 @@ Eight planted faults are caught: three in circuits (tests/faults, aimed at the c
 | Cell | View | Contents |
 |---|---|---|
 | clk_split | xschem/clk_split.sch | inverter and buffer paths with cross-coupled res_high_po |
-| lo_reg, lo_start | xschem/ | dynamic register with kill PMOS, NOR start-up |
+| lo_reg, lo_start | xschem/ | dynamic register whose sampling the registers one and three stages ahead can kill, NOR start-up |
 | lo_ring | spice/lo_ring.spice | eight lo_reg and lo_start |
 | lo_predriver | xschem/lo_predriver.sch | three inverters per phase from lo_j to the active-low lob_j |
 | mixer_core | xschem/mixer_core.sch, layout/mixer_core.tcl | Cac, eight final drivers, eight 150/0.15 um switches, eight CB; drawn in Magic |
