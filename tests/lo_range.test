@@ -256,7 +256,25 @@ test deck-faster {a higher lowest LO keeps the run as it is} -body {
 
 test deck-other-clock {a deck whose clock line has changed fails rather than keeping 800 MHz} -body {
     lo_range::lo_deck [lo_range::read_text [case lo_phase_deck_other_clock.sp]] 180e6 ../..
-} -returnCodes error -match glob -result {the deck holds 'Vclk clk_src 0 PULSE(0 {vdd} 1n 50p 50p 575p 1.25n)' 0 times, not once}
+} -returnCodes error -match glob -result {the deck holds 0 clock lines of the form 'Vclk clk_src 0 PULSE(0 {vdd} DELAY 50p 50p 575p 1.25n)', not one}
+
+test deck-clock-delay {a clock that starts at a parameter keeps its start} -body {
+    set text [string map [list {PULSE(0 {vdd} 1n } {PULSE(0 {vdd} {tclk} }] [lo_range::read_text [case lo_phase_deck.sp]]]
+    regexp -inline -line {^Vclk.*$} [lo_range::lo_deck $text 180e6 ../..]
+} -result {{Vclk clk_src 0 PULSE(0 {vdd} {tclk} 50p 50p {0.125/f_lo - 50p} {0.25/f_lo})}}
+
+test deck-two-clocks {a deck with two clock lines fails} -body {
+    set text [lo_range::read_text [case lo_phase_deck.sp]]
+    set line [lindex [regexp -inline -line {^Vclk.*$} $text] 0]
+    lo_range::lo_deck [string map [list $line "$line\n$line"] $text] 180e6 ../..
+} -returnCodes error -match glob -result {the deck holds 2 clock lines*}
+
+test deck-project-benches {the project's lo_phase and lo_startup decks both convert} -body {
+    lmap bench {lo_phase lo_startup} {
+        set deck [lo_range::lo_deck [lo_range::read_text [file join $here .. benches $bench.sp]] 180e6 ../..]
+        llength [regexp -all -inline -line {^Vclk clk_src 0 PULSE.*f_lo\}\)$} $deck]
+    }
+} -result {1 1}
 
 # COMMAND LINE
 

@@ -66,9 +66,14 @@ proc lo_range::lo_deck {text lowest_lo relative} {
     set stretch [expr {max(1.0, 200e6 / $lowest_lo)}]
     set lines [split $text \n]
     set text [join [linsert $lines 1 ".param f_lo = 200e6"] \n]
-    set text [replace_line $text \
-        {Vclk clk_src 0 PULSE(0 {vdd} 1n 50p 50p 575p 1.25n)} \
-        {Vclk clk_src 0 PULSE(0 {vdd} 1n 50p 50p {0.125/f_lo - 50p} {0.25/f_lo})}]
+    set clock {^Vclk clk_src 0 PULSE\(0 \{vdd\} (\S+) 50p 50p 575p 1\.25n\)$}
+    set clocks [regexp -all -inline -line $clock $text]
+    if {[llength $clocks] != 2} {
+        error "the deck holds [expr {[llength $clocks] / 2}] clock lines of the form 'Vclk clk_src 0 PULSE(0 {vdd} DELAY 50p 50p 575p 1.25n)', not one"
+    }
+    lassign $clocks line delay
+    set text [replace_line $text $line \
+        "Vclk clk_src 0 PULSE(0 {vdd} $delay 50p 50p {0.125/f_lo - 50p} {0.25/f_lo})"]
     set text [replace_line $text {.include ../spice/lo_ring.spice} ".include $relative/spice/lo_ring.spice"]
     set runs [regexp -all -inline -line {^[ \t]*tran[ \t]+(\S+)[ \t]+(\d+)n[ \t]*$} $text]
     if {[llength $runs] != 3} {

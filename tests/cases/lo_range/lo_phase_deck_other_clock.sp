@@ -1,7 +1,7 @@
 lo_phase: clock splitter skew and duty, LO pulse width, gate overlap
 .include ../spice/lo_ring.spice
 
-Vclk clk_src 0 PULSE(0 {vdd} 0 50p 50p 575p 1.25n)
+Vclk clk_src 0 PULSE(0 {vdd} 1n 50p 50p 450p 1n)
 Rclk clk_src clk_in 50
 
 .control
