@@ -32,8 +32,8 @@ The datasheet (doc/datasheet.md) gives the pins, the operating conditions, minim
 | Model against transistors, conversion gain | at most 1 dB | 0.22 dB | ss_cold | model |
 | Noise figure, estimate (stretch) | at most 10 dB | 9.10 dB | ss_hot | model |
 | H3 ratio, H3 = 5 code | at least 4 | 5.30 | tt, sample 24 of 30 | csb_ac, every phase and amplifier extracted |
-| Differential loop phase margin, three codes | at least 55 deg | 66.2 deg | ff_cold | amp_loop |
-| Common-mode loop phase margin, three codes | at least 55 deg | 61.3 deg | ff_cold | amp_loop |
+| Differential loop phase margin, three codes, LO running (mixer as 480 ohm on each baseband node) | at least 55 deg | 66.2 deg | ff_cold | amp_loop |
+| Common-mode loop phase margin, three codes, LO running (mixer as 480 ohm on each baseband node) | at least 55 deg | 61.3 deg | ff_cold | amp_loop |
 | Amplifier input noise at 5 MHz | at most 4 nV/rtHz | 2.46 nV/rtHz | ss_hot | amp_noise, also in bb_amp.toml |
 | Pulses in the ring after power-up | exactly 1 | 1 | every case and corner | lo_startup |
 | Logic bench failures | 0 | 0 | Icarus | csb_ctrl and the model, logic |
@@ -62,6 +62,8 @@ The datasheet (doc/datasheet.md) gives the pins, the operating conditions, minim
 | Switch resistance | at most 15 ohm | 13.9 ohm | ss_hot | mixer_ron (own row, also in mixer_core.toml) |
 | Sign of Im(Y_B,1), one leg-6 bit | -1 (inductive) | -1 | every corner | csb_ac (own row) |
 | Amplifier gain at ff, 1.62 V, 85 C, low passives | at least 20 V/V | 19.8 V/V, out of reach | that crossing | amp_gain (own row, pending) |
+
+With the LO stopped (every switch off, as before the clock arrives) the differential margin is below 55 degrees under every code: 41.4 to 41.7 degrees under H3 = 1, 46.5 to 47.9 under H3 = 5 and 47.1 to 49.0 under the deep code over the four corners, and the loops stay stable (copies of the amp_loop decks of the sign-off run at 47eca7f with the eight 480 ohm stand-ins opened, 2026-12-22).
 
 At typical the same run gives 32.9 dB of conversion gain, S11 of -27.1 dB, 21.7 mW and a sequence error of 0.16 deg (rx205), and 8.54 dB (H3 = 5) and 10.47 dB (deep) of 605 MHz rejection (rx605). The model's gain error at the four corners is 0.03, 0.14, 0.22 and 0.17 dB in magnitude (tt, ss_hot, ss_cold, ff_cold), and its noise-figure estimate at one output pair is 8.26, 9.10, 8.54 and 7.66 dB. The LO lines at rf_in from 1 to 6.4 GHz are -45.2, -47.2, -46.5 and -43.1 dBm at the four corners (lo_emission). The drawn amplifier measures 249.0 x 246.3 um and the drawn network phase 70.5 x 116.6 um, and both pass the kit's KLayout DRC deck and Magic's full rules and match their schematics in LVS (doc/layout.md). The core measures 400 x 892 um, and its extracted RF node carries 2.02 pF at tt.
 

@@ -69,8 +69,8 @@ Every figure in this table comes from {run}. The minimum and maximum are taken o
 | Noise figure (estimate) | from .noise through the harmonic LTI model | {min:nf} | {typ:nf} | {max:nf} | dB | at most 10 (stretch) | model, model bench |
 | H3 ratio | H3 = 5 code, 30 mismatch samples at tt | {min:h3_ratio} | {typ:h3_ratio} | {max:h3_ratio} | | at least 4 | extracted, csb_ac |
 | H3 ratio over corners | H3 = 5 code, every corner, no mismatch | {min:h3_ratio_corners} | {typ:h3_ratio_corners} | {max:h3_ratio_corners} | | at least 4 | extracted, csb_ac |
-| Differential loop phase margin | every code, every eigenmode | {min:pm_dm} | | | deg | at least 55 | extracted, amp_loop |
-| Common-mode loop phase margin | every code, every eigenmode | {min:pm_cm} | | | deg | at least 55 | extracted, amp_loop |
+| Differential loop phase margin | every code, every eigenmode, LO running (mixer as 480 ohm on each baseband node) | {min:pm_dm} | | | deg | at least 55 | extracted, amp_loop |
+| Common-mode loop phase margin | every code, every eigenmode, LO running (mixer as 480 ohm on each baseband node) | {min:pm_cm} | | | deg | at least 55 | extracted, amp_loop |
 | Amplifier input noise | 5 MHz, differential, ss_hot only | | | {max:noise} | nV/rtHz | at most 4 | extracted amplifier, amp_noise |
 | Amplifier gain | 5 MHz, under the H3 = 1 load | {min:amp_gain_h3_1} | {typ:amp_gain_h3_1} | {max:amp_gain_h3_1} | V/V | 20 to 35 | extracted amplifier, amp_gain |
 | Amplifier gain | 5 MHz, under the H3 = 5 load | {min:amp_gain_h3_5} | {typ:amp_gain_h3_5} | {max:amp_gain_h3_5} | V/V | 20 to 35 | extracted amplifier, amp_gain |
@@ -78,6 +78,8 @@ Every figure in this table comes from {run}. The minimum and maximum are taken o
 | Amplifier output swing | under the deep load over under the H3 = 5 load | {min:amp_swing_deep} | {typ:amp_swing_deep} | {max:amp_swing_deep} | | at least 0.9 | extracted amplifier, model bench |
 | Code bit weights | worst bit against its binary weight times bit 0 | {min:code_weights} | {typ:code_weights} | {max:code_weights} | % | at most 2 | extracted phase, csb_legs |
 | Switch resistance | gate at vdd, source at vcm | {min:switch_resistance} | {typ:switch_resistance} | {max:switch_resistance} | ohm | at most 15 | extracted core, mixer_ron |
+
+With the LO stopped (every switch off, as before the clock arrives) the differential margin is below 55 degrees under every code: 41.4 to 41.7 degrees under H3 = 1, 46.5 to 47.9 under H3 = 5 and 47.1 to 49.0 under the deep code over the four corners, and the loops stay stable (copies of the amp_loop decks of the sign-off run at 47eca7f with the eight 480 ohm stand-ins opened, 2026-12-22).
 | Switch gate overlap | negative is a gap between adjacent phases | {min:gate_overlap} | {typ:gate_overlap} | {max:gate_overlap} | ps | at most 0 | extracted core, lo_phase |
 | Switch gate gap | smallest overlap of the eight phase changes, so the widest gap | {min:gate_gap} | {typ:gate_gap} | {max:gate_gap} | ps | at least -20 | extracted core, lo_phase |
 | Clock skew | clk_p against clk_n at the ring | {min:clock_skew} | {typ:clock_skew} | {max:clock_skew} | ps | at most 20 | schematic, lo_phase |
@@ -95,7 +97,7 @@ The noise figure is an estimate. ngspice has no periodic noise analysis and its 
 
 ## Baseband outputs
 
-Beside the 5 MHz tone, each output pair carries ripple of the 200 MHz LO, an offset and the harmonics of the tone, around a common mode near vdd/4. The table gives them with the 205 MHz tone of 10 mV EMF and the H3 = 1 code (about 0.2 V differential at 5 MHz), from `make outputs` at commit 13f73a2, on the circuits of d56e689 with every drawn block extracted, which runs `signoff sim outputs/easel_octet.toml rx205 --corner CORNER` at each corner with `reltol=1e-4` (Output notes, which also give each pair). Each figure is read on bb_p[j] - bb_n[j], or on their mean for the common mode, over one IF period from 125 to 325 ns, which holds 40 LO periods. The ripple is the amplitude of the 200 MHz component, the offset is the mean, and HD2 and HD3 are the 10 and 15 MHz components against the 5 MHz tone. The worst of the four pairs is given. No limit applies to these figures.
+Beside the 5 MHz tone, each output pair carries ripple of the 200 MHz LO, an offset and the harmonics of the tone, around a common mode near vdd/4. The table gives them with the 205 MHz tone of 10 mV EMF and the H3 = 1 code (about 0.2 V differential at 5 MHz), from `make outputs` at commit 13f73a2, on the circuits of d56e689 with every drawn block extracted, which runs `signoff sim outputs/easel_octet.toml rx205 --corner CORNER` at each corner with `reltol=1e-4` (Output notes, which also give each pair). The runs carry no device mismatch, so the offsets leave out the mismatch offset of a real chip, which is far larger. Each figure is read on bb_p[j] - bb_n[j], or on their mean for the common mode, over one IF period from 125 to 325 ns, which holds 40 LO periods. The ripple is the amplitude of the 200 MHz component, the offset is the mean, and HD2 and HD3 are the 10 and 15 MHz components against the 5 MHz tone. The worst of the four pairs is given. No limit applies to these figures.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Unit |
 |---|---|---|---|---|---|
