@@ -12,7 +12,8 @@ model, the control logic and its flow, R18 to R27 from the review of the
 release plan by a reviewer who had the specification, the plan and the
 measured figures, and from the release work, and R28 to R32 from the review
 of the plan's work beyond the release (drawn amplifier and network phase, LO
-emission, LO tuning range). The last column names the run or test
+emission, LO tuning range), and R33 from a later check of the ring's
+start-up. The last column names the run or test
 that covers each case.
 
 .. list-table::
@@ -480,3 +481,10 @@ that covers each case.
      - csb_legs code_weights on the extracted phase (signoff/csb_phase.toml
        and the whole-circuit configuration), csb_ac over 30 samples with
        every phase extracted
+   * - R33
+     - ss_cold, clock running while registers 1 and 3 hold: two pulses
+       circulate.
+     - serious
+     - Kill while sampling, from empty of the registers one and three
+       ahead; a held pulse is never cut.
+     - lo_startup cases 7 to 11 at every corner

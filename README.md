@@ -20,17 +20,17 @@ easel-octet is an eight-phase passive mixer-first receiver front end for a 200 M
 
 ## Results
 
-The datasheet (doc/datasheet.md) gives the pins, the operating conditions, minimum, typical and maximum of every figure, the control interface, the baseband outputs, the gain under three laws of the bias current and the plots. Every figure below comes from the sign-off run `signoff run -j 5 signoff/easel_octet.toml` at commit 5f523be (2026-12-21), whose circuits are those of 9a56e8b. Its spec group ends OPEN only through the rows amp_gain_hot_low_supply and emission_above_1ghz, which carry out_of_reach, and its five planted faults are caught. The drawn blocks did not change since `signoff run` of mixer_core.toml, bb_amp.toml and csb_phase.toml ended in SIGNOFF PASS for each at aabb369. The three drawn blocks, mixer_core, bb_amp and csb_phase, are simulated as their extracted layouts (capacitance only, layout/extract.tcl) in every bench that holds them, and every other block as its schematic netlist with junction areas and estimated wire loads. "Worst" is the worst value over the corners tt, ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C), or over 30 mismatch samples at tt.
+The datasheet (doc/datasheet.md) gives the pins, the operating conditions, minimum, typical and maximum of every figure, the control interface, the baseband outputs, the gain under three laws of the bias current and the plots. Every figure below comes from the sign-off run `signoff run -j 4 signoff/easel_octet.toml` at commit 47eca7f (2026-12-22). Its spec group ends OPEN only through the rows amp_gain_hot_low_supply and emission_above_1ghz, which carry out_of_reach, and its five planted faults are caught. The drawn blocks did not change since `signoff run` of mixer_core.toml, bb_amp.toml and csb_phase.toml ended in SIGNOFF PASS for each at aabb369. The three drawn blocks, mixer_core, bb_amp and csb_phase, are simulated as their extracted layouts (capacitance only, layout/extract.tcl) in every bench that holds them, and every other block as its schematic netlist with junction areas and estimated wire loads. "Worst" is the worst value over the corners tt, ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C), or over 30 mismatch samples at tt.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Sequence error, 205 MHz, H3 = 1 code | at most 5 deg | 0.56 deg | ss_cold | rx205 |
+| Sequence error, 205 MHz, H3 = 1 code | at most 5 deg | 0.25 deg | ff_cold | rx205 |
 | S11 at 205 MHz, H3 = 1 code | at most -10 dB | -15.4 dB | ss_hot | rx205 |
-| Conversion gain at 5 MHz | at least 20 dB | 32.2 dB | ff_cold | rx205 |
-| 605 MHz conversion, H3 = 5 below H3 = 1 | at least 5 dB | 8.19 dB | ss_hot | rx605 |
-| Total power | at most 28 mW | 21.7 mW | tt | rx205 |
-| Model against transistors, conversion gain | at most 1 dB | 0.22 dB | ss_cold | model |
-| Noise figure, estimate (stretch) | at most 10 dB | 9.10 dB | ss_hot | model |
+| Conversion gain at 5 MHz | at least 20 dB | 32.3 dB | ff_cold | rx205 |
+| 605 MHz conversion, H3 = 5 below H3 = 1 | at least 5 dB | 8.18 dB | ss_hot | rx605 |
+| Total power | at most 28 mW | 21.8 mW | tt | rx205 |
+| Model against transistors, conversion gain | at most 1 dB | 0.21 dB | ss_cold | model |
+| Noise figure, estimate (stretch) | at most 10 dB | 9.09 dB | ss_hot | model |
 | H3 ratio, H3 = 5 code | at least 4 | 5.30 | tt, sample 24 of 30 | csb_ac, every phase and amplifier extracted |
 | Differential loop phase margin, three codes, LO running (mixer as 480 ohm on each baseband node) | at least 55 deg | 66.2 deg | ff_cold | amp_loop |
 | Common-mode loop phase margin, three codes, LO running (mixer as 480 ohm on each baseband node) | at least 55 deg | 61.3 deg | ff_cold | amp_loop |
@@ -43,31 +43,31 @@ The datasheet (doc/datasheet.md) gives the pins, the operating conditions, minim
 | Routing and antenna violations | 0 | 0 | | routed csb_ctrl, flow |
 | 605 MHz conversion, deep below H3 = 1 | at least 10 dB | 10.12 dB | ss_hot | rx605 (own row) |
 | S11 at 205 MHz, deep code | at most -10 dB | -14.5 dB | ss_hot | rx605 (own row) |
-| Conversion gain, deep code | at least 20 dB | 31.6 dB | ff_cold | rx605 (own row) |
-| Output HD2 and HD3 at 5 MHz, worst pair | at most -35 dBc | -47.4 dBc | ff_cold | rx205 (own rows) |
+| Conversion gain, deep code | at least 20 dB | 31.7 dB | ff_cold | rx605 (own row) |
+| Output HD2 and HD3 at 5 MHz, worst pair | at most -35 dBc | -61.9 dBc | ss_cold, HD3 | rx205 (own rows) |
 | Amplifier gain, H3 = 1, H3 = 5 and deep loads | 20 to 35 V/V | 24.5 to 30.2 V/V | ss_hot to ss_cold | amp_gain (own rows) |
 | Amplifier lag at 5 MHz, three loads | at most 3 deg | 2.53 deg | ss_hot, deep load | amp_gain (own rows) |
 | Gain ratio, H3 = 1 over H3 = 5 load | at most 1.25 | 1.087 | ss_hot | amp_gain (own row) |
 | Swing under the deep load over the H3 = 5 load | at least 0.9 | 0.982 | tt | model (own row) |
 | Code bits against their binary weights | at most 2 % | 0.084 % | ss_hot | csb_legs (own row, also in csb_phase.toml) |
-| Transparent register cleared at start-up | at most 625 ps | 151 ps | ss_cold | lo_startup (own row) |
+| Transparent register cleared at start-up | at most 625 ps | 194 ps | ss_cold | lo_startup (own row) |
 | Baseband and amplifier common mode after power-up | at most 50 mV | 22.8 mV | ff_cold | bb_startup and amp_startup (own rows) |
-| Clock skew | at most 20 ps | 12.9 ps | ss_cold | lo_phase (own row) |
+| Clock skew | at most 20 ps | 13.2 ps | ss_cold | lo_phase (own row) |
 | Clock duty | 47 to 53 % | 49.0 % | ss_cold | lo_phase (own row) |
-| Switch gate overlap | at most 0 ps | -2.1 ps | tt | lo_phase (own row) |
-| Switch gate gap, as the least overlap | at least -20 ps | -15.5 ps | ss_hot | lo_phase (own row) |
+| Switch gate overlap | at most 0 ps | -1.9 ps | tt | lo_phase (own row) |
+| Switch gate gap, as the least overlap | at least -20 ps | -15.0 ps | ss_hot | lo_phase (own row) |
 | H3 ratio at every corner, no mismatch | at least 4 | 5.35 | ff_cold | csb_ac (own row) |
-| LO lines at rf_in below 1 GHz | at most -57 dBm | -64.0 dBm | ff_cold, 800 MHz | lo_emission (own row) |
-| LO lines at rf_in from 1 to 6.4 GHz | at most -47 dBm | -43.1 dBm, out of reach | ff_cold, 4.8 GHz | lo_emission (own row, pending) |
+| LO lines at rf_in below 1 GHz | at most -57 dBm | -64.1 dBm | ff_cold, 800 MHz | lo_emission (own row) |
+| LO lines at rf_in from 1 to 6.4 GHz | at most -47 dBm | -43.2 dBm, out of reach | ff_cold, 4.8 GHz | lo_emission (own row, pending) |
 | Switch resistance | at most 15 ohm | 13.9 ohm | ss_hot | mixer_ron (own row, also in mixer_core.toml) |
 | Sign of Im(Y_B,1), one leg-6 bit | -1 (inductive) | -1 | every corner | csb_ac (own row) |
 | Amplifier gain at ff, 1.62 V, 85 C, low passives | at least 20 V/V | 19.8 V/V, out of reach | that crossing | amp_gain (own row, pending) |
 
 With the LO stopped (every switch off, as before the clock arrives) the differential margin is below 55 degrees under every code: 41.4 to 41.7 degrees under H3 = 1, 46.5 to 47.9 under H3 = 5 and 47.1 to 49.0 under the deep code over the four corners, and the loops stay stable (copies of the amp_loop decks of the sign-off run at 47eca7f with the eight 480 ohm stand-ins opened, 2026-12-22).
 
-At typical the same run gives 32.9 dB of conversion gain, S11 of -27.1 dB, 21.7 mW and a sequence error of 0.16 deg (rx205), and 8.54 dB (H3 = 5) and 10.47 dB (deep) of 605 MHz rejection (rx605). The model's gain error at the four corners is 0.03, 0.14, 0.22 and 0.17 dB in magnitude (tt, ss_hot, ss_cold, ff_cold), and its noise-figure estimate at one output pair is 8.26, 9.10, 8.54 and 7.66 dB. The LO lines at rf_in from 1 to 6.4 GHz are -45.2, -47.2, -46.5 and -43.1 dBm at the four corners (lo_emission). The drawn amplifier measures 249.0 x 246.3 um and the drawn network phase 70.5 x 116.6 um, and both pass the kit's KLayout DRC deck and Magic's full rules and match their schematics in LVS (doc/layout.md). The core measures 400 x 892 um, and its extracted RF node carries 2.02 pF at tt.
+At typical the same run gives 32.9 dB of conversion gain, S11 of -27.2 dB, 21.8 mW and a sequence error of 0.09 deg (rx205), and 8.55 dB (H3 = 5) and 10.45 dB (deep) of 605 MHz rejection (rx605). The model's gain error at the four corners is 0.05, 0.15, 0.21 and 0.17 dB in magnitude (tt, ss_hot, ss_cold, ff_cold), and its noise-figure estimate at one output pair is 8.26, 9.09, 8.54 and 7.65 dB. The LO lines at rf_in from 1 to 6.4 GHz are -45.4, -47.4, -46.5 and -43.2 dBm at the four corners (lo_emission). The drawn amplifier measures 249.0 x 246.3 um and the drawn network phase 70.5 x 116.6 um, and both pass the kit's KLayout DRC deck and Magic's full rules and match their schematics in LVS (doc/layout.md). The core measures 400 x 892 um, and its extracted RF node carries 2.02 pF at tt.
 
-With no RF tone each phase change of the LO puts a glitch on rf_in. The register and predriver sizes hold the gap between adjacent switch gates within 0 to 20 ps at every corner (2.1 to 15.5 ps, row gate_gap), which lowered the LO lines above 1 GHz by 1.3 to 10.4 dB, but they stay above -47 dBm except at ss_hot. Faster gate edges and dummy switches on the RF node did not lower them further, and the row is recorded as out of reach with three attempts (doc/attempts, doc/emission.md for the whole receiver against the short bench).
+With no RF tone each phase change of the LO puts a glitch on rf_in. The register and predriver sizes hold the gap between adjacent switch gates within 0 to 20 ps at every corner (1.9 to 15.0 ps, row gate_gap), which lowered the LO lines above 1 GHz by 1.3 to 10.6 dB, but they stay above -47 dBm except at ss_hot. Faster gate edges and dummy switches on the RF node did not lower them further, and the row is recorded as out of reach with three attempts (doc/attempts, doc/emission.md for the whole receiver against the short bench).
 
 The amplifier carries a cross-coupled lead network from each output to the opposite output gate, which wins back the lag that the drawn folding nodes add (3.38 deg under the deep load at ss_hot without it), and its CMFB error pair runs at 3 uA to keep the common-mode margin (doc/amplifier.md). The whole-receiver decks factor their matrix with KLU, and the extracted amplifier and phase are merged where the netlist allows, so rx205 at tt takes 524 s of ngspice time on the extracted cells against 446 s on their schematics with the default solver, run side by side at c5a8075 (doc/layout.md, Extracted cells in the whole circuit).
 

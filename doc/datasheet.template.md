@@ -78,20 +78,20 @@ Every figure in this table comes from {run}. The minimum and maximum are taken o
 | Amplifier output swing | under the deep load over under the H3 = 5 load | {min:amp_swing_deep} | {typ:amp_swing_deep} | {max:amp_swing_deep} | | at least 0.9 | extracted amplifier, model bench |
 | Code bit weights | worst bit against its binary weight times bit 0 | {min:code_weights} | {typ:code_weights} | {max:code_weights} | % | at most 2 | extracted phase, csb_legs |
 | Switch resistance | gate at vdd, source at vcm | {min:switch_resistance} | {typ:switch_resistance} | {max:switch_resistance} | ohm | at most 15 | extracted core, mixer_ron |
-
-With the LO stopped (every switch off, as before the clock arrives) the differential margin is below 55 degrees under every code: 41.4 to 41.7 degrees under H3 = 1, 46.5 to 47.9 under H3 = 5 and 47.1 to 49.0 under the deep code over the four corners, and the loops stay stable (copies of the amp_loop decks of the sign-off run at 47eca7f with the eight 480 ohm stand-ins opened, 2026-12-22).
 | Switch gate overlap | negative is a gap between adjacent phases | {min:gate_overlap} | {typ:gate_overlap} | {max:gate_overlap} | ps | at most 0 | extracted core, lo_phase |
 | Switch gate gap | smallest overlap of the eight phase changes, so the widest gap | {min:gate_gap} | {typ:gate_gap} | {max:gate_gap} | ps | at least -20 | extracted core, lo_phase |
 | Clock skew | clk_p against clk_n at the ring | {min:clock_skew} | {typ:clock_skew} | {max:clock_skew} | ps | at most 20 | schematic, lo_phase |
 | Clock duty | clk_p and clk_n | {min:clock_duty} | | {max:clock_duty} | % | 47 to 53 | schematic, lo_phase |
 | LO emission below 1 GHz | largest line at rf_in into the 50 ohm source, no RF tone | {min:emission_below_1ghz} | {typ:emission_below_1ghz} | {max:emission_below_1ghz} | dBm | at most -57 | extracted core, lo_emission |
 | LO emission from 1 to 6.4 GHz | largest line at rf_in into the 50 ohm source, no RF tone | {min:emission_above_1ghz} | {typ:emission_above_1ghz} | {max:emission_above_1ghz} | dBm | at most -47, goal -57 | extracted core, lo_emission |
-| Pulses in the ring after power-up | every starting state and a supply ramp | {min:startup} | {typ:startup} | {max:startup} | | exactly 1 | extracted core as load, lo_startup |
+| Pulses in the ring after power-up | every starting state, with the clock held or already running, and a supply ramp | {min:startup} | {typ:startup} | {max:startup} | | exactly 1 | extracted core as load, lo_startup |
 | State of a transparent register cleared | even register set beside a held odd one | {min:startup_even_cleared} | {typ:startup_even_cleared} | {max:startup_even_cleared} | ps | at most 625 | extracted core as load, lo_startup |
 | Baseband common-mode error after power-up | | {min:bb_startup} | | {max:bb_startup} | mV | at most 50 | extracted, bb_startup |
 | Amplifier common-mode error after power-up | one amplifier | {min:amp_startup} | | {max:amp_startup} | mV | at most 50 | extracted amplifier, amp_startup |
 | csb_ctrl setup slack | slow and fast Liberty corners, 5 % derate | {min:flow_setup} | | | ns | at least 0 | routed csb_ctrl, flow |
 | csb_ctrl hold slack | slow and fast Liberty corners, 5 % derate | {min:flow_hold} | | | ns | at least 0 | routed csb_ctrl, flow |
+
+With the LO stopped (every switch off, as before the clock arrives) the differential margin is below 55 degrees under every code: 41.4 to 41.7 degrees under H3 = 1, 46.5 to 47.9 under H3 = 5 and 47.1 to 49.0 under the deep code over the four corners, and the loops stay stable (copies of the amp_loop decks of the sign-off run at 47eca7f with the eight 480 ohm stand-ins opened, 2026-12-22).
 
 The noise figure is an estimate. ngspice has no periodic noise analysis and its devices make no noise in a transient, so the noise of the amplifiers and the network is taken from .noise and carried through the harmonic LTI model.
 
@@ -107,21 +107,21 @@ Beside the 5 MHz tone, each output pair carries ripple of the 200 MHz LO, an off
 | HD2, worst pair | -64.9 | -67.9 | -71.8 | -61.9 | dBc |
 | HD3, worst pair | -63.7 | -61.2 | -60.3 | -61.0 | dBc |
 
-The tighter tolerance is needed because at the default reltol of 1e-3 the numerical residual of the transient reads as HD2 and HD3 near -45 dBc at ss_cold and ff_cold, which is what the rows baseband_hd2 and baseband_hd3 of the table above see. An earlier run of the same target at 391eeca, with bare lead capacitors in the amplifier, found the receiver oscillating near 270 MHz at ss_cold. The lead capacitors now have 20 kOhm in series (amplifier notes, Lead network and the drawn load), and the rows at -35 dBc fail on such an oscillation.
+The tighter tolerance is needed because at the default reltol of 1e-3 the numerical residual of the transient can read as HD2 and HD3 near -45 dBc at ss_cold and ff_cold (-47.4 dBc in the sign-off run at 5f523be), and the rows baseband_hd2 and baseband_hd3 of the table above run at that tolerance; the residual changes from run to run with the time steps taken. An earlier run of the same target at 391eeca, with bare lead capacitors in the amplifier, found the receiver oscillating near 270 MHz at ss_cold. The lead capacitors now have 20 kOhm in series (amplifier notes, Lead network and the drawn load), and the rows at -35 dBc fail on such an oscillation.
 
 ## LO emission
 
-With no RF tone, each of the eight phase changes of an LO period puts a glitch on rf_in, so the receiver emits lines at multiples of 1.6 GHz into the antenna, and weaker ones at the other multiples of the 200 MHz LO from the small differences between phases. The table gives the lines into the 50 ohm source with the H3 = 1 code from lo_emission (the LO path and the extracted core, with a res_high_po stand-in for the baseband at each bi node) in the sign-off run `signoff run -j 5 signoff/easel_octet.toml` at commit 5f523be. The largest line below 1 GHz is always the 800 MHz line. The whole receiver at tt gives the 1.6 and 3.2 GHz lines within 0.18 dB of this bench (`make emission-receiver` at c153e71, LO emission notes).
+With no RF tone, each of the eight phase changes of an LO period puts a glitch on rf_in, so the receiver emits lines at multiples of 1.6 GHz into the antenna, and weaker ones at the other multiples of the 200 MHz LO from the small differences between phases. The table gives the lines into the 50 ohm source with the H3 = 1 code from lo_emission (the LO path and the extracted core, with a res_high_po stand-in for the baseband at each bi node) in the sign-off run `signoff run -j 4 signoff/easel_octet.toml` at commit 47eca7f. The largest line below 1 GHz is the 800 MHz line, except at tt, where the 600 MHz line is the largest at -80.1 dBm. The whole receiver at tt gives the 1.6 and 3.2 GHz lines within 0.18 dB of this bench (`make emission-receiver` at c153e71, LO emission notes).
 
 | Line | tt | ss_hot | ss_cold | ff_cold | Limit | Unit |
 |---|---|---|---|---|---|---|
-| 0.8 GHz | -81.2 | -72.3 | -71.3 | -64.0 | at most -57 | dBm |
-| 1.6 GHz | -46.8 | -48.2 | -47.1 | -44.5 | at most -47, goal -57 | dBm |
-| 3.2 GHz | -45.2 | -47.2 | -46.5 | -43.4 | at most -47, goal -57 | dBm |
-| 4.8 GHz | -45.9 | -50.4 | -49.1 | -43.1 | at most -47, goal -57 | dBm |
-| 6.4 GHz | -48.5 | -55.4 | -52.8 | -43.9 | at most -47, goal -57 | dBm |
+| 0.8 GHz | -82.5 | -72.0 | -71.0 | -64.1 | at most -57 | dBm |
+| 1.6 GHz | -47.0 | -48.3 | -47.2 | -44.5 | at most -47, goal -57 | dBm |
+| 3.2 GHz | -45.4 | -47.4 | -46.5 | -43.4 | at most -47, goal -57 | dBm |
+| 4.8 GHz | -46.0 | -50.6 | -49.1 | -43.2 | at most -47, goal -57 | dBm |
+| 6.4 GHz | -48.6 | -55.6 | -52.8 | -43.9 | at most -47, goal -57 | dBm |
 
-The gap between adjacent switch gates is held within 0 to 20 ps at every corner (gate_gap), which lowered the lines above 1 GHz by 1.3 to 10.4 dB. They remain above -47 dBm except at ss_hot, and the row is recorded as out of reach (Open items).
+The gap between adjacent switch gates is held within 0 to 20 ps at every corner (gate_gap), which lowered the lines above 1 GHz by 1.3 to 10.6 dB. They remain above -47 dBm except at ss_hot, and the row is recorded as out of reach (Open items).
 
 ## Amplifier gain and the bias current
 
@@ -211,4 +211,4 @@ These figures are not met. Each stands in signoff/pending, which CI prints, with
 - The amplifier gain under the H3 = 5 load is 19.6 at ff, 1.62 V, 85 C with low passives, against the 20 of the plan, and 18.4 at ss, 1.62 V, 85 C with low passives. With the constant bench current the gain follows the poly resistance (section Amplifier gain and the bias current), and the row is recorded as out of reach with four attempts. The binding rows hold at both crossings.
 - The amplifier gain at ff, 1.98 V, -40 C with high passives is 37.1 under the H3 = 1 load, above the 35 of the plan. The binding rows hold there too.
 - The H3 = 5 and deep codes land 4.5 % and 4.8 % off their design value of Y_B,1, against the 3 % of the plan. S11 holds at every corner with every code.
-- With no RF tone the LO puts lines at multiples of 1.6 GHz on rf_in into the 50 ohm source of -45.2 dBm at tt, -47.2 dBm at ss_hot, -46.5 dBm at ss_cold and -43.1 dBm at ff_cold, against -47 dBm from 1 to 6.4 GHz (`signoff sim signoff/easel_octet.toml lo_emission --corner C` on the circuit of 9a56e8b). The gap between adjacent switch gates is held within 0 to 20 ps at every corner, which lowered these lines by 1.3 to 10.4 dB. Faster edges and dummy switches on the RF node did not lower them further, and the row is recorded as out of reach with three attempts. The lines below 1 GHz meet their -57 dBm at every corner.
+- With no RF tone the LO puts lines at multiples of 1.6 GHz on rf_in into the 50 ohm source of -45.4 dBm at tt, -47.4 dBm at ss_hot, -46.5 dBm at ss_cold and -43.2 dBm at ff_cold, against -47 dBm from 1 to 6.4 GHz (lo_emission in the sign-off run at 47eca7f). The gap between adjacent switch gates is held within 0 to 20 ps at every corner, which lowered these lines by 1.3 to 10.6 dB. Faster edges and dummy switches on the RF node did not lower them further, and the row is recorded as out of reach with three attempts. The lines below 1 GHz meet their -57 dBm at every corner.

@@ -75,7 +75,7 @@ Nearly all of the 760 fF to vss is the Cac bottom plate over the substrate, abou
 
 lo_phase at tt with the extracted core gives a gate gap of 25.2 ps (overlap_ps = -25.23) and a clock skew of 1.85 ps, against a 29.8 ps gap on the schematic (`signoff sim signoff/easel_octet.toml lo_phase --corner tt`, with and without `--schematic`). The gate lines add about 4.5 ps to the edges, and adjacent gates still never overlap.
 
-That gap was 68.8 ps at ss_hot and 5.5 ps at ff_cold, and the charge the RF node received in it put LO lines of up to -36.8 dBm on rf_in. The register and predriver sizes were then skewed so that the gap lies within 0 to 20 ps at every corner (gate_gap beside gate_overlap, LO emission attempts in doc/attempts). On the same extracted core lo_phase now gives 2.1 to 5.3 ps at tt, 9.4 to 15.5 ps at ss_hot, 8.2 to 14.4 ps at ss_cold and 2.3 to 6.9 ps at ff_cold over the eight phase changes (`signoff sim signoff/easel_octet.toml lo_phase --corner C` on the circuit of 9a56e8b). The core was not redrawn for this, so the RF node keeps its 2.02 pF.
+That gap was 68.8 ps at ss_hot and 5.5 ps at ff_cold, and the charge the RF node received in it put LO lines of up to -36.8 dBm on rf_in. The register and predriver sizes were then skewed so that the gap lies within 0 to 20 ps at every corner (gate_gap beside gate_overlap, LO emission attempts in doc/attempts). On the same extracted core lo_phase now gives 1.9 to 4.9 ps at tt, 9.1 to 15.0 ps at ss_hot, 8.1 to 14.4 ps at ss_cold and 2.3 to 6.8 ps at ff_cold over the eight phase changes (the sign-off run `signoff run -j 4 signoff/easel_octet.toml` at 47eca7f, with the register whose kill acts while it samples). The core was not redrawn for this, so the RF node keeps its 2.02 pF.
 
 ### Simulation time
 

@@ -123,7 +123,7 @@ With the 205 MHz tone alone, mode 3 lies 102 dB under mode 1, and the smallest s
 
 ## Ring start-up
 
-lo_startup runs each of its seven starting states for a fixed time and counts the pulses over the last LO period. We counted the pulses over the period ending at 11, 16, 21, 26, 31, 41 and 51 ns in the 51 ns runs of `signoff sim signoff/easel_octet.toml lo_startup --corner C` at tt, ss_hot, ss_cold and ff_cold (2026-12-21, at 87a4663 and 17bb84a, with the three-pulse and even-register cases). Every state held at full supply shows one pulse from 11 ns on at all four corners, and the supply ramp from 16 ns on. The runs now stop at 31 ns, 15 ns after the last state settles, which takes about a quarter off the bench. At 31 ns the bench still counts two pulses with the planted fault lo_reg_kill_a_on_vdd (tt, on a patched copy), and one pulse in every case at ss_cold, in 74 s against 98 s at 51 ns.
+lo_startup runs each of its twelve starting states for a fixed time and counts the pulses over the last LO period: seven with the clock held low until 1 ns, and five with it running from 0.2 ns. For the seven held-clock states we counted the pulses over the period ending at 11, 16, 21, 26, 31, 41 and 51 ns in the 51 ns runs of `signoff sim signoff/easel_octet.toml lo_startup --corner C` at tt, ss_hot, ss_cold and ff_cold (2026-12-21, at 87a4663 and 17bb84a). Every state held at full supply shows one pulse from 11 ns on at all four corners, and the supply ramp from 16 ns on. The runs stop at 31 ns, 15 ns after the last state settles. For the ring of 47eca7f, scratch ngspice copies of the bench with one case a deck (2026-12-22) show exactly one rise over the eight outputs in every 625 ps slot of the clock from 3.0 ns on in all five running-clock cases at all four corners, and from 10.0 ns on in the supply ramp. At 31 ns the bench counts two pulses with the planted fault lo_reg_kill_a_on_vdd (tt, on a patched copy of 47eca7f).
 
 ## LO emission window
 
