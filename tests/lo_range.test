@@ -232,6 +232,26 @@ test data-lines {one line of transistor points a corner and edge} -body {
     list [llength $lines] [lindex $lines 2] [lindex $lines end]
 } -result {10 {tt 720 180 -24.4624 -20.8100 32.7419 31.9200 8.6270 10.5600} {ff_cold 880 220 -24.4624 -20.8100 32.7419 31.9200 8.6270 10.5600}}
 
+test run-times-recorded {the run-times sentence gives the runs at a time of the last run, 4 or 2} -body {
+    make_tree times
+    set path [file join $lo_range::root $lo_range::runs_folder runs_at_a_time.txt]
+    lo_range::write_text $path "4\n"
+    set four [lo_range::run_times_text]
+    lo_range::write_text $path "2\n"
+    list $four [lo_range::run_times_text]
+} -result {{Wall time of each run in s, 4 running at a time on one thread each.} {Wall time of each run in s, 2 running at a time on one thread each.}}
+
+test run-times-missing {without the record the sentence says it was not recorded} -body {
+    make_tree times_missing
+    lo_range::run_times_text
+} -result {Wall time of each run in s, each on one thread; how many ran at a time was not recorded.}
+
+test run-times-garbled {a record that is not a count fails} -body {
+    make_tree times_garbled
+    lo_range::write_text [file join $lo_range::root $lo_range::runs_folder runs_at_a_time.txt] "four\n"
+    lo_range::run_times_text
+} -returnCodes error -match glob -result {*holds 'four', not a count of runs}
+
 set lo_range::root $saved_root
 
 test commits-one {runs at one commit name it alone} -body {

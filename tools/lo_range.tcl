@@ -337,6 +337,22 @@ proc lo_range::collect {pipe job} {
     }
 }
 
+# The sentence above the run times, with the runs at a time that the last
+# run recorded in the runs folder
+proc lo_range::run_times_text {} {
+    variable root
+    variable runs_folder
+    set path [file join $root $runs_folder runs_at_a_time.txt]
+    if {![file readable $path]} {
+        return "Wall time of each run in s, each on one thread; how many ran at a time was not recorded."
+    }
+    set count [string trim [read_text $path]]
+    if {![string is integer -strict $count] || $count < 1} {
+        error "$path holds '$count', not a count of runs"
+    }
+    return "Wall time of each run in s, $count running at a time on one thread each."
+}
+
 proc lo_range::run {clocks keep} {
     variable figures
     variable corners
@@ -346,7 +362,10 @@ proc lo_range::run {clocks keep} {
     variable failures {}
     variable root
     variable commit [exec git -C $root describe --always --dirty --abbrev=7]
+    variable runs_folder
     generate [f_lo [tcl::mathfunc::min {*}$clocks]]
+    file mkdir [file join $root $runs_folder]
+    write_text [file join $root $runs_folder runs_at_a_time.txt] "$parallel\n"
 
     # Longest benches first
     foreach bench [dict keys $figures] {
@@ -581,7 +600,7 @@ proc lo_range::report_text {results clocks rows} {
         lappend lines [format "| one eighth of the LO period, ps | %s |%s" [mhz $clock_mhz] \
             [string repeat " [format %.1f [expr {1e12 / (8.0 * [f_lo $clock_mhz])}]] |" [llength $corners]]]
     }
-    lappend lines "" "## Run times" "" "Wall time of each run in s, two running at a time on one thread each." ""
+    lappend lines "" "## Run times" "" [run_times_text] ""
     set header "| Bench | clk_in, MHz |"
     set rule "|---|---|"
     foreach corner $corners {
