@@ -301,9 +301,9 @@ test command-tight {rx205 runs under the reltol = 1e-4 configuration, the other 
         [lindex [lo_range::command lo_phase tt 880] 2] [lindex [lo_range::command lo_phase tt 880] 3]
 } -result {build/lo_range/tight.toml build/lo_range/easel_octet.toml build/lo_range/easel_octet.toml lo_phase_range}
 
-test configuration-tight {the tight configuration includes the sign-off one and sets only reltol} -body {
+test configuration-tight {the tight configuration includes the sign-off one and sets only reltol and rshunt} -body {
     set text [lo_range::tight_configuration]
-    list [regexp -all -line {^include = "signoff/easel_octet.toml"$} $text] [regexp -all -line {^options = "reltol=1e-4"$} $text] \
+    list [regexp -all -line {^include = "signoff/easel_octet.toml"$} $text] [regexp -all -line {^options = "reltol=1e-4 rshunt=1e12"$} $text] \
         [regexp -all {\[\[bench\]\]} $text]
 } -result {1 1 0}
 
