@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {CLOCKED INPUT} 60 -500 0 0 0.3 0.3 {}
-T {Transparent while clk is low. held_b = not (d or start).} 60 -470 0 0 0.2 0.2 {}
+T {Transparent while clk is low. held_b = not ((d or start) and kill_a and kill_b).} 60 -470 0 0 0.2 0.2 {}
 T {The clk device is placed next to held_b. A late
 falling d then only shares charge inside the stack.} 200 -270 0 0 0.15 0.15 {}
 T {KILL} 340 -500 0 0 0.3 0.3 {}

@@ -71,6 +71,8 @@ Each entry is a failure met while the first-cut circuits were designed at typica
 - **A wider time step saved no rx605 time.** To pay for the deep code's transient we ran rx605 at tt with `tran 100p` in place of `tran 50p` (scratch deck, 2026-12-21). The first transient took as long as with 50 ps and wrote 5 % fewer points, because the LO edges and the error control set the step, not the print step. The deck keeps 50 ps, and the time was found in the settling windows instead (settling notes).
 - **A blocker level that signoff did not see.** signoff refused rx_blocker, saying that the deck never used blocker_dbm, which `--at` sets. Its check reads an expression after an equals sign only up to the first space, and the EMF expression had a space after a comma. The expression is now written without spaces.
 - **Blocker search lost its state.** `dict append` and `dict lappend` take one key, so tools/blocker_tran.tcl wrote each run's output beside its chain instead of into it and stopped after the reference runs. It sets the nested keys with `dict set`, and a test runs a whole search on stand-in runs.
+- **lo-range refused the start-up deck.** When lo_startup's clock came to start at {tclk}, `make lo-range` stopped because it looked for the 1 ns clock line word for word. It now takes any start and still refuses a deck without such a line or with two, and a test converts the project's own LO-path decks.
+- **Tuning-range distortion rows read the residual.** With the register of 47eca7f, `make lo-range` at 4373a1c read HD2 of -34.4 dBc at clk_in 720 MHz and HD3 of -34.5 dBc at 880 MHz at ff_cold, against -35 dBc, with 2 to 4 mV at every multiple of 5 MHz up to 30 MHz. At reltol = 1e-4 the same runs give -62.1 dBc or less (`signoff sim outputs/easel_octet.toml rx205 --corner ff_cold --at f_lo=...`). lo-range now runs rx205 at reltol = 1e-4.
 - **Saves dropped by reset.** A `save` command placed before `reset` in a control section no longer applies after it, so a wrdata of those vectors fails with "no such vector" after the whole transient. Saves that a later analysis needs go after the last `reset`.
 
 - **Small start-up error read as a missing prefix.** With the headroom changes amp_startup and bb_startup settled within 1.35 mV of vcm at ss_cold, and signoff reported the row as not measured, because 1.35 against a 50 mV limit looks like a figure printed in volts. Both benches print mV, and their [[bench]] entries now list cm_error_mv in as_printed.
