@@ -71,13 +71,13 @@ With no RF tone each phase change of the LO puts a glitch on rf_in. The register
 
 The amplifier carries a cross-coupled lead network from each output to the opposite output gate, which wins back the lag that the drawn folding nodes add (3.38 deg under the deep load at ss_hot without it), and its CMFB error pair runs at 3 uA to keep the common-mode margin (doc/amplifier.md). The whole-receiver decks factor their matrix with KLU, and the extracted amplifier and phase are merged where the netlist allows, so rx205 at tt takes 524 s of ngspice time on the extracted cells against 446 s on their schematics with the default solver, run side by side at c5a8075 (doc/layout.md, Extracted cells in the whole circuit).
 
-A fresh-clone `.ci/run` at 81a9e85, with an empty HOME and nothing else on the machine, passed (532 passed, 0 failed) in 3075 s, with SIGNOFF PASS for mixer_core, bb_amp and csb_phase and SIGNOFF OPEN for easel_octet, only through its two out_of_reach rows. Its bench sum was 8809 s (147 min), over the 100 min of the plan and above the 123 min of the run at 54e71aa, mainly because the whole-receiver transients at ff_cold now take about twice as long as at the other corners. That miss stands in signoff/pending with its attempts.
+A fresh-clone `.ci/run` at d4c584c, with an empty HOME and nothing else on the machine, passed (542 passed, 0 failed) in 1140 s, with SIGNOFF PASS for mixer_core, bb_amp and csb_phase and SIGNOFF OPEN for easel_octet, only through its two out_of_reach rows. Its bench sum was 2838 s (47 min) against the 100 min of the plan. The same benches summed 8809 s (147 min) at 81a9e85 on the machine of an earlier session, where rx205 took 1540 s over the four corners against 450 s here and the ratio of ff_cold to the other corners was the same, so the machine accounts for most of the difference. At tt the operating point of rx205 and rx605 now converges only through ngspice's transient fallback, which signoff notes; with the register of e389214 gmin stepping converged. The transients settle from that point, and lo_startup shows every starting state reaching one pulse within 10 ns, long before the windows; the cause is open in signoff/pending.
 
 The transistor blocker bench (`make blocker-tran` at 4300867, on the schematic baseband of that commit) puts the 1 dB point under a 607.5 MHz blocker at -18.8, -12.1 and -10.6 dBm at tt for the H3 = 1, H3 = 5 and deep codes, and the model lies within 0.6 dB of it at tt and ss_hot (doc/model_blocker.md). It has not been run at ss_cold and ff_cold, nor on the drawn baseband, which stands in signoff/pending.
 
 The receiver tunes with its clock from 720 to 880 MHz of clk_in (LO 180 to 220 MHz, rf_in 185 to 225 MHz). `make lo-range` at b9fce3d holds every row of rx205, rx605, lo_phase and lo_startup at both edges at every corner, with rx205 at reltol = 1e-4 (doc/lo_range.md). The closest figures to their limits are the deep rejection at ss_hot, 10.14 dB at both edges against 10 dB, the gate gap at ss_hot, -17.7 ps at 880 MHz against -20 ps, and the deep code's S11 at ss_hot, -14.1 dB at 880 MHz. The model holds from 150 to 260 MHz of LO at every corner (`make lo` at 4c2ade7, doc/model_lo.md), but its S11 differs from the transistors' by up to 12.6 dB, and no transistor run was made outside 720 to 880 MHz.
 
-Eight planted faults are caught: three in circuits (tests/faults, aimed at the corner row of h3_ratio, startup and the amplifier gain, the last of which moves the model's gain, model notes), three in layouts (a mixer switch a finger short, an amplifier feedback strip drawn short and a network switch a finger short, each caught by LVS) and two in the logic (a frame one bit short and a code register left out of reset). signoff/pending, which CI prints, holds what is not met: the amplifier-gain row at the hot, low-supply crossing with its four recorded attempts, the gain window at three more crossings outside the locked corners, for the same reason, the 3 % code accuracy of the plan with its three attempts, the blocker bench at the cold corners, the bench sum over its 100 min, and the LO lines from 1 to 6.4 GHz at rf_in with their three attempts. The first and the last are rows of a signoff configuration and both carry out_of_reach, so `signoff run signoff/easel_octet.toml` ends in SIGNOFF OPEN.
+Eight planted faults are caught: three in circuits (tests/faults, aimed at the corner row of h3_ratio, startup and the amplifier gain, the last of which moves the model's gain, model notes), three in layouts (a mixer switch a finger short, an amplifier feedback strip drawn short and a network switch a finger short, each caught by LVS) and two in the logic (a frame one bit short and a code register left out of reset). signoff/pending, which CI prints, holds what is not met: the amplifier-gain row at the hot, low-supply crossing with its four recorded attempts, the gain window at three more crossings outside the locked corners, for the same reason, the 3 % code accuracy of the plan with its three attempts, the blocker bench at the cold corners, the LO lines from 1 to 6.4 GHz at rf_in with their three attempts, the plan's port list of lo_reg, which the built register no longer matches, and the operating point at tt. The first and the last are rows of a signoff configuration and both carry out_of_reach, so `signoff run signoff/easel_octet.toml` ends in SIGNOFF OPEN.
 
 ## Blocks
 

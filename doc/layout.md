@@ -319,4 +319,4 @@ Each bench's time in the fresh-clone run at 54e71aa, scaled by the ratio of its 
 | every other bench (bb_startup about 200 s of it, by its share at aabb369, at 0.82) | 1020 | | 984 |
 | Sum | 7400 | | 6781 (113 min) |
 
-With lo_emission, which adds about 8 min, the sum would be about 121 min against the 100 min of the plan. The whole-receiver transients alone come to about 80 min of it. This is an estimate from runs on a shared machine, and the bench sum stays in signoff/pending until a CI run prints it.
+With lo_emission, which adds about 8 min, the sum would be about 121 min against the 100 min of the plan. The whole-receiver transients alone come to about 80 min of it. This is an estimate from runs on a shared machine. A fresh-clone CI run at d4c584c, on the machine of a later session, printed 2838 s (47 min), with rx205 at 450 s over the four corners against 1540 s at 81a9e85, so the sum depends mostly on the machine.
