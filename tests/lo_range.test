@@ -296,13 +296,13 @@ test deck-project-benches {the project's lo_phase and lo_startup decks both conv
     }
 } -result {1 1}
 
-test command-tight {rx205 runs under the reltol = 1e-4 configuration, the other benches under the generated one} -body {
+test command-tight {rx205 runs under the configuration of make outputs, the other benches under the generated one} -body {
     list [lindex [lo_range::command rx205 ff_cold 720] 2] [lindex [lo_range::command rx605 ff_cold 720] 2] \
         [lindex [lo_range::command lo_phase tt 880] 2] [lindex [lo_range::command lo_phase tt 880] 3]
-} -result {build/lo_range/tight.toml build/lo_range/easel_octet.toml build/lo_range/easel_octet.toml lo_phase_range}
+} -result {outputs/easel_octet.toml build/lo_range/easel_octet.toml build/lo_range/easel_octet.toml lo_phase_range}
 
-test configuration-tight {the tight configuration includes the sign-off one and sets only reltol and rshunt} -body {
-    set text [lo_range::tight_configuration]
+test configuration-tight {the configuration rx205 runs under includes the sign-off one and sets reltol and rshunt} -body {
+    set text [lo_range::read_text [file join $here .. $lo_range::tight_config]]
     list [regexp -all -line {^include = "signoff/easel_octet.toml"$} $text] [regexp -all -line {^options = "reltol=1e-4 rshunt=1e12"$} $text] \
         [regexp -all {\[\[bench\]\]} $text]
 } -result {1 1 0}

@@ -84,7 +84,7 @@ proc outputs::report {results commit} {
         "The ripple is the amplitude of the 200 MHz component, and HD2 and HD3 are the 10 and 15 MHz components against the 5 MHz one." \
         "" \
         "rx205 ran at each corner, at commit $commit, as `signoff sim $config rx205 --corner CORNER -j 1 --out DIR`." \
-        "That configuration adds `reltol=1e-4` to every simulation, because the numerical residual of the transient at the default reltol of 1e-3 reads as HD2 and HD3 near -45 dBc at ss_cold and ff_cold." \
+        "That configuration adds `reltol=1e-4` to every simulation, because the numerical residual of the transient at the default reltol of 1e-3 reads as HD2 and HD3 near -45 dBc at ss_cold and ff_cold, and `rshunt=1e12`, without which the operating point at tt does not converge by gmin stepping at that tolerance." \
         "The drawn blocks (mixer core, amplifier and network phase) are their extracted layouts, and every other block its schematic netlist, the LO path with estimated wire loads." \
         "No limit applies to these figures." \
         "" \

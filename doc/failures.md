@@ -10,7 +10,7 @@ Each entry is a failure met while the first-cut circuits were designed at typica
 - **Over-skewed driver chain.** A switch driver chain that alternated strong PMOS and strong NMOS stages shrank the gate pulse to 405 ps at ss_cold and left a 137 ps gap at tt. A near-balanced chain with a slightly weak last PMOS fixed it.
 - **Switch too narrow.** At W = 110 um the switch measured 11.7 ohm at tt and 19.9 ohm at ss_hot, over the 15 ohm budget. W = 150 um gives 8.7 and 14.7 ohm (mixer_ron). The RF node capacitance grows to 1.17 pF at tt and the drivers draw 0.97 mA instead of 0.8 mA.
 - **Two pulses from a running clock.** With clk_in already running when odd registers held a state (first edge at 0.2 ns), lo_startup counted two pulses at ss_cold from {1, 3}, {1, 5}, {1, 3, 5}, {1, 3, 7} and {3, 5}, and at ss_hot from {1, 3} (`signoff sim ... lo_startup` at 621b796). The kill took qb of the registers two and four stages ahead, which share the register's clock, so it cut a held output only after it had risen, and the transparent register behind took the runt and kept it. A wider kill PMOS (1 or 2 um) cleared {1, 3, 5} but not {1, 3}. The kill now acts while a register samples: it takes empty (not held) of the registers one and three stages ahead, which hold then, through two series NMOS in the clocked pull-down and two PMOS behind the clk PMOS, so nothing acts on a holding register. Taking held_b itself as the kill loaded the dynamic node and stopped the ring at ss_cold, and a NOR of held in each register loaded held and widened the gate gap at ss_hot and 220 MHz of LO to 35 ps or more; a 0.42 um inverter on held drives the kill lines instead. The series kill devices at 1 um still widened that gap from 19 to 29 ps, because at ss_hot the sampling ends just before the next clock edge: 2 um kill NMOS, a 1 um clock NMOS and a 1.2 um held PMOS bring it to 18 ps (scratch ngspice copies of lo_phase, 2026-12-22).
-- **Operating point at tt only through the transient fallback (open).** With the register of 47eca7f, dynamic and true gmin stepping and source stepping fail for rx205 and rx605 at tt, and ngspice falls back to a transient operating point, which signoff notes. The same deck with the register and ring of e389214 converges by dynamic gmin stepping, and nodesets of every register's held_b, held, empty, qb and lo did not help (scratch op runs, 2026-12-22). Every row holds, and the ring reaches one pulse within 10 ns from any state, long before the windows; the cause is listed in signoff/pending.
+- **Operating point at tt only through the transient fallback (open).** With the register of 47eca7f, dynamic and true gmin stepping and source stepping fail for rx205 and rx605 at tt, and ngspice falls back to a transient operating point, which signoff notes. The same deck with the register and ring of e389214 converges by dynamic gmin stepping, and nodesets of every register's held_b, held, empty, qb and lo did not help (scratch op runs, 2026-12-22). rshunt = 1e12 lets it converge by gmin stepping; the configuration of make outputs carries it, and the sign-off configuration does not yet. Every row holds, and the ring reaches one pulse within 10 ns from any state, long before the windows; the cause is listed in signoff/pending.
 - **Linearize hid earlier vectors.** In lo_phase, vectors made before `linearize` vanished because it switches the current plot. vdd is now linearized with the outputs.
 - **Baseband level pulled down at start-up, S11 still moving.** rx205 and rx605 measured from 400 ns, yet S11 still moved by 0.35 dB per 100 ns there (-28.50 dB from a window at 75 ns, -26.94 dB at 400 ns, tt). The operating point has every switch off and leaves the RF node at 0.14 V, so Cac drew about 45 mV from the baseband capacitors at the first LO pulses, and the bi nodes recovered with a time constant near 330 ns, still 10 mV short at 600 ns. The decks now start the RF node at the operating level of bi0, the bi nodes stay within 0.3 mV, and the window starts at 200 ns.
 
