@@ -75,7 +75,7 @@ A fresh-clone `.ci/run` at d4c584c, with an empty HOME and nothing else on the m
 
 The transistor blocker bench (`make blocker-tran` at 4300867, on the schematic baseband of that commit) puts the 1 dB point under a 607.5 MHz blocker at -18.8, -12.1 and -10.6 dBm at tt for the H3 = 1, H3 = 5 and deep codes, and the model lies within 0.6 dB of it at tt and ss_hot (doc/model_blocker.md). It has not been run at ss_cold and ff_cold, nor on the drawn baseband, which stands in signoff/pending.
 
-The receiver tunes with its clock from 720 to 880 MHz of clk_in (LO 180 to 220 MHz, rf_in 185 to 225 MHz). `make lo-range` at b9fce3d holds every row of rx205, rx605, lo_phase and lo_startup at both edges at every corner, with rx205 at reltol = 1e-4 (doc/lo_range.md). The closest figures to their limits are the deep rejection at ss_hot, 10.14 dB at both edges against 10 dB, the gate gap at ss_hot, -17.7 ps at 880 MHz against -20 ps, and the deep code's S11 at ss_hot, -14.1 dB at 880 MHz. The model holds from 150 to 260 MHz of LO at every corner (`make lo` at 4c2ade7, doc/model_lo.md), but its S11 differs from the transistors' by up to 12.6 dB, and no transistor run was made outside 720 to 880 MHz.
+The receiver tunes with its clock from 720 to 880 MHz of clk_in (LO 180 to 220 MHz, rf_in 185 to 225 MHz). `make lo-range` at 23129e1 holds every row of rx205, rx605, lo_phase and lo_startup at both edges at every corner, with rx205 at reltol = 1e-4 (doc/lo_range.md). The closest figures to their limits are the deep rejection at ss_hot, 10.14 dB at both edges against 10 dB, the gate gap at ss_hot, -17.7 ps at 880 MHz against -20 ps, and the deep code's S11 at ss_hot, -14.1 dB at 880 MHz. The model holds from 150 to 260 MHz of LO at every corner (`make lo` at 4c2ade7, doc/model_lo.md), but its S11 differs from the transistors' by up to 12.6 dB, and no transistor run was made outside 720 to 880 MHz.
 
 Eight planted faults are caught: three in circuits (tests/faults, aimed at the corner row of h3_ratio, startup and the amplifier gain, the last of which moves the model's gain, model notes), three in layouts (a mixer switch a finger short, an amplifier feedback strip drawn short and a network switch a finger short, each caught by LVS) and two in the logic (a frame one bit short and a code register left out of reset). signoff/pending, which CI prints, holds what is not met: the amplifier-gain row at the hot, low-supply crossing with its four recorded attempts, the gain window at three more crossings outside the locked corners, for the same reason, the 3 % code accuracy of the plan with its three attempts, the blocker bench at the cold corners, the LO lines from 1 to 6.4 GHz at rf_in with their three attempts, the plan's port list of lo_reg, which the built register no longer matches, and the operating point at tt. The first and the last are rows of a signoff configuration and both carry out_of_reach, so `signoff run signoff/easel_octet.toml` ends in SIGNOFF OPEN.
 

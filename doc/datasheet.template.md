@@ -30,7 +30,7 @@ Three codes are supported. The H3 = 1 code gives the match and the gain. The H3 
 
 Output pair j carries bb_p[j] - bb_n[j]. For a tone above the LO, pair j leads pair 0 by j x 45 degrees.
 
-The receiver tunes with its clock, and the LO is a quarter of clk_in. The clk_in range is that of `make lo-range` at commit b9fce3d (LO tuning range), which runs rx205 (at reltol = 1e-4), rx605, lo_phase and lo_startup at clk_in of 720 and 880 MHz at every corner with the tones 5 MHz above the LO and its third harmonic. Every row of those benches holds there, so gain, S11 of the H3 = 1 and deep codes, both 605 MHz rejections and the clock's own rows hold from 180 to 220 MHz of LO. The rf_in range is that LO range plus the 5 MHz IF. The model holds over its whole sweep from 150 to 260 MHz of LO at every corner (`make lo` at commit 4c2ade7, Model: LO tuning). At the edges its S11 is 2.4 to 12.6 dB lower than that of the transistors at tt, ss_hot and ss_cold and 2.4 to 2.8 dB higher at ff_cold, and at ss_hot it rises by 0.4 dB from 180 to 220 MHz of LO where the transistors rise by 0.5 dB, so the wider range is not claimed. No transistor run was made outside 720 to 880 MHz of clk_in.
+The receiver tunes with its clock, and the LO is a quarter of clk_in. The clk_in range is that of `make lo-range` at commit 23129e1 (LO tuning range), which runs rx205 (at reltol = 1e-4), rx605, lo_phase and lo_startup at clk_in of 720 and 880 MHz at every corner with the tones 5 MHz above the LO and its third harmonic. Every row of those benches holds there, so gain, S11 of the H3 = 1 and deep codes, both 605 MHz rejections and the clock's own rows hold from 180 to 220 MHz of LO. The rf_in range is that LO range plus the 5 MHz IF. The model holds over its whole sweep from 150 to 260 MHz of LO at every corner (`make lo` at commit 4c2ade7, Model: LO tuning). At the edges its S11 is 2.4 to 12.6 dB lower than that of the transistors at tt, ss_hot and ss_cold and 2.4 to 2.8 dB higher at ff_cold, and at ss_hot it rises by 0.4 dB from 180 to 220 MHz of LO where the transistors rise by 0.5 dB, so the wider range is not claimed. No transistor run was made outside 720 to 880 MHz of clk_in.
 
 At one LO setting the band is narrower. At 200 MHz the model sweep of `make s11` at commit ef6d453 (Model: S11 and conversion) puts S11 at or below -10 dB from 199 to 211 MHz at tt and from 202 to 209 MHz at every corner with both codes.
 
@@ -47,7 +47,7 @@ At one LO setting the band is narrower. At 200 MHz the model sweep of `make s11`
 | Baseband load per output | | 0.2 | | pF |
 | csb_ctrl clock | | 50 | | MHz |
 
-The clk_in, LO and RF limits come from `make lo-range` at commit b9fce3d. Process corners tt, ss and ff, with poly resistors and MIM capacitors at their low and high corners, are covered as listed under Characterization. Nothing is trimmed.
+The clk_in, LO and RF limits come from `make lo-range` at commit 23129e1. Process corners tt, ss and ff, with poly resistors and MIM capacitors at their low and high corners, are covered as listed under Characterization. Nothing is trimmed.
 
 ## Electrical characteristics
 
